@@ -1,0 +1,82 @@
+locus-mdac residue settling, whole stage with three ten-period amplifies
+
+.param fclk=10e6
+.csparam fclk={fclk}
+.csparam supply={vdd}
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/flash.spice
+.include $ROOT/spice/mdac.spice
+.include $ROOT/spice/stage.spice
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+xref vrefp vrefn vcm vcmi 0 reference_buffers
+
+vclk clk_source 0 pwl(0 0 1n 0)
+rclk clk_source clk 50
+vinp inp_source 0 pwl(0 0.6 1n 0.6)
+rinp inp_source vinp 50
+vinn inn_source 0 pwl(0 0.6 1n 0.6)
+rinn inn_source vinn 50
+
+xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
++ q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14
++ vdd 0 stage
+xload outp outn vcm next_stage
+
+.option method=gear
+
+.control
+* cycles start at these slots of the clock, and a gap of ten slots is one long amplify
+compose slots values 0 1 2 3 4 5 6 7 8 9 10 11 22 23 34 35 46
+* full-scale steps from code -7 to +7 and back, then comparator 8 at 1 mV overdrive
+compose levels values 0 0 0 0 0 0 0 0 0 0 (-0.5) 0.5 0.5 (-0.5) 0 0.03225 0
+let period = 1/fclk
+let edge = 0.5n
+let cycles = length(slots)
+let clock = 0*vector(8*cycles)
+let plus = 0*vector(4*cycles)
+let minus = 0*vector(4*cycles)
+let previous = 0
+let k = 0
+while k < cycles
+  let start = slots[k]*period
+  let clock[8*k] = start
+  let clock[8*k+2] = start + edge
+  let clock[8*k+3] = supply
+  let clock[8*k+4] = start + period/2
+  let clock[8*k+5] = supply
+  let clock[8*k+6] = start + period/2 + edge
+
+  let level = levels[k]
+  let change = start - period/4
+  if k eq 0
+    let change = 0
+  end
+  let plus[4*k] = change
+  let plus[4*k+1] = 0.6 + previous/2
+  let plus[4*k+2] = change + 1n
+  let plus[4*k+3] = 0.6 + level/2
+  let minus[4*k] = change
+  let minus[4*k+1] = 0.6 - previous/2
+  let minus[4*k+2] = change + 1n
+  let minus[4*k+3] = 0.6 - level/2
+  let previous = level
+  let k = k + 1
+end
+alter @vclk[pwl] = clock
+alter @vinp[pwl] = plus
+alter @vinn[pwl] = minus
+
+save v(outp) v(outn) v(xstage.p1e) v(xstage.p2)
+let stop = (slots[cycles-1] + 0.95)*period
+tran 0.1n $&stop 0 0.5n
+
+let p1e = v(xstage.p1e)
+let p2 = v(xstage.p2)
+set wr_singlescale
+set wr_vecnames
+wrdata settling.dat outp outn p1e p2
+.endc
+
+.end

@@ -1,0 +1,113 @@
+"""Whole-stage reconstruction error, output common mode and power."""
+
+import os
+
+import numpy as np
+
+import waveform
+
+COMPARATORS = 14
+LSB = 1.0 / 1024
+THRESHOLD_STEP = 31.25e-3
+DECISION_GUARD = 7e-3
+ZERO_BAND = 0.5e-3
+MOST_SETTLE_CYCLES = 10
+LEAST_CYCLES = 32
+VCM = 0.6
+
+
+def thresholds():
+    return np.array([(2 * j - 15) * THRESHOLD_STEP for j in range(1, COMPARATORS + 1)])
+
+
+def ideal_code(vin):
+    return int(np.sum(vin > thresholds())) - 7
+
+
+def code_from_flash(q, qb, half):
+    """Stage code from the comparator outputs, or None if one is undecided."""
+    ones = 0
+    for high, low in zip(q, qb):
+        if (high > half) == (low > half):
+            return None
+        ones += high > half
+    return int(ones) - 7
+
+
+def reconstruct(samples):
+    """Input-referred errors of an ideal back end sharing the reference.
+
+    samples holds one tuple a cycle: (vin, code, vres, vref). The back end
+    computes (code vref + vres) / 8. A code that differs from the ideal one
+    at an input more than 7 mV from every threshold is an error of the
+    flash, and no figure is given.
+    """
+    errors = []
+    for vin, code, vres, vref in samples:
+        if np.min(np.abs(vin - thresholds())) > DECISION_GUARD and code != ideal_code(vin):
+            raise waveform.MeasurementError(
+                f"code {code} at {vin * 1e3:.2f} mV, expected {ideal_code(vin)}")
+        errors.append((code * vref + vres) / 8.0 - vin)
+    return np.array(errors)
+
+
+def power(time, vdd, idd, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise waveform.MeasurementError("no samples in the power window")
+    energy = np.trapezoid(vdd[window] * idd[window], time[window])
+    return energy / (time[window][-1] - time[window][0])
+
+
+def measure(folder):
+    q_names = [f"q{j}" for j in range(1, COMPARATORS + 1)]
+    qb_names = [f"qb{j}" for j in range(1, COMPARATORS + 1)]
+    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd"]
+    table = waveform.read_table(os.path.join(folder, "stage.dat"), columns + q_names + qb_names)
+    time = table["time"]
+    half = 0.5 * float(np.max(table["vdd"]))
+    vin_wave = table["vinp"] - table["vinn"]
+
+    marks = waveform.cycles(time, table["p1e"], table["p2"])
+    cycles = []
+    for sample, _, hold in marks:
+        at = lambda name: waveform.value_at(time, table[name], hold)
+        code = code_from_flash([at(n) for n in q_names], [at(n) for n in qb_names], half)
+        if code is None:
+            raise waveform.MeasurementError(f"a comparator is undecided at {hold:.4g} s")
+        cycles.append({
+            "vin": waveform.value_at(time, vin_wave, sample),
+            "code": code,
+            "vres": at("outp") - at("outn"),
+            "vref": at("vrefp") - at("vrefn"),
+            "cm": 0.5 * (at("outp") + at("outn")),
+            "sample": sample,
+            "hold": hold,
+        })
+
+    settle = 0
+    while settle < len(cycles) and abs(cycles[settle]["vin"]) < ZERO_BAND:
+        settle += 1
+    if settle > MOST_SETTLE_CYCLES:
+        raise waveform.MeasurementError(f"{settle} cycles at zero input, at most {MOST_SETTLE_CYCLES}")
+    measured = cycles[settle:]
+    if len(measured) < LEAST_CYCLES:
+        raise waveform.MeasurementError(f"{len(measured)} measured cycles, at least {LEAST_CYCLES}")
+
+    with open(os.path.join(folder, "cm_trace.csv"), "w") as trace:
+        trace.write("cycle,hold_s,cm_v,code\n")
+        for number, cycle in enumerate(cycles):
+            trace.write(f"{number},{cycle['hold']:.6e},{cycle['cm']:.6f},{cycle['code']}\n")
+
+    errors = reconstruct([(c["vin"], c["code"], c["vres"], c["vref"]) for c in measured])
+    cm_error = max(abs(c["cm"] - VCM) for c in measured)
+    supply = power(time, table["vdd"], table["idd"], measured[0]["sample"], measured[-1]["hold"])
+    return {
+        "error_lsb": float(np.max(np.abs(errors)) / LSB),
+        "cm_error_mv": cm_error * 1e3,
+        "power_mw": supply * 1e3,
+    }
+
+
+if __name__ == "__main__":
+    waveform.main(measure)

@@ -1,0 +1,86 @@
+locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
+
+.param fclk=10e6 cycles=42 settle=10
+.csparam fclk={fclk}
+.csparam cycles={cycles}
+.csparam settle={settle}
+.csparam supply={vdd}
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/flash.spice
+.include $ROOT/spice/mdac.spice
+.include $ROOT/spice/stage.spice
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+xref vrefp vrefn vcm vcmi 0 reference_buffers
+
+vclk clk_source 0 pwl(0 0 1n 0)
+rclk clk_source clk 50
+vinp inp_source 0 pwl(0 0.6 1n 0.6)
+rinp inp_source vinp 50
+vinn inn_source 0 pwl(0 0.6 1n 0.6)
+rinn inn_source vinn 50
+
+xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
++ q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14
++ vdd 0 stage
+xload outp outn vcm next_stage
+
+.option method=gear
+
+.control
+* clock high in the first half of every cycle, input moving in mid-amplify
+let period = 1/fclk
+let edge = 0.5n
+let clock = 0*vector(8*cycles)
+let plus = 0*vector(4*cycles)
+let minus = 0*vector(4*cycles)
+let previous = 0
+let k = 0
+while k < cycles
+  let start = k*period
+  let clock[8*k] = start
+  let clock[8*k+2] = start + edge
+  let clock[8*k+3] = supply
+  let clock[8*k+4] = start + period/2
+  let clock[8*k+5] = supply
+  let clock[8*k+6] = start + period/2 + edge
+
+  let level = 0
+  if k ge settle
+    let level = -0.5 + (k - settle)/(cycles - settle - 1)
+  end
+  let change = start - period/4
+  if k eq 0
+    let change = 0
+  end
+  let plus[4*k] = change
+  let plus[4*k+1] = 0.6 + previous/2
+  let plus[4*k+2] = change + 1n
+  let plus[4*k+3] = 0.6 + level/2
+  let minus[4*k] = change
+  let minus[4*k+1] = 0.6 - previous/2
+  let minus[4*k+2] = change + 1n
+  let minus[4*k+3] = 0.6 - level/2
+  let previous = level
+  let k = k + 1
+end
+alter @vclk[pwl] = clock
+alter @vinp[pwl] = plus
+alter @vinn[pwl] = minus
+
+save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(xstage.p1e) v(xstage.p2)
+save v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7)
+save v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
+let stop = (cycles - 0.05)*period
+tran 0.1n $&stop 0 0.5n
+
+let p1e = v(xstage.p1e)
+let p2 = v(xstage.p2)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14
+.endc
+
+.end

@@ -1,0 +1,103 @@
+import os
+
+import numpy as np
+import pytest
+
+import stage
+import waveform
+
+LSB = 1 / 1024
+
+
+@pytest.mark.parametrize("vin, code", [
+    (0.0, 0), (0.03, 0), (0.032, 1), (-0.032, -1), (0.5, 7), (-0.5, -7), (0.40, 6), (0.41, 7),
+])
+def test_ideal_code(vin, code):
+    assert stage.ideal_code(vin) == code
+
+
+def test_code_counts_ones_and_refuses_undecided():
+    high, low = 1.2, 0.0
+    assert stage.code_from_flash([high] * 9 + [low] * 5, [low] * 9 + [high] * 5, 0.6) == 2
+    # a bubble still counts as its ones
+    assert stage.code_from_flash([low, high] + [low] * 12, [high, low] + [high] * 12, 0.6) == -6
+    assert stage.code_from_flash([low] * 14, [high] * 13 + [low], 0.6) is None
+    assert stage.code_from_flash([high] * 14, [high] + [low] * 13, 0.6) is None
+
+
+def test_reconstruction_uses_the_measured_reference():
+    vref = 0.498
+    samples = [(vin, stage.ideal_code(vin), 8 * vin - stage.ideal_code(vin) * vref, vref)
+               for vin in np.linspace(-0.5, 0.5, 32)]
+    assert np.max(np.abs(stage.reconstruct(samples))) < 1e-12
+
+
+def test_reconstruction_error_sign():
+    vin, vref = 0.1, 0.5
+    code = stage.ideal_code(vin)
+    errors = stage.reconstruct([(vin, code, 8 * vin - code * vref + 8e-3, vref)])
+    assert errors[0] == pytest.approx(1e-3)
+
+
+def test_wrong_code_near_a_threshold_is_an_error_not_a_refusal():
+    vin, vref = 0.0335, 0.5
+    errors = stage.reconstruct([(vin, 0, 8 * vin, vref)])
+    assert errors[0] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("case", ["stage_ramp.dat", "stage_ramp_reordered.dat"])
+def test_planted_errors_in_either_order(run_folder, case):
+    figures = stage.measure(run_folder(case, "stage.dat"))
+    assert figures["error_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["cm_error_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_power_up_trace_is_written(run_folder):
+    folder = run_folder("stage_ramp.dat", "stage.dat")
+    stage.measure(folder)
+    lines = open(os.path.join(folder, "cm_trace.csv")).read().splitlines()
+    assert lines[0] == "cycle,hold_s,cm_v,code"
+    assert len(lines) == 1 + 3 + 32
+
+
+def test_wrong_decision_far_from_thresholds_refuses(run_folder):
+    with pytest.raises(waveform.MeasurementError, match="expected"):
+        stage.measure(run_folder("stage_wrong_code.dat", "stage.dat"))
+
+
+def test_swapped_comparator_outputs_refuse(run_folder):
+    folder = run_folder("stage_ramp.dat", "stage.dat")
+    path = os.path.join(folder, "stage.dat")
+    lines = open(path).read().splitlines()
+    names = lines[1].split()
+    for j in range(1, 15):
+        high, low = names.index(f"q{j}"), names.index(f"qb{j}")
+        names[high], names[low] = f"qb{j}", f"q{j}"
+    lines[1] = " ".join(names)
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(waveform.MeasurementError, match="expected"):
+        stage.measure(folder)
+
+
+def test_too_many_settling_cycles_fail(run_folder):
+    with pytest.raises(waveform.MeasurementError, match="cycles at zero"):
+        stage.measure(run_folder("stage_long_settle.dat", "stage.dat"))
+
+
+def test_missing_column_fails(run_folder):
+    folder = run_folder("stage_ramp.dat", "stage.dat")
+    path = os.path.join(folder, "stage.dat")
+    text = open(path).read().replace(" idd ", " ibb ", 1)
+    open(path, "w").write(text)
+    with pytest.raises(waveform.MeasurementError, match="no column idd"):
+        stage.measure(folder)
+
+
+def test_short_run_fails(run_folder):
+    folder = run_folder("stage_ramp.dat", "stage.dat")
+    path = os.path.join(folder, "stage.dat")
+    lines = open(path).read().splitlines()
+    open(path, "w").write("\n".join(lines[:200]) + "\n")
+    with pytest.raises(waveform.MeasurementError, match="measured cycles"):
+        stage.measure(folder)
