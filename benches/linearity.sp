@@ -43,7 +43,7 @@ xload outp outn vcm next_stage
 * clock high in the first half of every cycle, input moving in mid-amplify
 let period = 1/fclk
 let edge = 0.5n
-let clock = 0*vector(8*cycles)
+let clock = 0*vector(8*cycles + 4)
 let plus = 0*vector(4*cycles)
 let minus = 0*vector(4*cycles)
 let previous = 0
@@ -76,12 +76,16 @@ while k < cycles
   let previous = level
   let k = k + 1
 end
+* a last clock edge ends the last amplify
+let clock[8*cycles] = cycles*period
+let clock[8*cycles+2] = cycles*period + edge
+let clock[8*cycles+3] = supply
 alter @vclk[pwl] = clock
 alter @vinp[pwl] = plus
 alter @vinn[pwl] = minus
 
 save v(vinp) v(vinn) v(outp) v(outn) v(p1e) v(p2)
-let stop = (cycles - 0.05)*period
+let stop = (cycles + 0.1)*period
 tran 0.1n $&stop 0 0.5n
 
 set wr_singlescale

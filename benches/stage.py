@@ -73,8 +73,6 @@ def measure(folder):
     for sample, _, hold in marks:
         at = lambda name: waveform.value_at(time, table[name], hold)
         code = code_from_flash([at(n) for n in q_names], [at(n) for n in qb_names], half)
-        if code is None:
-            raise waveform.MeasurementError(f"a comparator is undecided at {hold:.4g} s")
         cycles.append({
             "vin": waveform.value_at(time, vin_wave, sample),
             "code": code,
@@ -93,11 +91,15 @@ def measure(folder):
     measured = cycles[settle:]
     if len(measured) < LEAST_CYCLES:
         raise waveform.MeasurementError(f"{len(measured)} measured cycles, at least {LEAST_CYCLES}")
+    for cycle in measured:
+        if cycle["code"] is None:
+            raise waveform.MeasurementError(f"a comparator is undecided at {cycle['hold']:.4g} s")
 
     with open(os.path.join(folder, "cm_trace.csv"), "w") as trace:
         trace.write("cycle,hold_s,cm_v,code\n")
         for number, cycle in enumerate(cycles):
-            trace.write(f"{number},{cycle['hold']:.6e},{cycle['cm']:.6f},{cycle['code']}\n")
+            code = "undecided" if cycle["code"] is None else cycle["code"]
+            trace.write(f"{number},{cycle['hold']:.6e},{cycle['cm']:.6f},{code}\n")
 
     errors = reconstruct([(c["vin"], c["code"], c["vres"], c["vref"]) for c in measured])
     cm_error = max(abs(c["cm"] - VCM) for c in measured)

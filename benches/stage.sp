@@ -32,7 +32,7 @@ xload outp outn vcm next_stage
 * clock high in the first half of every cycle, input moving in mid-amplify
 let period = 1/fclk
 let edge = 0.5n
-let clock = 0*vector(8*cycles)
+let clock = 0*vector(8*cycles + 4)
 let plus = 0*vector(4*cycles)
 let minus = 0*vector(4*cycles)
 let previous = 0
@@ -65,6 +65,10 @@ while k < cycles
   let previous = level
   let k = k + 1
 end
+* a last clock edge ends the last amplify
+let clock[8*cycles] = cycles*period
+let clock[8*cycles+2] = cycles*period + edge
+let clock[8*cycles+3] = supply
 alter @vclk[pwl] = clock
 alter @vinp[pwl] = plus
 alter @vinn[pwl] = minus
@@ -72,7 +76,7 @@ alter @vinn[pwl] = minus
 save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(xstage.p1e) v(xstage.p2)
 save v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7)
 save v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
-let stop = (cycles - 0.05)*period
+let stop = (cycles + 0.1)*period
 tran 0.1n $&stop 0 0.5n
 
 let p1e = v(xstage.p1e)

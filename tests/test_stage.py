@@ -59,6 +59,8 @@ def test_power_up_trace_is_written(run_folder):
     lines = open(os.path.join(folder, "cm_trace.csv")).read().splitlines()
     assert lines[0] == "cycle,hold_s,cm_v,code"
     assert len(lines) == 1 + 3 + 32
+    # the first settling cycle was generated with its comparators undecided
+    assert lines[1].endswith(",undecided")
 
 
 def test_wrong_decision_far_from_thresholds_refuses(run_folder):
@@ -78,6 +80,11 @@ def test_swapped_comparator_outputs_refuse(run_folder):
     open(path, "w").write("\n".join(lines) + "\n")
     with pytest.raises(waveform.MeasurementError, match="expected"):
         stage.measure(folder)
+
+
+def test_undecided_comparator_in_a_measured_cycle_refuses(run_folder):
+    with pytest.raises(waveform.MeasurementError, match="undecided"):
+        stage.measure(run_folder("stage_undecided.dat", "stage.dat"))
 
 
 def test_too_many_settling_cycles_fail(run_folder):

@@ -88,11 +88,13 @@ def ideal_code(vin):
     return sum(vin > (2 * j - 15) * 31.25e-3 for j in range(1, 15)) - 7
 
 
-def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None):
+def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, undecided=()):
     """Settling cycles at zero, then a 32-level ramp through an ideal stage.
 
     planted maps a measured cycle to an input-referred error in LSB, and
-    cm_offsets maps a measured cycle to an output common-mode offset (V).
+    cm_offsets maps a measured cycle to an output common-mode offset (V),
+    and the comparators stay undecided in the cycles of undecided (the
+    settling cycles count from -settle).
     The references sit at 0.849 and 0.351 V, so a back end that takes
     Vref as 0.5 V errs.
     """
@@ -111,7 +113,7 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None):
         ones = code + 7
         for time, p1e, p2 in clocks(cycle * PERIOD):
             local = time - cycle * PERIOD
-            deciding = local > P1E_FALL
+            deciding = local > P1E_FALL and measured not in undecided
             amplifying = P2_RISE - EDGE < local < P2_FALL + EDGE and p2 > 0
             out = vres / 2 if amplifying else 0.0
             q = [VDD if deciding and j < ones else 0.0 for j in range(14)]
@@ -127,7 +129,8 @@ if __name__ == "__main__":
     linearity_case()
     settling_case("settling_three_steps.dat", [(0.5, 4e-9), (-0.5, 5e-9), (-0.25, 4.5e-9)])
     settling_case("settling_reordered.dat", [(-0.5, 5e-9), (-0.25, 4.5e-9), (0.5, 4e-9)])
-    stage_case("stage_ramp.dat", 3, {5: 0.3, 20: -0.4}, cm_offsets={7: 0.012, 25: -0.009})
+    stage_case("stage_ramp.dat", 3, {5: 0.3, 20: -0.4}, cm_offsets={7: 0.012, 25: -0.009}, undecided=(-3,))
     stage_case("stage_ramp_reordered.dat", 3, {5: -0.4, 20: 0.3}, cm_offsets={7: -0.009, 25: 0.012})
     stage_case("stage_wrong_code.dat", 3, {}, wrong_code_cycle=10)
     stage_case("stage_long_settle.dat", 11, {})
+    stage_case("stage_undecided.dat", 3, {}, undecided=(4,))

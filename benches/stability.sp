@@ -1,0 +1,188 @@
+ota loop phase margins with the amplify network, and the common-mode loop in both phases
+
+* supply and references
+Vsup vdd 0 {vdd}
+Vgnd vss 0 0
+Vcm vcmsrc 0 0.6
+Rcm vcmsrc vcm 2
+Ccm vcm 0 100p
+Vcmi vcmisrc 0 0.3
+Rcmi vcmisrc vcmi 2
+Ccmi vcmi 0 100p
+
+* static phases through 50 ohm
+Vhi hisrc 0 {vdd}
+Vlo losrc 0 0
+Rhi hisrc hi 50
+Rlo losrc lo 50
+
+XBIAS vbp vbpc vbnc vbn vctl vdd vss bias
+
+* amplify copy: ota and cmfb of the core, broken at the ota inputs and at cmc
+XOTA ginp ginn outp outn cmcota vbp vbpc vbnc vbn vdd vss ota
+XCMFB outp outn cmcfb vcm vctl lo hi hi lo vdd vss cmfb
+XCP1 ginp vss cparasitic c=5f
+XCP2 ginn vss cparasitic c=5f
+XCP3 outp vss cparasitic c=10f
+XCP4 outn vss cparasitic c=10f
+XCP5 cmcota vss cparasitic c=5f
+Vprobep xp ginn dc 0 ac 0
+Iprobep vss xp dc 0 ac 0
+Vproben xn ginp dc 0 ac 0
+Iproben vss xn dc 0 ac 0
+Vprobec cmcfb cmcota dc 0 ac 0
+Iprobec vss cmcfb dc 0 ac 0
+
+* flip caps, seven dac units at their references, switch and wire load on the summing nodes
+XCFP outp xp cap_cmim w=9.075u l=9.075u
+XCFN outn xn cap_cmim w=9.075u l=9.075u
+XU1P xp vcm cap_cmim w=9.075u l=9.075u
+XU2P xp vcm cap_cmim w=9.075u l=9.075u
+XU3P xp vcm cap_cmim w=9.075u l=9.075u
+XU4P xp vcm cap_cmim w=9.075u l=9.075u
+XU5P xp vcm cap_cmim w=9.075u l=9.075u
+XU6P xp vcm cap_cmim w=9.075u l=9.075u
+XU7P xp vcm cap_cmim w=9.075u l=9.075u
+XU1N xn vcm cap_cmim w=9.075u l=9.075u
+XU2N xn vcm cap_cmim w=9.075u l=9.075u
+XU3N xn vcm cap_cmim w=9.075u l=9.075u
+XU4N xn vcm cap_cmim w=9.075u l=9.075u
+XU5N xn vcm cap_cmim w=9.075u l=9.075u
+XU6N xn vcm cap_cmim w=9.075u l=9.075u
+XU7N xn vcm cap_cmim w=9.075u l=9.075u
+XCPXP xp vss cparasitic c=20f
+XCPXN xn vss cparasitic c=20f
+
+* next-stage sampler
+XCLP outp vcm cap_cmim w=16.3u l=16.3u
+XCLN outn vcm cap_cmim w=16.3u l=16.3u
+
+* sample copy: outputs shorted and unloaded, cs on vcm and vctl, inputs on vcmi
+XOTA1 vcmi vcmi outp1 outn1 cmcota1 vbp vbpc vbnc vbn vdd vss ota
+XCMFB1 outp1 outn1 cmcfb1 vcm vctl hi lo lo hi vdd vss cmfb
+XCP6 outp1 vss cparasitic c=10f
+XCP7 outn1 vss cparasitic c=10f
+XCP8 cmcota1 vss cparasitic c=5f
+XSHN outp1 hi outn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSHP outp1 lo outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Vprobe1 cmcfb1 cmcota1 dc 0 ac 0
+Iprobe1 vss cmcfb1 dc 0 ac 0
+
+* whole core at the same bias, amplify state, for the operating-point guard
+XCORE vcmi vcmi outp2 outn2 vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
+XCLP2 outp2 vcm cap_cmim w=16.3u l=16.3u
+XCLN2 outn2 vcm cap_cmim w=16.3u l=16.3u
+
+* bench-only dc paths, noiseless, to the levels the clocked circuit reaches
+* 10 Mohm, not more, because gate and off-switch leakage reach tens of pA
+Rxp xp vcmi 10meg noisy=0
+Rxn xn vcmi 10meg noisy=0
+Ecm1 cmhalf vctl outp vcm 0.5
+Ecm2 cmlevel cmhalf outn vcm 0.5
+Rcmc cmcota cmlevel 10meg noisy=0
+Ecm3 cmhalf1 vctl outp1 vcm 0.5
+Ecm4 cmlevel1 cmhalf1 outn1 vcm 0.5
+Rcmc1 cmcota1 cmlevel1 10meg noisy=0
+Ecm5 cmhalf2 vctl outp2 vcm 0.5
+Ecm6 cmlevel2 cmhalf2 outn2 vcm 0.5
+Rcmc2 xcore.cmc cmlevel2 10meg noisy=0
+
+.control
+save all
+op
+set refused = no
+foreach name outp outn outp1 outn1 outp2 outn2
+  let level = v($name)
+  echo "guard: $name $&level V"
+  if abs(level - 0.6) > 0.03
+    set refused = yes
+  end
+end
+foreach copy xota xota1 xcore.xota
+  foreach d xmt xm1 xm2 xm9 xm10 xm11 xm12 xf1 xf2 xf3 xf4 xf5 xf6 xb4 xb5 xb9 xb10
+    let margin = @n.{$copy}.{$d}.nsg13_lv_pmos[vds] - @n.{$copy}.{$d}.nsg13_lv_pmos[vdss]
+    if margin < 0.02
+      echo "guard: $copy $d saturation margin $&margin V"
+      set refused = yes
+    end
+  end
+  foreach d xm3 xm4 xm5 xm6 xm7 xm8 xb1 xb2 xb3 xb6 xb7 xb8
+    let margin = @n.{$copy}.{$d}.nsg13_lv_nmos[vds] - @n.{$copy}.{$d}.nsg13_lv_nmos[vdss]
+    if margin < 0.02
+      echo "guard: $copy $d saturation margin $&margin V"
+      set refused = yes
+    end
+  end
+end
+
+* tian's two injections, odd mode for the differential loop
+alter vprobep acmag = 1
+alter vproben acmag = -1
+ac dec 40 1k 10g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = -1
+ac dec 40 1k 10g
+alter iprobep acmag = 0
+alter iproben acmag = 0
+let dvv = (ac1.v(xp) - ac1.v(xn)) / 2
+let dvi = (ac1.i(vprobep) - ac1.i(vproben)) / 2
+let div = (v(xp) - v(xn)) / 2
+let dii = (i(vprobep) - i(vproben)) / 2
+let loopdm = -1 / (1 - 1 / (2 * (dvi * div - dii * dvv) + dvv + dii))
+
+* common mode, amplify and sample copies together
+alter vprobec acmag = 1
+alter vprobe1 acmag = 1
+ac dec 40 1k 10g
+alter vprobec acmag = 0
+alter vprobe1 acmag = 0
+alter iprobec acmag = 1
+alter iprobe1 acmag = 1
+ac dec 40 1k 10g
+let loopcm = -1 / (1 - 1 / (2 * (ac3.i(vprobec) * v(cmcfb) - i(vprobec) * ac3.v(cmcfb)) + ac3.v(cmcfb) + i(vprobec)))
+let loopcm1 = -1 / (1 - 1 / (2 * (ac3.i(vprobe1) * v(cmcfb1) - i(vprobe1) * ac3.v(cmcfb1)) + ac3.v(cmcfb1) + i(vprobe1)))
+
+* phase margins at the first unity crossing
+set margins = ( )
+foreach name ac2.loopdm ac4.loopcm ac4.loopcm1
+  let gain = mag($name)
+  let phase = 180 / pi * cph($name)
+  let count = length(gain)
+  let k = 1
+  let found = 0
+  while k < count
+    if found = 0
+      if gain[k] < 1
+        if gain[k-1] >= 1
+          let pm = 180 + phase[k-1] + (phase[k] - phase[k-1]) * (1 - gain[k-1]) / (gain[k] - gain[k-1])
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if found = 0
+    echo "guard: $name has no unity crossing"
+    set refused = yes
+    let pm = 0
+  end
+  let dc = gain[0]
+  echo "loop $name low-frequency gain $&dc, margin $&pm deg"
+  set margins = ( $margins "$&pm" )
+end
+
+if $refused eq no
+  echo "phase_margin_deg = $margins[1]"
+  let cmworst = $margins[2]
+  if $margins[3] < cmworst
+    let cmworst = $margins[3]
+  end
+  echo "cm_phase_margin_deg = $&cmworst"
+else
+  echo "guard: operating point refused, no figure"
+end
+.endc
+
+.end

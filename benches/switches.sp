@@ -1,0 +1,133 @@
+dac unit switches, tracking and reference settling
+.param fclk=10e6
+* floating nodes of stacked gates stop the operating point at ss and 0 C,
+* so every node gets 1 tohm to ground
+.option rshunt=1e12
+.param period={1/fclk}
+.csparam fclock={fclk}
+.csparam supply={vdd}
+
+* supply and clock, starting in p1
+vdd vdd 0 {vdd}
+vclk clksrc 0 pulse({vdd} 0 {0.5*period} 0.5n 0.5n {0.5*period-0.5n} {period})
+rclk clksrc clk 50
+xclock clk p1 p1b p1e p2 p2b lat vdd 0 clockgen
+
+* reference buffers
+vrefpsrc vrefpbuf 0 0.85
+rrefp vrefpbuf vrefp 2
+crefp vrefp 0 100p
+vrefnsrc vrefnbuf 0 0.35
+rrefn vrefnbuf vrefn 2
+crefn vrefn 0 100p
+vcmsrc vcmbuf 0 0.6
+rcm vcmbuf vcm 2
+ccm vcm 0 100p
+vcmisrc vcmibuf 0 0.3
+rcmi vcmibuf vcmi 2
+ccmi vcmi 0 100p
+
+* comparator outputs, decided 1 ns after clk falls and reset after clk rises
+* cycle 1 all high (up), cycle 2 all low (dn), cycle 3 upper high and lower low (mid)
+vqupper qupsrc 0 pwl(0 0 {0.5*period+1n} 0 {0.5*period+1.5n} {vdd} {period+1.5n} {vdd} {period+2n} 0
++ {2.5*period+1n} 0 {2.5*period+1.5n} {vdd} {3*period+1.5n} {vdd} {3*period+2n} 0)
+vqbupper qbupsrc 0 pwl(0 0 {1.5*period+1n} 0 {1.5*period+1.5n} {vdd} {2*period+1.5n} {vdd} {2*period+2n} 0)
+vqlower qlosrc 0 pwl(0 0 {0.5*period+1n} 0 {0.5*period+1.5n} {vdd} {period+1.5n} {vdd} {period+2n} 0)
+vqblower qblosrc 0 pwl(0 0 {1.5*period+1n} 0 {1.5*period+1.5n} {vdd} {2*period+1.5n} {vdd} {2*period+2n} 0
++ {2.5*period+1n} 0 {2.5*period+1.5n} {vdd} {3*period+1.5n} {vdd} {3*period+2n} 0)
+rqup qupsrc qup 50
+rqbup qbupsrc qbup 50
+rqlo qlosrc qlo 50
+rqblo qblosrc qblo 50
+xlogic qlo qblo qlo qblo qlo qblo qlo qblo qlo qblo qlo qblo qlo qblo
++ qup qbup qup qbup qup qbup qup qbup qup qbup qup qbup qup qbup p2
++ up1 upb1 dn1 dnb1 mid1 midb1 up2 upb2 dn2 dnb2 mid2 midb2 up3 upb3 dn3 dnb3 mid3 midb3 up4 upb4 dn4 dnb4 mid4 midb4
++ up5 upb5 dn5 dnb5 mid5 midb5 up6 upb6 dn6 dnb6 mid6 midb6 up7 upb7 dn7 dnb7 mid7 midb7 vdd 0 dac_logic
+
+* tracked input, full scale, stepping to the other end as p1 of cycle 2 starts
+vinpsrc inpsrc 0 pwl(0 0.85 {period+1.5n} 0.85 {period+2n} 0.35)
+vinnsrc innsrc 0 pwl(0 0.35 {period+1.5n} 0.35 {period+2n} 0.85)
+rinp inpsrc vinp 50
+rinn innsrc vinn 50
+
+* the sixteen capacitors on the input line
+xu1 vinp vinn xp xn vrefp vrefn vcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd 0 dac_unit
+xu2 vinp vinn xp xn vrefp vrefn vcm p1 p1b up2 upb2 dn2 dnb2 mid2 midb2 vdd 0 dac_unit
+xu3 vinp vinn xp xn vrefp vrefn vcm p1 p1b up3 upb3 dn3 dnb3 mid3 midb3 vdd 0 dac_unit
+xu4 vinp vinn xp xn vrefp vrefn vcm p1 p1b up4 upb4 dn4 dnb4 mid4 midb4 vdd 0 dac_unit
+xu5 vinp vinn xp xn vrefp vrefn vcm p1 p1b up5 upb5 dn5 dnb5 mid5 midb5 vdd 0 dac_unit
+xu6 vinp vinn xp xn vrefp vrefn vcm p1 p1b up6 upb6 dn6 dnb6 mid6 midb6 vdd 0 dac_unit
+xu7 vinp vinn xp xn vrefp vrefn vcm p1 p1b up7 upb7 dn7 dnb7 mid7 midb7 vdd 0 dac_unit
+xflip vinp vinn xp xn outp outn p1 p1b p2 p2b vdd 0 flip_unit
+xvg xp xn vcmi p1e 0 vg_switch
+cop outp vcm 0.4p
+con outn vcm 0.4p
+rop outp vcm 1g
+ron outn vcm 1g
+
+* summing node wires and the ota input
+xwxp xp 0 cparasitic c=60f
+xwxn xn 0 cparasitic c=60f
+xwinp vinp 0 cparasitic c=20f
+xwinn vinn 0 cparasitic c=20f
+
+* unit with its top plates held, for the reference switch resistance
+* cycle 1 samples the far end of each reference, cycle 3 samples both sides below vcm
+vrinp rinpsrc 0 pwl(0 0.35 {period+1.5n} 0.35 {period+2n} 0.85 {2*period+1.5n} 0.85 {2*period+2n} 0.35)
+vrinn rinnsrc 0 pwl(0 0.85 {period+1.5n} 0.85 {period+2n} 0.35 {2*period+1.5n} 0.35)
+rrinp rinpsrc rinp 50
+rrinn rinnsrc rinn 50
+vsensep vrefp rvrefp 0
+vsensen vrefn rvrefn 0
+vsensec vcm rvcm 0
+xr rinp rinn vcmi vcmi rvrefp rvrefn rvcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd 0 dac_unit
+
+.control
+save v(p1e) v(p2) v(inpsrc) v(innsrc) v(xp) v(xn) v(xu1.bp) v(xu1.bn) v(xflip.fp) v(xflip.fn)
++ v(rvrefp) v(rvrefn) v(rvcm) v(xr.bp) v(xr.bn) i(vsensep) i(vsensen) i(vsensec)
+let period = 1/fclock
+let stop = 3.2*period
+tran 50p $&stop
+let half = supply/2
+
+* sampled input error at the p1e fall of cycle 2
+let vin = v(inpsrc) - v(innsrc)
+let unit = v(xu1.bp) - v(xp) - v(xu1.bn) + v(xn)
+let flip = v(xflip.fp) - v(xp) - v(xflip.fn) + v(xn)
+meas tran sample when v(p1e)=$&half fall=2 > /dev/null
+meas tran insample find vin at=$&sample > /dev/null
+meas tran unitsample find unit at=$&sample > /dev/null
+meas tran flipsample find flip at=$&sample > /dev/null
+let track = 1e3*max(abs(insample - unitsample), abs(insample - flipsample))
+
+* reference switches 10 mV short of their level: up in cycle 1, dn in cycle 2, mid in cycle 3
+let start1 = 0.5*period
+let start2 = 1.5*period
+let start3 = 2.5*period
+let uprefp = v(rvrefp) - v(xr.bp)
+let uprefn = v(xr.bn) - v(rvrefn)
+let dnrefn = v(xr.bp) - v(rvrefn)
+let dnrefp = v(rvrefp) - v(xr.bn)
+let midcm = v(rvcm) - v(xr.bp)
+let isensep = i(vsensep)
+let isensen = i(vsensen)
+let isensec = i(vsensec)
+meas tran tup when uprefp=0.01 td=$&start1 fall=1 > /dev/null
+meas tran iup find isensep at=$&tup > /dev/null
+meas tran tupn when uprefn=0.01 td=$&start1 fall=1 > /dev/null
+meas tran iupn find isensen at=$&tupn > /dev/null
+meas tran tdn when dnrefn=0.01 td=$&start2 fall=1 > /dev/null
+meas tran idn find isensen at=$&tdn > /dev/null
+meas tran tdnn when dnrefp=0.01 td=$&start2 fall=1 > /dev/null
+meas tran idnn find isensep at=$&tdnn > /dev/null
+meas tran tmid when midcm=0.01 td=$&start3 fall=1 > /dev/null
+meas tran imid find isensec at=$&tmid > /dev/null
+let ronp = max(0.01/abs(iup), 0.01/abs(idnn))
+let ronn = max(0.01/abs(iupn), 0.01/abs(idn))
+let ronc = 0.02/abs(imid)
+let ron = max(max(ronp, ronn), ronc)
+
+echo "track_error_mv = $&track"
+echo "ref_ron_ohm = $&ron"
+.endc
+.end

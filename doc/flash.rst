@@ -1,0 +1,123 @@
+Flash
+=====
+
+The flash resolves the 3.5-bit stage code. Fourteen identical dynamic comparators (``spice/comparator.spice``) sit on one resistor ladder (``spice/ladder.spice``), and ``spice/flash.spice`` connects them. Every comparator latches on the rising edge of ``lat``, which is the complement of p1e, so the flash decides at the instant the MDAC samples.
+
+Ladder
+------
+
+The ladder is 32 equal rppd segments between vrefp and vrefn. Each segment is about 100 ohm, so the ladder draws 156 uA from the references at 0.5 V. Taps are numbered by segment, with t0 at vrefn and t32 at vrefp. The odd taps t3 to t29 are brought out, and t(16 + m) sits m x 15.625 mV above the 0.6 V common mode.
+
+Every tap that feeds a comparator carries a 1 pF cap_cmim to vss. A comparator draws a burst of charge from its reference gates as it starts to integrate. The tap resistance is up to 800 ohm (t15, t17), and without the capacitor that burst moves the tap by tens of mV while the decision is being made.
+
+Comparator
+----------
+
+The comparator weighs (inp - inn) - (refp - refn). Comparator j takes refp = t(16 + m) and refn = t(16 - m) with m = 2j - 15, so its threshold is m x 31.25 mV.
+
+Its first stage is a StrongARM latch with two NMOS input pairs. Each pair has its own tail. One pair compares inp with refp and the other compares refn with inn, and both pairs drive the same two integrating nodes. At any threshold each pair therefore sees only half of (Vin - threshold), and the pair gains set the offset but never the threshold. At the outer thresholds (comparator 14 at +406.25 mV) one pair sits at a 0.803 V common mode and the other at 0.397 V. Because the tails are separate, the low pair still conducts (about 4 uA per device at ss, 0 C) and adds its gain to the decision.
+
+The tails are deliberately weak (0.5 um by 1 um). A fast tail pulls the pair sources down within tens of ps, and the gate current that this causes through the 50 ohm input source moved the outer thresholds outward by more than 7 mV in the flash testbench. With slow tails the integration lasts longer, the kickback is spread over the decision, and the latch offset is divided by a larger first-stage gain.
+
+A cross-coupled NOR pair follows the latch. While ``lat`` is low both latch outputs are precharged high, so q and qb are both low. The first latch output to fall sets its side and locks out the other, so exactly one of q and qb rises once the comparator has decided, and both return low when ``lat`` falls.
+
+.. list-table:: Comparator ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - stage input
+   * - refp, refn
+     - input
+     - ladder taps t(16 + m), t(16 - m)
+   * - lat
+     - input
+     - low resets, rising edge decides
+   * - q, qb
+     - output
+     - q high when (inp - inn) > (refp - refn), both low until decided
+   * - vdd, vss
+     - supply
+     - 1.2 V, ground
+
+.. list-table:: Comparator devices
+   :header-rows: 1
+
+   * - Devices
+     - Size
+     - Reason
+   * - input pairs XM1 to XM4
+     - sg13_lv_nmos 6 um / 1 um, 2 fingers
+     - 6 um2 a device for about 2.3 mV threshold sigma per pair
+   * - tails XM5, XM6
+     - sg13_lv_nmos 0.5 um / 1 um
+     - slow source pull-down, less kickback and more first-stage gain
+   * - latch XM7 to XM10
+     - lv NMOS and PMOS 2 um / 0.2 um
+     - longer than minimum for matching
+   * - precharge XM11 to XM14
+     - sg13_lv_pmos 1 um / 0.13 um
+     - reset within the 50 ns low phase of lat
+   * - set-reset stage
+     - two sg13g2_nor2_1
+     - both outputs low until decided, then exactly one high
+   * - ladder segment
+     - rppd 4 um / 1.27 um
+     - 100 ohm, wide for matching and small end resistance
+   * - tap decoupling
+     - cap_cmim 25.8 um x 25.8 um
+     - 1 pF, holds the tap through the decision
+
+Results
+-------
+
+All figures are from the schematic with estimated wire loads. The comparator testbench (``benches/comparator.sp``) runs comparators 14 and 8 on a real ladder with references through 2 ohm and 100 pF, inputs through 50 ohm, and ``lat`` from a kit buffer. Each trip point is found by three pairs of rising and falling ramps of one decision per clock, the last at 0.1 mV a clock. The offset is the mean of the rising and falling trips less the nominal threshold.
+
+.. list-table:: Comparator offset, ``benches/comparator.sp``
+   :header-rows: 1
+
+   * - Case
+     - Comparator 14 (outer)
+     - Comparator 8 (centre)
+   * - tt, nominal
+     - -1.8 mV
+     - -0.15 mV
+   * - ss, nominal
+     - -1.7 mV
+     - -0.10 mV
+   * - ff, nominal
+     - -1.7 mV
+     - -0.15 mV
+   * - tt, 30 mismatch samples, mean
+     - -0.55 mV
+     - -1.26 mV
+   * - tt, 30 mismatch samples, sigma
+     - 4.05 mV
+     - 3.78 mV
+
+The rising and falling trips agree within the 0.1 mV resolution of the last ramp, so the hysteresis is not resolved. The specification's limit on the offset sigma is 8 mV.
+
+The flash testbench (``benches/flash.sp``) runs the whole flash with its own ladder and drives the input 7 mV above and 7 mV below every threshold, one level a clock, alternating between the two ends of the range. Every comparator is read 10 ns after each latch edge, and any comparator that is undecided or on the wrong side counts as a wrong decision. The last level is 1 mV above the threshold of comparator 8, and the decision time is measured there from ``lat`` rising to q rising. The power is that of the 14 comparators from vdd, without the clock buffer and the reference current.
+
+.. list-table:: Flash, ``benches/flash.sp``
+   :header-rows: 1
+
+   * - Corner
+     - Wrong decisions (of 392)
+     - Decision time at 1 mV
+     - Power at 10 MHz
+   * - tt, 1.2 V, 27 C
+     - 0
+     - 1.59 ns
+     - 31 uW
+   * - ss, 1.14 V, 0 C
+     - 0
+     - 2.07 ns
+     - 26 uW
+   * - ff, 1.26 V, 85 C
+     - 0
+     - 1.42 ns
+     - 39 uW

@@ -1,0 +1,260 @@
+Switches, clocks and reference selects
+======================================
+
+The residue amplifier samples the input on the bottom plates of sixteen 125 fF
+``cap_cmim`` capacitors a side, seven ``dac_unit`` pairs for Cs and one
+``flip_unit`` pair for Cf. The top plates face the OTA inputs and are held at
+vcmi by ``vg_switch`` while p1e is high. When p1e falls the top plates float and
+the charge is fixed, so the later opening of the bottom-plate switches on p1
+injects no signal-dependent charge. In p2 each ``dac_unit`` connects its bottom
+plates to vrefp, vrefn or vcm as selected by ``dac_logic``, and ``flip_unit``
+connects Cf to the outputs. ``clockgen`` derives every phase from the 10 MHz
+clock. The ``mdac`` level contains these blocks with ``core`` and ``bias``.
+
+Devices
+-------
+
+Every device is a 1.2 V ``sg13_lv`` transistor of 0.13 um length. The p side is
+listed; the n side is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Size
+     - Reason
+   * - dac_unit, flip_unit
+     - sampling NMOS (p1)
+     - 2 um
+     - carries the lower half of the 0.35 to 0.85 V input range
+   * - dac_unit, flip_unit
+     - sampling PMOS (p1b), well on vdd
+     - 6 um, 2 fingers
+     - about 6 kohm at mid-rail at ss, a 0.8 ns track time constant with 125 fF
+   * - dac_unit
+     - vrefp switch PMOS (upb, dnb on the n side), well on vrefp
+     - 12 um, 4 fingers
+     - no body effect at 0.85 V, 300 ohm at tt
+   * - dac_unit
+     - vrefn switch NMOS (dn, up on the n side)
+     - 8 um, 4 fingers
+     - 200 ohm at 0.35 V at tt
+   * - dac_unit
+     - vcm switch PMOS (midb), well on vcm
+     - 24 um, 8 fingers
+     - mid-rail is the weakest level, and the well on vcm halves the resistance there
+   * - dac_unit
+     - vcm switch NMOS (mid)
+     - 4 um, 2 fingers
+     - helps at tt and ff only, because its threshold with body effect reaches 0.55 V at ss
+   * - flip_unit
+     - flip PMOS (p2b), well on the output
+     - 24 um, 6 fingers
+     - about 700 ohm at mid-rail at ss, 90 ps with Cf
+   * - flip_unit
+     - flip NMOS (p2)
+     - 4 um, 2 fingers
+     - carries the lower output swing
+   * - flip_unit
+     - output short (p1, p1b)
+     - 2 um NMOS, 6 um PMOS
+     - clears a 0.5 V residue well within p1
+   * - vg_switch
+     - top-plate NMOS (p1e)
+     - 2 um
+     - about 1.1 kohm at 0.3 V at ss, a 1.3 ns time constant on 1.15 pF, and a
+       small junction on the summing node
+
+The PMOS wells of the vrefp, vcm and flip switches are tied to the reference or
+output side, so those devices need wells of their own in layout. A bottom plate
+that sits up to 0.25 V above the vcm well in p1 forward-biases that junction
+slightly, which is harmless at these areas.
+
+The summing node carries, a side, 1 fF of local wiring in each of the eight
+units, 20 fF of routing at the ``mdac`` level and the drain junction of one
+2 um NMOS, about 30 fF before the OTA input capacitance is added.
+
+Phases
+------
+
+``clockgen`` is built from kit standard cells. A cross-coupled pair of NOR gates
+makes the two phases, and each NOR is released by the far phase's driven output
+through a chain of delay cells, so the gaps hold with the real loads. p1e is
+taken ahead of one delay cell on the p1 path, so it falls before p1. lat is the
+complement of p1e and drives the fourteen comparators. The drivers are
+``inv_8`` and ``buf_8`` cells.
+
+The table gives the edges at tt as simulated with the real switch loads, a
+model of the comparator and CMFB gate loads, and the estimated lines, at
+vdd/2, from p1 rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - p1e rises, lat falls
+     - -0.45
+   * - p1 rises
+     - 0
+   * - p1e falls, lat rises (sampling instant)
+     - 48.48
+   * - p1 falls
+     - 48.94
+   * - p2 rises
+     - 50.41
+   * - p2 falls
+     - 98.53
+   * - p1e rises
+     - 99.55
+   * - p1 rises
+     - 100.00
+
+p1 rises 1.77 ns after the clock's rising edge and p1e falls 0.25 ns after its
+falling edge. Both gaps between p1 and p2 are 1.47 ns at tt, and p1e rises
+1.02 ns after p2 falls, so the top plates never reach vcmi while the residue is
+being held.
+
+The testbench ``clockgen`` prints the smaller of the two gaps
+(nonoverlap_ns), the lead of p1e over p1 (early_ns), the widths of p1 and p2,
+the change of the gaps from one period to the next (drift_ps), the worst skew
+of p1b, p2b and lat against their phases (skew_ps) and the supply power of the
+generator and its loads (power_uw).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nonoverlap_ns
+     - early_ns
+     - p1_ns
+     - p2_ns
+     - power_uw
+   * - tt
+     - 1.47
+     - 0.46
+     - 48.94
+     - 48.12
+     - 17.8
+   * - ss
+     - 1.86
+     - 0.58
+     - 48.65
+     - 47.63
+     - 15.6
+   * - ff
+     - 1.26
+     - 0.40
+     - 49.09
+     - 48.38
+     - 21.3
+
+Reference selects
+-----------------
+
+Unit i (1 to 7) of ``dac_logic`` takes comparators a = 7 + i and b = 8 - i.
+The selects are asserted only while p2 is high, and only from decided
+comparators, so an undecided comparator (q and qb both low) leaves its unit's
+bottom plates floating. up, dn and mid drive NMOS gates and upb, dnb and midb
+drive PMOS gates. The three selects are exclusive by construction, and a bubble
+gives mid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator a
+     - Comparator b
+     - Select
+     - p-side bottom plate
+     - n-side bottom plate
+   * - high
+     - high
+     - up
+     - vrefp
+     - vrefn
+   * - low
+     - low
+     - dn
+     - vrefn
+     - vrefp
+   * - high
+     - low
+     - mid
+     - vcm
+     - vcm
+   * - low
+     - high
+     - mid
+     - vcm
+     - vcm
+   * - undecided
+     - any
+     - none
+     - floating
+     - floating
+   * - any
+     - undecided
+     - none
+     - floating
+     - floating
+
+Each unit uses a NAND3 for upb and dnb with an inverter for up and dn, and an
+AOI22 feeding a NAND2B for midb with an inverter for mid.
+
+Results
+-------
+
+All figures come from the schematic with estimated wire loads.
+
+The testbench ``switches`` drives seven ``dac_unit`` instances and the
+``flip_unit`` from 50 ohm sources, with the real clocks and selects. The input
+steps from one end of full scale to the other as p1 starts, after a cycle that
+left the bottom plates on the opposite references, and track_error_mv is the
+worst differential error of the charge held at the p1e fall. A further
+``dac_unit`` with its top plates held at vcmi is switched to up, dn and mid in
+turn, and ref_ron_ohm is the worst ratio of the voltage across a reference
+switch to its current when 10 mV remain.
+
+The testbench ``dac_logic`` loads the selects with seven real units and drives
+the fourteen comparator outputs through 50 ohm with 0.5 ns edges. Ten cases
+cover every unit in the four decided states with both comparators in time,
+the same four states with one comparator deciding 4 ns into p2, and undecided
+comparators. Every select is checked in p1, in p2 before and after the late
+decisions, and after p2. errors counts the wrong levels, and connect_ns is the
+worst time from p2 rising, or from the late decision, to the select and its
+complement crossing vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - switches
+     - track_error_mv
+     - 0.019
+     - 0.026
+     - 0.018
+   * - switches
+     - ref_ron_ohm
+     - 361
+     - 818
+     - 239
+   * - dac_logic
+     - errors
+     - 0
+     - 0
+     - 0
+   * - dac_logic
+     - connect_ns
+     - 0.46
+     - 0.62
+     - 0.36
+
+The vcm switch sets ref_ron_ohm at tt (vrefp 298 ohm, vrefn 203 ohm, vcm
+361 ohm), and its DC resistance of about 700 ohm at ss makes it the worst there
+too. At ss the figure is about twice the 400 ohm aim, which adds about 0.1 ns in series with each 125 fF unit that
+selects mid.

@@ -1,0 +1,34 @@
+.subckt dac_unit vinp vinn xp xn vrefp vrefn vcm p1 p1b up upb dn dnb mid midb vdd vss
+
+* p-side capacitor
+xcp xp bp cap_cmim w=9.075u l=9.075u
+
+* p-side sampling gate
+xsnp vinp p1 bp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xspp vinp p1b bp vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u $ 38 kohm um at 0.6 V and ss, so 6u keeps tau near 0.8 ns there
+
+* p-side references
+xrpp bp upb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u $ well on vrefp, 350 ohm at ss
+xrnp bp dn vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.16p as=1.74p pd=9.16u ps=13.74u $ 370 ohm at 0.35 V and ss
+xrcp bp midb vcm vcm sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u $ well on vcm halves ron at mid-rail, still about 800 ohm at ss
+xrcnp bp mid vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u $ helps at tt and ff only
+
+* n-side capacitor
+xcn xn bn cap_cmim w=9.075u l=9.075u
+
+* n-side sampling gate
+xsnn vinn p1 bn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xspn vinn p1b bn vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+
+* n-side references, crossed
+xrpn bn dnb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+xrnn bn up vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.16p as=1.74p pd=9.16u ps=13.74u
+xrcn bn midb vcm vcm sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u
+xrcnn bn mid vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
+
+* local wiring
+xwbp bp vss cparasitic c=4f
+xwbn bn vss cparasitic c=4f
+xwxp xp vss cparasitic c=1f
+xwxn xn vss cparasitic c=1f
+.ends
