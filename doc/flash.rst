@@ -100,7 +100,9 @@ All figures are from the schematic with estimated wire loads. The comparator tes
 
 The rising and falling trips agree within the 0.1 mV resolution of the last ramp, so the hysteresis is not resolved. The specification's limit on the offset sigma is 8 mV.
 
-The flash testbench (``benches/flash.sp``) runs the whole flash with its own ladder and drives the input 7 mV above and 7 mV below every threshold, one level a clock, alternating between the two ends of the range. Every comparator is read 10 ns after each latch edge, and any comparator that is undecided or on the wrong side counts as a wrong decision. The last level is 1 mV above the threshold of comparator 8, and the decision time is measured there from ``lat`` rising to q rising. The power is that of the 14 comparators from vdd, without the clock buffer and the reference current.
+The flash testbench (``benches/flash.sp``) runs the whole flash with its own ladder and drives the input 7 mV above and 7 mV below every threshold, one level a clock, alternating between the two ends of the range. Every comparator is read 10 ns after each latch edge, and any comparator that is undecided or on the wrong side counts as a wrong decision. The last level is 1 mV above the threshold of comparator 8, and the decision time is measured there from ``lat`` rising to q rising. The power is that of the 14 comparators from vdd, without the phase generator and the reference current. ``lat`` comes from the stage's own ``clockgen``, whose other phases carry lumped estimates of the switch gates that they drive in the stage.
+
+The ladder, the flash level and the input sources of this testbench (``benches/flash_drive.spice``) are regular netlists typed out by ``tools/flash_netlists.py``, and each says so in its first line.
 
 .. list-table:: Flash, ``benches/flash.sp``
    :header-rows: 1

@@ -24,10 +24,10 @@ XM12 srcp vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ad=18.24p as=19.44p pd=105
 * cascode boosters
 * each holds its folding node at vbnc and drives the cascode gate, because the nmos cascode alone gives about 50 dB
 * pmos followers lift the folding node by a vsg so that an nmos pair can compare it below the cascode gate
-XF1 shiftn foldn vss shiftn sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XF2 shiftn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XF3 shiftp foldp vss shiftp sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XF4 shiftp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XF1 shiftn foldn vss shiftn sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 16 uA halves the follower noise, which the folding-node conductance passes to the output
+XF2 shiftn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 16 uA at the density of xf6, so shiftn and shiftr sit at one level
+XF3 shiftp foldp vss shiftp sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as xf1
+XF4 shiftp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as xf2
 XF5 shiftr vbnc vss shiftr sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XF6 shiftr vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB1 boostn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -40,6 +40,10 @@ XB7 gatep shiftp boostp vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17
 XB8 mirrorp shiftr boostp vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XB9 mirrorp mirrorp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB10 gatep mirrorp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* output load
+XCL1 outp vss cap_cmim w=8.11u l=8.11u $ 100 ff narrows the noise bandwidth, which settling at 10 MS/s does not need
+XCL2 outn vss cap_cmim w=8.11u l=8.11u $ 100 ff, as xcl1
 
 * wire loads
 XCP1 foldp vss cparasitic c=3f

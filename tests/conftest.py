@@ -18,3 +18,19 @@ def run_folder(tmp_path):
         return str(tmp_path)
 
     return place
+
+
+@pytest.fixture
+def edited_case(run_folder):
+    """A run folder holding a case whose lines have passed through edit."""
+
+    def place(case, name, edit):
+        folder = run_folder(case, name)
+        path = os.path.join(folder, name)
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        with open(path, "w") as handle:
+            handle.write("\n".join(edit(lines)) + "\n")
+        return folder
+
+    return place

@@ -57,21 +57,18 @@ def test_bench_record_sampled_at_the_right_edges(run_folder):
     assert figures["gain_error_pct"] == pytest.approx(0, abs=1e-3)
 
 
-def test_garbled_record_fails(run_folder):
-    folder = run_folder("linearity_bump.dat", "linearity.dat")
-    path = os.path.join(folder, "linearity.dat")
-    lines = open(path).read().splitlines()
-    lines[40] = lines[40].replace("e-0", "e-0x", 1)
-    open(path, "w").write("\n".join(lines) + "\n")
+def garble(lines):
+    return lines[:40] + [lines[40].replace("e-0", "e-0x", 1)] + lines[41:]
+
+
+def test_garbled_record_fails(edited_case):
+    folder = edited_case("linearity_bump.dat", "linearity.dat", garble)
     with pytest.raises(waveform.MeasurementError, match="not a number"):
         linearity.measure(folder)
 
 
-def test_truncated_record_fails(run_folder):
-    folder = run_folder("linearity_bump.dat", "linearity.dat")
-    path = os.path.join(folder, "linearity.dat")
-    lines = open(path).read().splitlines()
-    open(path, "w").write("\n".join(lines[:120]) + "\n")
+def test_truncated_record_fails(edited_case):
+    folder = edited_case("linearity_bump.dat", "linearity.dat", lambda lines: lines[:120])
     with pytest.raises(waveform.MeasurementError, match="input levels"):
         linearity.measure(folder)
 

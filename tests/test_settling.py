@@ -63,10 +63,8 @@ def test_missing_record_fails(tmp_path):
         settling.measure(str(tmp_path))
 
 
-def test_garbled_record_fails(run_folder):
-    folder = run_folder("settling_three_steps.dat", "settling.dat")
-    path = os.path.join(folder, "settling.dat")
-    text = open(path).read().replace("\n", "\n1e-9 2\n", 1)
-    open(path, "w").write(text)
-    with pytest.raises(waveform.MeasurementError):
+def test_garbled_record_fails(edited_case):
+    folder = edited_case("settling_three_steps.dat", "settling.dat",
+                         lambda lines: lines[:3] + ["1e-9 2"] + lines[3:])
+    with pytest.raises(waveform.MeasurementError, match="fields"):
         settling.measure(folder)

@@ -68,16 +68,16 @@ def test_wrong_decision_far_from_thresholds_refuses(run_folder):
         stage.measure(run_folder("stage_wrong_code.dat", "stage.dat"))
 
 
-def test_swapped_comparator_outputs_refuse(run_folder):
-    folder = run_folder("stage_ramp.dat", "stage.dat")
-    path = os.path.join(folder, "stage.dat")
-    lines = open(path).read().splitlines()
+def swap_comparator_outputs(lines):
     names = lines[1].split()
     for j in range(1, 15):
         high, low = names.index(f"q{j}"), names.index(f"qb{j}")
         names[high], names[low] = f"qb{j}", f"q{j}"
-    lines[1] = " ".join(names)
-    open(path, "w").write("\n".join(lines) + "\n")
+    return lines[:1] + [" ".join(names)] + lines[2:]
+
+
+def test_swapped_comparator_outputs_refuse(edited_case):
+    folder = edited_case("stage_ramp.dat", "stage.dat", swap_comparator_outputs)
     with pytest.raises(waveform.MeasurementError, match="expected"):
         stage.measure(folder)
 
@@ -92,19 +92,14 @@ def test_too_many_settling_cycles_fail(run_folder):
         stage.measure(run_folder("stage_long_settle.dat", "stage.dat"))
 
 
-def test_missing_column_fails(run_folder):
-    folder = run_folder("stage_ramp.dat", "stage.dat")
-    path = os.path.join(folder, "stage.dat")
-    text = open(path).read().replace(" idd ", " ibb ", 1)
-    open(path, "w").write(text)
+def test_missing_column_fails(edited_case):
+    rename = lambda lines: lines[:1] + [lines[1].replace(" idd ", " ibb ")] + lines[2:]
+    folder = edited_case("stage_ramp.dat", "stage.dat", rename)
     with pytest.raises(waveform.MeasurementError, match="no column idd"):
         stage.measure(folder)
 
 
-def test_short_run_fails(run_folder):
-    folder = run_folder("stage_ramp.dat", "stage.dat")
-    path = os.path.join(folder, "stage.dat")
-    lines = open(path).read().splitlines()
-    open(path, "w").write("\n".join(lines[:200]) + "\n")
+def test_short_run_fails(edited_case):
+    folder = edited_case("stage_ramp.dat", "stage.dat", lambda lines: lines[:200])
     with pytest.raises(waveform.MeasurementError, match="measured cycles"):
         stage.measure(folder)

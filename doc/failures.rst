@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from the
+schematic with estimated wire loads, in the testbench named.
+
+Plain folded cascode short of gain
+----------------------------------
+
+The first OTA, a plain PMOS-input folded cascode, gave about 48.5 dB in an
+open-loop check with ideal bias, against 66 dB at every corner. The NMOS
+cascodes of the sg13_lv devices reach an intrinsic gain of only 20 to 30 (about
+45 at L = 8 um). Each NMOS cascode now has a small booster that holds its
+folding node at vbnc (``spice/ota.spice``), which gives 67.6 to 70.1 dB in
+``ota_gain``. The specification places gain-boosted cascodes in a later 12-bit
+stage, so the boosters are an architecture change, recorded as DR16 in
+``doc/design_review.rst``.
+
+Bench DC paths railed by leakage
+--------------------------------
+
+With 1 Tohm DC paths on the summing nodes and cmc, gate and off-switch leakage
+of about 30 pA moved those nodes by volts and railed the outputs, so the
+operating-point guard refused every small-signal testbench. The paths are now
+noiseless 10 Mohm resistors, whose corner at about 15 kHz lies far below the
+1 MHz start of the noise integration.
+
+CMFB too slow from power-up
+---------------------------
+
+With Cs equal to half of Cc the output common mode fell by a factor of about
+0.7 a refresh from 1.09 V after the supply ramp, and was still 32 mV high at the
+first measured cycle of ``linearity``. Cs now equals Cc, so the error halves at
+every refresh, and the first measured cycle sits 7 mV high.
+
+Stage record without its last cycle
+-----------------------------------
+
+The first ``linearity`` run found 20 of its 21 levels, because the clock stayed
+low after the last cycle and its amplify never ended. The stimulus now ends with
+a last clock edge.
+
+Stage figures refused in the power-up cycle
+-------------------------------------------
+
+The first ``stage`` run gave no figure because the comparators were undecided in
+the cycle that latches while the supply is still ramping. Only measured cycles
+must now be decided, and the settling cycles at zero input are written to
+``cm_trace.csv`` with their code, or ``undecided``.
+
+Comparator kickback moved the thresholds
+----------------------------------------
+
+In the first comparator the gate kick through the ladder taps (up to 800 ohm)
+shifted thresholds by more than 40 mV, and the kick into the 50 ohm input moved
+the outer thresholds outward by more than 7 mV (14 wrong decisions in
+``flash`` at tt). Every used tap now has 1 pF of cap_cmim, and the input pairs
+have weak tails, so the integration is slower and the kick is spread over it.
+The weak tails also cut the offset sigma from 7.4 to 4.05 mV, at the cost of a
+2.07 ns decision at 1 mV at ss.
+
+Timestep failures
+-----------------
+
+Runs at ss stopped with 'timestep too small', in the flash testbench at
+vrefp and in the switch and logic testbenches at the operating point. The flash
+clock edges sit 0.13 ns off the output time grid, and the switch, clock and logic
+testbenches add ``.option rshunt=1e12`` because nodes between stacked off
+devices had no DC path.
+
+Reference switch to vcm at ss
+-----------------------------
+
+The vcm switch of a unit reads 818 ohm at ss in ``switches`` (361 ohm at tt),
+because its NMOS is nearly off at 0.6 V with body effect. Its PMOS well is tied
+to vcm, which halves its resistance there. The 0.1 ns that it adds to a unit's
+time constant is small against the 40 ns settling window, and no row is set on
+it.
