@@ -1,9 +1,10 @@
 locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 
-.param fclk=10e6 cycles=42 settle=10
+.param fclk=10e6 cycles=42 settle=10 span=1 sine=0 sine_hz=1e6
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
+.csparam span={span}
 .csparam supply={vdd}
 
 .include $ROOT/benches/fixture.spice
@@ -17,9 +18,11 @@ xref vrefp vrefn vcm vcmi 0 reference_buffers
 vclk clk_source 0 pwl(0 0 1n 0)
 rclk clk_source clk 50
 vinp inp_source 0 pwl(0 0.6 1n 0.6)
-rinp inp_source vinp 50
+vsinep inp_sine inp_source sin(0 {sine} {sine_hz} {settle/fclk})
+rinp inp_sine vinp 50
 vinn inn_source 0 pwl(0 0.6 1n 0.6)
-rinn inn_source vinn 50
+vsinen inn_sine inn_source sin(0 {-sine} {sine_hz} {settle/fclk})
+rinn inn_sine vinn 50
 
 xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 + q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14
@@ -30,6 +33,7 @@ xload outp outn vcm next_stage
 
 .control
 * clock high in the first half of every cycle, input moving in mid-amplify
+* span = 0 with sine > 0 replaces the staircase by a sine (sampling skew check)
 let period = 1/fclk
 let edge = 0.5n
 let clock = 0*vector(8*cycles + 4)
@@ -48,7 +52,7 @@ while k < cycles
 
   let level = 0
   if k ge settle
-    let level = -0.5 + (k - settle)/(cycles - settle - 1)
+    let level = span*(-0.5 + (k - settle)/(cycles - settle - 1))
   end
   let change = start - period/4
   if k eq 0

@@ -45,14 +45,22 @@ An NMOS cascode on the sg13_lv devices gives an intrinsic gain of only 20 to 30,
      - pmos
      - 96 / 0.5 / 24
      - sources on vbp, 60 uA
-   * - XF1, XF3, XF5
+   * - XF1, XF3
+     - pmos
+     - 16 / 0.5 / 4
+     - followers of foldn and foldp, 16 uA to halve their noise
+   * - XF5
      - pmos
      - 8 / 0.5 / 2
-     - followers of foldn, foldp and vbnc
-   * - XF2, XF4, XF6
+     - follower of vbnc
+   * - XF2, XF4
+     - pmos
+     - 16 / 0.5 / 4
+     - follower loads on vbp, at the current density of XF6
+   * - XF6
      - pmos
      - 8 / 0.5 / 2
-     - follower loads on vbp, 5 uA
+     - follower load on vbp
    * - XB1, XB6
      - nmos
      - 4 / 1 / 1
@@ -65,6 +73,10 @@ An NMOS cascode on the sg13_lv devices gives an intrinsic gain of only 20 to 30,
      - pmos
      - 8 / 0.5 / 2
      - booster mirror loads
+   * - XCL1, XCL2
+     - cap_cmim
+     - 8.11 / 8.11
+     - 100 fF on each output, narrows the noise bandwidth
 
 Matched PMOS devices on vbp (tail, sources, follower loads and the bias cell's diodes) share L = 0.5 um and a finger width of 4 um. Note that the PMOS drain current per um of width rises by more than two times from a 24 um finger to a 4 um finger in these models, so a mirror must never mix finger widths.
 
@@ -184,7 +196,7 @@ Results
      - 0.25, 0
      - 0, 0
 
-The noise at ff and 85 C is over the specification's 150 uV. The OTA part is above its 85 uV share, and the folding sinks, whose transconductance exceeds that of the input pair, are the likely main source.
+A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and 100 fF placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. The OTA part is still above its 85 uV share, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
 
 Testbench notes
 ---------------

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-requirements and the plan, and a second review added DR14 and DR15. Each row
+requirements and the plan, and a second review added DR14 and DR15. DR16 is an
+architecture change made while building the OTA. Each row
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and what that run showed. A run named here is a
 ``signoff`` bench of ``signoff/mdac.toml`` on the schematic unless the row says
@@ -150,3 +151,13 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        rises), and its hold check is constrained against lat falling.
      - The encoder's bench and flow, once the encoder is built.
      - OUTCOME_DR15
+   * - DR16
+     - A plain folded cascode on sg13_lv devices reaches about 48.5 dB, short
+       of 66 dB, because the NMOS cascodes have an intrinsic gain of 20 to 30.
+     - Serious
+     - A small booster on each NMOS cascode holds its folding node at vbnc.
+       This adds gain boosting, which the specification leaves to a later
+       12-bit stage, so the boosters' own loops become part of the design.
+     - ``ota_gain`` and ``stability`` at every corner. The boosters' local
+       loops are seen only through the main loop's margin.
+     - OUTCOME_DR16

@@ -76,3 +76,36 @@ because its NMOS is nearly off at 0.6 V with body effect. Its PMOS well is tied
 to vcm, which halves its resistance there. The 0.1 ns that it adds to a unit's
 time constant is small against the 40 ns settling window, and no row is set on
 it.
+
+Input-referred noise over the limit at ff
+-----------------------------------------
+
+``noise`` read 151.8 uV at ff and 85 C (OTA part 105.8 uV, sampled part
+108.8 uV) against 150 uV. The summing-node parasitic barely moves the sampled
+part (104.7 uV at Cp = 0), a longer input pair adds Cp (150.98 uV at
+L = 0.25 um), and the folding sinks have no headroom left for a lower gm/Id.
+Three attempts were recorded, each on the schematic at 85 C (input, OTA and
+sampled parts at ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ff (uV)
+     - Margins at ff and ss
+   * - 1
+     - 100 fF from each output to vss
+     - 147.3 / 99.3 / 108.8
+     - gain 67.6 dB, PM 77 deg, CM PM 56 deg
+   * - 2
+     - 200 fF from each output to vss
+     - 143.8 / 94.0 / 108.8
+     - CM PM 62 deg; settling 0.17 mV at ss, 20 MS/s stretch 10.8 mV at ss
+   * - 3
+     - 100 fF, and booster followers XF1 to XF4 doubled to 16 uA
+     - 143.4 / 93.3 / 108.8
+     - gain 67.6 dB, PM 78 deg, CM PM 58 deg
+
+Attempt 3 was kept, because it reaches the noise of attempt 2 with half of the
+added load and so costs the 20 MS/s stretch row less, for about 19 uW.
