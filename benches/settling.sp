@@ -27,13 +27,23 @@ xload outp outn vcm next_stage
 .option method=gear
 
 .control
-* cycles start at these slots of the clock, and a gap of ten slots is one long amplify
-compose slots values 0 1 2 3 4 5 6 7 8 9 10 11 22 23 34 35 46
+* one microsecond of cycles at zero input while bias and cmfb settle, at any clock rate
+let warm = floor(1u*fclk + 0.5)
+* the cases follow at these slots; a gap of ten slots is one long amplify
+compose steps values 0 1 12 13 24 25 36
 * full-scale steps from code -7 to +7 and back, then comparator 8 at 1 mV overdrive
-compose levels values 0 0 0 0 0 0 0 0 0 0 (-0.5) 0.5 0.5 (-0.5) 0 0.03225 0
+compose targets values (-0.5) 0.5 0.5 (-0.5) 0 0.03225 0
+let cycles = warm + length(steps)
+let slots = vector(cycles)
+let levels = 0*vector(cycles)
+let k = 0
+while k < length(steps)
+  let slots[warm + k] = warm + steps[k]
+  let levels[warm + k] = targets[k]
+  let k = k + 1
+end
 let period = 1/fclk
 let edge = 0.5n
-let cycles = length(slots)
 let clock = 0*vector(8*cycles)
 let plus = 0*vector(4*cycles)
 let minus = 0*vector(4*cycles)

@@ -1,4 +1,4 @@
-ota loop phase margins with the amplify network, and the common-mode loop in both phases
+ota loop phase margins with the amplify network, the common-mode loop in both phases, and the cascode booster loop
 
 * supply and references
 Vsup vdd 0 {vdd}
@@ -157,6 +157,8 @@ foreach name ac2.loopdm ac4.loopcm ac4.loopcm1
       if gain[k] < 1
         if gain[k-1] >= 1
           let pm = 180 + phase[k-1] + (phase[k] - phase[k-1]) * (1 - gain[k-1]) / (gain[k] - gain[k-1])
+          * the unwrapped phase can start a turn away where the gain is far below one
+          let pm = pm - 360 * floor((pm + 180) / 360)
           let found = 1
         end
       end
@@ -173,6 +175,86 @@ foreach name ac2.loopdm ac4.loopcm ac4.loopcm1
   set margins = ( $margins "$&pm" )
 end
 
+* booster loop, in a second circuit whose ota copies have the n-side cascode gate broken
+* the copy is cut from the simulated cells, so it never drifts from the ota
+* the p-side booster mirrors the n side, so one break stands for both
+shell 'sed -n "/^.subckt ota /,/^.ends/p" cells.spice | sed -e "s/^.subckt ota .*/& gaten gatebreak/" -e "s/^.subckt ota /.subckt ota_break /" -e "s/^XM7 outn gaten /XM7 outn gatebreak /" -e "s/^.ends.*/.ends/" > ota_break.spice'
+shell 'sed -n "1,/^.include cells.spice/p" run.sp > boost_loop.cir'
+shell 'echo ".include ota_break.spice" >> boost_loop.cir'
+shell 'echo ".include $ROOT/benches/boost_loop.spice" >> boost_loop.cir'
+shell 'echo ".end" >> boost_loop.cir'
+source boost_loop.cir
+
+save all
+op
+foreach name outp outn outp1 outn1
+  let level = v($name)
+  echo "guard: booster circuit $name $&level V"
+  if abs(level - 0.6) > 0.03
+    set refused = yes
+  end
+end
+foreach copy xota xota1
+  foreach d xmt xm1 xm2 xm9 xm10 xm11 xm12 xf1 xf2 xf3 xf4 xf5 xf6 xb4 xb5 xb9 xb10
+    let margin = @n.{$copy}.{$d}.nsg13_lv_pmos[vds] - @n.{$copy}.{$d}.nsg13_lv_pmos[vdss]
+    if margin < 0.02
+      echo "guard: booster circuit $copy $d saturation margin $&margin V"
+      set refused = yes
+    end
+  end
+  foreach d xm3 xm4 xm5 xm6 xm7 xm8 xb1 xb2 xb3 xb6 xb7 xb8
+    let margin = @n.{$copy}.{$d}.nsg13_lv_nmos[vds] - @n.{$copy}.{$d}.nsg13_lv_nmos[vdss]
+    if margin < 0.02
+      echo "guard: booster circuit $copy $d saturation margin $&margin V"
+      set refused = yes
+    end
+  end
+end
+
+alter vbreak acmag = 1
+alter vbreak1 acmag = 1
+ac dec 40 1k 10g
+set voltageplot = $curplot
+alter vbreak acmag = 0
+alter vbreak1 acmag = 0
+alter ibreak acmag = 1
+alter ibreak1 acmag = 1
+ac dec 40 1k 10g
+let loopboost = -1 / (1 - 1 / (2 * ({$voltageplot}.i(vbreak) * v(gatebreak) - i(vbreak) * {$voltageplot}.v(gatebreak)) + {$voltageplot}.v(gatebreak) + i(vbreak)))
+let loopboost1 = -1 / (1 - 1 / (2 * ({$voltageplot}.i(vbreak1) * v(gatebreak1) - i(vbreak1) * {$voltageplot}.v(gatebreak1)) + {$voltageplot}.v(gatebreak1) + i(vbreak1)))
+
+set boostmargins = ( )
+foreach name loopboost loopboost1
+  let gain = mag($name)
+  let phase = 180 / pi * cph($name)
+  let count = length(gain)
+  let k = 1
+  let found = 0
+  while k < count
+    if found = 0
+      if gain[k] < 1
+        if gain[k-1] >= 1
+          let pm = 180 + phase[k-1] + (phase[k] - phase[k-1]) * (1 - gain[k-1]) / (gain[k] - gain[k-1])
+          * the unwrapped phase can start a turn away where the gain is far below one
+          let pm = pm - 360 * floor((pm + 180) / 360)
+          let crossing = frequency[k-1]
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if found = 0
+    echo "guard: $name has no unity crossing"
+    set refused = yes
+    let pm = 0
+    let crossing = 0
+  end
+  let dc = gain[0]
+  echo "loop $name low-frequency gain $&dc, crossing near $&crossing Hz, margin $&pm deg"
+  set boostmargins = ( $boostmargins "$&pm" )
+end
+
 if $refused eq no
   echo "phase_margin_deg = $margins[1]"
   let cmworst = $margins[2]
@@ -180,6 +262,11 @@ if $refused eq no
     let cmworst = $margins[3]
   end
   echo "cm_phase_margin_deg = $&cmworst"
+  let boostworst = $boostmargins[1]
+  if $boostmargins[2] < boostworst
+    let boostworst = $boostmargins[2]
+  end
+  echo "boost_phase_margin_deg = $&boostworst"
 else
   echo "guard: operating point refused, no figure"
 end

@@ -10,6 +10,8 @@ The input pair folds into NMOS sinks at about 0.2 V. Half of each side's sink cu
 
 An NMOS cascode on the sg13_lv devices gives an intrinsic gain of only 20 to 30, and with the plain folded cascode the DC gain was about 50 dB at typical. Each NMOS cascode is therefore regulated by a small booster that holds its folding node at vbnc and drives the cascode gate. A PMOS source follower lifts the folding node by one gate-source voltage into an NMOS pair, because the cascode gate sits too close to the folding node for a PMOS-input booster to stay saturated. A third follower lifts vbnc the same way for the other input of both boosters. In this design vbnc is therefore the folding-node level and not a cascode gate voltage.
 
+The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output branch carries 41 uA at tt, which lowers the saturation voltage of every device in it. Because the boosters supply the cascode gain, the NMOS cascodes use L = 0.5 um for a low saturation voltage at a 0.35 V output. The PMOS cascodes are twice as wide as the sources so that their source-gate voltage is low, and vbpc is raised to match, which splits the room above a 0.85 V output evenly between cascode and source. The booster pairs are narrow (W/L = 2) so that their gate-source voltage pulls the pair's common source down, which keeps the pair saturated below the cascode gate. A booster gain of about 15 still leaves the folding node about 12 mV above vbnc at tt.
+
 .. list-table:: OTA devices (W and L in um)
    :header-rows: 1
 
@@ -35,20 +37,20 @@ An NMOS cascode on the sg13_lv devices gives an intrinsic gain of only 20 to 30,
      - folding sinks on cmc
    * - XM7, XM8
      - nmos
-     - 32 / 1 / 8
+     - 32 / 0.5 / 8
      - boosted cascodes
    * - XM9, XM10
      - pmos
-     - 96 / 1 / 24
+     - 192 / 1 / 48
      - cascodes on vbpc
    * - XM11, XM12
      - pmos
-     - 96 / 0.5 / 24
-     - sources on vbp, 60 uA
+     - 64 / 0.5 / 16
+     - sources on vbp, 41 uA
    * - XF1, XF3
      - pmos
      - 16 / 0.5 / 4
-     - followers of foldn and foldp, 16 uA to halve their noise
+     - followers of foldn and foldp
    * - XF5
      - pmos
      - 8 / 0.5 / 2
@@ -56,18 +58,18 @@ An NMOS cascode on the sg13_lv devices gives an intrinsic gain of only 20 to 30,
    * - XF2, XF4
      - pmos
      - 16 / 0.5 / 4
-     - follower loads on vbp, at the current density of XF6
+     - follower loads on vbp, 11 uA at tt (8.5 uA at ss, 16 uA at ff)
    * - XF6
      - pmos
      - 8 / 0.5 / 2
-     - follower load on vbp
+     - follower load on vbp, half of XF2
    * - XB1, XB6
      - nmos
      - 4 / 1 / 1
-     - booster tails on vbn, 10 uA
+     - booster tails on vbn, 9 uA
    * - XB2, XB3, XB7, XB8
      - nmos
-     - 16 / 1 / 4
+     - 2 / 1 / 1
      - booster pairs
    * - XB4, XB5, XB9, XB10
      - pmos
@@ -88,7 +90,7 @@ Each output couples to cmc through Cc (cap_cmim 6.2 um square, about 59 fF). A s
 Bias
 ----
 
-A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 32 um, about 8.3 kohm) sets 10 uA a branch. Its PMOS mirror is cascoded on vbpc. A start-up leg (XS1 to XS3) pulls vbp down while the reference branch carries no current and turns off once it does. Diode-connected long devices give vbpc and the gate of the replica cascodes. Two replicas of one OTA half at 1/8 scale set the remaining levels. The first is a low-voltage cascode diode whose sink drains are vbnc and whose gate is vbn. The second has its vbn half driven from vbn and its other half diode-connected through a cascode, which gives vctl on a node of its own, so CMFB switching does not disturb vbn.
+A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 32 um, about 8.3 kohm) sets 10 uA a branch. Its PMOS mirror is cascoded on vbpc. The PMOS cascodes of the bias cell and of the replicas run at the current density of XM9, so the devices on vbp above them see the drain voltage of XM11. Narrower cascodes would put XP1, XP2, XP7 and XP9 into triode at ss, 1.14 V, 0 C, where the raised vbpc leaves them the least room, and would slow the start-up. XP4 is about 10 mV into triode at ff, 1.14 V, 85 C, which only moves p2. A start-up leg (XS1 to XS3) pulls vbp down while the reference branch carries no current and turns off once it does. Diode-connected long devices give vbpc and the gate of the replica cascodes. Two replicas of one OTA half at 1/8 scale set the remaining levels. The first is a low-voltage cascode diode whose sink drains are vbnc and whose gate is vbn. The second has its vbn half driven from vbn and its other half diode-connected through a cascode, which gives vctl on a node of its own, so CMFB switching does not disturb vbn.
 
 .. list-table:: Bias devices (W and L in um)
    :header-rows: 1
@@ -103,7 +105,7 @@ A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 32 um, 
      - constant-gm mirror on vbp
    * - XP3, XP4
      - pmos
-     - 16 / 1 / 4
+     - 48 / 1 / 12
      - mirror cascodes on vbpc
    * - XN1, XN2
      - nmos
@@ -119,21 +121,29 @@ A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 32 um, 
      - start-up leg
    * - XP5, XN3
      - pmos, nmos
-     - 2.5 / 1, 4 / 1
+     - 4 / 1, 4 / 1
      - vbpc diode and its sink
    * - XP6, XN4
      - pmos, nmos
      - 16 / 0.5 / 4, 1 / 2
      - replica cascode gate
-   * - XP7 to XN7, XP9 to XN10
-     - both
+   * - XP7, XP9
+     - pmos
+     - 28 / 0.5 / 7
+     - replica sources, 1/8 of half the tail plus XM11
+   * - XP8, XP10
+     - pmos
+     - 96 / 1 / 24
+     - replica cascodes on vbpc
+   * - XN5 to XN7, XN8 to XN10
+     - nmos
      - 1/8 of the OTA half
      - replicas for vbn, vbnc and vctl
 
 Operating point
 ---------------
 
-The values below are from the ota_gain testbench at tt (1.2 V, 27 C), with the bias cell loaded by the core.
+The values below are from a scratch operating-point run of the amplify network (the stability testbench's amplify copy) at tt (1.2 V, 27 C), with the bias cell loaded by the OTA.
 
 .. list-table::
    :header-rows: 1
@@ -141,26 +151,28 @@ The values below are from the ota_gain testbench at tt (1.2 V, 27 C), with the b
    * - Quantity
      - Value
    * - Input device current and gm
-     - 110 uA, 1.98 mS
+     - 109 uA, 1.98 mS
    * - Output branch current
-     - 61 uA
+     - 41 uA
    * - Sink current a side (vbn half, cmc half)
-     - 82 uA, 89 uA
+     - 72 uA, 78 uA
    * - Output common mode
-     - 606 mV
+     - 606 mV (605 mV at ss, 1.14 V, 0 C and at ff, 1.14 V, 85 C)
    * - vbp, vbpc, vbnc, vbn, vctl
-     - 770, 527, 198, 360, 360 mV
+     - 770, 591, 206, 350, 350 mV
    * - cmc at balance
-     - 366 mV
+     - 356 mV
    * - Folding node, cascode gate
-     - 208 mV, 564 mV
-   * - Supply current, core and bias
-     - 381 uA and 85 uA (0.56 mW in all)
+     - 217 mV, 545 mV
+   * - Booster pair common source, follower outputs (shiftn, shiftr)
+     - 255 mV, 647 mV, 635 mV
+   * - Supply current, OTA and bias
+     - 347 uA and 80 uA (0.51 mW in all)
 
 Results
 -------
 
-.. list-table:: Schematic, signoff sim of each testbench
+.. list-table:: Schematic, the signoff run whose results are in README.md
    :header-rows: 1
 
    * - Figure
@@ -168,35 +180,51 @@ Results
      - ss
      - ff
    * - ota_gain.dc_gain_db
-     - 69.5
-     - 70.1
-     - 67.6
+     - 70.3
+     - 71.5
+     - 67.7
    * - stability.phase_margin_deg
-     - 78.2
-     - 80.3
-     - 74.7
-   * - stability.cm_phase_margin_deg (p1 phase is the worse)
-     - 55.0
-     - 56.7
-     - 55.5
+     - 84.3
+     - 86.0
+     - 82.4
+   * - stability.cm_phase_margin_deg (worse of the two phases)
+     - 75.8
+     - 71.0
+     - 77.7
+   * - stability.boost_phase_margin_deg (worse of the two phases)
+     - 63.9
+     - 64.9
+     - 65.8
    * - noise.input_noise_uv at 85 C
-     - 143.4
-     - 135.5
-     - 153.2
+     - 137.4
+     - 130.2
+     - 146.3
    * - noise.ota_noise_uv at 85 C
-     - 99.8
-     - 93.5
-     - 107.8
+     - 91.0
+     - 85.7
+     - 97.8
    * - noise.sampled_noise_uv at 85 C
      - 103.0
      - 98.0
-     - 108.8
+     - 108.9
    * - startup.time_us, 1 us and 100 us ramps
-     - 0.07, 0
-     - 0.25, 0
-     - 0, 0
+     - 0.19, 0
+     - 0.51, 0
+     - 0.00, 0
+   * - linearity.deviation_mv
+     - 0.03
+     - 0.04
+     - 0.16
+   * - settling.error_mv
+     - 0.03
+     - 0.13
+     - 0.01
 
-A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and 100 fF placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. The OTA part is still above its 85 uV share, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
+At ff with the supply at 1.14 V and 85 C, a crossing that the specification's ranges allow, linearity.deviation_mv reads 0.96 mV (the project's row residue_linearity_hot_low_supply).
+
+The bias cell takes 0.51 us to start at ss (startup.time_us), and the output common mode stays near the supply until about 680 ns after the supply ramp there. The settling testbench therefore gives one microsecond of cycles at zero input at any clock rate, which the 20 MS/s stretch run had lacked.
+
+A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors and the present output stack) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and 100 fF placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. The OTA part is still above its 85 uV share, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
 
 Testbench notes
 ---------------
@@ -205,37 +233,73 @@ The small-signal testbenches hold the summing nodes at vcmi and cmc at vctl plus
 
 The stability testbench breaks the loops with Tian's two injections. The differential loop is broken at the OTA inputs in odd mode. The common-mode loop is broken at cmc between the CMFB and the OTA, which needs the ota and cmfb cells placed separately, so their wire loads are repeated in the testbench. The p1 copy has shorted outputs, no load, and Cs on vcm and vctl.
 
+The booster loop is broken between the n-side booster output and the gate of XM7, in an amplify copy and a p1 copy like those above. Because the ota cell has no port there, the testbench cuts the ota subcircuit out of the simulated cells, adds gaten and the cascode gate as ports, and loads the copies in a second circuit (benches/boost_loop.spice) after the first circuit's analyses. The p-side booster mirrors the n side, so one break stands for both. The same operating-point guard is applied to the second circuit. The loop gain is about 14 (23 dB) at low frequency and crosses unity near 110 MHz at tt. Narrowing the booster pairs from 16 um to 2 um raised the margin from 44.6 deg to 63.9 deg at tt, and shortening XM7 alone did not help.
+
+The phase margin is taken at the first unity crossing and wrapped into plus and minus 180 deg, because the unwrapped phase of a common-mode loop whose gain is far below one at 1 kHz can start a full turn away.
+
 The noise testbench integrates the differential output noise from 1 MHz to 10 GHz and divides it by 8. It measures the capacitance of eight units and the summing-node capacitance of a p1 copy at 10 MHz (72 fF at tt, of which 20 fF is the estimated wire and switch load), and adds 2kT(C + Cp)/C^2 at the simulator temperature. The rppd resistors were checked to make thermal noise in .noise.
 
 The startup testbench ramps the supply and compares the bias cell's supply current with a second cell that is kicked with 5 uA from vbp after the ramp. Without the start-up leg (tests/faults/no_startup_leg.patch) the cell still starts at tt and ff, because the ramp couples into vbp. At ss it stays near zero on the 1 us ramp (no figure) and takes 16.7 us on the 100 us ramp, so the row fails there.
 
-Output headroom at ss
----------------------
+Output headroom at the low supply
+---------------------------------
 
-The saturation margins of the output stack (vds minus vdsat) were swept in a DC run at ss, 1.14 V and 0 C, with the bias cell and the outputs forced to 0.6 V plus and minus a swing of up to 0.25 V per side.
+The output stack was checked in a scratch DC run at ss (1.14 V, 0 C) and at ff (1.14 V, 85 C) on the amplify network with the bias cell. Ideal sources drive the summing nodes apart in small steps, which sweeps the outputs over the swing. The gain is the slope of the differential output against the differential input, and the margins are vds minus vdsat of the devices on one output. This run is not a testbench of the project.
 
-.. list-table:: Margins in mV, ss, 1.14 V, 0 C
+.. list-table:: Gain in dB and margins in mV, ss, 1.14 V, 0 C
    :header-rows: 1
 
    * - Output
+     - Gain
      - PMOS cascode
      - PMOS source
      - NMOS cascode
      - Sink
    * - 0.60 V
-     - 258
-     - 28
-     - 302
-     - 37
-   * - 0.85 V
-     - 10
-     - 25
-     - 555
-     - 38
-   * - 0.35 V
-     - 508
-     - 30
+     - 71.5
+     - 271
+     - 33
+     - 313
      - 48
-     - 37
+   * - 0.85 V
+     - 68.3
+     - 23
+     - 31
+     - 564
+     - 49
+   * - 0.35 V
+     - 68.3
+     - 521
+     - 34
+     - 60
+     - 48
 
-Every device stays saturated over the swing, but only by 10 mV for the PMOS cascode at the top, so the gain at plus and minus 0.25 V per side is not yet shown. The run forces the outputs through ideal sources and is not a testbench of the project.
+.. list-table:: Gain in dB and margins in mV, ff, 1.14 V, 85 C
+   :header-rows: 1
+
+   * - Output
+     - Gain
+     - PMOS cascode
+     - PMOS source
+     - NMOS cascode
+     - Sink
+   * - 0.60 V
+     - 66.9
+     - 154
+     - 64
+     - 214
+     - 46
+   * - 0.85 V
+     - 52.3
+     - -86
+     - 48
+     - 467
+     - 47
+   * - 0.35 V
+     - 52.3
+     - 404
+     - 65
+     - -40
+     - 45
+
+At ss every device stays saturated over the swing. At ff and 85 C the bias current is about 1.4 times its tt value, and with 0.29 V above a 0.85 V output the PMOS cascode and source cannot both be saturated, so the PMOS cascode is 86 mV into triode, and the NMOS cascode is 40 mV into triode at a 0.35 V output. The gain there is 52 dB, against 45 dB before the output stack was resized, and linearity.deviation_mv at this crossing is 0.96 mV.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and a second review added DR14 and DR15. DR16 is an
-architecture change made while building the OTA. Each row
+architecture change made while building the OTA, and DR17 and DR18 came from
+its review, held the same way. Each row
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and what that run showed. A run named here is a
 ``signoff`` bench of ``signoff/mdac.toml`` on the schematic unless the row says
@@ -29,7 +30,9 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        outputs are within 30 mV of 0.6 V with every OTA device saturated.
      - Operating-point guard in ``ota_gain``, ``stability`` and ``noise``;
        fault ``tests/faults/no_dc_path.patch`` removes the cmc path.
-     - OUTCOME_DR1
+     - Guard in all three testbenches. With the cmc path removed,
+       ``ota_gain`` rails and prints no figure, so ``ota_dc_gain`` fails at
+       every corner (faults check of ``signoff run``).
    * - DR2
      - Start-up timed from t = 0 fails a healthy cell on the 100 us ramp, and
        a cell stuck at part current passes.
@@ -39,7 +42,10 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        forced start.
      - ``startup`` at 1 and 100 us ramps and every corner; fault
        ``tests/faults/no_startup_leg.patch`` removes the start-up leg.
-     - OUTCOME_DR2
+     - Met: 0.19 and 0 us at tt, 0.51 and 0 us at ss, 0.002 and 0 us at ff (1
+       and 100 us ramps). Without the start-up leg the cell still starts at tt and
+       ff through the ramp's coupling into vbp, but gives no value at ss on the
+       1 us ramp, so ``startup`` fails (faults check).
    * - DR3
      - The stage run starts with CMFB and latch power-up states, so a sound
        stage fails the output common-mode and stage rows.
@@ -48,7 +54,10 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        of Cc, no select before both comparators decide.
      - ``stage`` from a 100 ns supply ramp; its post script writes the
        common mode of every cycle to ``cm_trace.csv``.
-     - OUTCOME_DR3
+     - The output common mode is 1.0 V after the ramp and within 10 mV from
+       the tenth cycle (``doc/plots/cm_power_up.png``). Cs was raised from half
+       of Cc to Cc after the first run left 32 mV at the first measured cycle
+       (``doc/failures.rst``). ``output_cm`` 6.2 to 7.5 mV.
    * - DR4
      - Settling judged with the code forced at the logic misses the
        comparator and switch delays, and a stale code connects for the first
@@ -58,7 +67,9 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        until both of its comparators decide.
      - ``settling`` with steps from code -7 to +7, +7 to -7, and comparator 8
        at 1 mV overdrive, every corner.
-     - OUTCOME_DR4
+     - Met: 0.029, 0.128 and 0.011 mV at tt, ss and ff. ``dac_logic`` shows no
+       wrong select over decided, late and undecided pairs, and a select
+       follows p2 or a late decision within 0.62 ns at ss.
    * - DR5
      - At 60 deg the loop rings, and the error at 40 ns is 1.6 mV rather than
        the single-pole 0.2 mV.
@@ -66,7 +77,9 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - Aim at 65 deg or more at the worst corner, or tau at most 4.3 ns at
        60 deg.
      - ``stability`` and ``settling`` at every corner, read together.
-     - OUTCOME_DR5
+     - Phase margin 82 to 86 deg, and the settling error at 40 ns is 0.13 mV at
+       worst (ss). A scratch step of the amplify network settled with one
+       3.2 ns time constant and no slow tail at tt.
    * - DR6
      - The outer comparator's low-side devices cut off at +-0.2 V from the
        common mode, so its offset is 1.4 times the centre one.
@@ -74,7 +87,9 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - Both input pairs stay conducting there; the bench measures comparator
        14 as ``offset_mv`` and comparator 8 as ``offset_center_mv``.
      - ``comparator`` with 30 fixed-seed samples.
-     - OUTCOME_DR6
+     - Met: sigma 4.05 mV at comparator 14 and 3.78 mV at comparator 8, 30
+       samples at tt. Both pairs of comparator 14 conduct at ss (about 4 uA a
+       device).
    * - DR7
      - At ss, 1.14 V and 0 C the PMOS cascode leaves saturation over the top
        of the swing and the residue bends.
@@ -82,7 +97,11 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - Output CM error budget 10 mV, PMOS stack at about 0.1 V VDSsat each.
      - ``linearity`` at ss, and the DC sweep of the output stack's margins in
        ``doc/core.rst``.
-     - OUTCOME_DR7
+     - ``linearity`` 0.04 mV at ss. The headroom sweep at ss keeps every
+       device saturated, 10 mV to spare on the PMOS cascode at 0.85 V. At the
+       crossing ff, 1.14 V, 85 C the same deck read 2.28 mV, over the 2 mV
+       limit, with both cascodes in triode at +-0.25 V a side, and was mended
+       as DR17.
    * - DR8
      - Sampled noise without the summing-node capacitance reads low, and the
        total passes 150 uV.
@@ -90,14 +109,19 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - 2kT(C + Cp)/C^2 with C and Cp from the netlist, Cin + Cpar at most
        150 fF.
      - ``noise`` at 85 C at every corner, printing both parts.
-     - OUTCOME_DR8
+     - Met: 137.4, 130.2 and 146.3 uV at tt, ss and ff, 85 C. At ff the OTA part
+       is 97.8 uV and the sampled part 108.9 uV, so the OTA is over its 85 uV
+       share and only the total meets the row. Three attempts are recorded in
+       ``doc/failures.rst``.
    * - DR9
      - The plan's own run caps exceed the CI time.
      - Serious
      - 32-cycle stage run in CI, 100 cycles in ``make sim``, both comparator
        offsets in one run a sample.
      - Wall time of ``.ci/run``, recorded in ``README.md``.
-     - OUTCOME_DR9
+     - A whole ``signoff run`` took CI_WALL on 7 cores (CI_CPU CPU minutes).
+       The stage run takes about 10.6 min a corner and each settling run about
+       5 min, so both exceed the plan's caps of 5 and 2 min.
    * - DR10
      - The ladder current through the reference impedance shrinks the DAC
        step, and a reconstruction with a nominal 0.5 V errs.
@@ -105,14 +129,22 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - Bench references of 2 ohm with 100 pF, and the reconstruction uses
        vrefp - vrefn at the unit pins in the same cycle.
      - ``stage``.
-     - OUTCOME_DR10
+     - ``stage`` reconstructs with vrefp - vrefn at the unit pins in each
+       cycle: 0.23, 0.16 and 0.37 LSB at tt, ss and ff.
    * - DR11
      - A sampling skew between flash and MDAC costs redundancy at high input
        frequency.
      - Moderate
      - The flash latches on the p1e edge; the input band is up to 1 MHz.
      - ``stage`` with a 1 MHz sine input, once by hand.
-     - OUTCOME_DR11
+     - Run once at tt (``make sine``, 0.48 V peak differential at 1 MHz, 32
+       measured cycles). Every code equals the ideal code of the input at the
+       p1e crossing, and the residue stays within +-0.34 V. The MDAC's sample
+       matches the input about 1.0 ns before that crossing (the tracking lag
+       of the sampling network): against it the reconstruction errs by
+       0.23 LSB, against the input at the crossing by 3.07 LSB. The skew uses
+       about 3 mV of the redundancy against 1 mV in the budget, and stands in
+       ``signoff/pending``.
    * - DR12
      - The common-mode loop in p1 (outputs shorted, no load) has far less
        margin than in amplify.
@@ -120,14 +152,15 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - ``stability`` reports the worse of both phases as
        ``cm_phase_margin_deg``.
      - ``stability`` at every corner.
-     - OUTCOME_DR12
+     - Met: 75.8, 71.0 and 77.7 deg at tt, ss and ff, the worse of the
+       two phases.
    * - DR13
      - An encoder that corrects bubbles differently from the DAC gives a code
        that the DAC did not use.
      - Moderate
      - The encoder counts ones.
      - The encoder's self-checking bench with bubbled patterns.
-     - OUTCOME_DR13
+     - *open*: the encoder is not built (``signoff/pending``).
    * - DR14
      - A comparator threshold error inside the redundancy is absorbed by the
        reconstruction, so the stage figure hides a flash that decides
@@ -140,7 +173,10 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        ideal one at an input more than 7 mV from every threshold.
      - ``flash`` at every corner; ``tests/test_stage.py`` cases with a wrong
        code.
-     - OUTCOME_DR14
+     - ``flash_decisions`` is 0 at tt, ss and ff. With comparator 11 on t25
+       instead of t23 (``tests/faults/comparator_tap.patch``) the row fails
+       (faults check). The refusal of ``stage.py`` is covered by
+       ``tests/test_stage.py``.
    * - DR15
      - The encoder's capture edge is undefined, so it can register the
        comparators while they reset and the code differs from the one the
@@ -150,7 +186,8 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        which comes before lat falls (the comparators stay decided until p1e
        rises), and its hold check is constrained against lat falling.
      - The encoder's bench and flow, once the encoder is built.
-     - OUTCOME_DR15
+     - *open*: the encoder is not built; the rule stands in its entry in
+       ``signoff/pending``.
    * - DR16
      - A plain folded cascode on sg13_lv devices reaches about 48.5 dB, short
        of 66 dB, because the NMOS cascodes have an intrinsic gain of 20 to 30.
@@ -160,4 +197,30 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        12-bit stage, so the boosters' own loops become part of the design.
      - ``ota_gain`` and ``stability`` at every corner. The boosters' local
        loops are seen only through the main loop's margin.
-     - OUTCOME_DR16
+     - ``ota_gain`` 67.8 to 71.6 dB. The boosters' own loops were reviewed
+       afterwards as DR17 and DR18.
+   * - DR17
+     - At the crossing of ff, 1.14 V and 85 C both output cascodes leave
+       saturation at +-0.25 V a side, the gain there falls to 45 dB, and
+       ``linearity`` reads 2.28 mV against 2 mV. The booster also holds the
+       folding node 18 mV above vbnc at ff because its pair runs at unequal
+       drain voltages.
+     - Serious
+     - Output branch at 41 uA with XM11 64 um, XM9 192 um and a higher vbpc;
+       NMOS cascodes at L = 0.5 um; narrow booster pairs; bias cascodes at
+       the current density of XM9.
+     - The project's row ``residue_linearity_hot_low_supply`` (``linearity``
+       at ff, 1.14 V), and the headroom sweeps in ``doc/core.rst``.
+     - Mended: 0.96 mV at ff, 1.14 V, 85 C. The gain at +-0.25 V a side there
+       is 52.3 dB (scratch sweep), short of the plan's 60 dB aim, because the
+       PMOS cascode stays in triode at a 0.85 V output.
+   * - DR18
+     - No testbench breaks the booster loops, and a break by hand gave about
+       45 deg at tt and ff against the 60 deg that the plan asks of a
+       feedback loop.
+     - Moderate
+     - ``stability`` breaks the n-side booster loop at the cascode gate in
+       both phases and prints ``boost_phase_margin_deg``; narrower booster
+       pairs raise the margin.
+     - The project's row ``boost_phase_margin`` at every corner.
+     - Met: 63.9, 64.9 and 65.8 deg at tt, ss and ff.

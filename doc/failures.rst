@@ -109,3 +109,35 @@ sampled parts at ff):
 
 Attempt 3 was kept, because it reaches the noise of attempt 2 with half of the
 added load and so costs the 20 MS/s stretch row less, for about 19 uW.
+
+Output stack out of saturation at ff and 1.14 V
+-----------------------------------------------
+
+At ff, 1.14 V and 85 C, a crossing that the supply and temperature ranges
+allow, ``linearity`` read 2.28 mV against 2 mV. A scratch DC sweep of the
+amplify network gave 65.9 dB at balance but 45.2 dB at +-0.25 V a side, with the
+NMOS cascode 70 mV and the PMOS cascode 116 mV into triode. The booster pair
+also ran at unequal drain voltages and held the folding node 18 mV above vbnc.
+The output branch now carries 41 uA (XM11 64 um), the PMOS cascodes are twice as
+wide at a higher vbpc, the NMOS cascodes are 0.5 um long, the booster pairs are
+2 um wide, and the bias cascodes run at the current density of XM9 to keep
+their mirrors saturated at ss. ``linearity`` at that crossing now reads
+0.96 mV. The gain at +-0.25 V a side there is 52.3 dB, still short of the plan's
+60 dB aim, because the PMOS cascode stays 86 mV into triode at a 0.85 V output.
+
+Booster loop margin
+-------------------
+
+With 16 um booster pairs the booster loop had 44.6 deg at tt. Pairs of 2 um
+raise it to 63.9 deg, because their higher gate-source voltage also pulls the
+pair out of triode.
+
+Settling stretch run without time to start
+------------------------------------------
+
+The 20 MS/s settling run gave its first long amplify after ten cycles, 500 ns,
+while at ss the bias and CMFB take longer than that to start, so the output
+common mode was still near the supply and the run read 496 mV. The settling
+testbench now gives one microsecond of cycles at zero input at any clock rate,
+and the stretch row reads 3.8, 8.8 and 1.4 mV at tt, ss and ff. It is still
+unmet, and gates nothing.

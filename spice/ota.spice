@@ -12,32 +12,32 @@ XM5 foldn cmc vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u p
 XM6 foldp cmc vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 
 * nmos cascodes
-XM7 outn gaten foldn vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-XM8 outp gatep foldp vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+XM7 outn gaten foldn vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ short for a low vdsat at a 0.35 V output, the booster supplies the gain
+XM8 outp gatep foldp vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ as xm7
 
 * pmos cascodes and sources
-XM9 outn vbpc srcn vdd sg13_lv_pmos w=96u l=1u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
-XM10 outp vbpc srcp vdd sg13_lv_pmos w=96u l=1u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
-XM11 srcn vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
-XM12 srcp vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
+XM9 outn vbpc srcn vdd sg13_lv_pmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u $ wide for a low vsg and vdsat, so a 0.85 V output at 1.14 V keeps its gain
+XM10 outp vbpc srcp vdd sg13_lv_pmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u $ as xm9
+XM11 srcn vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ 41 uA at tt, enough to slew, and less current lowers every vdsat in the output stack
+XM12 srcp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ as xm11
 
 * cascode boosters
 * each holds its folding node at vbnc and drives the cascode gate, because the nmos cascode alone gives about 50 dB
 * pmos followers lift the folding node by a vsg so that an nmos pair can compare it below the cascode gate
-XF1 shiftn foldn vss shiftn sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 16 uA halves the follower noise, which the folding-node conductance passes to the output
-XF2 shiftn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 16 uA at the density of xf6, so shiftn and shiftr sit at one level
+XF1 shiftn foldn vss shiftn sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 11 uA at tt (8.5 at ss, 16 at ff), twice xf5, for lower follower noise, which the folding-node conductance passes to the output
+XF2 shiftn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ twice xf6 at its density, so shiftn and shiftr sit at one level
 XF3 shiftp foldp vss shiftp sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as xf1
 XF4 shiftp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as xf2
 XF5 shiftr vbnc vss shiftr sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XF6 shiftr vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB1 boostn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XB2 gaten shiftn boostn vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XB3 mirrorn shiftr boostn vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XB2 gaten shiftn boostn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ narrow for a high vgs, which lowers boostn and keeps the pair saturated below the cascode gate
+XB3 mirrorn shiftr boostn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xb2
 XB4 mirrorn mirrorn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB5 gaten mirrorn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB6 boostp vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XB7 gatep shiftp boostp vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XB8 mirrorp shiftr boostp vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XB7 gatep shiftp boostp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XB8 mirrorp shiftr boostp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XB9 mirrorp mirrorp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB10 gatep mirrorp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 

@@ -68,7 +68,51 @@ the benches, the cells and the project's own rows.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads (no
+layout is drawn yet), from one `signoff run signoff/mdac.toml` of this tree on
+8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives) and ff
+(1.26 V, 85 C, bcs passives). The table is typed out by
+`tools/results_table.py` from that run's `spec/values.csv`. The run ended in
+`SIGNOFF OPEN`: every row with a bench is met, and the model, logic and flow
+rows fail because those parts are not built (`signoff/pending`). The stretch
+row settling_20msps is unmet and gates nothing.
+
+| Row | Figure | Limit | Unit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|---|
+| ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 70.27 | 71.55 | 67.75 | schematic |
+| settling | settling.error_mv | at most 1 | mV | 0.02878 | 0.1275 | 0.01136 | schematic |
+| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.0336 | 0.0416 | 0.1627 | schematic |
+| output_cm | stage.cm_error_mv | at most 30 | mV | 7.009 | 6.161 | 7.545 | schematic |
+| comparator_offset | comparator.offset_mv | at most 8 | mV | 4.052 (sigma of 30 samples) | - | - | schematic |
+| input_noise | noise.input_noise_uv | at most 150 | uV | 137.4 (temp=85) | 130.2 (temp=85) | 146.3 (temp=85) | schematic |
+| power | stage.power_mw | at most 2 | mW | 0.5703 | - | - | schematic |
+| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.2342 | - | - | schematic |
+| stage_corners | stage.error_lsb | at most 1 | LSB | 0.2342 | 0.1626 | 0.3684 | schematic |
+| phase_margin | stability.phase_margin_deg | at least 60 | deg | 84.27 | 86.01 | 82.37 | schematic |
+| cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 75.77 | 70.96 | 77.67 | schematic |
+| startup | startup.time_us | at most 5 | us | 0.1935 (ramp_us=1)<br>0 (ramp_us=100) | 0.5073 (ramp_us=1)<br>0 (ramp_us=100) | 0.0015 (ramp_us=1)<br>0 (ramp_us=100) | schematic |
+| gain_error | linearity.gain_error_pct | stretch | % | -0.2911 | -0.1767 | -0.4535 | schematic |
+| settling_20msps | settling.error_mv | at most 1, stretch | mV | 3.785 (fclk=20000000.0) | 8.817 (fclk=20000000.0) | 1.395 (fclk=20000000.0) | schematic |
+| flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | schematic |
+| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.468 | 1.858 | 1.262 | schematic |
+| clock_early | clockgen.early_ns | at least 0.3 | ns | 0.4621 | 0.5762 | 0.4034 | schematic |
+| select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | schematic |
+| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4546 | 0.6226 | 0.3571 | schematic |
+| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.019 | 0.0257 | 0.0184 | schematic |
+| boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 63.86 | 64.9 | 65.8 | schematic |
+| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.9578 (vdd=1.14) | schematic |
+
+The main curves are in `doc/plots/` (typed out by `tools/plots.py` from the
+same run): the residue and reconstruction error over the staircase
+(`residue.png`), the output common mode from the supply ramp
+(`cm_power_up.png`) and the residue's deviation from its line
+(`linearity.png`).
+
+A whole `.ci/run` took CI_WALL of wall time on this 8-core machine, of which
+`signoff run` took SIGNOFF_WALL (about SIGNOFF_CPU CPU minutes). The stage run
+takes about 10.6 CPU minutes a corner and each settling run about 5, over the
+architecture's caps of 5 and 2 minutes, so the whole run is near 100 CPU
+minutes against the planned 110 with the model and logic still to come.
 
 ## Documents
 
