@@ -52,6 +52,15 @@ sampler, and the run starts from a 100 ns supply ramp with ten cycles at zero
 input left out of the figures. The run folder is
 `build/signoff/mdac.sim.stage/spec/stage/CORNER_cycles_100.0/`.
 
+`make sine` runs the stage with a full-scale 1 MHz sine in place of the
+staircase, to show the sampling skew between flash and MDAC. Its error_lsb
+compares the reconstruction with the input at the p1e crossing, so it includes
+the MDAC's tracking lag of about 1 ns and misses the stage rows, which hold a
+staircase. The run is read by hand (DR11 in `doc/design_review.rst`), and
+`make` reports the miss as an error.
+`make crossings` runs the shortest testbench of each block at ss with 85 C and
+at ff with 1.14 V, the crossings that the supply and temperature ranges allow.
+
 `make test` runs the measurement tests (pytest) and then `signoff run` on every
 configuration in `signoff/`. `.ci/run` installs what the project needs (make,
 patch, NumPy and pytest) and runs `make test`. Its wall time on an 8-core
@@ -102,6 +111,24 @@ row settling_20msps is unmet and gates nothing.
 | boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 63.86 | 64.9 | 65.8 | schematic |
 | residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.9578 (vdd=1.14) | schematic |
 
+The crossings that the supply and temperature ranges allow were run once by
+hand with `make crossings`, on the schematic. Every row of those testbenches was
+met there:
+
+| Figure | ss, 1.14 V, 85 C | ff, 1.14 V, 85 C |
+|---|---|---|
+| ota_gain.dc_gain_db | 68.1 | 67.1 |
+| startup.time_us, 1 and 100 us ramps | 0.31, 0 | 0, 0 |
+| comparator.offset_mv, offset_center_mv (nominal) | -1.4, -0.1 | -1.5, -0.1 |
+| flash.wrong_decisions | 0 | 0 |
+| clockgen.nonoverlap_ns, early_ns | 2.04, 0.63 | 1.45, 0.46 |
+| dac_logic.errors, connect_ns | 0, 0.62 | 0, 0.42 |
+| switches.track_error_mv | 0.024 | 0.034 |
+| linearity.deviation_mv | 0.46 | 0.96 |
+
+The crossing of passives against transistors (ss devices with bcs passives, ff
+devices with wcs passives) was not run and stands in `signoff/pending`.
+
 The main curves are in `doc/plots/` (typed out by `tools/plots.py` from the
 same run): the residue and reconstruction error over the staircase
 (`residue.png`), the output common mode from the supply ramp
@@ -123,3 +150,6 @@ minutes against the planned 110 with the model and logic still to come.
 | `doc/switches.rst` | sampling, reference and feedback switches, phases, reference selects |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met while building, with cause and fix |
+
+The datasheet of the stage is the Results section above with the block pages
+and plots in `doc/`.
