@@ -47,8 +47,6 @@ def residue_plot(spec, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner in CORNERS:
         folder = os.path.join(spec, "stage", corner)
-        if not os.path.isdir(folder):
-            continue
         points = stage_cycles(folder)
         vin = np.array([p[0] for p in points])
         vres = np.array([p[2] for p in points])
@@ -66,26 +64,29 @@ def residue_plot(spec, out):
     figure.savefig(os.path.join(out, "residue.png"), dpi=80)
 
 
+def finish(figure, axis, xlabel, ylabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend()
+    axis.grid(True)
+    axis.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def power_up_plot(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3))
     for corner in CORNERS:
         path = os.path.join(spec, "stage", corner, "cm_trace.csv")
-        if not os.path.isfile(path):
-            continue
         with open(path) as handle:
             rows = list(csv.DictReader(handle))
         axis.plot([int(r["cycle"]) for r in rows], [1e3 * (float(r["cm_v"]) - 0.6) for r in rows],
                   "o-", markersize=3, label=corner)
     axis.axhline(30, color="grey", linestyle="--")
     axis.axhline(-30, color="grey", linestyle="--")
-    axis.set_xlabel("cycle")
-    axis.set_ylabel("output CM - 0.6 V (mV)")
     axis.set_yscale("symlog", linthresh=10)
-    axis.legend()
-    axis.grid(True)
-    axis.set_title("stage bench, CMFB from a 100 ns supply ramp, schematic")
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "cm_power_up.png"), dpi=80)
+    finish(figure, axis, "cycle", "output CM - 0.6 V (mV)",
+           "stage bench, CMFB from a 100 ns supply ramp, schematic", os.path.join(out, "cm_power_up.png"))
 
 
 def linearity_plot(spec, out):
@@ -93,18 +94,11 @@ def linearity_plot(spec, out):
     columns = ["time", "vinp", "vinn", "outp", "outn", "p1e", "p2"]
     for corner in CORNERS:
         path = os.path.join(spec, "linearity", corner, "linearity.dat")
-        if not os.path.isfile(path):
-            continue
         vin, vres = linearity.sampled_points(waveform.read_table(path, columns))
         slope, intercept = np.polyfit(vin, vres, 1)
         axis.plot(vres, 1e3 * (vres - slope * vin - intercept), "o-", markersize=3, label=corner)
-    axis.set_xlabel("residue (V)")
-    axis.set_ylabel("deviation from line (mV)")
-    axis.legend()
-    axis.grid(True)
-    axis.set_title("linearity bench, code 0, schematic")
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "linearity.png"), dpi=80)
+    finish(figure, axis, "residue (V)", "deviation from line (mV)",
+           "linearity bench, code 0, schematic", os.path.join(out, "linearity.png"))
 
 
 def main():
