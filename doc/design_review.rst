@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan, and a second review added DR14 and DR15. DR16 is an
+The plan was reviewed before design work with only the requirements and the
+plan to hand, and a second review added DR14 and DR15. DR16 is an
 architecture change made while building the OTA, and DR17 and DR18 came from
 its review, held the same way. Each row
 gives the failing case, its severity, the fix (or the reason for none), the
@@ -119,7 +119,8 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - 32-cycle stage run in CI, 100 cycles in ``make sim``, both comparator
        offsets in one run a sample.
      - Wall time of ``.ci/run``, recorded in ``README.md``.
-     - A whole ``signoff run`` took CI_WALL on 7 cores (CI_CPU CPU minutes).
+     - A whole ``.ci/run`` in a fresh clone took 22.3 min of wall time on 8
+       cores (118 CPU minutes), inside the 30-minute aim.
        The stage run takes about 10.6 min a corner and each settling run about
        5 min, so both exceed the plan's caps of 5 and 2 min.
    * - DR10

@@ -104,7 +104,7 @@ The flash testbench (``benches/flash.sp``) runs the whole flash with its own lad
 
 The ladder, the flash level and the input sources of this testbench (``benches/flash_drive.spice``) are regular netlists typed out by ``tools/flash_netlists.py``, and each says so in its first line.
 
-.. list-table:: Flash, ``benches/flash.sp``
+.. list-table:: Flash, ``benches/flash.sp``, in the signoff run whose results are in README.md
    :header-rows: 1
 
    * - Corner
@@ -113,13 +113,15 @@ The ladder, the flash level and the input sources of this testbench (``benches/f
      - Power at 10 MHz
    * - tt, 1.2 V, 27 C
      - 0
-     - 1.59 ns
+     - 1.54 ns
      - 31 uW
    * - ss, 1.14 V, 0 C
      - 0
-     - 2.07 ns
+     - 2.00 ns
      - 26 uW
    * - ff, 1.26 V, 85 C
      - 0
-     - 1.42 ns
+     - 1.38 ns
      - 39 uW
+
+The planted fault ``tests/faults/comparator_tap.patch`` takes the upper reference of comparator 11 from t25 instead of t23, which raises its threshold by 31.25 mV. The stage would absorb that inside its redundancy, but the flash testbench counts one wrong decision at every corner, so the row ``flash_decisions`` fails (faults check of the same signoff run).

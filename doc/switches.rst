@@ -117,7 +117,7 @@ falling edge. Both gaps between p1 and p2 are 1.47 ns at tt, and p1e rises
 being held.
 
 The testbench ``clockgen`` prints the smaller of the two gaps
-(nonoverlap_ns), the lead of p1e over p1 (early_ns), the widths of p1 and p2,
+(nonoverlap_ns), the time by which p1e falls before p1 (early_ns), the widths of p1 and p2,
 the change of the gaps from one period to the next (drift_ps), the worst skew
 of p1b, p2b and lat against their phases (skew_ps) and the supply power of the
 generator and its loads (power_uw).
