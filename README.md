@@ -130,7 +130,7 @@ met there:
 The crossing of passives against transistors (ss devices with bcs passives, ff
 devices with wcs passives) was not run and stands in `signoff/pending`.
 
-The main curves are in `doc/plots/` (typed out by `tools/plots.py` from the
+The main curves are in `doc/plots/` (drawn by `tools/plots.py` from the
 same run): the residue and reconstruction error over the staircase
 (`residue.png`), the output common mode from the supply ramp
 (`cm_power_up.png`) and the residue's deviation from its line
