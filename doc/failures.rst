@@ -141,3 +141,11 @@ common mode was still near the supply and the run read 496 mV. The settling
 testbench now gives one microsecond of cycles at zero input at any clock rate,
 and the stretch row reads 3.8, 8.8 and 1.4 mV at tt, ss and ff. It is still
 unmet, and gates nothing.
+
+Common-mode margin read a turn away
+-----------------------------------
+
+After the output stack was resized, ``stability`` printed a common-mode phase
+margin of 435 deg, because the unwrapped phase of the loop gain started a full
+turn away where the gain is far below one. Both margins are now wrapped into
++-180 deg at the unity crossing, and the common-mode margin reads 71 to 78 deg.

@@ -74,7 +74,7 @@ A cross-coupled NOR pair follows the latch. While ``lat`` is low both latch outp
 Results
 -------
 
-All figures are from the schematic with estimated wire loads. The comparator testbench (``benches/comparator.sp``) runs comparators 14 and 8 on a real ladder with references through 2 ohm and 100 pF, inputs through 50 ohm, and ``lat`` from a kit buffer. Each trip point is found by three pairs of rising and falling ramps of one decision per clock, the last at 0.1 mV a clock. The offset is the mean of the rising and falling trips less the nominal threshold.
+All figures are from the schematic with estimated wire loads. The nominal rows below come from ``signoff sim signoff/mdac.toml comparator --corner C --samples 0`` at each corner, and the mismatch rows from the 30 samples of the signoff run whose results are in README.md. The comparator testbench (``benches/comparator.sp``) runs comparators 14 and 8 on a real ladder with references through 2 ohm and 100 pF, inputs through 50 ohm, and ``lat`` from a kit buffer. Each trip point is found by three pairs of rising and falling ramps of one decision per clock, the last at 0.1 mV a clock. The offset is the mean of the rising and falling trips less the nominal threshold.
 
 .. list-table:: Comparator offset, ``benches/comparator.sp``
    :header-rows: 1

@@ -205,7 +205,11 @@ AOI22 feeding a NAND2B for midb with an inverter for mid.
 Results
 -------
 
-All figures come from the schematic with estimated wire loads.
+All figures come from the schematic with estimated wire loads, from
+``signoff sim signoff/mdac.toml BENCH --corner C`` of each testbench at each
+corner. The figures that rows hold (nonoverlap_ns, early_ns, errors,
+connect_ns, track_error_mv) read the same in the signoff run whose results are
+in README.md.
 
 The testbench ``switches`` drives seven ``dac_unit`` instances and the
 ``flip_unit`` from 50 ohm sources, with the real clocks and selects. The input
