@@ -1,9 +1,10 @@
 CORNER ?= tt
 CYCLES ?= 100
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim sine crossings test pytest signoff pending plots clean
+.PHONY: sim sine crossings test pytest layout signoff pending plots clean
 
 sim:
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at cycles=$(CYCLES)
@@ -12,7 +13,11 @@ sim:
 sine:
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at span=0 --at sine=0.24 --at cycles=42
 
-test: pytest signoff
+test: pytest layout signoff
+
+# gds of the drawn core, never committed
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/layout/core.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests

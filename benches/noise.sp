@@ -19,7 +19,7 @@ Rlo losrc lo 50
 XBIAS vbp vbpc vbnc vbn vctl vdd vss bias
 
 * amplify network: flip caps on the outputs, seven dac units on their references
-XCORE xn xp outp outn vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
+XCORE xn xp outp outn cmc cmc vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
 XCFP outp xp cap_cmim w=9.075u l=9.075u
 XCFN outn xn cap_cmim w=9.075u l=9.075u
 XU1P xp vcm cap_cmim w=9.075u l=9.075u
@@ -42,7 +42,7 @@ XCLP outp vcm cap_cmim w=16.3u l=16.3u
 XCLN outn vcm cap_cmim w=16.3u l=16.3u
 
 * summing-node capacitance at the sampling instant: a p1 copy with shorted outputs, probed at one input
-XCORE1 probe vcmi outp1 outn1 vcm vctl vbp vbpc vbnc vbn hi lo lo hi vdd vss core
+XCORE1 probe vcmi outp1 outn1 cmc1 cmc1 vcm vctl vbp vbpc vbnc vbn hi lo lo hi vdd vss core
 XCPPR probe vss cparasitic c=20f
 XSHN outp1 hi outn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSHP outp1 lo outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -61,16 +61,21 @@ Iunits vss units dc 0 ac 1
 Runits units vss 1e12 noisy=0
 
 * bench-only dc paths, noiseless, to the levels the clocked circuit reaches
-* 10 Mohm, not more, because gate and off-switch leakage reach tens of pA
-Rxp xp vcmi 10meg noisy=0
-Rxn xn vcmi 10meg noisy=0
+* the summing nodes get a resistive copy of the feedback network with every branch at a 1 ms
+* time constant, so the feedback factor holds down to dc and no loop corner falls in the band
+Vshp outp fbp {0.6 - 0.3}
+Vshn outn fbn {0.6 - 0.3}
+Rfp fbp xp {1m / 125f} noisy=0
+Rfn fbn xn {1m / 125f} noisy=0
+Rsp xp vcmi {1m / 875f} noisy=0
+Rsn xn vcmi {1m / 875f} noisy=0
 Rpr probe vcmi 10meg noisy=0
 Ecm1 cmhalf vctl outp vcm 0.5
 Ecm2 cmlevel cmhalf outn vcm 0.5
-Rcmc xcore.cmc cmlevel 10meg noisy=0
+Rcmc cmc cmlevel 10meg noisy=0
 Ecm3 cmhalf1 vctl outp1 vcm 0.5
 Ecm4 cmlevel1 cmhalf1 outn1 vcm 0.5
-Rcmc1 xcore1.cmc cmlevel1 10meg noisy=0
+Rcmc1 cmc1 cmlevel1 10meg noisy=0
 
 .control
 save all
@@ -109,8 +114,8 @@ let cparasitic = imag(1 / v(probe)) / (2 * pi * 10e6)
 set cunits = "$&cunits"
 set cparasitic = "$&cparasitic"
 
-* output noise from 1 MHz, below which the cycle holds and the bench dc paths distort the loop
-noise v(outp, outn) iunits dec 20 1meg 10g
+* output noise from the lowest bin of a 4096-point record at 10 MS/s, so the pair's flicker noise counts
+noise v(outp, outn) iunits dec 20 2.44k 10g
 setplot noise2
 let outtotal = onoise_total
 let otanoise = sqrt(outtotal^2) / 8

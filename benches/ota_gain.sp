@@ -22,7 +22,7 @@ Rp2b p2bsrc p2b 50
 
 * bias and core
 XBIAS vbp vbpc vbnc vbn vctl vdd vss bias
-XCORE xn xp outp outn vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss core
+XCORE xn xp outp outn cmc cmc vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss core
 
 * open loop: the summing nodes are driven about vcmi
 Vdp vdp vcmi dc 0 ac 0.5
@@ -40,10 +40,10 @@ XCLN outn vcm cap_cmim w=16.3u l=16.3u
 * 10 Mohm, not more, because the off cmfb switches leak about 30 pA from cmc
 Ecm1 cmhalf vctl outp vcm 0.5
 Ecm2 cmlevel cmhalf outn vcm 0.5
-Rcmc xcore.cmc cmlevel 10meg noisy=0
+Rcmc cmc cmlevel 10meg noisy=0
 
 .control
-save outp outn xcore.cmc vctl
+save outp outn cmc vctl
 op
 let vop = v(outp)
 let von = v(outn)

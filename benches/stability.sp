@@ -69,7 +69,7 @@ Vprobe1 cmcfb1 cmcota1 dc 0 ac 0
 Iprobe1 vss cmcfb1 dc 0 ac 0
 
 * whole core at the same bias, amplify state, for the operating-point guard
-XCORE vcmi vcmi outp2 outn2 vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
+XCORE vcmi vcmi outp2 outn2 cmc2 cmc2 vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
 XCLP2 outp2 vcm cap_cmim w=16.3u l=16.3u
 XCLN2 outn2 vcm cap_cmim w=16.3u l=16.3u
 
@@ -85,7 +85,7 @@ Ecm4 cmlevel1 cmhalf1 outn1 vcm 0.5
 Rcmc1 cmcota1 cmlevel1 10meg noisy=0
 Ecm5 cmhalf2 vctl outp2 vcm 0.5
 Ecm6 cmlevel2 cmhalf2 outn2 vcm 0.5
-Rcmc2 xcore.cmc cmlevel2 10meg noisy=0
+Rcmc2 cmc2 cmlevel2 10meg noisy=0
 
 .control
 save all

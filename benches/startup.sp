@@ -22,12 +22,12 @@ Rhi vdd hi 50
 
 * bias cell under test, loaded by the core
 XBIAS1 vbp1 vbpc1 vbnc1 vbn1 vctl1 vdd1 vss bias
-XCORE1 vcmi vcmi outp1 outn1 vcm vctl1 vbp1 vbpc1 vbnc1 vbn1 lo hi hi lo vdd vss core
+XCORE1 vcmi vcmi outp1 outn1 cmc1 cmc1 vcm vctl1 vbp1 vbpc1 vbnc1 vbn1 lo hi hi lo vdd vss core
 
 * reference cell kicked on: 5 uA drawn from vbp for 1 us once the supply is up
 * the kick waits for the full supply, because earlier it drives vbp below ground and strands the cell
 XBIAS2 vbp2 vbpc2 vbnc2 vbn2 vctl2 vdd2 vss bias
-XCORE2 vcmi vcmi outp2 outn2 vcm vctl2 vbp2 vbpc2 vbnc2 vbn2 lo hi hi lo vdd vss core
+XCORE2 vcmi vcmi outp2 outn2 cmc2 cmc2 vcm vctl2 vbp2 vbpc2 vbnc2 vbn2 lo hi hi lo vdd vss core
 Ikick vbp2 vss pwl(0 0 {ramp_us*1u} 0 {ramp_us*1u+0.1u} 5u {ramp_us*1u+1u} 5u {ramp_us*1u+1.1u} 0)
 
 .option method=gear

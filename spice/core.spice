@@ -1,7 +1,7 @@
-.subckt core inp inn outp outn vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss
+.subckt core inp inn outp outn cmc cmfb vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss
 
 XOTA inp inn outp outn cmc vbp vbpc vbnc vbn vdd vss ota
-XCMFB outp outn cmc vcm vctl p1 p1b p2 p2b vdd vss cmfb
+XCMFB outp outn cmfb vcm vctl p1 p1b p2 p2b vdd vss cmfb
 
 * wire loads
 XCP1 inp vss cparasitic c=5f

@@ -18,7 +18,7 @@ xflip vinp vinn xp xn outp outn p1 p1b p2 p2b vdd vss flip_unit
 xvg xp xn vcmi p1e vss vg_switch
 
 * amplifier, summing node xp on the inverting input
-xcore xn xp outp outn vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss core
+xcore xn xp outp outn cmc cmc vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss core
 xbias vbp vbpc vbnc vbn vctl vdd vss bias
 
 * summing nodes, about 150 um from the array to the input pair

@@ -2,8 +2,8 @@
 
 * tail and input pair
 XMT tail vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80 ad=60.8p as=62p pd=350.4u ps=359u
-XM1 foldn inp tail tail sg13_lv_pmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
-XM2 foldp inn tail tail sg13_lv_pmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+XM1 foldn inp tail tail sg13_lv_pmos w=60u l=0.18u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ 0.18u, not the minimum, cuts the flicker noise that a slow input sees, for 13 fF more on each summing node
+XM2 foldp inn tail tail sg13_lv_pmos w=60u l=0.18u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ as xm1
 
 * folding sinks, half on cmc
 XM3 foldn vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
@@ -31,19 +31,19 @@ XF4 shiftp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52
 XF5 shiftr vbnc vss shiftr sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XF6 shiftr vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB1 boostn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XB2 gaten shiftn boostn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ narrow for a high vgs, which lowers boostn and keeps the pair saturated below the cascode gate
-XB3 mirrorn shiftr boostn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xb2
-XB4 mirrorn mirrorn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XB5 gaten mirrorn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XB2 gaten shiftn boostn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twice the mirror's gm, so the booster's own noise stays well under the input pair's; still saturated below the cascode gate at ss
+XB3 mirrorn shiftr boostn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xb2
+XB4 mirrorn mirrorn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long and narrow for a low gm, because the mirror's noise reaches the output through the cascode gate
+XB5 gaten mirrorn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xb4
 XB6 boostp vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XB7 gatep shiftp boostp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XB8 mirrorp shiftr boostp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XB9 mirrorp mirrorp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XB10 gatep mirrorp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XB7 gatep shiftp boostp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XB8 mirrorp shiftr boostp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XB9 mirrorp mirrorp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XB10 gatep mirrorp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output load
-XCL1 outp vss cap_cmim w=8.11u l=8.11u $ 100 ff narrows the noise bandwidth, which settling at 10 MS/s does not need
-XCL2 outn vss cap_cmim w=8.11u l=8.11u $ 100 ff, as xcl1
+XCL1 outp vss cap_cmim w=11.5u l=11.5u $ 200 ff narrows the noise bandwidth, which settling at 10 MS/s does not need
+XCL2 outn vss cap_cmim w=11.5u l=11.5u $ 200 ff, as xcl1
 
 * wire loads
 XCP1 foldp vss cparasitic c=3f
