@@ -18,7 +18,7 @@ XBIAS vbp vbpc vbnc vbn vctl vdd vss bias
 
 * amplify copy, n-side booster output broken from the cascode gate
 XOTA xn xp outp outn cmc vbp vbpc vbnc vbn vdd vss gaten gatebreak ota_break
-XCMFB outp outn cmc vcm vctl lo hi hi lo vdd vss cmfb
+XCMFB outp outn cmc vcm vctl lo hi hi lo vdd vss cmfb_schematic
 XCP1 xn vss cparasitic c=5f
 XCP2 xp vss cparasitic c=5f
 XCP3 outp vss cparasitic c=10f
@@ -53,7 +53,7 @@ XCLN outn vcm cap_cmim w=16.3u l=16.3u
 
 * sample copy: outputs shorted and unloaded, cs on vcm and vctl, inputs on vcmi
 XOTA1 vcmi vcmi outp1 outn1 cmc1 vbp vbpc vbnc vbn vdd vss gaten1 gatebreak1 ota_break
-XCMFB1 outp1 outn1 cmc1 vcm vctl hi lo lo hi vdd vss cmfb
+XCMFB1 outp1 outn1 cmc1 vcm vctl hi lo lo hi vdd vss cmfb_schematic
 XCP6 outp1 vss cparasitic c=10f
 XCP7 outn1 vss cparasitic c=10f
 XCP8 cmc1 vss cparasitic c=5f

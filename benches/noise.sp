@@ -63,8 +63,9 @@ Runits units vss 1e12 noisy=0
 * bench-only dc paths, noiseless, to the levels the clocked circuit reaches
 * the summing nodes get a resistive copy of the feedback network with every branch at a 1 ms
 * time constant, so the feedback factor holds down to dc and no loop corner falls in the band
-Vshp outp fbp {0.6 - 0.3}
-Vshn outn fbn {0.6 - 0.3}
+* the feedback branch starts vcm - vcmi below the output, so the summing nodes rest at vcmi
+Vshp outp fbp 0.3
+Vshn outn fbn 0.3
 Rfp fbp xp {1m / 125f} noisy=0
 Rfn fbn xn {1m / 125f} noisy=0
 Rsp xp vcmi {1m / 875f} noisy=0
@@ -88,23 +89,45 @@ foreach name outp outn outp1 outn1
     set refused = yes
   end
 end
-foreach copy xcore.xota xcore1.xota
-  foreach d xmt xm1 xm2 xm9 xm10 xm11 xm12 xf1 xf2 xf3 xf4 xf5 xf6 xb4 xb5 xb9 xb10
-    let margin = @n.{$copy}.{$d}.nsg13_lv_pmos[vds] - @n.{$copy}.{$d}.nsg13_lv_pmos[vdss]
-    if margin < 0.02
-      echo "guard: $copy $d saturation margin $&margin V"
-      set refused = yes
-    end
-  end
-  foreach d xm3 xm4 xm5 xm6 xm7 xm8 xb1 xb2 xb3 xb6 xb7 xb8
-    let margin = @n.{$copy}.{$d}.nsg13_lv_nmos[vds] - @n.{$copy}.{$d}.nsg13_lv_nmos[vdss]
-    if margin < 0.02
-      echo "guard: $copy $d saturation margin $&margin V"
-      set refused = yes
-    end
-  end
+* drain-source room of the ota devices that can leave saturation, and the cascode gate drive,
+* read at labelled nets so that the guard holds on the extracted core, whose devices are renumbered
+let vds = vector(30)
+let vds[0] = v(vdd) - v(xcore.xota.tail)
+let vds[1] = v(xcore.xota.tail) - v(xcore.xota.foldn)
+let vds[2] = v(xcore.xota.tail) - v(xcore.xota.foldp)
+let vds[3] = v(vdd) - v(xcore.xota.srcn)
+let vds[4] = v(vdd) - v(xcore.xota.srcp)
+let vds[5] = v(xcore.xota.srcn) - v(outn)
+let vds[6] = v(xcore.xota.srcp) - v(outp)
+let vds[7] = v(xcore.xota.foldn)
+let vds[8] = v(xcore.xota.foldp)
+let vds[9] = v(outn) - v(xcore.xota.foldn)
+let vds[10] = v(outp) - v(xcore.xota.foldp)
+let vds[11] = v(vdd) - v(xcore.xota.gaten)
+let vds[12] = v(vdd) - v(xcore.xota.gatep)
+let vds[13] = v(xcore.xota.gaten) - v(xcore.xota.foldn)
+let vds[14] = v(xcore.xota.gatep) - v(xcore.xota.foldp)
+let vds[15] = v(vdd) - v(xcore1.xota.tail)
+let vds[16] = v(xcore1.xota.tail) - v(xcore1.xota.foldn)
+let vds[17] = v(xcore1.xota.tail) - v(xcore1.xota.foldp)
+let vds[18] = v(vdd) - v(xcore1.xota.srcn)
+let vds[19] = v(vdd) - v(xcore1.xota.srcp)
+let vds[20] = v(xcore1.xota.srcn) - v(outn1)
+let vds[21] = v(xcore1.xota.srcp) - v(outp1)
+let vds[22] = v(xcore1.xota.foldn)
+let vds[23] = v(xcore1.xota.foldp)
+let vds[24] = v(outn1) - v(xcore1.xota.foldn)
+let vds[25] = v(outp1) - v(xcore1.xota.foldp)
+let vds[26] = v(vdd) - v(xcore1.xota.gaten)
+let vds[27] = v(vdd) - v(xcore1.xota.gatep)
+let vds[28] = v(xcore1.xota.gaten) - v(xcore1.xota.foldn)
+let vds[29] = v(xcore1.xota.gatep) - v(xcore1.xota.foldp)
+let least = vecmin(vds)
+echo "guard: least vds $&least V"
+if least < 0.1
+  set refused = yes
 end
-let kelvin = @n.xcore.xota.xm1.nsg13_lv_pmos[tk]
+let kelvin = @runits[temp] + 273.15
 set kelvin = "$&kelvin"
 
 * capacitances at 10 MHz

@@ -43,7 +43,7 @@ Ecm2 cmlevel cmhalf outn vcm 0.5
 Rcmc cmc cmlevel 10meg noisy=0
 
 .control
-save outp outn cmc vctl
+save outp outn cmc vctl vdd xcore.xota.tail xcore.xota.foldn xcore.xota.foldp xcore.xota.srcn xcore.xota.srcp xcore.xota.gaten xcore.xota.gatep
 op
 let vop = v(outp)
 let von = v(outn)
@@ -54,19 +54,28 @@ end
 if abs(von - 0.6) > 0.03
   set refused = yes
 end
-foreach d xmt xm1 xm2 xm9 xm10 xm11 xm12 xf1 xf2 xf3 xf4 xf5 xf6 xb4 xb5 xb9 xb10
-  let margin = @n.xcore.xota.{$d}.nsg13_lv_pmos[vds] - @n.xcore.xota.{$d}.nsg13_lv_pmos[vdss]
-  if margin < 0.02
-    echo "guard: $d saturation margin $&margin V"
-    set refused = yes
-  end
-end
-foreach d xm3 xm4 xm5 xm6 xm7 xm8 xb1 xb2 xb3 xb6 xb7 xb8
-  let margin = @n.xcore.xota.{$d}.nsg13_lv_nmos[vds] - @n.xcore.xota.{$d}.nsg13_lv_nmos[vdss]
-  if margin < 0.02
-    echo "guard: $d saturation margin $&margin V"
-    set refused = yes
-  end
+* drain-source room of the ota devices that can leave saturation, and the cascode gate drive,
+* read at labelled nets so that the guard holds on the extracted core, whose devices are renumbered
+let vds = vector(15)
+let vds[0] = v(vdd) - v(xcore.xota.tail)
+let vds[1] = v(xcore.xota.tail) - v(xcore.xota.foldn)
+let vds[2] = v(xcore.xota.tail) - v(xcore.xota.foldp)
+let vds[3] = v(vdd) - v(xcore.xota.srcn)
+let vds[4] = v(vdd) - v(xcore.xota.srcp)
+let vds[5] = v(xcore.xota.srcn) - v(outn)
+let vds[6] = v(xcore.xota.srcp) - v(outp)
+let vds[7] = v(xcore.xota.foldn)
+let vds[8] = v(xcore.xota.foldp)
+let vds[9] = v(outn) - v(xcore.xota.foldn)
+let vds[10] = v(outp) - v(xcore.xota.foldp)
+let vds[11] = v(vdd) - v(xcore.xota.gaten)
+let vds[12] = v(vdd) - v(xcore.xota.gatep)
+let vds[13] = v(xcore.xota.gaten) - v(xcore.xota.foldn)
+let vds[14] = v(xcore.xota.gatep) - v(xcore.xota.foldp)
+let least = vecmin(vds)
+echo "guard: least vds $&least V"
+if least < 0.1
+  set refused = yes
 end
 echo "guard: outputs $&vop $&von V"
 

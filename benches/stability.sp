@@ -18,14 +18,8 @@ Rlo losrc lo 50
 
 XBIAS vbp vbpc vbnc vbn vctl vdd vss bias
 
-* amplify copy: ota and cmfb of the core, broken at the ota inputs and at cmc
-XOTA ginp ginn outp outn cmcota vbp vbpc vbnc vbn vdd vss ota
-XCMFB outp outn cmcfb vcm vctl lo hi hi lo vdd vss cmfb
-XCP1 ginp vss cparasitic c=5f
-XCP2 ginn vss cparasitic c=5f
-XCP3 outp vss cparasitic c=10f
-XCP4 outn vss cparasitic c=10f
-XCP5 cmcota vss cparasitic c=5f
+* amplify copy: the core, broken at the ota inputs and at its common-mode port pair
+XCORE ginp ginn outp outn cmcota cmcfb vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
 Vprobep xp ginn dc 0 ac 0
 Iprobep vss xp dc 0 ac 0
 Vproben xn ginp dc 0 ac 0
@@ -58,20 +52,11 @@ XCLP outp vcm cap_cmim w=16.3u l=16.3u
 XCLN outn vcm cap_cmim w=16.3u l=16.3u
 
 * sample copy: outputs shorted and unloaded, cs on vcm and vctl, inputs on vcmi
-XOTA1 vcmi vcmi outp1 outn1 cmcota1 vbp vbpc vbnc vbn vdd vss ota
-XCMFB1 outp1 outn1 cmcfb1 vcm vctl hi lo lo hi vdd vss cmfb
-XCP6 outp1 vss cparasitic c=10f
-XCP7 outn1 vss cparasitic c=10f
-XCP8 cmcota1 vss cparasitic c=5f
+XCORE1 vcmi vcmi outp1 outn1 cmcota1 cmcfb1 vcm vctl vbp vbpc vbnc vbn hi lo lo hi vdd vss core
 XSHN outp1 hi outn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSHP outp1 lo outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vprobe1 cmcfb1 cmcota1 dc 0 ac 0
 Iprobe1 vss cmcfb1 dc 0 ac 0
-
-* whole core at the same bias, amplify state, for the operating-point guard
-XCORE vcmi vcmi outp2 outn2 cmc2 cmc2 vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
-XCLP2 outp2 vcm cap_cmim w=16.3u l=16.3u
-XCLN2 outn2 vcm cap_cmim w=16.3u l=16.3u
 
 * bench-only dc paths, noiseless, to the levels the clocked circuit reaches
 * 10 Mohm, not more, because gate and off-switch leakage reach tens of pA
@@ -83,36 +68,56 @@ Rcmc cmcota cmlevel 10meg noisy=0
 Ecm3 cmhalf1 vctl outp1 vcm 0.5
 Ecm4 cmlevel1 cmhalf1 outn1 vcm 0.5
 Rcmc1 cmcota1 cmlevel1 10meg noisy=0
-Ecm5 cmhalf2 vctl outp2 vcm 0.5
-Ecm6 cmlevel2 cmhalf2 outn2 vcm 0.5
-Rcmc2 cmc2 cmlevel2 10meg noisy=0
 
 .control
 save all
 op
 set refused = no
-foreach name outp outn outp1 outn1 outp2 outn2
+foreach name outp outn outp1 outn1
   let level = v($name)
   echo "guard: $name $&level V"
   if abs(level - 0.6) > 0.03
     set refused = yes
   end
 end
-foreach copy xota xota1 xcore.xota
-  foreach d xmt xm1 xm2 xm9 xm10 xm11 xm12 xf1 xf2 xf3 xf4 xf5 xf6 xb4 xb5 xb9 xb10
-    let margin = @n.{$copy}.{$d}.nsg13_lv_pmos[vds] - @n.{$copy}.{$d}.nsg13_lv_pmos[vdss]
-    if margin < 0.02
-      echo "guard: $copy $d saturation margin $&margin V"
-      set refused = yes
-    end
-  end
-  foreach d xm3 xm4 xm5 xm6 xm7 xm8 xb1 xb2 xb3 xb6 xb7 xb8
-    let margin = @n.{$copy}.{$d}.nsg13_lv_nmos[vds] - @n.{$copy}.{$d}.nsg13_lv_nmos[vdss]
-    if margin < 0.02
-      echo "guard: $copy $d saturation margin $&margin V"
-      set refused = yes
-    end
-  end
+
+* drain-source room of the ota devices that can leave saturation, and the cascode gate drive,
+* read at labelled nets so that the guard holds on the extracted core, whose devices are renumbered
+let vds = vector(30)
+let vds[0] = v(vdd) - v(xcore.xota.tail)
+let vds[1] = v(xcore.xota.tail) - v(xcore.xota.foldn)
+let vds[2] = v(xcore.xota.tail) - v(xcore.xota.foldp)
+let vds[3] = v(vdd) - v(xcore.xota.srcn)
+let vds[4] = v(vdd) - v(xcore.xota.srcp)
+let vds[5] = v(xcore.xota.srcn) - v(outn)
+let vds[6] = v(xcore.xota.srcp) - v(outp)
+let vds[7] = v(xcore.xota.foldn)
+let vds[8] = v(xcore.xota.foldp)
+let vds[9] = v(outn) - v(xcore.xota.foldn)
+let vds[10] = v(outp) - v(xcore.xota.foldp)
+let vds[11] = v(vdd) - v(xcore.xota.gaten)
+let vds[12] = v(vdd) - v(xcore.xota.gatep)
+let vds[13] = v(xcore.xota.gaten) - v(xcore.xota.foldn)
+let vds[14] = v(xcore.xota.gatep) - v(xcore.xota.foldp)
+let vds[15] = v(vdd) - v(xcore1.xota.tail)
+let vds[16] = v(xcore1.xota.tail) - v(xcore1.xota.foldn)
+let vds[17] = v(xcore1.xota.tail) - v(xcore1.xota.foldp)
+let vds[18] = v(vdd) - v(xcore1.xota.srcn)
+let vds[19] = v(vdd) - v(xcore1.xota.srcp)
+let vds[20] = v(xcore1.xota.srcn) - v(outn1)
+let vds[21] = v(xcore1.xota.srcp) - v(outp1)
+let vds[22] = v(xcore1.xota.foldn)
+let vds[23] = v(xcore1.xota.foldp)
+let vds[24] = v(outn1) - v(xcore1.xota.foldn)
+let vds[25] = v(outp1) - v(xcore1.xota.foldp)
+let vds[26] = v(vdd) - v(xcore1.xota.gaten)
+let vds[27] = v(vdd) - v(xcore1.xota.gatep)
+let vds[28] = v(xcore1.xota.gaten) - v(xcore1.xota.foldn)
+let vds[29] = v(xcore1.xota.gatep) - v(xcore1.xota.foldp)
+let least = vecmin(vds)
+echo "guard: least vds $&least V"
+if least < 0.1
+  set refused = yes
 end
 
 * tian's two injections, odd mode for the differential loop
@@ -176,9 +181,11 @@ foreach name ac2.loopdm ac4.loopcm ac4.loopcm1
 end
 
 * booster loop, in a second circuit whose ota copies have the n-side cascode gate broken
-* the copy is cut from the simulated cells, so it never drifts from the ota
+* the booster loop lies inside the core and has no port, so this circuit takes the ota and cmfb
+* schematics from the project's files, never the extracted core, and stays a schematic figure
 * the p-side booster mirrors the n side, so one break stands for both
-shell 'sed -n "/^.subckt ota /,/^.ends/p" cells.spice | sed -e "s/^.subckt ota .*/& gaten gatebreak/" -e "s/^.subckt ota /.subckt ota_break /" -e "s/^XM7 outn gaten /XM7 outn gatebreak /" -e "s/^.ends.*/.ends/" > ota_break.spice'
+shell 'sed -e "s/^.subckt ota .*/& gaten gatebreak/" -e "s/^.subckt ota /.subckt ota_break /" -e "s/^XM7 outn gaten /XM7 outn gatebreak /" $ROOT/spice/ota.spice > ota_break.spice'
+shell 'sed -e "s/^.subckt cmfb /.subckt cmfb_schematic /" $ROOT/spice/cmfb.spice >> ota_break.spice'
 shell 'sed -n "1,/^.include cells.spice/p" run.sp > boost_loop.cir'
 shell 'echo ".include ota_break.spice" >> boost_loop.cir'
 shell 'echo ".include $ROOT/benches/boost_loop.spice" >> boost_loop.cir'
