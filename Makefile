@@ -4,14 +4,19 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim sine crossings test pytest layout signoff pending plots clean
+.PHONY: sim sine sine-corners crossings crossings-passives mismatch test pytest layout signoff pending plots clean
 
 sim:
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at cycles=$(CYCLES)
 
-# full-scale 1 MHz sine in place of the staircase, for the sampling skew of flash and mdac
+# 0.48 V sine at 1.09375 MHz, 7 cycles in 64 samples after 10 at zero, SNDR and SFDR of the reconstruction
+SINE := --at span=0 --at sine=0.24 --at cycles=74
+
 sine:
-	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at span=0 --at sine=0.24 --at cycles=42
+	signoff sim signoff/mdac.toml stage --corner $(CORNER) $(SINE)
+
+sine-corners:
+	signoff sim signoff/mdac.toml stage --corner tt,ss,ff $(SINE) --samples 0 --out build/signoff/sine
 
 test: pytest layout signoff
 
@@ -32,12 +37,21 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the shortest bench of each block at the crossings that the supply and temperature ranges allow
-CROSSING_BENCHES := ota_gain startup comparator flash clockgen switches dac_logic linearity
+# every bench once at the crossings that the supply and temperature ranges allow
+BENCHES := ota_gain stability noise startup comparator linearity settling stage flash clockgen dac_logic switches
 
 crossings:
-	signoff sim signoff/mdac.toml $(CROSSING_BENCHES) --corner ss --at temp=85 --samples 0
-	signoff sim signoff/mdac.toml $(CROSSING_BENCHES) --corner ff --at vdd=1.14 --samples 0
+	signoff sim signoff/mdac.toml $(BENCHES) --corner ss --at temp=85 --samples 0 --out build/signoff/crossings_ss_hot
+	signoff sim signoff/mdac.toml $(BENCHES) --corner ff --at vdd=1.14 --samples 0 --out build/signoff/crossings_ff_low
+
+# passives against transistors at 1.14 V, from a configuration that make test never runs
+crossings-passives:
+	signoff sim signoff/crossings/passives.toml $(BENCHES) --corner ss_bcs,ff_wcs --samples 0 --out build/signoff/crossings_passives
+
+# the stage with every device's mismatch, 20 fixed-seed samples at tt
+mismatch:
+	signoff sim signoff/mdac.toml stage --corner tt --samples 20 --out build/signoff/mismatch
+	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch
 
 plots:
 	$(PYTHON) tools/plots.py

@@ -19,11 +19,12 @@ XBIAS vbp vbpc vbnc vbn vctl vdd vss bias
 * amplify copy, n-side booster output broken from the cascode gate
 XOTA xn xp outp outn cmc vbp vbpc vbnc vbn vdd vss gaten gatebreak ota_break
 XCMFB outp outn cmc vcm vctl lo hi hi lo vdd vss cmfb_schematic
-XCP1 xn vss cparasitic c=5f
-XCP2 xp vss cparasitic c=5f
-XCP3 outp vss cparasitic c=10f
-XCP4 outn vss cparasitic c=10f
-XCP5 cmc vss cparasitic c=5f
+* wire loads of the core's ports, the extracted totals (see boost_loop_loads.spice) taken to vss
+XCP1 xn vss cparasitic c=7f
+XCP2 xp vss cparasitic c=7f
+XCP3 outp vss cparasitic c=75f
+XCP4 outn vss cparasitic c=75f
+XCP5 cmc vss cparasitic c=30f
 Vbreak gatebreak gaten dc 0 ac 0
 Ibreak vss gatebreak dc 0 ac 0
 
@@ -54,9 +55,9 @@ XCLN outn vcm cap_cmim w=16.3u l=16.3u
 * sample copy: outputs shorted and unloaded, cs on vcm and vctl, inputs on vcmi
 XOTA1 vcmi vcmi outp1 outn1 cmc1 vbp vbpc vbnc vbn vdd vss gaten1 gatebreak1 ota_break
 XCMFB1 outp1 outn1 cmc1 vcm vctl hi lo lo hi vdd vss cmfb_schematic
-XCP6 outp1 vss cparasitic c=10f
-XCP7 outn1 vss cparasitic c=10f
-XCP8 cmc1 vss cparasitic c=5f
+XCP6 outp1 vss cparasitic c=75f
+XCP7 outn1 vss cparasitic c=75f
+XCP8 cmc1 vss cparasitic c=30f
 XSHN outp1 hi outn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSHP outp1 lo outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vbreak1 gatebreak1 gaten1 dc 0 ac 0

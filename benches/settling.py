@@ -9,6 +9,8 @@ import waveform
 JUDGED_FRACTION = 0.4
 LONG_AMPLIFY = 5.0
 CASES = 3
+# the supply ramp of benches/settling.sp; at 20 MHz the clock generator gives part pulses on it
+POWER_UP = 100e-9
 
 
 def settling_errors(time, vout, p1e, p2):
@@ -18,7 +20,7 @@ def settling_errors(time, vout, p1e, p2):
     the least spacing of the amplify starts. Returns one error (V) for
     each long amplify, in the order of the record.
     """
-    marks = waveform.cycles(time, p1e, p2)
+    marks = waveform.cycles(time, p1e, p2, after=POWER_UP)
     starts = np.array([start for _, start, _ in marks])
     if starts.size < 3:
         raise waveform.MeasurementError("fewer than three cycles")

@@ -25,6 +25,9 @@ xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 xload outp outn vcm next_stage
 
 .option method=gear
+* reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
+* linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
+.option reltol=1e-3
 
 .control
 * one microsecond of cycles at zero input while bias and cmfb settle, at any clock rate
@@ -80,7 +83,7 @@ alter @vinn[pwl] = minus
 
 save v(outp) v(outn) v(xstage.p1e) v(xstage.p2)
 let stop = (slots[cycles-1] + 0.95)*period
-tran 0.1n $&stop 0 0.5n
+tran 0.1n $&stop 0 2n
 
 let p1e = v(xstage.p1e)
 let p2 = v(xstage.p2)

@@ -184,7 +184,8 @@ end
 * the booster loop lies inside the core and has no port, so this circuit takes the ota and cmfb
 * schematics from the project's files, never the extracted core, and stays a schematic figure
 * the p-side booster mirrors the n side, so one break stands for both
-shell 'sed -e "s/^.subckt ota .*/& gaten gatebreak/" -e "s/^.subckt ota /.subckt ota_break /" -e "s/^XM7 outn gaten /XM7 outn gatebreak /" $ROOT/spice/ota.spice > ota_break.spice'
+* the inner nets carry the extracted core's wire loads, which the schematic does not
+shell 'sed -e "s/^.subckt ota .*/& gaten gatebreak/" -e "s/^.subckt ota /.subckt ota_break /" -e "s/^XM7 outn gaten /XM7 outn gatebreak /" -e "/^.ends/i .include $ROOT/benches/boost_loop_loads.spice" $ROOT/spice/ota.spice > ota_break.spice'
 shell 'sed -e "s/^.subckt cmfb /.subckt cmfb_schematic /" $ROOT/spice/cmfb.spice >> ota_break.spice'
 shell 'sed -n "1,/^.include cells.spice/p" run.sp > boost_loop.cir'
 shell 'echo ".include ota_break.spice" >> boost_loop.cir'

@@ -1,9 +1,10 @@
-"""Whole-stage reconstruction error, output common mode and power."""
+"""Whole-stage reconstruction error or spectrum, output common mode and power."""
 
 import os
 
 import numpy as np
 
+import spectrum
 import waveform
 
 COMPARATORS = 14
@@ -14,6 +15,10 @@ ZERO_BAND = 0.5e-3
 MOST_SETTLE_CYCLES = 10
 LEAST_CYCLES = 32
 VCM = 0.6
+# The input at the stage's pins, behind the bench's 50 ohm source, carries the sampling network's
+# nonlinear charge: it read 79.0 dB at tt and 88.4 dB at ff in make sine-corners, which a check at
+# 80 dB refused. 70 dB still refuses a stimulus that is not a coherent sine of the stated cycles.
+LEAST_INPUT_SNDR_DB = 70.0
 
 
 def thresholds():
@@ -51,6 +56,42 @@ def reconstruct(samples):
     return np.array(errors)
 
 
+def read_sine(folder):
+    """Sine parameters that the deck writes to sine.txt, or None for the staircase."""
+    path = os.path.join(folder, "sine.txt")
+    if not os.path.isfile(path):
+        return None
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise waveform.MeasurementError(f"{path}:{number}: expected a name and a value")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise waveform.MeasurementError(f"{path}:{number}: not a number") from None
+    for name in ("sine_cycles", "samples", "start"):
+        if name not in values:
+            raise waveform.MeasurementError(f"{path}: no {name}")
+    return values
+
+
+def sine_figures(vin, errors, cycles):
+    """SNDR and SFDR of the reconstructed input over a coherent record.
+
+    The sampled input itself must read as a clean coherent sine first, so a
+    stimulus that is not one gives no figure rather than a low one.
+    """
+    source = spectrum.figures(vin, cycles)
+    if source["sndr_db"] < LEAST_INPUT_SNDR_DB:
+        raise waveform.MeasurementError(
+            f"sampled input reads {source['sndr_db']:.1f} dB, so it is not a coherent sine of {cycles:g} cycles")
+    return spectrum.figures(vin + errors, cycles)
+
+
 def power(time, vdd, idd, start, stop):
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
@@ -83,14 +124,29 @@ def measure(folder):
             "hold": hold,
         })
 
+    sine = read_sine(folder)
     settle = 0
-    while settle < len(cycles) and abs(cycles[settle]["vin"]) < ZERO_BAND:
-        settle += 1
+    if sine is None:
+        while settle < len(cycles) and abs(cycles[settle]["vin"]) < ZERO_BAND:
+            settle += 1
+    else:
+        # the sine starts at a time that the deck gives, because at ss the supply ramp can swallow
+        # the first cycle, and a sample near the sine's zero crossing lies in the zero band
+        while settle < len(cycles) and cycles[settle]["sample"] < sine["start"]:
+            settle += 1
+        if settle and abs(cycles[settle - 1]["vin"]) >= ZERO_BAND:
+            raise waveform.MeasurementError(
+                f"{cycles[settle - 1]['vin'] * 1e3:.3g} mV at the last cycle before the sine, not zero")
+    if settle == 0:
+        raise waveform.MeasurementError("no cycle at zero input before the measured ones")
     if settle > MOST_SETTLE_CYCLES:
         raise waveform.MeasurementError(f"{settle} cycles at zero input, at most {MOST_SETTLE_CYCLES}")
     measured = cycles[settle:]
-    if len(measured) < LEAST_CYCLES:
-        raise waveform.MeasurementError(f"{len(measured)} measured cycles, at least {LEAST_CYCLES}")
+    if sine is None:
+        if len(measured) < LEAST_CYCLES:
+            raise waveform.MeasurementError(f"{len(measured)} measured cycles, at least {LEAST_CYCLES}")
+    elif len(measured) != sine["samples"]:
+        raise waveform.MeasurementError(f"{len(measured)} measured cycles, the sine spans {sine['samples']:g}")
     for cycle in measured:
         if cycle["code"] is None:
             raise waveform.MeasurementError(f"a comparator is undecided at {cycle['hold']:.4g} s")
@@ -102,13 +158,22 @@ def measure(folder):
             trace.write(f"{number},{cycle['hold']:.6e},{cycle['cm']:.6f},{code}\n")
 
     errors = reconstruct([(c["vin"], c["code"], c["vres"], c["vref"]) for c in measured])
+    if sine is None:
+        figures = {"error_lsb": float(np.max(np.abs(errors)) / LSB)}
+    else:
+        figures = sine_figures(np.array([c["vin"] for c in measured]), errors, sine["sine_cycles"])
+    # the last cycle at zero input, reconstructed, is the stage's offset at its input: the OTA's
+    # offset and the mismatch of the switches' charge, seen through the gain of 8 and divided by it
+    zero = cycles[settle - 1]
+    if zero["code"] is None:
+        raise waveform.MeasurementError(f"a comparator is undecided at zero input at {zero['hold']:.4g} s")
+    figures["offset_mv"] = float(reconstruct([(zero["vin"], zero["code"], zero["vres"], zero["vref"])])[0]) * 1e3
+    figures["residue_peak_mv"] = max(abs(c["vres"]) for c in measured) * 1e3
     cm_error = max(abs(c["cm"] - VCM) for c in measured)
     supply = power(time, table["vdd"], table["idd"], measured[0]["sample"], measured[-1]["hold"])
-    return {
-        "error_lsb": float(np.max(np.abs(errors)) / LSB),
-        "cm_error_mv": cm_error * 1e3,
-        "power_mw": supply * 1e3,
-    }
+    figures["cm_error_mv"] = cm_error * 1e3
+    figures["power_mw"] = supply * 1e3
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 
-.param fclk=10e6 cycles=42 settle=10 span=1 sine=0 sine_hz=1e6
+.param fclk=10e6 cycles=42 settle=10 span=1 sine=0 sine_cycles=7
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
 .csparam span={span}
+.csparam sine={sine}
+.csparam sine_cycles={sine_cycles}
 .csparam supply={vdd}
 
 .include $ROOT/benches/fixture.spice
@@ -17,11 +19,12 @@ xref vrefp vrefn vcm vcmi 0 reference_buffers
 
 vclk clk_source 0 pwl(0 0 1n 0)
 rclk clk_source clk 50
+* the sine runs exactly sine_cycles periods over the cycles - settle samples, so the record is coherent
 vinp inp_source 0 pwl(0 0.6 1n 0.6)
-vsinep inp_sine inp_source sin(0 {sine} {sine_hz} {settle/fclk})
+vsinep inp_sine inp_source sin(0 {sine} {sine_cycles*fclk/(cycles-settle)} {settle/fclk})
 rinp inp_sine vinp 50
 vinn inn_source 0 pwl(0 0.6 1n 0.6)
-vsinen inn_sine inn_source sin(0 {-sine} {sine_hz} {settle/fclk})
+vsinen inn_sine inn_source sin(0 {-sine} {sine_cycles*fclk/(cycles-settle)} {settle/fclk})
 rinn inn_sine vinn 50
 
 xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
@@ -30,10 +33,13 @@ xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 xload outp outn vcm next_stage
 
 .option method=gear
+* reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage's worst error
+* moved from 0.2342 to 0.2347 LSB and its common-mode error by 0.3 mV against 1e-4
+.option reltol=1e-3
 
 .control
 * clock high in the first half of every cycle, input moving in mid-amplify
-* span = 0 with sine > 0 replaces the staircase by a sine (sampling skew check)
+* sine > 0 replaces the staircase by the sine and writes sine.txt for the spectrum
 let period = 1/fclk
 let edge = 0.5n
 let clock = 0*vector(8*cycles + 4)
@@ -51,7 +57,7 @@ while k < cycles
   let clock[8*k+6] = start + period/2 + edge
 
   let level = 0
-  if k ge settle
+  if k ge settle and sine eq 0
     let level = span*(-0.5 + (k - settle)/(cycles - settle - 1))
   end
   let change = start - period/4
@@ -77,11 +83,19 @@ alter @vclk[pwl] = clock
 alter @vinp[pwl] = plus
 alter @vinn[pwl] = minus
 
+if sine > 0
+  let samples = cycles - settle
+  echo "sine_cycles $&sine_cycles" > sine.txt
+  echo "samples $&samples" >> sine.txt
+  let start = settle/fclk
+  echo "start $&start" >> sine.txt
+end
+
 save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(xstage.p1e) v(xstage.p2)
 save v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7)
 save v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
 let stop = (cycles + 0.1)*period
-tran 0.1n $&stop 0 0.5n
+tran 0.1n $&stop 0 2n
 
 let p1e = v(xstage.p1e)
 let p2 = v(xstage.p2)

@@ -79,12 +79,14 @@ def value_at(time, signal, when):
 HOLD_MARGIN = 0.5e-9
 
 
-def cycles(time, p1e, p2):
+def cycles(time, p1e, p2, after=0.0):
     """Sampling instant, amplify start and hold instant of every whole cycle.
 
     The sampling instant is p1e falling through half its swing, amplify
     starts when p2 rises through it, and the residue is held 0.5 ns before
-    p2 falls through it. Cycles without a following amplify are dropped.
+    p2 falls through it. Cycles without a following amplify are dropped,
+    and so are edges before `after`, where the supply is still ramping and
+    the phases are not yet whole.
     """
     half = 0.5 * (np.max(p2) + np.min(p2))
     if np.max(p2) - np.min(p2) < 0.5 or np.max(p1e) - np.min(p1e) < 0.5:
@@ -92,6 +94,7 @@ def cycles(time, p1e, p2):
     samples = crossings(time, p1e, half, rising=False)
     starts = crossings(time, p2, half, rising=True)
     ends = crossings(time, p2, half, rising=False)
+    samples, starts, ends = samples[samples >= after], starts[starts >= after], ends[ends >= after]
 
     marks = []
     for sample in samples:

@@ -149,3 +149,102 @@ After the output stack was resized, ``stability`` printed a common-mode phase
 margin of 435 deg, because the unwrapped phase of the loop gain started a full
 turn away where the gain is far below one. Both margins are now wrapped into
 +-180 deg at the unity crossing, and the common-mode margin reads 71 to 78 deg.
+
+Noise integrated from 1 MHz left out the band's flicker noise
+-------------------------------------------------------------
+
+``noise`` integrated the output noise from 1 MHz, which leaves out the input
+pair's flicker noise that a line monitor sees in its band. Integrated from
+2.44 kHz, the lowest bin of a 4096-point record at 10 MS/s, with bench DC paths
+that copy the feedback network resistively (so their corner lies below that),
+the first circuit read 153.6 uV at ff and 85 C (OTA part 108.3 uV) against
+150 uV. Each attempt below is the ``noise`` bench at ff and 85 C on the
+schematic, in the order tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Input-referred noise at ff (uV)
+   * - input pair L 0.26 um
+     - 150.96
+   * - input pair twice as wide
+     - 159.1
+   * - output load caps 200 fF alone
+     - 150.87
+   * - input pair L 0.18 um
+     - 149.98
+   * - pair L 0.18 um and load caps 200 fF
+     - 147.38
+   * - and booster mirrors XB4, XB5, XB9, XB10 at 2 um by 1 um
+     - 144.8
+   * - and booster pairs XB2, XB3, XB7, XB8 at 4 um by 1 um
+     - 143.15 (OTA part 92.1 uV), kept
+
+The input pair's flicker noise dominated below 1 MHz, and the booster mirrors'
+thermal noise was as large as the pair's, because the booster feeds it to the
+cascode gate. A longer pair costs summing-node capacitance, which raises the
+sampled part, so 0.18 um was the best length.
+
+Operating-point guard read the OTA's devices by name
+----------------------------------------------------
+
+The guard of ``ota_gain``, ``stability`` and ``noise`` read vds and vdsat of
+each OTA device by instance name. The extracted core is flat and its devices are
+renumbered, so the guard would have found nothing to read. It now reads the
+headroom between labelled nets of the core (tail, foldp, foldn, srcp, srcn,
+gatep, gaten and the outputs), which ``layout/core.py`` labels under the names
+that extraction gives inner nets, and still refuses a railed operating point
+(``tests/faults/no_dc_path.patch`` on the extracted core).
+
+The extracted core doubled the stage's run time
+-----------------------------------------------
+
+The extraction writes one device for every finger, and with 4 um fingers the
+core held 350 devices: the stage bench took 13.6 CPU minutes at tt against 6
+on the schematic, which would have taken the CI run past 30 minutes. Wider
+fingers everywhere moved the output common mode to 0.46 V, because narrow-width
+effects change the current of a finger and the bias cell's mirrors and replicas
+have 4 um fingers (with the tail alone at 20 um fingers, 0.54 V). With the NMOS
+cascodes at 8 um fingers the booster pair came within 12 mV of triode at ff. Only
+the input pair (15 um fingers) and the PMOS cascodes XM9 and XM10 (16 um) were
+widened, which no bias device copies, and the core now extracts to 262
+elements.
+
+Sampling network lagged the input at ss
+---------------------------------------
+
+A full-scale sine at 1.09375 MHz (7 cycles in 64 samples) gave 67.2 dB SNDR at
+tt but 51.6 dB at ss, with the third harmonic at -52.7 dBc and the largest
+errors at the input's zero crossings (schematic, stage bench). The sampling
+gates (2 um NMOS with 6 um PMOS, well on vdd) peaked in resistance near mid-rail
+at ss, where the PMOS fades through its body effect, so the tracking lag
+depended on the signal. The PMOS gates are now 24 um with their well on vrefp in
+the DAC units, and the NMOS gates 4 um (DAC units) and 8 um (feedback unit),
+which holds the gate's resistance within 2.4 kohm over the range.
+
+Settling record confused by power-up pulses
+-------------------------------------------
+
+With the step limited to 2 ns, the 20 MS/s settling run gave two p1e falls
+before the first p2 rise during the 100 ns supply ramp, and the post script
+refused the record. It now leaves out edges before the ramp's end, and the
+period of the cycles is taken from whole cycles only.
+
+Sine record one cycle short at ss
+---------------------------------
+
+At ss the supply ramp swallowed the first clock cycle, so the stage bench found
+nine cycles at zero input where the deck gave ten, and the sine record was
+refused. The deck now writes the time at which the sine starts, and the post
+script takes the cycles sampled from then on.
+
+Input check refused the bench's own input
+-----------------------------------------
+
+The sine measurement first refused any record whose sampled input read below
+80 dB, as a check that the stimulus is a coherent sine. The input at the stage
+pins, behind the bench's 50 ohm source, carries the sampling network's
+nonlinear charge and read 79.0 dB at tt. The check now stands at 70 dB, which
+still refuses a stimulus of other cycles; the SNDR itself comes from the
+reconstruction, which does not use the measured input.

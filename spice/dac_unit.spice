@@ -4,8 +4,9 @@
 xcp xp bp cap_cmim w=9.075u l=9.075u
 
 * p-side sampling gate
-xsnp vinp p1 bp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xspp vinp p1b bp vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u $ 38 kohm um at 0.6 V and ss, so 6u keeps tau near 0.8 ns there
+* the pmos well sits on vrefp, the top of both the input and the bottom-plate range, to cut the body effect at mid-rail
+xsnp bp p1 vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u $ carries the input below 0.5 V, where the pmos fades at ss
+xspp bp p1b vinp vrefp sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u $ 28 kohm um at 0.6 V and ss, so the pair peaks at 2.4 kohm and tau stays within 0.15 to 0.35 ns
 
 * p-side references
 xrpp bp upb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u $ well on vrefp, 350 ohm at ss
@@ -17,8 +18,8 @@ xrcnp bp mid vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u p
 xcn xn bn cap_cmim w=9.075u l=9.075u
 
 * n-side sampling gate
-xsnn vinn p1 bn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xspn vinn p1b bn vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+xsnn bn p1 vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
+xspn bn p1b vinn vrefp sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u
 
 * n-side references, crossed
 xrpn bn dnb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u

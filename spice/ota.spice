@@ -1,9 +1,15 @@
 .subckt ota inp inn outp outn cmc vbp vbpc vbnc vbn vdd vss
+* Fingers are 8 to 16 um wide where no bias device sets the current: the extraction writes a device for
+* every finger, and 4 um fingers everywhere gave 350 devices in the extracted core, which more than doubled
+* the stage's run time. xmt, xm11, xm12 and the sinks xm3 to xm6 keep the 4 um fingers of the bias cell's
+* mirrors and replicas, because narrow-width effects moved the output common mode by 65 mV and took 1.7 dB
+* of gain at ff when their fingers alone were wider, and the booster followers xf1 to xf6 keep theirs,
+* because 8 um fingers left the booster pair 12 mV from triode at ff.
 
 * tail and input pair
 XMT tail vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80 ad=60.8p as=62p pd=350.4u ps=359u
-XM1 foldn inp tail tail sg13_lv_pmos w=60u l=0.18u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ 0.18u, not the minimum, cuts the flicker noise that a slow input sees, for 13 fF more on each summing node
-XM2 foldp inn tail tail sg13_lv_pmos w=60u l=0.18u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ as xm1
+XM1 foldn inp tail tail sg13_lv_pmos w=60u l=0.18u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u $ 0.18u, not the minimum, cuts the flicker noise that a slow input sees, for 13 fF more on each summing node
+XM2 foldp inn tail tail sg13_lv_pmos w=60u l=0.18u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u $ as xm1
 
 * folding sinks, half on cmc
 XM3 foldn vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
@@ -16,8 +22,8 @@ XM7 outn gaten foldn vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.
 XM8 outp gatep foldp vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ as xm7
 
 * pmos cascodes and sources
-XM9 outn vbpc srcn vdd sg13_lv_pmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u $ wide for a low vsg and vdsat, so a 0.85 V output at 1.14 V keeps its gain
-XM10 outp vbpc srcp vdd sg13_lv_pmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u $ as xm9
+XM9 outn vbpc srcn vdd sg13_lv_pmos w=192u l=1u ng=12 ad=36.48p as=41.28p pd=196.6u ps=229.2u $ wide for a low vsg and vdsat, so a 0.85 V output at 1.14 V keeps its gain
+XM10 outp vbpc srcp vdd sg13_lv_pmos w=192u l=1u ng=12 ad=36.48p as=41.28p pd=196.6u ps=229.2u $ as xm9
 XM11 srcn vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ 41 uA at tt, enough to slew, and less current lowers every vdsat in the output stack
 XM12 srcp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ as xm11
 
@@ -42,16 +48,7 @@ XB9 mirrorp mirrorp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.6
 XB10 gatep mirrorp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output load
-XCL1 outp vss cap_cmim w=11.5u l=11.5u $ 200 ff narrows the noise bandwidth, which settling at 10 MS/s does not need
-XCL2 outn vss cap_cmim w=11.5u l=11.5u $ 200 ff, as xcl1
-
-* wire loads
-XCP1 foldp vss cparasitic c=3f
-XCP2 foldn vss cparasitic c=3f
-XCP3 gatep vss cparasitic c=2f
-XCP4 gaten vss cparasitic c=2f
-XCP5 tail vss cparasitic c=3f
-XCP6 srcp vss cparasitic c=2f
-XCP7 srcn vss cparasitic c=2f
+XCL1 outp vss cap_cmim w=9.95u l=9.95u $ 150 ff narrows the noise bandwidth; 200 ff left settling at 1.11 mV at ss with the drawn core's 75 ff of wiring
+XCL2 outn vss cap_cmim w=9.95u l=9.95u $ 150 ff, as xcl1
 
 .ends

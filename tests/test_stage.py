@@ -103,3 +103,60 @@ def test_short_run_fails(edited_case):
     folder = edited_case("stage_ramp.dat", "stage.dat", lambda lines: lines[:200])
     with pytest.raises(waveform.MeasurementError, match="measured cycles"):
         stage.measure(folder)
+
+
+def sine_folder(run_folder, text="sine_cycles 3\nsamples 28\nstart 4e-07\n"):
+    folder = run_folder("stage_sine.dat", "stage.dat")
+    with open(os.path.join(folder, "sine.txt"), "w") as handle:
+        handle.write(text)
+    return folder
+
+
+def test_sine_gives_the_planted_third_harmonic(run_folder):
+    # the planted gain error of -2 % takes 0.18 dB off both figures
+    expected = 50.0 + 20 * np.log10(0.98)
+    figures = stage.measure(sine_folder(run_folder))
+    assert figures["sfdr_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["sndr_db"] == pytest.approx(expected, abs=0.05)
+    assert "error_lsb" not in figures
+    assert figures["cm_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("sine_cycles 3\nsamples 30\nstart 4e-07\n", "the sine spans 30"),
+    ("sine_cycles 3\nsamples 28\nstart 3e-07\n", "29 measured cycles, the sine spans 28"),
+    ("sine_cycles 3\nsamples 28\nstart 5e-07\n", "before the sine, not zero"),
+    ("sine_cycles 3\nsamples 28\nstart 0\n", "no cycle at zero input"),
+    ("sine_cycles 3.5\nsamples 28\nstart 4e-07\n", "not a whole number"),
+    ("sine_cycles 5\nsamples 28\nstart 4e-07\n", "not a coherent sine|more power than the signal"),
+    ("sine_cycles 3\nstart 4e-07\n", "no samples"),
+    ("sine_cycles 3\nsamples 28\n", "no start"),
+    ("sine_cycles three\nsamples 28\nstart 4e-07\n", "not a number"),
+])
+def test_sine_stimulus_that_does_not_match_refuses(run_folder, text, match):
+    with pytest.raises(waveform.MeasurementError, match=match):
+        stage.measure(sine_folder(run_folder, text))
+
+
+def test_short_sine_record_refuses(edited_case):
+    folder = edited_case("stage_sine.dat", "stage.dat", lambda lines: lines[:200])
+    with open(os.path.join(folder, "sine.txt"), "w") as handle:
+        handle.write("sine_cycles 3\nsamples 28\nstart 4e-07\n")
+    with pytest.raises(waveform.MeasurementError, match="measured cycles"):
+        stage.measure(folder)
+
+
+def test_offset_is_the_last_zero_cycle_and_peak_the_largest_residue(run_folder):
+    figures = stage.measure(run_folder("stage_ramp.dat", "stage.dat"))
+    # the case plants 0.25 LSB in the last cycle at zero input, and the residue of the ramp
+    # through an ideal stage with a 0.498 V reference, plus the planted errors, peaks there
+    assert figures["offset_mv"] == pytest.approx(0.25 * LSB * 1e3, rel=1e-3)
+    planted = {5: 0.3, 20: -0.4}
+    residues = [8 * vin - stage.ideal_code(vin) * 0.498 + 8 * planted.get(k, 0.0) * LSB
+                for k, vin in enumerate(-0.5 + np.arange(32) / 31)]
+    assert figures["residue_peak_mv"] == pytest.approx(max(abs(r) for r in residues) * 1e3, rel=1e-3)
+
+
+def test_undecided_zero_cycle_refuses(run_folder):
+    with pytest.raises(waveform.MeasurementError, match="undecided at zero input"):
+        stage.measure(run_folder("stage_undecided_zero.dat", "stage.dat"))

@@ -51,3 +51,17 @@ def test_run_without_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(waveform.MeasurementError):
         waveform.run_dir()
+
+
+def test_cycles_leave_out_part_pulses_of_the_power_up():
+    # two p1e falls before the first p2 rise, as the clock generator gives on a supply ramp,
+    # then one whole cycle after 100 ns
+    time = np.arange(0, 200e-9, 0.1e-9)
+    p1e = np.where((time < 20e-9) | ((time > 40e-9) & (time < 60e-9)) | ((time > 100e-9) & (time < 120e-9)), 1.2, 0.0)
+    p2 = np.where((time > 70e-9) & (time < 90e-9) | (time > 130e-9) & (time < 180e-9), 1.2, 0.0)
+    with pytest.raises(waveform.MeasurementError, match="two samples before amplify"):
+        waveform.cycles(time, p1e, p2)
+    marks = waveform.cycles(time, p1e, p2, after=100e-9)
+    assert len(marks) == 1
+    assert marks[0][0] == pytest.approx(120e-9, abs=0.2e-9)
+    assert marks[0][1] == pytest.approx(130e-9, abs=0.2e-9)

@@ -88,8 +88,8 @@ def ideal_code(vin):
     return sum(vin > (2 * j - 15) * 31.25e-3 for j in range(1, 15)) - 7
 
 
-def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, undecided=()):
-    """Settling cycles at zero, then a 32-level ramp through an ideal stage.
+def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, undecided=(), inputs=None):
+    """Settling cycles at zero, then inputs (a 32-level ramp by default) through an ideal stage.
 
     planted maps a measured cycle to an input-referred error in LSB, and
     cm_offsets maps a measured cycle to an output common-mode offset (V),
@@ -101,7 +101,8 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
     cm_offsets = cm_offsets or {}
     vrefp, vrefn = 0.849, 0.351
     vref = vrefp - vrefn
-    levels = [0.0] * settle + [-0.5 + k / 31 for k in range(32)]
+    inputs = inputs if inputs is not None else [-0.5 + k / 31 for k in range(32)]
+    levels = [0.0] * settle + list(inputs)
     rows = []
     for cycle, vin in enumerate(levels):
         measured = cycle - settle
@@ -125,12 +126,29 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
     write(name, columns, rows)
 
 
+def stage_sine_case():
+    """Four settling cycles, then 3 cycles of a 0.48 V sine over 28 samples.
+
+    The residue carries a third harmonic at -50 dBc of the input and a gain
+    error of -2 %, so the reconstruction holds 0.98 of the input.
+    """
+    samples, cycles, amplitude = 28, 3, 0.48
+    spur = amplitude * 10 ** (-50 / 20)
+    phases = [2 * math.pi * cycles * k / samples + 0.33 for k in range(samples)]
+    inputs = [amplitude * math.sin(phase) for phase in phases]
+    planted = {k: (spur * math.sin(3 * phase + 0.7) - 0.02 * vin) * 1024
+               for k, (phase, vin) in enumerate(zip(phases, inputs))}
+    stage_case("stage_sine.dat", 4, planted, inputs=inputs)
+
+
 if __name__ == "__main__":
     linearity_case()
     settling_case("settling_three_steps.dat", [(0.5, 4e-9), (-0.5, 5e-9), (-0.25, 4.5e-9)])
     settling_case("settling_reordered.dat", [(-0.5, 5e-9), (-0.25, 4.5e-9), (0.5, 4e-9)])
-    stage_case("stage_ramp.dat", 3, {5: 0.3, 20: -0.4}, cm_offsets={7: 0.012, 25: -0.009}, undecided=(-3,))
+    stage_case("stage_ramp.dat", 3, {-1: 0.25, 5: 0.3, 20: -0.4}, cm_offsets={7: 0.012, 25: -0.009}, undecided=(-3,))
     stage_case("stage_ramp_reordered.dat", 3, {5: -0.4, 20: 0.3}, cm_offsets={7: -0.009, 25: 0.012})
     stage_case("stage_wrong_code.dat", 3, {}, wrong_code_cycle=10)
     stage_case("stage_long_settle.dat", 11, {})
     stage_case("stage_undecided.dat", 3, {}, undecided=(4,))
+    stage_case("stage_undecided_zero.dat", 3, {}, undecided=(-1,))
+    stage_sine_case()

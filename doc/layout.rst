@@ -1,0 +1,168 @@
+Core layout
+===========
+
+The core (the OTA and the switched-capacitor CMFB) is drawn as one cell, ``core``, by ``layout/core.py``. ``make layout`` writes it to ``build/layout/core.gds``, which is never committed. The script reads the width, length and finger count of every device, and the size of every MIM, from ``spice/ota.spice`` and ``spice/cmfb.spice`` by instance name, so a resize in the schematic needs no edit of the script. Only the floorplan (which instance goes where) and the order of the routing tracks are written by hand. Devices, taps and vias are the kit's SG13_dev PCells (nmos, pmos, cmim, ptap1, ntap1, via_stack), and the cell is flattened before it is written.
+
+.. image:: plots/core_layout.png
+   :width: 600
+   :alt: core layout, main layers
+
+The cell measures 116.2 um by 153.1 um (17,779 um\ :sup:`2`, the figure core.area_um2 of ``signoff run signoff/core.toml``). The picture is drawn by ``tools/layout_plot.py`` from the GDS and shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1.
+
+Floorplan
+---------
+
+The devices stand in nine rows, bottom to top. The n half of the OTA (the devices on foldn, gaten, outn and the like) is placed on the left of the vertical axis and its mirror image on the right. Every matched pair is therefore placed either symmetrically about the axis or side by side. All transistors and MIMs share one orientation, so no device of a pair is rotated against its partner.
+
+.. list-table:: Rows, bottom first
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Body
+   * - 1
+     - XM3 to XM8, each in two halves
+     - substrate (vss)
+   * - 2
+     - XB1 to XB3 and XB6 to XB8, with the CMFB's NMOS switches at both ends
+     - substrate (vss)
+   * - 3
+     - XF1, XF5 and XF3
+     - own n-wells on shiftn, shiftr and shiftp
+   * - 4
+     - XB4, XB5, XF2, XF6, XF4, XB9 and XB10, with the CMFB's PMOS switches at both ends
+     - n-well on vdd
+   * - 5
+     - XM11 and XM12 in halves, around the input pair XM1 and XM2
+     - n-well on vdd, and the input pair's own n-well on tail
+   * - 6, 7
+     - XM9 and XM10, each in two halves
+     - n-well on vdd
+   * - 8
+     - XMT in two halves
+     - n-well on vdd
+   * - 9
+     - XCSN, XCCN, XCL2, XCL1, XCCP, XCSP between two dummy MIMs
+     - none
+
+Finger widths follow the schematic. The input pair has 15 um fingers and the PMOS cascodes XM9 and XM10
+16 um fingers, because the extraction writes one device for every finger and the simulation time grows with
+their count: with 4 um fingers everywhere the extracted core held 350 devices, and the stage bench took
+13.6 CPU minutes at tt against 6 on the schematic. The tail, the PMOS sources, the folding sinks, the NMOS
+cascodes and the booster followers keep 4 um fingers, because the bias cell's mirrors and replicas have
+4 um fingers and narrow-width effects shift the current of a wider finger (the output common mode moved by
+65 mV when the tail alone had 20 um fingers). The extracted core now holds 262 elements.
+
+A device that is split into halves is drawn as two PCells in parallel, each with half of the width and half of the fingers, which LVS merges into the schematic's one instance. A device whose finger count cannot be halved stops the script with a message.
+
+Matching
+--------
+
+.. list-table:: Matched groups
+   :header-rows: 1
+
+   * - Group
+     - Placement
+   * - XM1, XM2 (input pair)
+     - Common centroid ABBA (XM1, XM2, XM2, XM1, two 15 um fingers each) in the tail well, with a dummy at each end and an ntap on tail beyond each dummy.
+   * - XM3 to XM6 (folding sinks), XM7, XM8 (NMOS cascodes)
+     - One row in the order XM5 XM3 XM4 XM6 XM7 XM8 and its mirror image. The two halves of each device lie symmetrically about the axis, so all six devices share one centroid. A dummy closes each end.
+   * - XM9, XM10 (PMOS cascodes)
+     - Cross-coupled quad over rows 6 and 7: XM9 and XM10 halves on the diagonals, common centroid in x and y, with dummies at the row ends.
+   * - XM11, XM12 (PMOS sources)
+     - Halves in the order XM11 XM12 and its mirror image around the input pair, so both share the pair's centroid.
+   * - XF1 and XF3, XF2 and XF4
+     - Mirrored about XF5 and XF6, which sit on the axis.
+   * - XB2 and XB3, XB7 and XB8 (booster pairs)
+     - Side by side, each pair beside its tail (XB1, XB6), the n and p boosters mirrored, with dummies at the group ends.
+   * - XB4 and XB5, XB9 and XB10 (booster loads)
+     - Side by side, the two loads mirrored, with dummies at the group ends.
+   * - XCL1 and XCL2, XCCP and XCCN, XCSP and XCSN
+     - One row in the order XCSN XCCN XCL2 XCL1 XCCP XCSP. Each pair is mirrored about the axis with equal spacing, and a dummy MIM at each end gives the outer Cs the same neighbours as the inner caps.
+
+Dummies have their source, drain and gate tied to the rail of their row (vss, vdd, or tail inside the input pair's well), and dummy MIMs have both plates on vss. LVS drops them as shorted devices. Devices that must match stay separate instances with their own fingers.
+
+Wiring
+------
+
+Every source, drain and gate is brought out on Metal2 or Metal1 and joined by a vertical jog to a horizontal Metal4 track of its net in the band just below or above its row. The jogs of successive rows alternate between Metal3 and Metal5, so the jogs of two rows never meet in the band between them. Nets that have tracks in more than one band are joined by vertical Metal3 spines in a column on each side of the rows, the n half's nets on the left and the p half's on the right. The track order in each band is mirrored about nets that carry no differential signal (bias lines, supplies, clocks, tail and cmfb), so that inp and inn, outp and outn, and the other differential nets see like neighbours. Devices on the right half are drawn with their jogs at their outer end, so that the wiring of the two halves is also mirrored. MIM bottom plates are brought down on Metal5 and top plates through TopVia1 and Metal5.
+
+Substrate and wells
+-------------------
+
+A ptap ring surrounds the cell, and ptap strips stand at the ends of rows 1 and 2 and on both sides of the booster group. The worst distance from N+ outside a well to a substrate tie is 13.1 um (the figure rules.lub_distance_um). The vdd n-well covers rows 4 to 8, with ntap1 strips (1 um wide, for NBL.a) at the row ends, beside the booster group and between the halves of XM9, XM10 and XMT. The project's script measures only LU.b; the distance from P+ areas in the well to an ntap is not measured. The wells on tail, shiftn, shiftr and shiftp are cut out of the vdd well with 1.85 um of space and carry their own ntaps.
+
+Labels
+------
+
+Every port of ``core`` is labelled on its Metal4 track in the top cell (layer 50/25). The OTA nets that the testbenches probe (foldp, foldn, srcp, srcn, tail, gatep, gaten) are labelled too, under the name that extraction gives an inner net, which is ``xota_foldp`` for ``xota/foldp``. signoff rewrites a probe such as ``v(xcore.xota.foldp)`` to ``xcore.xota_foldp``, so the probe still reaches the net when the layout does not match and nets keep only their labels.
+
+Extracted capacitance
+---------------------
+
+The wire loads that the schematics used to estimate (the cparasitic lines) are gone, because extraction replaces them. The table compares those estimates with the wiring capacitance in the extracted netlist of the run ``signoff run signoff/core.toml`` (``build/signoff/core/netlists/core.spice``), typed out by ``tools/wiring_caps.py``. The total adds up every extracted wiring capacitor on the net, coupling to other nets included, and the last column gives the part to vss. Device capacitances (gates, junctions, MIMs) come from the models and are not in these figures.
+
+.. list-table:: Wiring capacitance (fF), extracted core
+   :header-rows: 1
+
+   * - Net
+     - Former estimate
+     - Extracted total
+     - Of which to vss
+   * - inp, inn
+     - 5
+     - 6.4, 6.4
+     - 0.3, 0.3
+   * - outp, outn
+     - 10
+     - 75.5, 73.6
+     - 15.7, 16.7
+   * - cmc
+     - 5
+     - 31.3
+     - 26.9
+   * - foldp, foldn
+     - 3
+     - 58.7, 59.5
+     - 9.5, 12.7
+   * - gatep, gaten
+     - 2
+     - 29.5, 30.6
+     - 4.8, 5.6
+   * - tail
+     - 3
+     - 79.7
+     - 4.9
+   * - srcp, srcn
+     - 2
+     - 51.3, 48.8
+     - 2.7, 3.3
+
+Much of the excess lies inside the multi-finger devices, where interleaved source and drain strips and the gate straps run side by side. XM9 and XM10 couple each output to its srcp or srcn node by 13.3 fF and to vbpc by 7.2 fF, the gate straps couple each output to its cascode gate (gatep, gaten) by about 10.5 fF, and the 80 fingers of XMT couple tail to vdd and vbp by 48 fF. The folding nodes run across the whole first row, because XM3 to XM8 are split about the axis, and through three bands. The track order keeps the two halves alike: the outputs differ by 1.9 fF, the folding nodes by 0.8 fF and the summing nodes by less than 0.1 fF.
+
+The DC gain does not depend on these loads. Every testbench of ``signoff/mdac.toml`` simulates the extracted core, because the core has its layout key there. The booster loop of ``benches/stability.sp`` is the exception: it is built from the OTA schematic, and ``benches/boost_loop_loads.spice`` adds the extracted totals of this table (coupling taken to vss, rounded up) to the inner nets of its OTA copies, with the port loads in ``benches/boost_loop.spice``, so ``boost_phase_margin`` stays a schematic figure with the drawn core's wire loads.
+
+Results
+-------
+
+.. list-table:: ``signoff run signoff/core.toml`` (build/signoff/core)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no errors in the kit's deck
+   * - lvs
+     - match
+   * - pex
+     - extracted netlist written
+   * - ota_dc_gain, extracted core
+     - 71.4 dB at tt, 72.5 dB at ss, 68.4 dB at ff (at least 66)
+   * - rules (own script, ``layout/rules.py``)
+     - LU.b worst distance 13.1 um (at most 20), wide-line spacing errors 0
+   * - fault missing_drain_via
+     - caught by lvs
+
+The planted fault ``tests/faults/missing_drain_via.patch`` leaves out the vias where the drain jogs of XM8 meet the outp track, so the drain of XM8 is left on a floating wire and LVS fails.
+
+The testbench ``benches/ota_gain.sp`` instantiates the bias cell, which is not drawn. ``signoff/core.toml`` supplies its schematic through ``[spice] include``, because a second cell entry with an empty layout would make signoff judge the row on the schematic. In ``signoff/mdac.toml`` the bias is a cell of its own and the same deck runs unchanged.

@@ -4,9 +4,15 @@ locus-mdac is the first stage of a 10-bit, 10 MS/s pipeline ADC on IHP SG13G2
 at 1.2 V. A flash of fourteen dynamic comparators on an rppd ladder resolves 3.5
 bits, and a flip-around switched-capacitor MDAC subtracts the decision and
 amplifies the residue by 8 for the back end. The residue amplifier is a fully
-differential PMOS-input folded-cascode OTA on sg13_lv devices. Its output
+differential PMOS-input folded-cascode OTA on sg13_lv devices whose NMOS
+cascodes are gain-boosted: each has a small booster amplifier that holds its
+folding node at vbnc, because a plain folded cascode on these devices reaches
+only about 48.5 dB against the 66 dB that the stage needs (the NMOS cascodes'
+intrinsic gain is 20 to 30; DR16 in `doc/design_review.rst`). Its output
 common mode is held by a switched-capacitor CMFB clocked by the stage's own
-non-overlapping phases, so nothing resistive loads the output. Every block is a
+non-overlapping phases, so nothing resistive loads the output. The OTA and
+the CMFB are drawn as one cell, `core` (`layout/core.py`, `doc/layout.rst`),
+and every bench that holds the core simulates its extracted netlist. Every block is a
 SPICE subcircuit in `spice/`, written by hand except the regular ladder and
 flash netlists, which `tools/flash_netlists.py` types out.
 
