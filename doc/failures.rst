@@ -219,9 +219,23 @@ tt but 51.6 dB at ss, with the third harmonic at -52.7 dBc and the largest
 errors at the input's zero crossings (schematic, stage bench). The sampling
 gates (2 um NMOS with 6 um PMOS, well on vdd) peaked in resistance near mid-rail
 at ss, where the PMOS fades through its body effect, so the tracking lag
-depended on the signal. The PMOS gates are now 24 um with their well on vrefp in
-the DAC units, and the NMOS gates 4 um (DAC units) and 8 um (feedback unit),
-which holds the gate's resistance within 2.4 kohm over the range.
+depended on the signal. Three mends were run (stage bench with the sine, core
+extracted, and the switches bench):
+
+============================================  ==========  ============  ==================
+sampling gates (DAC and feedback units)       SNDR at ss  track error   stage at ff
+============================================  ==========  ============  ==================
+24 um PMOS, well on vrefp (DAC) or vdd        66.6 dB     0.144 mV, ff  refused: flash code
+(feedback); NMOS 4 um (DAC), 8 um (feedback)                            7.1 mV from a
+                                                                        threshold, kicked
+6 um PMOS, well on the input; NMOS 2 um       62.7 dB     0.030 mV      0.313 LSB
+12 um PMOS, well on the input; NMOS 2 um      68.7 dB     0.059 mV      0.253 LSB
+============================================  ==========  ============  ==================
+
+The wide gates of the first mend threw their channel charge back onto the input
+as p1 fell, 11 mV while the flash was still deciding, and their track error
+grew past the 0.1 mV row at tt and ff. A well on the input takes the body
+effect away without widening the gate, so the third row is kept.
 
 Settling record confused by power-up pulses
 -------------------------------------------

@@ -4,9 +4,11 @@
 xcp xp bp cap_cmim w=9.075u l=9.075u
 
 * p-side sampling gate
-* the pmos well sits on vrefp, the top of both the input and the bottom-plate range, to cut the body effect at mid-rail
-xsnp bp p1 vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u $ carries the input below 0.5 V, where the pmos fades at ss
-xspp bp p1b vinp vrefp sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u $ 28 kohm um at 0.6 V and ss, so the pair peaks at 2.4 kohm and tau stays within 0.15 to 0.35 ns
+* the pmos well sits on the input, so the switch has no body effect and its resistance no longer peaks
+* at mid-rail, where the sine crosses zero; the well diode to bp is at most 0.5 V forward in amplify,
+* by estimate a few nA at ff and 85 C, drawn from the reference that holds bp
+xsnp vinp p1 bp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ carries the input below 0.4 V, where the pmos fades
+xspp vinp p1b bp vinp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u $ 12u keeps the track error near 0.06 mV; 24u gave 0.14 mV at ff
 
 * p-side references
 xrpp bp upb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u $ well on vrefp, 350 ohm at ss
@@ -18,8 +20,8 @@ xrcnp bp mid vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u p
 xcn xn bn cap_cmim w=9.075u l=9.075u
 
 * n-side sampling gate
-xsnn bn p1 vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
-xspn bn p1b vinn vrefp sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u
+xsnn vinn p1 bn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xspn vinn p1b bn vinn sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
 
 * n-side references, crossed
 xrpn bn dnb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u

@@ -4,12 +4,11 @@
 xcp xp fp cap_cmim w=9.075u l=9.075u
 xcn xn fn cap_cmim w=9.075u l=9.075u
 
-* sampling gates
-* the pmos well stays on vdd, because fp follows the output in p2 and no reference reaches this cell
-xsnp fp p1 vinp vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.16p as=1.74p pd=9.16u ps=13.74u $ wide to fill in below 0.55 V, where the pmos fades at ss
-xspp fp p1b vinp vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u $ peaks at 2.4 kohm near 0.57 V at ss, as the dac units do
-xsnn fn p1 vinn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.16p as=1.74p pd=9.16u ps=13.74u
-xspn fn p1b vinn vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=26.32u ps=32.9u
+* sampling gates, pmos wells on the input as in the dac units
+xsnp vinp p1 fp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xspp vinp p1b fp vinp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u $ as the dac units, so the flip caps track alike
+xsnn vinn p1 fn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xspn vinn p1b fn vinn sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
 
 * flip gates
 xfnp fp p2 outp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
