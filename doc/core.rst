@@ -1,7 +1,7 @@
 Core and bias
 =============
 
-The core is the residue amplifier of the stage. It contains a fully differential folded-cascode OTA with a PMOS input pair and the switched-capacitor CMFB that holds its output common mode at vcm. The bias cell supplies the OTA's gate voltages and the CMFB's reference level vctl from a constant-gm cell. Every figure on this page comes from the schematic with estimated wire loads, and the bench or run that produced it is named beside it.
+The core is the residue amplifier of the stage. It contains a fully differential folded-cascode OTA with a PMOS input pair and the switched-capacitor CMFB that holds its output common mode at vcm. The bias cell supplies the OTA's gate voltages and the CMFB's reference level vctl from a constant-gm cell. The figures on this page come from the schematic with estimated wire loads unless the text says they come from the extracted core (``layout/core.py``, ``doc/layout.rst``), and the bench or run that produced each is named beside it.
 
 OTA
 ---
@@ -25,8 +25,8 @@ The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output bra
      - tail, 200 uA from vbp
    * - XM1, XM2
      - pmos
-     - 60 / 0.13 / 12
-     - input pair, bulk on the tail node
+     - 60 / 0.18 / 4
+     - input pair, bulk on the tail node; 0.18 um cuts the flicker noise in the band, 15 um fingers keep the extracted core small
    * - XM3, XM4
      - nmos
      - 32 / 1 / 8
@@ -41,8 +41,8 @@ The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output bra
      - boosted cascodes
    * - XM9, XM10
      - pmos
-     - 192 / 1 / 48
-     - cascodes on vbpc
+     - 192 / 1 / 12
+     - cascodes on vbpc, 16 um fingers, which no bias device copies
    * - XM11, XM12
      - pmos
      - 64 / 0.5 / 16
@@ -69,16 +69,16 @@ The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output bra
      - booster tails on vbn, 9 uA
    * - XB2, XB3, XB7, XB8
      - nmos
-     - 2 / 1 / 1
+     - 4 / 1 / 1
      - booster pairs
    * - XB4, XB5, XB9, XB10
      - pmos
-     - 8 / 0.5 / 2
+     - 2 / 1 / 1
      - booster mirror loads
    * - XCL1, XCL2
      - cap_cmim
-     - 8.11 / 8.11
-     - 100 fF on each output, narrows the noise bandwidth
+     - 9.95 / 9.95
+     - 150 fF on each output, narrows the noise bandwidth
 
 Matched PMOS devices on vbp (tail, sources, follower loads and the bias cell's diodes) share L = 0.5 um and a finger width of 4 um. Note that the PMOS drain current per um of width rises by more than two times from a 24 um finger to a 4 um finger in these models, so a mirror must never mix finger widths.
 
@@ -224,20 +224,20 @@ At ff with the supply at 1.14 V and 85 C, a crossing that the specification's ra
 
 The bias cell takes 0.51 us to start at ss (startup.time_us), and the output common mode stays near the supply until about 680 ns after the supply ramp there. The settling testbench therefore gives one microsecond of cycles at zero input at any clock rate, which the 20 MS/s stretch run had lacked.
 
-A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors and the present output stack) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and 100 fF placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. The OTA part is still above its 85 uV share, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
+A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors and the present output stack) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and a capacitor placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. It was 200 fF until the drawn core added about 75 fF of wiring to each output and settling at ss read 1.11 mV; at 150 fF the extracted core meets both rows (``doc/failures.rst``). The OTA part is above its 85 uV share at ff, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
 
 Testbench notes
 ---------------
 
-The small-signal testbenches hold the summing nodes at vcmi and cmc at vctl plus the output common-mode error through noiseless 10 Mohm resistors. The cmc path comes from two VCVS, so it reproduces the level at which the switched capacitors settle. 10 Mohm is used instead of 1 Tohm because gate and off-switch leakage of about 30 pA would move these nodes by volts. Each testbench prints no figure unless both outputs are within 30 mV of 0.6 V and every OTA device has at least 20 mV between vds and vdsat. The patch tests/faults/no_dc_path.patch removes the cmc path from ota_gain, which then rails its outputs and prints no figure.
+The small-signal testbenches hold the summing nodes at vcmi and cmc at vctl plus the output common-mode error through noiseless 10 Mohm resistors. The cmc path comes from two VCVS, so it reproduces the level at which the switched capacitors settle. 10 Mohm is used instead of 1 Tohm because gate and off-switch leakage of about 30 pA would move these nodes by volts. Each testbench prints no figure unless both outputs are within 30 mV of 0.6 V and every drain-source drop between the OTA's labelled nets (tail, foldp, foldn, srcp, srcn, gatep, gaten and the outputs) is at least 0.1 V. The guard reads nets and not devices, so it holds on the extracted core, whose devices are renumbered. The patch tests/faults/no_dc_path.patch removes the cmc path from ota_gain, which then rails its outputs and prints no figure.
 
-The stability testbench breaks the loops with Tian's two injections. The differential loop is broken at the OTA inputs in odd mode. The common-mode loop is broken at cmc between the CMFB and the OTA, which needs the ota and cmfb cells placed separately, so their wire loads are repeated in the testbench. The p1 copy has shorted outputs, no load, and Cs on vcm and vctl.
+The stability testbench breaks the loops with Tian's two injections. The differential loop is broken at the OTA inputs in odd mode. The common-mode loop is broken at cmc between the CMFB and the OTA, through the core's port pair cmc (the OTA's gates) and cmfb (the CMFB's plates), which every other testbench and the stage tie together. The break works on the extracted core as on the schematic. The p1 copy has shorted outputs, no load, and Cs on vcm and vctl.
 
-The booster loop is broken between the n-side booster output and the gate of XM7, in an amplify copy and a p1 copy like those above. Because the ota cell has no port there, the testbench cuts the ota subcircuit out of the simulated cells, adds gaten and the cascode gate as ports, and loads the copies in a second circuit (benches/boost_loop.spice) after the first circuit's analyses. The p-side booster mirrors the n side, so one break stands for both. The same operating-point guard is applied to the second circuit. The loop gain is about 14 (23 dB) at low frequency and crosses unity near 110 MHz at tt. Narrowing the booster pairs from 16 um to 2 um raised the margin from 44.6 deg to 63.9 deg at tt, and shortening XM7 alone did not help.
+The booster loop is broken between the n-side booster output and the gate of XM7, in an amplify copy and a p1 copy like those above. Because the ota cell has no port there, this one break stays on the schematic: the testbench cuts the ota subcircuit out of ``spice/ota.spice``, adds the drawn core's extracted loads on its inner nets (``benches/boost_loop_loads.spice``), adds gaten and the cascode gate as ports, and loads the copies in a second circuit (benches/boost_loop.spice) after the first circuit's analyses. The p-side booster mirrors the n side, so one break stands for both. The same operating-point guard is applied to the second circuit. The loop gain is about 14 (23 dB) at low frequency and crosses unity near 110 MHz at tt. Narrowing the booster pairs from 16 um to 2 um raised the margin from 44.6 deg to 63.9 deg at tt, and shortening XM7 alone did not help.
 
 The phase margin is taken at the first unity crossing and wrapped into plus and minus 180 deg, because the unwrapped phase of a common-mode loop whose gain is far below one at 1 kHz can start a full turn away.
 
-The noise testbench integrates the differential output noise from 1 MHz to 10 GHz and divides it by 8. It measures the capacitance of eight units and the summing-node capacitance of a p1 copy at 10 MHz (72 fF at tt, of which 20 fF is the estimated wire and switch load), and adds 2kT(C + Cp)/C^2 at the simulator temperature. The rppd resistors were checked to make thermal noise in .noise.
+The noise testbench integrates the differential output noise from 2.44 kHz, the lowest bin of a 4096-point record at 10 MS/s, to 10 GHz and divides it by 8. Its DC paths for the summing nodes are a resistive copy of the feedback network at a 1 ms time constant, so the feedback factor holds down to DC and no loop corner falls in the band. It measures the capacitance of eight units and the summing-node capacitance of a p1 copy at 10 MHz, and adds 2kT(C + Cp)/C^2 at the simulator temperature. The rppd resistors were checked to make thermal noise in .noise.
 
 The startup testbench ramps the supply and compares the bias cell's supply current with a second cell that is kicked with 5 uA from vbp after the ramp. Without the start-up leg (tests/faults/no_startup_leg.patch) the cell still starts at tt and ff, because the ramp couples into vbp. At ss it stays near zero on the 1 us ramp (no figure) and takes 16.7 us on the 100 us ramp, so the row fails there.
 
