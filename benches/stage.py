@@ -11,6 +11,11 @@ COMPARATORS = 14
 LSB = 1.0 / 1024
 THRESHOLD_STEP = 31.25e-3
 DECISION_GUARD = 7e-3
+# In a mismatch sample every comparator carries its own offset, which the redundancy is there to
+# absorb: the guard then stands at three sigma of the 8 mV comparator offset that the specification
+# allows, inside the 31.25 mV redundancy, so a comparator on the next tap, which errs over the 62.5 mV
+# between the two, is still refused at the inputs near the midpoint between thresholds.
+MISMATCH_DECISION_GUARD = 24e-3
 ZERO_BAND = 0.5e-3
 MOST_SETTLE_CYCLES = 10
 LEAST_CYCLES = 32
@@ -39,17 +44,27 @@ def code_from_flash(q, qb, half):
     return int(ones) - 7
 
 
-def reconstruct(samples):
+def decision_guard(environment=None):
+    """Distance from a threshold beyond which a code must be the ideal one.
+
+    signoff sets SIGNOFF_SEED to the sample's number in a mismatch run and
+    leaves it empty in a nominal one.
+    """
+    environment = os.environ if environment is None else environment
+    return MISMATCH_DECISION_GUARD if environment.get("SIGNOFF_SEED", "") else DECISION_GUARD
+
+
+def reconstruct(samples, guard=DECISION_GUARD):
     """Input-referred errors of an ideal back end sharing the reference.
 
     samples holds one tuple a cycle: (vin, code, vres, vref). The back end
     computes (code vref + vres) / 8. A code that differs from the ideal one
-    at an input more than 7 mV from every threshold is an error of the
+    at an input more than guard from every threshold is an error of the
     flash, and no figure is given.
     """
     errors = []
     for vin, code, vres, vref in samples:
-        if np.min(np.abs(vin - thresholds())) > DECISION_GUARD and code != ideal_code(vin):
+        if np.min(np.abs(vin - thresholds())) > guard and code != ideal_code(vin):
             raise waveform.MeasurementError(
                 f"code {code} at {vin * 1e3:.2f} mV, expected {ideal_code(vin)}")
         errors.append((code * vref + vres) / 8.0 - vin)
@@ -103,7 +118,7 @@ def power(time, vdd, idd, start, stop):
 def measure(folder):
     q_names = [f"q{j}" for j in range(1, COMPARATORS + 1)]
     qb_names = [f"qb{j}" for j in range(1, COMPARATORS + 1)]
-    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd"]
+    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd", "ota_inp", "ota_inn"]
     table = waveform.read_table(os.path.join(folder, "stage.dat"), columns + q_names + qb_names)
     time = table["time"]
     half = 0.5 * float(np.max(table["vdd"]))
@@ -120,6 +135,7 @@ def measure(folder):
             "vres": at("outp") - at("outn"),
             "vref": at("vrefp") - at("vrefn"),
             "cm": 0.5 * (at("outp") + at("outn")),
+            "ota_in": at("ota_inp") - at("ota_inn"),
             "sample": sample,
             "hold": hold,
         })
@@ -157,7 +173,8 @@ def measure(folder):
             code = "undecided" if cycle["code"] is None else cycle["code"]
             trace.write(f"{number},{cycle['hold']:.6e},{cycle['cm']:.6f},{code}\n")
 
-    errors = reconstruct([(c["vin"], c["code"], c["vres"], c["vref"]) for c in measured])
+    guard = decision_guard()
+    errors = reconstruct([(c["vin"], c["code"], c["vres"], c["vref"]) for c in measured], guard)
     if sine is None:
         figures = {"error_lsb": float(np.max(np.abs(errors)) / LSB)}
     else:
@@ -167,7 +184,10 @@ def measure(folder):
     zero = cycles[settle - 1]
     if zero["code"] is None:
         raise waveform.MeasurementError(f"a comparator is undecided at zero input at {zero['hold']:.4g} s")
-    figures["offset_mv"] = float(reconstruct([(zero["vin"], zero["code"], zero["vres"], zero["vref"])])[0]) * 1e3
+    figures["offset_mv"] = float(reconstruct([(zero["vin"], zero["code"], zero["vres"], zero["vref"])], guard)[0]) * 1e3
+    # at the end of that cycle's amplify the loop holds the OTA's input pins apart by its input
+    # offset, less the output over the open-loop gain (some uV at this residue)
+    figures["ota_offset_mv"] = zero["ota_in"] * 1e3
     figures["residue_peak_mv"] = max(abs(c["vres"]) for c in measured) * 1e3
     cm_error = max(abs(c["cm"] - VCM) for c in measured)
     supply = power(time, table["vdd"], table["idd"], measured[0]["sample"], measured[-1]["hold"])

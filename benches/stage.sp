@@ -92,6 +92,8 @@ if sine > 0
 end
 
 save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(xstage.p1e) v(xstage.p2)
+* the core's input pins, inp on the mdac's xn and inn on its xp
+save v(xstage.xmdac.xn) v(xstage.xmdac.xp)
 save v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7)
 save v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
 let stop = (cycles + 0.1)*period
@@ -100,9 +102,11 @@ tran 0.1n $&stop 0 2n
 let p1e = v(xstage.p1e)
 let p2 = v(xstage.p2)
 let idd = -i(vdd)
+let ota_inp = v(xstage.xmdac.xn)
+let ota_inn = v(xstage.xmdac.xp)
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14
+wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14
 .endc
 
 .end

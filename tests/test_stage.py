@@ -148,6 +148,8 @@ def test_short_sine_record_refuses(edited_case):
 
 def test_offset_is_the_last_zero_cycle_and_peak_the_largest_residue(run_folder):
     figures = stage.measure(run_folder("stage_ramp.dat", "stage.dat"))
+    # the case holds the OTA's input pins 1.5 mV apart
+    assert figures["ota_offset_mv"] == pytest.approx(1.5, rel=1e-6)
     # the case plants 0.25 LSB in the last cycle at zero input, and the residue of the ramp
     # through an ideal stage with a 0.498 V reference, plus the planted errors, peaks there
     assert figures["offset_mv"] == pytest.approx(0.25 * LSB * 1e3, rel=1e-3)
@@ -160,3 +162,30 @@ def test_offset_is_the_last_zero_cycle_and_peak_the_largest_residue(run_folder):
 def test_undecided_zero_cycle_refuses(run_folder):
     with pytest.raises(waveform.MeasurementError, match="undecided at zero input"):
         stage.measure(run_folder("stage_undecided_zero.dat", "stage.dat"))
+
+
+def test_guard_widens_only_in_a_mismatch_sample():
+    assert stage.decision_guard({"SIGNOFF_SEED": ""}) == stage.DECISION_GUARD
+    assert stage.decision_guard({}) == stage.DECISION_GUARD
+    assert stage.decision_guard({"SIGNOFF_SEED": "2"}) == stage.MISMATCH_DECISION_GUARD
+
+
+def test_mismatch_sample_takes_a_code_off_by_a_comparator_offset(run_folder, monkeypatch):
+    # the case's wrong code, one too high with its residue to match, comes at -177.4 mV, 21.2 mV from
+    # the nearest threshold: the nominal guard refuses it, a sample's guard takes it, and the ideal
+    # back end reconstructs that cycle exactly
+    folder = run_folder("stage_wrong_code.dat", "stage.dat")
+    with pytest.raises(waveform.MeasurementError, match="expected"):
+        stage.measure(folder)
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    assert stage.measure(folder)["error_lsb"] < 1e-3
+
+
+def test_mismatch_sample_still_refuses_a_wrong_tap():
+    # a comparator on the next tap errs over the whole 62.5 mV to that tap, so also at the midpoint
+    # between two thresholds, 31.25 mV from both
+    vref = 0.5
+    vin = stage.thresholds()[10] + 31.25e-3
+    code = stage.ideal_code(vin) - 1
+    with pytest.raises(waveform.MeasurementError, match="expected"):
+        stage.reconstruct([(vin, code, 8 * vin - code * vref, vref)], stage.MISMATCH_DECISION_GUARD)

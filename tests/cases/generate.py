@@ -88,13 +88,15 @@ def ideal_code(vin):
     return sum(vin > (2 * j - 15) * 31.25e-3 for j in range(1, 15)) - 7
 
 
-def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, undecided=(), inputs=None):
+def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, undecided=(), inputs=None,
+               ota_offset=0.0):
     """Settling cycles at zero, then inputs (a 32-level ramp by default) through an ideal stage.
 
     planted maps a measured cycle to an input-referred error in LSB, and
     cm_offsets maps a measured cycle to an output common-mode offset (V),
     and the comparators stay undecided in the cycles of undecided (the
-    settling cycles count from -settle).
+    settling cycles count from -settle). The OTA's input pins sit at 0.3 V
+    with ota_offset (V) between them.
     The references sit at 0.849 and 0.351 V, so a back end that takes
     Vref as 0.5 V errs.
     """
@@ -120,8 +122,8 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
             q = [VDD if deciding and j < ones else 0.0 for j in range(14)]
             qb = [VDD if deciding and j >= ones else 0.0 for j in range(14)]
             rows.append([time, 0.6 + vin / 2, 0.6 - vin / 2, cm + out, cm - out,
-                         vrefp, vrefn, p1e, p2, VDD, 1e-3] + q + qb)
-    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd"]
+                         vrefp, vrefn, p1e, p2, VDD, 1e-3, 0.3 + ota_offset / 2, 0.3 - ota_offset / 2] + q + qb)
+    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd", "ota_inp", "ota_inn"]
     columns += [f"q{j}" for j in range(1, 15)] + [f"qb{j}" for j in range(1, 15)]
     write(name, columns, rows)
 
@@ -145,7 +147,8 @@ if __name__ == "__main__":
     linearity_case()
     settling_case("settling_three_steps.dat", [(0.5, 4e-9), (-0.5, 5e-9), (-0.25, 4.5e-9)])
     settling_case("settling_reordered.dat", [(-0.5, 5e-9), (-0.25, 4.5e-9), (0.5, 4e-9)])
-    stage_case("stage_ramp.dat", 3, {-1: 0.25, 5: 0.3, 20: -0.4}, cm_offsets={7: 0.012, 25: -0.009}, undecided=(-3,))
+    stage_case("stage_ramp.dat", 3, {-1: 0.25, 5: 0.3, 20: -0.4}, cm_offsets={7: 0.012, 25: -0.009}, undecided=(-3,),
+               ota_offset=1.5e-3)
     stage_case("stage_ramp_reordered.dat", 3, {5: -0.4, 20: 0.3}, cm_offsets={7: -0.009, 25: 0.012})
     stage_case("stage_wrong_code.dat", 3, {}, wrong_code_cycle=10)
     stage_case("stage_long_settle.dat", 11, {})
