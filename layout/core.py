@@ -179,7 +179,7 @@ def cap(name, x, y, rail=None, flip=False):
     """A MIM with its plates brought down on Metal5, the bottom plate at the inner side and the top plate through TopVia1."""
     model, nets, size = devices[name]
     side = number(size["w"])
-    pcell("cmim", x, y, w=um(side), l=um(number(size["l"])))
+    plate = pcell("cmim", x, y, w=um(side), l=um(number(size["l"]))).dbbox_per_layer(index["TopMetal1"])
     nets = [rail] * 2 if rail else nets
 
     def at(value):
@@ -187,7 +187,8 @@ def cap(name, x, y, rail=None, flip=False):
 
     box("Metal5", at(x + 0.2), y - 0.6, at(x + 0.8), y - 0.3)
     terminals.append((nets[1], at(x + 0.5), y - 0.45, "Metal5"))
-    box("TopMetal1", at(x + side - 1.67), y + 1.0, at(x + side - 0.03), y - 2.42)
+    # the strap runs up the whole top plate, so that no notch narrower than TM1.a forms at its corner
+    box("TopMetal1", at(x + side - 1.67), y + plate.top, at(x + side - 0.03), y - 2.42)
     via(at(x + side - 0.85), y - 1.6, "Metal5", "TopMetal1")
     terminals.append((nets[0], at(x + side - 0.85), y - 1.6, "Metal5"))
 
@@ -240,7 +241,7 @@ for (layer, text), nets in zip(rows, bands):
 for row, ((layer, text), (y0, height)) in enumerate(zip(rows, row_y)):
     items = [item.strip() for item in text.split("|")]
     total = sum(width(item) for item in items) + sum(spacing(a, b) for a, b in zip(items, items[1:]))
-    x = -total / 2
+    x = -round(total / 2 / 0.01) * 0.01  # on the 10 nm grid, so that every edge stays on the kit's 5 nm grid
     start = len(terminals)
     group = None
     for k, item in enumerate(items):
