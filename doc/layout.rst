@@ -7,7 +7,7 @@ The core (the OTA and the switched-capacitor CMFB) is drawn as one cell, ``core`
    :width: 600
    :alt: core layout, main layers
 
-The cell measures 116.2 um by 153.1 um (17,779 um\ :sup:`2`, the figure core.area_um2 of ``signoff run signoff/core.toml``). The picture is drawn by ``tools/layout_plot.py`` from the GDS and shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1.
+The cell measures 116.2 um by 151.5 um (17,599 um\ :sup:`2`, the figure core.area_um2 of ``signoff run signoff/core.toml``). The picture is drawn by ``tools/layout_plot.py`` from the GDS and shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1.
 
 Floorplan
 ---------
@@ -115,8 +115,8 @@ The wire loads that the schematics used to estimate (the cparasitic lines) are g
      - 0.3, 0.3
    * - outp, outn
      - 10
-     - 75.5, 73.6
-     - 15.7, 16.7
+     - 74.8, 73.1
+     - 15.0, 16.2
    * - cmc
      - 5
      - 31.3
@@ -138,7 +138,7 @@ The wire loads that the schematics used to estimate (the cparasitic lines) are g
      - 51.3, 48.8
      - 2.7, 3.3
 
-Much of the excess lies inside the multi-finger devices, where interleaved source and drain strips and the gate straps run side by side. XM9 and XM10 couple each output to its srcp or srcn node by 13.3 fF and to vbpc by 7.2 fF, the gate straps couple each output to its cascode gate (gatep, gaten) by about 10.5 fF, and the 80 fingers of XMT couple tail to vdd and vbp by 48 fF. The folding nodes run across the whole first row, because XM3 to XM8 are split about the axis, and through three bands. The track order keeps the two halves alike: the outputs differ by 1.9 fF, the folding nodes by 0.8 fF and the summing nodes by less than 0.1 fF.
+Much of the excess lies inside the multi-finger devices, where interleaved source and drain strips and the gate straps run side by side. XM9 and XM10 couple each output to its srcp or srcn node by 13.3 fF and to vbpc by 7.2 fF, the gate straps couple each output to its cascode gate (gatep, gaten) by about 10.5 fF, and the 80 fingers of XMT couple tail to vdd and vbp by 48 fF. The folding nodes run across the whole first row, because XM3 to XM8 are split about the axis, and through three bands. The track order keeps the two halves alike: the outputs differ by 1.7 fF, the folding nodes by 0.8 fF and the summing nodes by less than 0.1 fF.
 
 The DC gain does not depend on these loads. Every testbench of ``signoff/mdac.toml`` simulates the extracted core, because the core has its layout key there. The booster loop of ``benches/stability.sp`` is the exception: it is built from the OTA schematic, and ``benches/boost_loop_loads.spice`` adds the extracted totals of this table (coupling taken to vss, rounded up) to the inner nets of its OTA copies, with the port loads in ``benches/boost_loop.spice``, so ``boost_phase_margin`` stays a schematic figure with the drawn core's wire loads.
 
