@@ -262,3 +262,38 @@ pins, behind the bench's 50 ohm source, carries the sampling network's
 nonlinear charge and read 79.0 dB at tt. The check now stands at 70 dB, which
 still refuses a stimulus of other cycles; the SNDR itself comes from the
 reconstruction, which does not use the measured input.
+
+Settling over 1 mV at ss with the drawn core
+--------------------------------------------
+
+With the core extracted, its 75 fF of wiring on each output came on top of the
+200 fF load capacitors, and ``settling`` read 1.11 mV at ss against 1 mV
+(extracted core, settling bench). The load capacitors were there to narrow the
+noise bandwidth; at 150 fF the same bench reads 0.823 mV at ss, and ``noise``
+still holds at every corner (131.5, 125.5 and 139.9 uV at tt, ss and ff, 85 C,
+extracted core).
+
+Notch under TM1.a at the load capacitors' straps
+------------------------------------------------
+
+The smaller load capacitors (9.95 um MIMs) gave 4 errors of TM1.a (1.64 um
+TopMetal1 width) in the kit's DRC deck of ``signoff run signoff/core.toml``.
+The TopMetal1 strap that takes each top plate down to Metal5 ran only 0.435 um
+up onto the plate, and beside the plate's edge the two formed a corner closer
+than 1.64 um. Each strap now runs the whole height of the plate, read from the
+PCell's TopMetal1, and each row's start is put on the 10 nm grid so that no
+centred row falls between grid points.
+
+Flash codes refused in the mismatch samples
+-------------------------------------------
+
+The first run of ``stage_mismatch`` (extracted core, three samples at tt)
+measured sample 1 only: samples 2 and 3 were refused by the stage bench,
+because a comparator, carrying its own mismatch offset, gave code -5 at
+-274.05 mV, 7.1 mV from its threshold, where the nominal check expects the
+ideal code. Comparator offsets up to 31.25 mV are what the redundancy absorbs,
+and the ideal back end reconstructs such a cycle as it does any other while
+the residue stays inside its range. In a mismatch sample the
+check now stands at 24 mV, three sigma of the 8 mV comparator offset that the
+specification allows; a nominal run keeps 7 mV, and a code from the next tap
+over is still refused at inputs near the midpoint between thresholds.

@@ -14,10 +14,13 @@ import sys
 
 import numpy as np
 
+# the stage rows' bounds, and the +-0.5 V residue that the back end takes
+BOUNDS = [("error_lsb", 1.0, "LSB"), ("cm_error_mv", 30.0, "mV"), ("residue_peak_mv", 500.0, "mV")]
 FIGURES = [
     ("error_lsb", "worst reconstruction error", "LSB"),
     ("cm_error_mv", "output common mode from 0.6 V", "mV"),
     ("offset_mv", "stage offset, input-referred", "mV"),
+    ("ota_offset_mv", "OTA input offset", "mV"),
     ("residue_peak_mv", "largest residue, differential", "mV"),
 ]
 LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
@@ -67,6 +70,12 @@ def main(run):
         values = np.array([row[name] for row in rows])
         print(f"| {about} ({name}) | {unit} | {values.min():.4g} | {values.mean():.4g} "
               f"| {values.std(ddof=1) if len(values) > 1 else 0:.3g} | {values.max():.4g} |")
+    if rows:
+        print()
+        for name, bound, unit in BOUNDS:
+            over = [row[name] for row in rows]
+            count = sum(value > bound for value in over)
+            print(f"{name} over {bound:g} {unit}: {count} of {len(rows)} samples")
     for sample, reason in misses:
         print(f"\nmiss: {sample}: {reason}")
     if misses or not rows:
