@@ -4,8 +4,11 @@ flash decisions 7 mV either side of every threshold
 .option method=gear
 
 * supplies and references
-Vdd vdd 0 {vdd}
-Vdd_clock vdd_clock 0 {vdd}
+* a 20 ns supply ramp, over before the first latch edge: every node starts at zero, so the
+* run needs no operating point, which the clock generator's latches failed to give at ss with
+* bcs passives and 0 C
+Vdd vdd 0 pwl(0 0 20n {vdd})
+Vdd_clock vdd_clock 0 pwl(0 0 20n {vdd})
 Vrefp refp_src 0 0.85
 Vrefn refn_src 0 0.35
 Rrefp refp_src vrefp 2
@@ -42,7 +45,7 @@ save v(lat) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q
 let period = 1/fclk
 let cycles = 28
 let tstop = 29.9*period
-tran 2n $&tstop
+tran 2n $&tstop uic
 meas tran edge0 when v(lat)=0.6 rise=1
 
 * read every comparator 10 ns after each latch edge

@@ -297,3 +297,14 @@ the residue stays inside its range. In a mismatch sample the
 check now stands at 24 mV, three sigma of the 8 mV comparator offset that the
 specification allows; a nominal run keeps 7 mV, and a code from the next tap
 over is still refused at inputs near the midpoint between thresholds.
+
+Flash bench without an operating point at ss with bcs passives
+--------------------------------------------------------------
+
+The first run of ``make crossings-passives`` stopped in ``flash`` at ss devices
+with bcs passives, 1.14 V and 0 C: ngspice found no operating point (gmin and
+source stepping and the transient fallback all failed, with the clock
+generator's latches at NaN). The bench now starts from a 20 ns supply ramp,
+over before the first latch edge at 50 ns, with every node at zero (``uic``),
+so it needs no operating point. Run again, ``flash_decisions`` is 0 at
+ss_bcs, ff_wcs, tt, ss and ff (schematic, flash bench).
