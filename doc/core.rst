@@ -49,12 +49,14 @@ The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output bra
      - sources on vbp, 41 uA
    * - XF1, XF3
      - pmos
-     - 16 / 0.5 / 4
-     - followers of foldn and foldp
+     - 32 / 0.5 / 8
+     - followers of foldn and foldp, at half the density of their loads, so
+       that the booster pairs stay 46 mV from triode at ff with wcs passives
+       and 1.14 V
    * - XF5
      - pmos
-     - 8 / 0.5 / 2
-     - follower of vbnc
+     - 16 / 0.5 / 4
+     - follower of vbnc, half of XF1
    * - XF2, XF4
      - pmos
      - 16 / 0.5 / 4
@@ -77,8 +79,8 @@ The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output bra
      - booster mirror loads
    * - XCL1, XCL2
      - cap_cmim
-     - 9.95 / 9.95
-     - 150 fF on each output, narrows the noise bandwidth
+     - 8.15 / 8.15
+     - 100 fF on each output, narrows the noise bandwidth a little
 
 Matched PMOS devices on vbp (tail, sources, follower loads and the bias cell's diodes) share L = 0.5 um and a finger width of 4 um. Note that the PMOS drain current per um of width rises by more than two times from a 24 um finger to a 4 um finger in these models, so a mirror must never mix finger widths.
 
@@ -224,7 +226,7 @@ At ff with the supply at 1.14 V and 85 C, a crossing that the specification's ra
 
 The bias cell takes 0.51 us to start at ss (startup.time_us), and the output common mode stays near the supply until about 680 ns after the supply ramp there. The settling testbench therefore gives one microsecond of cycles at zero input at any clock rate, which the 20 MS/s stretch run had lacked.
 
-A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors and the present output stack) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and a capacitor placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. It was 200 fF until the drawn core added about 75 fF of wiring to each output and settling at ss read 1.11 mV; at 150 fF the extracted core meets both rows (``doc/failures.rst``). The OTA part is above its 85 uV share at ff, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
+A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors and the present output stack) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and a capacitor placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. It was 200 fF until the drawn core added about 75 fF of wiring to each output and settling at ss read 1.11 mV, and 150 fF until settling at ff with wcs passives and 1.14 V read 1.03 mV; it is now 100 fF (``doc/failures.rst``). The OTA part is above its 85 uV share at ff, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
 
 Testbench notes
 ---------------

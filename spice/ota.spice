@@ -30,11 +30,11 @@ XM12 srcp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.
 * cascode boosters
 * each holds its folding node at vbnc and drives the cascode gate, because the nmos cascode alone gives about 50 dB
 * pmos followers lift the folding node by a vsg so that an nmos pair can compare it below the cascode gate
-XF1 shiftn foldn vss shiftn sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 11 uA at tt (8.5 at ss, 16 at ff), twice xf5, for lower follower noise, which the folding-node conductance passes to the output
-XF2 shiftn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ twice xf6 at its density, so shiftn and shiftr sit at one level
-XF3 shiftp foldp vss shiftp sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as xf1
+XF1 shiftn foldn vss shiftn sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 11 uA at tt (8.5 at ss, 16 at ff), twice xf5, for lower follower noise; at half xf2's density its lower vsg keeps xb2 46 mV from triode at ff, wcs passives, 1.14 V (10 mV at 16 um)
+XF2 shiftn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ twice xf6 at its density, so xf1 and xf5 carry currents in their width ratio
+XF3 shiftp foldp vss shiftp sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ as xf1
 XF4 shiftp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ as xf2
-XF5 shiftr vbnc vss shiftr sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XF5 shiftr vbnc vss shiftr sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ half of xf1 at its density, so shiftr sits at shiftn's level
 XF6 shiftr vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XB1 boostn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XB2 gaten shiftn boostn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twice the mirror's gm, so the booster's own noise stays well under the input pair's; still saturated below the cascode gate at ss
@@ -48,7 +48,7 @@ XB9 mirrorp mirrorp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.6
 XB10 gatep mirrorp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output load
-XCL1 outp vss cap_cmim w=9.95u l=9.95u $ 150 ff narrows the noise bandwidth; 200 ff left settling at 1.11 mV at ss with the drawn core's 75 ff of wiring
-XCL2 outn vss cap_cmim w=9.95u l=9.95u $ 150 ff, as xcl1
+XCL1 outp vss cap_cmim w=8.15u l=8.15u $ 100 ff narrows the noise bandwidth a little; 150 ff left settling at 1.03 mV at ff, wcs passives, 1.14 V with the drawn core's 75 ff of wiring
+XCL2 outn vss cap_cmim w=8.15u l=8.15u $ 100 ff, as xcl1
 
 .ends
