@@ -308,3 +308,24 @@ generator's latches at NaN). The bench now starts from a 20 ns supply ramp,
 over before the first latch edge at 50 ns, with every node at zero (``uic``),
 so it needs no operating point. Run again, ``flash_decisions`` is 0 at
 ss_bcs, ff_wcs, tt, ss and ff (schematic, flash bench).
+
+Booster pair near triode and slow settling with wcs passives
+------------------------------------------------------------
+
+The first ``make crossings-passives`` (extracted core) found two more misses at
+ff devices with wcs passives, 1.14 V and 85 C. ``stability`` gave no figure:
+its guard refused the operating point because the booster pairs XB2 and XB7
+were 10 mV from triode against the 20 mV that it asks. And ``settling`` read
+1.03 mV against 1 mV, the full-scale steps settling with a slow tail
+(schematic at the same corner: 14.9, 3.3, 0.87 and 0.31 mV at 20, 30, 40 and
+50 % of a period).
+
+The pair's margin is about vgs(XM7) - vsg(XF1) + vt(XB2), so the follower
+was moved to half of its load's current density: XF1 and XF3 at 32 um, XF5 at
+16 um, which gives XB2 46 mV at that corner (a scratch copy of ``stability``
+printing every margin, schematic). Doubling the booster tails instead raised
+the pair's margin to 67 mV but left XB1 22 mV from triode, took the booster
+loop's margin to 54 deg and did not speed the settling (0.86 mV). The output
+load capacitors went from 150 to 100 fF, which the noise row hardly feels:
+``settling`` 0.67 mV at that corner, ``noise`` 145.6 uV at ff and 85 C
+(schematic, scratch runs).

@@ -7,7 +7,7 @@ The core (the OTA and the switched-capacitor CMFB) is drawn as one cell, ``core`
    :width: 600
    :alt: core layout, main layers
 
-The cell measures 116.2 um by 151.5 um (17,599 um\ :sup:`2`, the figure core.area_um2 of ``signoff run signoff/core.toml``). The picture is drawn by ``tools/layout_plot.py`` from the GDS and shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1.
+The cell measures 116.2 um by 149.7 um (17,390 um\ :sup:`2`, the figure core.area_um2 of ``signoff run signoff/core.toml``). The picture is drawn by ``tools/layout_plot.py`` from the GDS and shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1.
 
 Floorplan
 ---------
@@ -51,7 +51,7 @@ their count: with 4 um fingers everywhere the extracted core held 350 devices, a
 13.6 CPU minutes at tt against 6 on the schematic. The tail, the PMOS sources, the folding sinks, the NMOS
 cascodes and the booster followers keep 4 um fingers, because the bias cell's mirrors and replicas have
 4 um fingers and narrow-width effects shift the current of a wider finger (the output common mode moved by
-65 mV when the tail alone had 20 um fingers). The extracted core now holds 262 elements.
+65 mV when the tail alone had 20 um fingers). The extracted core now holds 272 elements.
 
 A device that is split into halves is drawn as two PCells in parallel, each with half of the width and half of the fingers, which LVS merges into the schematic's one instance. A device whose finger count cannot be halved stops the script with a message.
 
@@ -115,19 +115,19 @@ The wire loads that the schematics used to estimate (the cparasitic lines) are g
      - 0.3, 0.3
    * - outp, outn
      - 10
-     - 74.8, 73.1
-     - 15.0, 16.2
+     - 74.6, 73.0
+     - 14.5, 15.9
    * - cmc
      - 5
      - 31.3
      - 26.9
    * - foldp, foldn
      - 3
-     - 58.7, 59.5
-     - 9.5, 12.7
+     - 59.9, 61.2
+     - 10.3, 13.4
    * - gatep, gaten
      - 2
-     - 29.5, 30.6
+     - 29.5, 30.7
      - 4.8, 5.6
    * - tail
      - 3
@@ -138,7 +138,7 @@ The wire loads that the schematics used to estimate (the cparasitic lines) are g
      - 51.3, 48.8
      - 2.7, 3.3
 
-Much of the excess lies inside the multi-finger devices, where interleaved source and drain strips and the gate straps run side by side. XM9 and XM10 couple each output to its srcp or srcn node by 13.3 fF and to vbpc by 7.2 fF, the gate straps couple each output to its cascode gate (gatep, gaten) by about 10.5 fF, and the 80 fingers of XMT couple tail to vdd and vbp by 48 fF. The folding nodes run across the whole first row, because XM3 to XM8 are split about the axis, and through three bands. The track order keeps the two halves alike: the outputs differ by 1.7 fF, the folding nodes by 0.8 fF and the summing nodes by less than 0.1 fF.
+Much of the excess lies inside the multi-finger devices, where interleaved source and drain strips and the gate straps run side by side. XM9 and XM10 couple each output to its srcp or srcn node by 13.3 fF and to vbpc by 7.2 fF, the gate straps couple each output to its cascode gate (gatep, gaten) by about 10.5 fF, and the 80 fingers of XMT couple tail to vdd and vbp by 48 fF. The folding nodes run across the whole first row, because XM3 to XM8 are split about the axis, and through three bands. The track order keeps the two halves alike: the outputs differ by 1.6 fF, the folding nodes by 1.3 fF and the summing nodes by less than 0.1 fF.
 
 The DC gain does not depend on these loads. Every testbench of ``signoff/mdac.toml`` simulates the extracted core, because the core has its layout key there. The booster loop of ``benches/stability.sp`` is the exception: it is built from the OTA schematic, and ``benches/boost_loop_loads.spice`` adds the extracted totals of this table (coupling taken to vss, rounded up) to the inner nets of its OTA copies, with the port loads in ``benches/boost_loop.spice``, so ``boost_phase_margin`` stays a schematic figure with the drawn core's wire loads.
 
@@ -157,7 +157,7 @@ Results
    * - pex
      - extracted netlist written
    * - ota_dc_gain, extracted core
-     - 71.4 dB at tt, 72.5 dB at ss, 68.4 dB at ff (at least 66)
+     - 71.7 dB at tt, 72.8 dB at ss, 69.4 dB at ff (at least 66)
    * - rules (own script, ``layout/rules.py``)
      - LU.b worst distance 13.1 um (at most 20), wide-line spacing errors 0
    * - fault missing_drain_via
