@@ -49,9 +49,10 @@ crossings-passives:
 	signoff sim signoff/crossings/passives.toml $(BENCHES) --corner ss_bcs,ff_wcs --samples 0 --out build/signoff/crossings_passives
 
 # the stage with every device's mismatch, 20 fixed-seed samples at tt
+# the table is typed out even when a sample misses its row, and make then still ends in an error
 mismatch:
-	signoff sim signoff/mdac.toml stage --corner tt --samples 20 --out build/signoff/mismatch
-	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch
+	signoff sim signoff/mdac.toml stage --corner tt --samples 20 --out build/signoff/mismatch; \
+	status=$$?; $(PYTHON) tools/mismatch_table.py build/signoff/mismatch && exit $$status
 
 plots:
 	$(PYTHON) tools/plots.py

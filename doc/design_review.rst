@@ -4,12 +4,17 @@ Design review
 The plan was reviewed before design work with only the requirements and the
 plan to hand, and a second review added DR14 and DR15. DR16 is an
 architecture change made while building the OTA, and DR17 and DR18 came from
-its review, held the same way. Each row
+its review, held the same way. DR19 to DR28 are the parts of closing the
+stage over corners and mismatch and of drawing the core. Each row
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and what that run showed. A run named here is a
-``signoff`` bench of ``signoff/mdac.toml`` on the schematic unless the row says
-otherwise. Outcomes marked *open* have no run yet and stand in
-``signoff/pending``.
+``signoff`` bench of ``signoff/mdac.toml``. Since the core was drawn, every
+bench that holds the core simulates its extracted netlist (the booster-loop
+circuit of ``stability`` excepted, DR25), and the figures of DR19 to DR28 and
+the updated outcomes of DR1, DR8, DR9 and DR11 come from those runs. The
+outcomes of the other rows were read on the schematic before the core was
+drawn, and the README's results table gives the extracted figure of each row.
+Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +35,11 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        outputs are within 30 mV of 0.6 V with every OTA device saturated.
      - Operating-point guard in ``ota_gain``, ``stability`` and ``noise``;
        fault ``tests/faults/no_dc_path.patch`` removes the cmc path.
-     - Guard in all three testbenches. With the cmc path removed,
-       ``ota_gain`` rails and prints no figure, so ``ota_dc_gain`` fails at
-       every corner (faults check of ``signoff run``).
+     - Guard in all three testbenches, which since the core was drawn reads
+       the headroom between labelled nets of the core rather than devices by
+       name (DR25). With the cmc path removed, ``ota_gain`` on the extracted
+       core rails and prints no figure, so ``ota_dc_gain`` fails at every
+       corner (faults check of ``signoff run signoff/mdac.toml``).
    * - DR2
      - Start-up timed from t = 0 fails a healthy cell on the 100 us ramp, and
        a cell stuck at part current passes.
@@ -108,21 +115,19 @@ otherwise. Outcomes marked *open* have no run yet and stand in
      - Serious
      - 2kT(C + Cp)/C^2 with C and Cp from the netlist, Cin + Cpar at most
        150 fF.
-     - ``noise`` at 85 C at every corner, printing both parts.
-     - Met: 137.4, 130.2 and 146.3 uV at tt, ss and ff, 85 C. At ff the OTA part
-       is 97.8 uV and the sampled part 108.9 uV, so the OTA is over its 85 uV
-       share and only the total meets the row. Three attempts are recorded in
-       ``doc/failures.rst``.
+     - ``noise`` at 85 C at every corner, printing both parts, integrated from
+       2.44 kHz (DR22).
+     - Met on the extracted core: 132.2, 126.2 and 140.5 uV at tt, ss and ff,
+       85 C, with OTA parts of 82.7, 79.4 and 88.7 uV. The OTA part is over its 85 uV
+       share at ff and only the total meets the row (``signoff/pending``).
+       The attempts are recorded in ``doc/failures.rst``.
    * - DR9
      - The plan's own run caps exceed the CI time.
      - Serious
      - 32-cycle stage run in CI, 100 cycles in ``make sim``, both comparator
        offsets in one run a sample.
      - Wall time of ``.ci/run``, recorded in ``README.md``.
-     - A whole ``.ci/run`` in a fresh clone took 22.3 min of wall time on 8
-       cores (118 CPU minutes), inside the 30-minute aim.
-       The stage run takes about 10.6 min a corner and each settling run about
-       5 min, so both exceed the plan's caps of 5 and 2 min.
+     - TODO_CI
    * - DR10
      - The ladder current through the reference impedance shrinks the DAC
        step, and a reconstruction with a nominal 0.5 V errs.
@@ -137,15 +142,15 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        frequency.
      - Moderate
      - The flash latches on the p1e edge; the input band is up to 1 MHz.
-     - ``stage`` with a 1 MHz sine input, once by hand.
-     - Run once at tt (``make sine``, 0.48 V peak differential at 1 MHz, 32
-       measured cycles). Every code equals the ideal code of the input at the
-       p1e crossing, and the residue stays within +-0.34 V. The MDAC's sample
-       matches the input about 1.0 ns before that crossing (the tracking lag
-       of the sampling network): against it the reconstruction errs by
-       0.23 LSB, against the input at the crossing by 3.07 LSB. The skew uses
-       about 3 mV of the redundancy against 1 mV in the budget, and stands in
-       ``signoff/pending``.
+     - ``stage`` with a 1 MHz sine input, first by hand and now as the
+       project's row ``stage_sine`` (DR21).
+     - The first run at tt (schematic, 1 MHz, 32 measured cycles, before the
+       sampling gates were mended) found every code equal to the ideal code of
+       the input at the p1e crossing and the MDAC's sample matching the input
+       about 1.0 ns before that crossing, which uses about 3 mV of the
+       redundancy against 1 mV in the budget (``signoff/pending``). The skew
+       was not measured again after the mend of DR21; the stage's SNDR with a
+       moving input is what ``stage_sine`` holds.
    * - DR12
      - The common-mode loop in p1 (outputs shorted, no load) has far less
        margin than in amplify.
@@ -225,3 +230,136 @@ otherwise. Outcomes marked *open* have no run yet and stand in
        pairs raise the margin.
      - The project's row ``boost_phase_margin`` at every corner.
      - Met: 63.9, 64.9 and 65.8 deg at tt, ss and ff.
+   * - DR19
+     - Passives at one end of their range and transistors at the other (ss
+       devices with bcs passives, ff devices with wcs passives) were never
+       run, so a bench could stop or a row miss there.
+     - Serious
+     - ``make crossings-passives`` runs every bench once at both crossings,
+       1.14 V and the temperature of the device corner, from
+       ``signoff/crossings/passives.toml``, which ``make test`` never runs.
+     - ``make crossings-passives``, extracted core.
+     - The first run stopped in ``flash`` at ss_bcs (no operating point),
+       refused the operating point of ``stability`` at ff_wcs (booster pair
+       10 mV from triode) and read ``settling`` 1.03 mV at ff_wcs. Mended: the
+       flash bench starts from a supply ramp, the booster followers run at
+       half density and the output loads are 100 fF (``doc/failures.rst``).
+       Run again, every row is met at both crossings (README); the stretch
+       row settling_20msps reads 4.9 and 15.0 mV.
+   * - DR20
+     - Capacitor mismatch, the OTA's offset and the CMFB's mismatch move the
+       residue and its common mode, and only the comparator had a mismatch
+       run.
+     - Serious
+     - The project's rows ``stage_mismatch`` (``stage.error_lsb`` at most
+       1 LSB) and ``stage_mismatch_cm`` (``stage.cm_error_mv`` at most 30 mV)
+       on three fixed-seed samples of the whole stage with every device's
+       mismatch and the real flash; ``make mismatch`` runs 20. In a sample the
+       stage bench's flash check stands at 24 mV, three sigma of the allowed
+       comparator offset.
+     - ``stage_mismatch``, ``stage_mismatch_cm``, ``make mismatch``,
+       extracted core at tt.
+     - ``stage_mismatch_cm`` met: within 11.1 mV in all 20 samples of
+       ``make mismatch``. ``stage_mismatch`` unmet: error_lsb 0.47 to
+       2.98 LSB, over 1 LSB in 13 of 20 samples, from the stage's offset
+       (OTA input offset sigma 1.17 mV) and capacitor mismatch. Three attempts
+       are recorded in ``signoff/attempts/`` and ``doc/failures.rst``, and the
+       row stands in ``signoff/pending`` with its best figure.
+   * - DR21
+     - A staircase settles before it is sampled, so the tracking of a moving
+       input was never judged. A 1.09375 MHz full-scale sine gave 51.6 dB SNDR
+       at ss, with the largest errors at the zero crossings.
+     - Serious
+     - Sampling gates of 12 um PMOS with their wells on the input and 2 um
+       NMOS, so the gate's resistance no longer peaks at mid-rail at ss.
+       ``stage.py`` gives SNDR and SFDR of the reconstruction with an ideal
+       back end (``benches/spectrum.py``, tested in
+       ``tests/test_spectrum.py``).
+     - The project's row ``stage_sine`` (at least 62 dB at ss, 3 cycles in 29
+       samples), and ``make sine-corners`` (7 cycles in 64 samples at every
+       corner), extracted core.
+     - Met. ``make sine-corners`` gave SNDR 74.8, 68.9 and 72.6 dB and SFDR
+       79.2, 72.1 and 77.4 dB at tt, ss and ff; TODO_SINE_ROW. At the passives
+       crossings the row's record read 70.9 dB (ss_bcs) and 72.6 dB (ff_wcs).
+       The attempts on the sampling gates are recorded in
+       ``doc/failures.rst``.
+   * - DR22
+     - ``noise`` integrated from 1 MHz and left out the input pair's flicker
+       noise, which a line monitor sees in its band.
+     - Serious
+     - Integrate from 2.44 kHz, the lowest bin of a 4096-point record at
+       10 MS/s, with bench DC paths that copy the feedback network
+       resistively; input pair at L = 0.18 um, booster mirrors at 2 um by
+       1 um, booster pairs at 4 um by 1 um.
+     - ``noise`` at 85 C at every corner and at both passives crossings,
+       extracted core.
+     - Met: 132.2, 126.2 and 140.5 uV at tt, ss and ff (85 C), 138.7 uV at
+       ss_bcs and 127.2 uV at ff_wcs.
+   * - DR23
+     - The ``linearity`` bench's operating point converged only through
+       ngspice's transient fallback.
+     - Moderate
+     - The bench starts from a 100 ns supply ramp with every node at zero
+       (``uic``), a start that needs no operating point. ``flash`` was given
+       the same start after it stopped at ss_bcs (DR19).
+     - ``linearity`` and ``flash`` at every corner and at the crossings.
+     - Both run without an operating point at tt, ss, ff and the four
+       crossings.
+   * - DR24
+     - The specification judges the DC gain, settling and linearity on the
+       extracted core, and no layout existed.
+     - Serious
+     - ``layout/core.py`` draws the OTA and the CMFB as one cell with the
+       kit's PCells: input pair in common centroid with dummies, the other
+       matched groups mirrored or cross-coupled, a substrate and well tie
+       ring, every port labelled (``doc/layout.rst``).
+     - ``signoff run signoff/core.toml``: DRC, LVS, extraction and
+       ``ota_dc_gain`` on the core alone at every corner.
+     - ``SIGNOFF PASS``: no DRC errors, LVS match, ``ota_dc_gain`` 71.7, 72.8
+       and 69.4 dB at tt, ss and ff on the extracted core.
+   * - DR25
+     - The extracted core is flat and renumbered, so the operating-point
+       guard that read devices by name and the booster-loop break that cut
+       the ``ota`` subcircuit out of the netlist no longer reach the OTA.
+     - Serious
+     - The guard reads the headroom between labelled nets of the core; the
+       common-mode loop is broken at a port pair of ``core``. The booster
+       loop stays on the OTA schematic, with the extracted wire loads of its
+       inner nets added (``benches/boost_loop_loads.spice``), because no port
+       of the drawn core reaches the cascode gates.
+     - ``ota_gain``, ``stability`` and ``noise`` on the extracted core; fault
+       ``tests/faults/no_dc_path.patch``.
+     - The guard refuses the railed operating point of the fault on the
+       extracted core (faults check). ``boost_phase_margin`` is a schematic
+       figure with the drawn core's wire loads, and says so in the README.
+   * - DR26
+     - Two kit rules are not in the DRC deck that signoff runs: LU.b (N+
+       outside a well within 20 um of a substrate tie) and the spacing beside
+       wide lines.
+     - Moderate
+     - ``layout/rules.py`` (klayout.db) measures both on the core's GDS and
+       prints the worst cases; a missing or empty GDS fails.
+     - The project's rows ``latchup_tie_distance`` and ``wide_line_space``
+       of ``signoff/core.toml``; ``tests/test_rules.py`` on small layouts
+       drawn by the test.
+     - Met: worst LU.b distance 13.1 um, no wide-line spacing error. The
+       tests give one passing layout, one violating each rule, and a missing
+       and an empty GDS, which fail.
+   * - DR27
+     - A via left out where a drain jog meets its track leaves a device on a
+       floating wire, which DRC does not see.
+     - Moderate
+     - LVS of the drawn core against its schematic.
+     - Fault ``tests/faults/missing_drain_via.patch`` of
+       ``signoff/core.toml``, applied to a copy of ``layout/core.py``.
+     - Caught: LVS fails with the fault (faults check of
+       ``signoff run signoff/core.toml``).
+   * - DR28
+     - Extraction, the stage mismatch row and the sine row add CPU time to a
+       CI run that already took 30.2 minutes in a clean clone.
+     - Serious
+     - Stage runs of 42 cycles (32 measured), the extracted core at 272 elements (wider
+       fingers where no bias device copies them), a sine row of 3 cycles in
+       29 samples, three mismatch samples in CI.
+     - Wall time of ``.ci/run`` in a clean clone on 8 cores.
+     - TODO_CI

@@ -329,3 +329,40 @@ loop's margin to 54 deg and did not speed the settling (0.86 mV). The output
 load capacitors went from 150 to 100 fF, which the noise row hardly feels:
 ``settling`` 0.67 mV at that corner, ``noise`` 145.6 uV at ff and 85 C
 (schematic, scratch runs).
+
+Stage offset over 1 LSB under mismatch
+--------------------------------------
+
+``stage_mismatch`` holds ``stage.error_lsb`` to 1 LSB in every sample with
+every device's mismatch. In the 20 samples of ``make mismatch`` (extracted
+core, tt) it reads 0.47 to 2.98 LSB, over 1 LSB in 13, and the error follows
+the stage's offset (sigma 1.31 mV input-referred), most of which is the OTA's
+input offset (sigma 1.17 mV), with the capacitor mismatch adding a gain error
+of a few tenths of an LSB at full scale. On the row's three seeds (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair
+     - error_lsb
+     - OTA offset (mV)
+   * - 60 um, L 0.18 um, as drawn
+     - 1.44, 2.51, 0.53
+     - 1.08, 1.76, -0.29
+   * - 60 um, L 0.36 um
+     - 1.82, 2.35, 0.72
+     - 1.29, 1.45, -0.35
+   * - 120 um, L 0.36 um
+     - 1.60, 2.02, 0.57
+     - 0.99, 1.06, -0.22
+
+Four times the pair's area took about a fifth off the worst sample. The
+folding sinks' mismatch is referred to the input by their gm over the pair's,
+which a larger pair at the same current hardly lowers. To keep 1 LSB in every sample, the offset sigma must come to about
+0.2 mV, some 25 times the area of the pair and the sinks, whose gate
+capacitance on the summing nodes would raise the sampled noise past the
+150 uV row and lower the feedback factor. Offset storage on the sampling
+capacitors would sample the OTA's noise onto them as well. The row stays
+unmet with its records in ``signoff/attempts/`` and its entry in
+``signoff/pending``; the stage's output common mode holds in every sample
+(``stage_mismatch_cm``, 11.1 mV at worst).

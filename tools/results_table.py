@@ -11,6 +11,11 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss", "ff"]
+# what the netlist column of values.csv names, in the README's words
+SOURCES = {"layout": "extracted core", "schematic": "schematic"}
+# figures whose circuit is not the one the netlist column names: the booster loop of stability.sp is
+# built from the ota schematic with the extracted wire loads of its inner nets (doc/layout.rst)
+OWN_SOURCES = {"stability.boost_phase_margin_deg": "ota schematic with extracted wire loads"}
 
 
 def limits():
@@ -45,7 +50,7 @@ def main():
             cell = table[name].setdefault(where, [])
             cell.append(f"{value} ({condition})" if condition else value)
             table[name]["unit"] = record["unit"]
-            table[name]["source"] = record["netlist"]
+            table[name]["source"] = SOURCES.get(record["netlist"], record["netlist"])
 
     bounds = limits()
     print("| Row | Figure | Limit | Unit | tt | ss | ff | Source |")
@@ -53,8 +58,9 @@ def main():
     for name in order:
         figure, bound = bounds.get(name, ("", ""))
         cells = ["<br>".join(table[name].get(corner, ["-"])) for corner in CORNERS]
+        source = OWN_SOURCES.get(figure, table[name]["source"])
         print(f"| {name} | {figure} | {bound} | {table[name]['unit']} | " + " | ".join(cells)
-              + f" | {table[name]['source']} |")
+              + f" | {source} |")
 
 
 if __name__ == "__main__":

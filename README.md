@@ -51,28 +51,34 @@ yet, and the stage testbench counts the comparator outputs itself.
 
 ## Use
 
-`make sim` runs the whole stage in ngspice for 100 clock cycles at the typical
-corner (`make sim CORNER=ss` for the slow one). The input is a staircase from
--0.5 to +0.5 V through 50 ohm with 1 ns edges, the load is the next-stage
-sampler, and the run starts from a 100 ns supply ramp with ten cycles at zero
-input left out of the figures. The run folder is
-`build/signoff/mdac.sim.stage/spec/stage/CORNER_cycles_100.0/`. At tt it took 19 CPU
-minutes and gave error_lsb 0.234 LSB, cm_error_mv 7.0 mV and power_mw 0.570 mW
-over its 90 staircase levels (schematic).
+`make layout` draws the core with the kit's PCells into `build/layout/core.gds`
+(never committed), which every stage bench simulates after extraction.
+`make sim` then runs the whole stage in ngspice for 100 clock cycles at the
+typical corner (`make sim CORNER=ss` for the slow one). The input is a
+staircase from -0.5 to +0.5 V through 50 ohm with 1 ns edges, the load is the
+next-stage sampler, and the run starts from a 100 ns supply ramp with ten
+cycles at zero input left out of the figures. The run folder is
+`build/signoff/mdac.sim.stage/spec/stage/CORNER_cycles_100.0/`.
 
-`make sine` runs the stage with a full-scale 1 MHz sine in place of the
-staircase, to show the sampling skew between flash and MDAC. Its error_lsb
-compares the reconstruction with the input at the p1e crossing, so it includes
-the MDAC's tracking lag of about 1 ns and misses the stage rows, which hold a
-staircase. The run is read by hand (DR11 in `doc/design_review.rst`), and
-`make` reports the miss as an error.
-`make crossings` runs the shortest testbench of each block at ss with 85 C and
-at ff with 1.14 V, the crossings that the supply and temperature ranges allow.
+`make sine` runs the stage with a 0.48 V peak differential sine at
+1.09375 MHz (7 cycles in 64 samples, coherent) in place of the staircase, and
+prints the SNDR and SFDR of the stage reconstructed by an ideal back end;
+`make sine-corners` runs it at tt, ss and ff. Both print the staircase rows as
+not measured and `make` ends with an error, because a sine run gives no
+staircase figure; the sine figures are the lines `stage CORNER ...: sndr_db=...,
+sfdr_db=...`. `make mismatch` runs the stage with every device's mismatch in 20
+fixed-seed samples at tt and types out their distribution
+(`tools/mismatch_table.py`). `make crossings` runs every bench at ss with 85 C
+and at ff with 1.14 V, the crossings that the supply and temperature ranges
+allow, and `make crossings-passives` runs every bench at ss devices with bcs
+passives (0 C) and ff devices with wcs passives (85 C), both at 1.14 V, from
+`signoff/crossings/passives.toml`, which `make test` never runs. These targets
+are run by hand; their figures are below.
 
-`make test` runs the measurement tests (pytest) and then `signoff run` on every
-configuration in `signoff/`. `.ci/run` installs what the project needs (make,
-patch, NumPy and pytest) and runs `make test`. Its wall time on an 8-core
-machine is given under Results.
+`make test` runs the measurement tests (pytest), draws the layout, and then
+runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs
+what the project needs (make, patch, and the Python packages NumPy, pytest and klayout) and runs
+`make test`. Its wall time on an 8-core machine is given under Results.
 
 ## Sign-off
 
@@ -80,82 +86,99 @@ The project needs the `signoff` command, which judges what the project builds.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has failed items that all stand in `signoff/pending`, each with
 its reason, and `make test` prints that list before the run. The limits of the
-specification are in `signoff/mdac.limits.toml`, and `signoff/mdac.toml` adds
-the benches, the cells and the project's own rows.
+specification are in `signoff/mdac.limits.toml` for the stage and
+`signoff/core.limits.toml` for the drawn core; `signoff/mdac.toml` and
+`signoff/core.toml` add the benches, the cells and the project's own rows.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no
-layout is drawn yet), from one `signoff run signoff/mdac.toml` of this tree on
-8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives) and ff
-(1.26 V, 85 C, bcs passives). The table is typed out by
-`tools/results_table.py` from that run's `spec/values.csv`, and the `.ci/run`
-of the same tree in a fresh clone gave the same figures. The run ended in
-`SIGNOFF OPEN`: every row with a bench is met, and the model, logic and flow
-rows fail because those parts are not built (`signoff/pending`). The stretch
-row settling_20msps is unmet and gates nothing.
+### The drawn core
 
-| Row | Figure | Limit | Unit | tt | ss | ff | Source |
-|---|---|---|---|---|---|---|---|
-| ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 70.27 | 71.55 | 67.75 | schematic |
-| settling | settling.error_mv | at most 1 | mV | 0.02878 | 0.1275 | 0.01136 | schematic |
-| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.0336 | 0.0416 | 0.1627 | schematic |
-| output_cm | stage.cm_error_mv | at most 30 | mV | 7.009 | 6.161 | 7.545 | schematic |
-| comparator_offset | comparator.offset_mv | at most 8 | mV | 4.052 (sigma of 30 samples) | - | - | schematic |
-| input_noise | noise.input_noise_uv | at most 150 | uV | 137.4 (temp=85) | 130.2 (temp=85) | 146.3 (temp=85) | schematic |
-| power | stage.power_mw | at most 2 | mW | 0.5703 | - | - | schematic |
-| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.2342 | - | - | schematic |
-| stage_corners | stage.error_lsb | at most 1 | LSB | 0.2342 | 0.1626 | 0.3684 | schematic |
-| phase_margin | stability.phase_margin_deg | at least 60 | deg | 84.27 | 86.01 | 82.37 | schematic |
-| cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 75.77 | 70.96 | 77.67 | schematic |
-| startup | startup.time_us | at most 5 | us | 0.1935 (ramp_us=1)<br>0 (ramp_us=100) | 0.5073 (ramp_us=1)<br>0 (ramp_us=100) | 0.0015 (ramp_us=1)<br>0 (ramp_us=100) | schematic |
-| gain_error | linearity.gain_error_pct | stretch | % | -0.2911 | -0.1767 | -0.4535 | schematic |
-| settling_20msps | settling.error_mv | at most 1, stretch | mV | 3.785 (fclk=20000000.0) | 8.817 (fclk=20000000.0) | 1.395 (fclk=20000000.0) | schematic |
-| flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | schematic |
-| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.468 | 1.858 | 1.262 | schematic |
-| clock_early | clockgen.early_ns | at least 0.3 | ns | 0.4621 | 0.5762 | 0.4034 | schematic |
-| select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | schematic |
-| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4546 | 0.6226 | 0.3571 | schematic |
-| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.019 | 0.0257 | 0.0184 | schematic |
-| boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 63.86 | 64.9 | 65.8 | schematic |
-| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.9578 (vdd=1.14) | schematic |
+`signoff run signoff/core.toml` ends in `SIGNOFF PASS`: the kit's DRC deck
+finds no error, LVS matches, and on the extracted core `ota_dc_gain` is 71.7,
+72.8 and 69.4 dB at tt, ss and ff (at least 66). The project's own rule
+script gives a worst LU.b distance of 13.1 um (at most 20) and no wide-line
+spacing error, and the planted layout fault is caught by LVS. The cell
+measures 17,390 um2 (`doc/layout.rst`).
 
-The crossings that the supply and temperature ranges allow were run once by
-hand with `make crossings`, on the schematic. Every row of those testbenches was
-met there:
+### The stage
 
-| Figure | ss, 1.14 V, 85 C | ff, 1.14 V, 85 C |
-|---|---|---|
-| ota_gain.dc_gain_db | 68.1 | 67.1 |
-| startup.time_us, 1 and 100 us ramps | 0.31, 0 | 0, 0 |
-| comparator.offset_mv, offset_center_mv (nominal) | -1.4, -0.1 | -1.5, -0.1 |
-| flash.wrong_decisions | 0 | 0 |
-| clockgen.nonoverlap_ns, early_ns | 2.04, 0.63 | 1.45, 0.46 |
-| dac_logic.errors, connect_ns | 0, 0.62 | 0, 0.42 |
-| switches.track_error_mv | 0.024 | 0.034 |
-| linearity.deviation_mv | 0.46 | 0.96 |
+RESULTS_TEXT
 
-The crossing of passives against transistors (ss devices with bcs passives, ff
-devices with wcs passives) was not run and stands in `signoff/pending`.
+RESULTS_TABLE
 
 The main curves are in `doc/plots/` (drawn by `tools/plots.py` from the
-same run): the residue and reconstruction error over the staircase
-(`residue.png`), the output common mode from the supply ramp
+staircase run of one corner): the residue and reconstruction error over the
+staircase (`residue.png`), the output common mode from the supply ramp
 (`cm_power_up.png`) and the residue's deviation from its line
-(`linearity.png`).
+(`linearity.png`). PLOTS_RUN
 
-A whole `.ci/run` in a fresh clone took 22.3 minutes of wall time on this
-8-core machine (118 CPU minutes), nearly all of it `signoff run` with its three
-planted faults, which take 6 of those minutes. The stage run
-takes about 10.6 CPU minutes a corner and each settling run about 5, over the
-architecture's caps of 5 and 2 minutes, so the whole run is near the planned
-110 CPU minutes with the model and logic still to come.
+### A moving input
+
+`make sine-corners` (extracted core, 7 cycles in 64 samples at 1.09375 MHz,
+0.48 V peak differential, ideal back end):
+
+| Corner | SNDR (dB) | SFDR (dB) |
+|---|---|---|
+| tt | 74.8 | 79.2 |
+| ss | 68.9 | 72.1 |
+| ff | 72.6 | 77.4 |
+
+The project's row `stage_sine` holds the SNDR to at least 62 dB at ss, the
+corner where the sampling network lags most, on a shorter record of 3 cycles
+in 29 samples (1.0345 MHz) that fits the CI time.
+
+### Mismatch of the whole stage
+
+`make mismatch` (extracted core, tt, 20 fixed-seed samples with every
+device's mismatch: transistors, MIM capacitors, the ladder and the real flash)
+gave:
+
+| Figure | Unit | Least | Mean | Sigma | Greatest |
+|---|---|---|---|---|---|
+| worst reconstruction error (error_lsb) | LSB | 0.4652 | 1.405 | 0.741 | 2.979 |
+| output common mode from 0.6 V (cm_error_mv) | mV | 0.4587 | 4.297 | 2.92 | 11.12 |
+| stage offset, input-referred (offset_mv) | mV | -1.946 | 0.4257 | 1.31 | 2.715 |
+| OTA input offset (ota_offset_mv) | mV | -2.441 | -0.3734 | 1.17 | 1.764 |
+| largest residue, differential (residue_peak_mv) | mV | 504.4 | 511.8 | 6.18 | 524.6 |
+
+error_lsb is over 1 LSB in 13 of 20 samples, cm_error_mv is within 30 mV in
+all 20, and the largest residue is over the +-0.5 V that the back end takes in
+all 20, by 4 to 25 mV. The nominal run is over it too, by 2.9 mV: at the ends
+of the staircase (+-0.5 V in, code +-7) the ideal residue is exactly +-0.5 V,
+so any gain or offset error takes it past. The error is the stage's offset:
+the OTA's input offset (sigma 1.17 mV) and the capacitor mismatch, which the
+reconstruction cannot tell from the input. The project's row
+`stage_mismatch` (three of these samples in CI) is unmet after three recorded
+attempts (`signoff/attempts/`) and stands in `signoff/pending` with its
+reason; `stage_mismatch_cm` is met.
+
+### Crossings
+
+Every bench was run once by hand at the crossings that the specification's
+ranges allow, with the core extracted. `make crossings` gave ss devices at
+1.14 V and 85 C and ff devices at 1.14 V and 85 C, and `make crossings-passives`
+gave ss devices with bcs passives at 1.14 V and 0 C (ss_bcs) and ff devices
+with wcs passives at 1.14 V and 85 C (ff_wcs). Every row with a bench is met at
+all four; the stretch row settling_20msps is not.
+
+CROSSINGS_TABLE
+
+The first run of the passives crossings stopped in `flash` at ss_bcs, refused
+the operating point of `stability` at ff_wcs and read `settling` 1.03 mV there;
+those were mended (DR19 in `doc/design_review.rst`, `doc/failures.rst`) and
+the table gives the run after the mend.
+
+### CI time
+
+CI_TEXT
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/core.rst` | OTA, CMFB and bias: devices, operating point, headroom at ss |
+| `doc/layout.rst` | the drawn core: floorplan, matching, extracted capacitance |
 | `doc/flash.rst` | comparator, ladder and flash |
 | `doc/switches.rst` | sampling, reference and feedback switches, phases, reference selects |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
