@@ -145,7 +145,7 @@ A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 32 um, 
 Operating point
 ---------------
 
-The values below are from a scratch operating-point run of the amplify network (the stability testbench's amplify copy) at tt (1.2 V, 27 C), with the bias cell loaded by the OTA.
+The values below are from a scratch operating-point run of the amplify network (the stability testbench's amplify copy) at tt (1.2 V, 27 C), with the bias cell loaded by the OTA, on the schematic. It was made before the booster followers XF1, XF3 and XF5 were widened to half their loads' density, which lowers the follower outputs and the booster pairs' common source; those three values were not read again.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The values below are from a scratch operating-point run of the amplify network (
 Results
 -------
 
-.. list-table:: Schematic, the signoff run whose results are in README.md
+.. list-table:: Extracted core, the signoff run whose results are in README.md
    :header-rows: 1
 
    * - Figure
@@ -182,47 +182,47 @@ Results
      - ss
      - ff
    * - ota_gain.dc_gain_db
-     - 70.3
-     - 71.5
-     - 67.7
+     - 71.7
+     - 72.8
+     - 69.4
    * - stability.phase_margin_deg
-     - 84.3
-     - 86.0
-     - 82.4
+     - 85.8
+     - 87.5
+     - 84.0
    * - stability.cm_phase_margin_deg (worse of the two phases)
-     - 75.8
-     - 71.0
-     - 77.7
-   * - stability.boost_phase_margin_deg (worse of the two phases)
-     - 63.9
-     - 64.9
-     - 65.8
+     - 73.7
+     - 69.2
+     - 78.4
+   * - stability.boost_phase_margin_deg (worse of the two phases; ota schematic with extracted wire loads)
+     - 58.5
+     - 60.0
+     - 59.5
    * - noise.input_noise_uv at 85 C
-     - 137.4
-     - 130.2
-     - 146.3
+     - 132.2
+     - 126.2
+     - 140.5
    * - noise.ota_noise_uv at 85 C
-     - 91.0
-     - 85.7
-     - 97.8
+     - 82.7
+     - 79.4
+     - 88.7
    * - noise.sampled_noise_uv at 85 C
-     - 103.0
-     - 98.0
-     - 108.9
+     - 103.1
+     - 98.1
+     - 109.0
    * - startup.time_us, 1 us and 100 us ramps
      - 0.19, 0
-     - 0.51, 0
-     - 0.00, 0
+     - 0.49, 0
+     - 0.0065, 0
    * - linearity.deviation_mv
-     - 0.03
      - 0.04
-     - 0.16
-   * - settling.error_mv
-     - 0.03
+     - 0.05
      - 0.13
-     - 0.01
+   * - settling.error_mv
+     - 0.12
+     - 0.59
+     - 0.02
 
-At ff with the supply at 1.14 V and 85 C, a crossing that the specification's ranges allow, linearity.deviation_mv reads 0.96 mV (the project's row residue_linearity_hot_low_supply).
+At ff with the supply at 1.14 V and 85 C, a crossing that the specification's ranges allow, linearity.deviation_mv reads 0.90 mV on the extracted core (the project's row residue_linearity_hot_low_supply).
 
 The bias cell takes 0.51 us to start at ss (startup.time_us), and the output common mode stays near the supply until about 680 ns after the supply ramp there. The settling testbench therefore gives one microsecond of cycles at zero input at any clock rate, which the 20 MS/s stretch run had lacked.
 
@@ -304,4 +304,4 @@ The output stack was checked in a scratch DC run at ss (1.14 V, 0 C) and at ff (
      - -40
      - 45
 
-At ss every device stays saturated over the swing. At ff and 85 C the bias current is about 1.4 times its tt value, and with 0.29 V above a 0.85 V output the PMOS cascode and source cannot both be saturated, so the PMOS cascode is 86 mV into triode, and the NMOS cascode is 40 mV into triode at a 0.35 V output. The gain there is 52 dB, against 45 dB before the output stack was resized, and linearity.deviation_mv at this crossing is 0.96 mV.
+At ss every device stays saturated over the swing. At ff and 85 C the bias current is about 1.4 times its tt value, and with 0.29 V above a 0.85 V output the PMOS cascode and source cannot both be saturated, so the PMOS cascode is 86 mV into triode, and the NMOS cascode is 40 mV into triode at a 0.35 V output. The gain there is 52 dB, against 45 dB before the output stack was resized, and linearity.deviation_mv at this crossing read 0.96 mV on the schematic and reads 0.90 mV on the extracted core.

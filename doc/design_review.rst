@@ -127,7 +127,11 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - 32-cycle stage run in CI, 100 cycles in ``make sim``, both comparator
        offsets in one run a sample.
      - Wall time of ``.ci/run``, recorded in ``README.md``.
-     - TODO_CI
+     - A whole ``.ci/run`` in a clean clone took 25.0 min of wall time on 8
+       cores (138 CPU minutes) with the core extracted, inside the 30-minute
+       aim (DR28). The stage run takes about 6 min a corner and each
+       settling run about 3 min, so both exceed the plan's caps of 5 and
+       2 min (``signoff/pending``).
    * - DR10
      - The ladder current through the reference impedance shrinks the DAC
        step, and a reconstruction with a nominal 0.5 V errs.
@@ -217,7 +221,7 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        the current density of XM9.
      - The project's row ``residue_linearity_hot_low_supply`` (``linearity``
        at ff, 1.14 V), and the headroom sweeps in ``doc/core.rst``.
-     - Mended: 0.96 mV at ff, 1.14 V, 85 C. The gain at +-0.25 V a side there
+     - Mended: 0.96 mV at ff, 1.14 V, 85 C (0.90 mV on the extracted core). The gain at +-0.25 V a side there
        is 52.3 dB (scratch sweep), short of the plan's 60 dB aim, because the
        PMOS cascode stays in triode at a 0.85 V output.
    * - DR18
@@ -279,7 +283,7 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        samples), and ``make sine-corners`` (7 cycles in 64 samples at every
        corner), extracted core.
      - Met. ``make sine-corners`` gave SNDR 74.8, 68.9 and 72.6 dB and SFDR
-       79.2, 72.1 and 77.4 dB at tt, ss and ff; TODO_SINE_ROW. At the passives
+       79.2, 72.1 and 77.4 dB at tt, ss and ff; the row reads 70.3 dB at ss in CI (3 cycles in 29 samples). At the passives
        crossings the row's record read 70.9 dB (ss_bcs) and 72.6 dB (ff_wcs).
        The attempts on the sampling gates are recorded in
        ``doc/failures.rst``.
@@ -362,4 +366,8 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        fingers where no bias device copies them), a sine row of 3 cycles in
        29 samples, three mismatch samples in CI.
      - Wall time of ``.ci/run`` in a clean clone on 8 cores.
-     - TODO_CI
+     - 25.0 min of wall time in a clean clone on 8 cores (138 CPU minutes):
+       the rows of ``signoff/mdac.toml`` 17.6 min, its faults 7.1 min, the
+       drawn core's configuration and the tests under half a minute. Before the
+       core was drawn, a clean clone on an 8-core machine of the same kind
+       had taken 30.2 min.

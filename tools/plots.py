@@ -25,6 +25,19 @@ import waveform  # noqa: E402
 CORNERS = ["tt", "ss", "ff"]
 
 
+def netlist(spec, bench):
+    """'extracted core' when the bench's runs at tt, ss and ff simulated the core drawn and extracted."""
+    extracted = []
+    for corner in CORNERS:
+        with open(os.path.join(spec, bench, corner, "cells.spice")) as handle:
+            extracted.append("extracted by Magic" in handle.read())
+    if all(extracted):
+        return "extracted core"
+    if not any(extracted):
+        return "schematic"
+    raise SystemExit(f"{bench}: the extracted core is in some corners' runs only")
+
+
 def stage_cycles(folder):
     q_names = [f"q{j}" for j in range(1, 15)]
     qb_names = [f"qb{j}" for j in range(1, 15)]
@@ -59,7 +72,7 @@ def residue_plot(spec, out):
     upper.legend()
     upper.grid(True)
     lower.grid(True)
-    figure.suptitle("stage bench, schematic, 32-level staircase")
+    figure.suptitle(f"stage bench, {netlist(spec, 'stage')}, 32-level staircase")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "residue.png"), dpi=80)
 
@@ -86,7 +99,7 @@ def power_up_plot(spec, out):
     axis.axhline(-30, color="grey", linestyle="--")
     axis.set_yscale("symlog", linthresh=10)
     finish(figure, axis, "cycle", "output CM - 0.6 V (mV)",
-           "stage bench, CMFB from a 100 ns supply ramp, schematic", os.path.join(out, "cm_power_up.png"))
+           f"stage bench, CMFB from a 100 ns supply ramp, {netlist(spec, 'stage')}", os.path.join(out, "cm_power_up.png"))
 
 
 def linearity_plot(spec, out):
@@ -98,7 +111,7 @@ def linearity_plot(spec, out):
         slope, intercept = np.polyfit(vin, vres, 1)
         axis.plot(vres, 1e3 * (vres - slope * vin - intercept), "o-", markersize=3, label=corner)
     finish(figure, axis, "residue (V)", "deviation from line (mV)",
-           "linearity bench, code 0, schematic", os.path.join(out, "linearity.png"))
+           f"linearity bench, code 0, {netlist(spec, 'linearity')}", os.path.join(out, "linearity.png"))
 
 
 def main():

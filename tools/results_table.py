@@ -5,14 +5,15 @@ python3 tools/results_table.py [build/signoff/mdac/spec/values.csv]
 """
 
 import csv
+import glob
 import os
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss", "ff"]
-# what the netlist column of values.csv names, in the README's words
-SOURCES = {"layout": "extracted core", "schematic": "schematic"}
+# the core's netlist in a run folder's cells.spice, when signoff extracted it from the layout
+EXTRACTED_MARK = "extracted by Magic"
 # figures whose circuit is not the one the netlist column names: the booster loop of stability.sp is
 # built from the ota schematic with the extracted wire loads of its inner nets (doc/layout.rst)
 OWN_SOURCES = {"stability.boost_phase_margin_deg": "ota schematic with extracted wire loads"}
@@ -34,6 +35,26 @@ def limits():
     return rows
 
 
+def bench_source(spec_folder, bench):
+    """'extracted core' when every run of the bench simulated the extracted core, else 'schematic'.
+
+    The netlist column of values.csv says schematic whenever any cell of a bench has no layout, so
+    the runs' own cells.spice tell whether the drawn core was in them.
+    """
+    runs = sorted(glob.glob(os.path.join(spec_folder, bench, "*", "cells.spice")))
+    if not runs:
+        raise SystemExit(f"no run of bench {bench} in {spec_folder}")
+    extracted = []
+    for run in runs:
+        with open(run) as handle:
+            extracted.append(EXTRACTED_MARK in handle.read())
+    if all(extracted):
+        return "extracted core"
+    if not any(extracted):
+        return "schematic"
+    raise SystemExit(f"bench {bench} simulated the extracted core in some runs only")
+
+
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "mdac", "spec", "values.csv")
     table = {}
@@ -50,15 +71,15 @@ def main():
             cell = table[name].setdefault(where, [])
             cell.append(f"{value} ({condition})" if condition else value)
             table[name]["unit"] = record["unit"]
-            table[name]["source"] = SOURCES.get(record["netlist"], record["netlist"])
 
     bounds = limits()
+    spec_folder = os.path.dirname(os.path.abspath(path))
     print("| Row | Figure | Limit | Unit | tt | ss | ff | Source |")
     print("|---|---|---|---|---|---|---|---|")
     for name in order:
         figure, bound = bounds.get(name, ("", ""))
         cells = ["<br>".join(table[name].get(corner, ["-"])) for corner in CORNERS]
-        source = OWN_SOURCES.get(figure, table[name]["source"])
+        source = OWN_SOURCES.get(figure) or bench_source(spec_folder, figure.split(".")[0])
         print(f"| {name} | {figure} | {bound} | {table[name]['unit']} | " + " | ".join(cells)
               + f" | {source} |")
 

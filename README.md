@@ -68,7 +68,8 @@ not measured and `make` ends with an error, because a sine run gives no
 staircase figure; the sine figures are the lines `stage CORNER ...: sndr_db=...,
 sfdr_db=...`. `make mismatch` runs the stage with every device's mismatch in 20
 fixed-seed samples at tt and types out their distribution
-(`tools/mismatch_table.py`). `make crossings` runs every bench at ss with 85 C
+(`tools/mismatch_table.py`); `make` ends with an error while a sample misses
+its row. `make crossings` runs every bench at ss with 85 C
 and at ff with 1.14 V, the crossings that the supply and temperature ranges
 allow, and `make crossings-passives` runs every bench at ss devices with bcs
 passives (0 C) and ff devices with wcs passives (85 C), both at 1.14 V, from
@@ -103,15 +104,52 @@ measures 17,390 um2 (`doc/layout.rst`).
 
 ### The stage
 
-RESULTS_TEXT
+The table is typed out by `tools/results_table.py` from `spec/values.csv` of
+the `signoff run signoff/mdac.toml` that `.ci/run` made in a clean clone of
+this tree on 8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives)
+and ff (1.26 V, 85 C, bcs passives). Its Source column says, for each row,
+whether the bench simulated the core drawn and extracted (the other blocks of
+the stage, which are not drawn, are schematics with estimated wire loads in
+every bench) or holds no core. The run ended in `SIGNOFF OPEN`: every row of
+the specification with a bench is met at every corner, and its three planted
+faults are caught. The rows that fail are the model, logic and flow rows,
+whose parts are not built, and the project's row `stage_mismatch`, unmet after
+three recorded attempts; all stand in `signoff/pending`. The stretch row
+settling_20msps is unmet and gates nothing.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Unit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|---|
+| ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 71.7 | 72.76 | 69.44 | extracted core |
+| settling | settling.error_mv | at most 1 | mV | 0.1151 | 0.5943 | 0.01611 | extracted core |
+| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.03717 | 0.05384 | 0.129 | extracted core |
+| output_cm | stage.cm_error_mv | at most 30 | mV | 1.713 | 1.7 | 2.054 | extracted core |
+| comparator_offset | comparator.offset_mv | at most 8 | mV | 4.052 (sigma of 30 samples) | - | - | schematic |
+| input_noise | noise.input_noise_uv | at most 150 | uV | 132.2 (temp=85) | 126.2 (temp=85) | 140.5 (temp=85) | extracted core |
+| power | stage.power_mw | at most 2 | mW | 0.5722 | - | - | extracted core |
+| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1628 | - | - | extracted core |
+| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1628 | 0.2464 | 0.24 | extracted core |
+| phase_margin | stability.phase_margin_deg | at least 60 | deg | 85.79 | 87.55 | 83.97 | extracted core |
+| cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 73.73 | 69.23 | 78.37 | extracted core |
+| startup | startup.time_us | at most 5 | us | 0.1925 (ramp_us=1)<br>0 (ramp_us=100) | 0.4905 (ramp_us=1)<br>0 (ramp_us=100) | 0.0065 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
+| gain_error | linearity.gain_error_pct | stretch | % | -0.2199 | -0.1468 | -0.3486 | extracted core |
+| settling_20msps | settling.error_mv | at most 1, stretch | mV | 7.686 (fclk=20000000.0) | 17.23 (fclk=20000000.0) | 2.506 (fclk=20000000.0) | extracted core |
+| flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | schematic |
+| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.47 | 1.856 | 1.265 | schematic |
+| clock_early | clockgen.early_ns | at least 0.3 | ns | 0.4622 | 0.5763 | 0.4035 | schematic |
+| select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | schematic |
+| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4564 | 0.6228 | 0.3574 | schematic |
+| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.056 | 0.0586 | 0.0531 | schematic |
+| boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.49 | 59.97 | 59.54 | ota schematic with extracted wire loads |
+| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.8974 (vdd=1.14) | extracted core |
+| stage_mismatch | stage.error_lsb | at most 1 | LSB | 2.979 (sample 1)<br>1.078 (sample 2)<br>2.564 (sample 3) | - | - | extracted core |
+| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 0.4587 (sample 1)<br>4.325 (sample 2)<br>11.12 (sample 3) | - | - | extracted core |
+| stage_sine | stage.sndr_db | at least 62 | dB | - | 70.26 (cycles=39 sine=0.24 sine_cycles=3 span=0) | - | extracted core |
 
-The main curves are in `doc/plots/` (drawn by `tools/plots.py` from the
-staircase run of one corner): the residue and reconstruction error over the
+The main curves are in `doc/plots/` (drawn by `tools/plots.py`): the residue and reconstruction error over the
 staircase (`residue.png`), the output common mode from the supply ramp
 (`cm_power_up.png`) and the residue's deviation from its line
-(`linearity.png`). PLOTS_RUN
+(`linearity.png`).
+They were drawn from the same run, with the core extracted.
 
 ### A moving input
 
@@ -126,7 +164,8 @@ staircase (`residue.png`), the output common mode from the supply ramp
 
 The project's row `stage_sine` holds the SNDR to at least 62 dB at ss, the
 corner where the sampling network lags most, on a shorter record of 3 cycles
-in 29 samples (1.0345 MHz) that fits the CI time.
+in 29 samples (1.0345 MHz) that fits the CI time; it reads 70.3 dB in the
+run of the table above.
 
 ### Mismatch of the whole stage
 
@@ -162,7 +201,30 @@ gave ss devices with bcs passives at 1.14 V and 0 C (ss_bcs) and ff devices
 with wcs passives at 1.14 V and 85 C (ff_wcs). Every row with a bench is met at
 all four; the stretch row settling_20msps is not.
 
-CROSSINGS_TABLE
+| Figure | ss, 1.14 V, 85 C | ff, 1.14 V, 85 C | ss_bcs, 1.14 V, 0 C | ff_wcs, 1.14 V, 85 C |
+|---|---|---|---|---|
+| ota_gain.dc_gain_db | 69.3 | 68.6 | 72.1 | 69.0 |
+| settling.error_mv | 0.91 | 0.50 | 0.058 | 0.79 |
+| linearity.deviation_mv | 0.44 | 0.90 | 0.065 | 0.51 |
+| stage.error_lsb | 0.27 | 0.34 | 0.25 | 0.24 |
+| stage.cm_error_mv | 0.78 | 0.88 | 1.24 | 1.12 |
+| stage.power_mw | 0.549 | 0.738 | 0.520 | 0.587 |
+| stage.sndr_db (3 cycles in 29 samples) | 72.7 | 72.5 | 70.9 | 72.6 |
+| noise.input_noise_uv (at 85 C) | 126.2 | 140.4 | 138.7 | 127.2 |
+| stability: phase, common-mode and booster margins (deg) | 86.6, 71.6, 61.4 | 84.3, 77.6, 60.0 | 86.5, 68.8, 58.8 | 85.3, 77.4, 61.2 |
+| startup.time_us, 1 and 100 us ramps | 0.32, 0 | 0.0001, 0 | 0.47, 0 | 0.015, 0 |
+| comparator.offset_mv, offset_center_mv (nominal) | -1.40, -0.10 | -1.50, -0.10 | -1.75, -0.15 | -1.45, -0.10 |
+| flash.wrong_decisions | 0 | 0 | 0 | 0 |
+| clockgen.nonoverlap_ns, early_ns | 2.03, 0.63 | 1.45, 0.46 | 1.84, 0.58 | 1.46, 0.46 |
+| dac_logic.errors, connect_ns | 0, 0.62 | 0, 0.42 | 0, 0.61 | 0, 0.43 |
+| switches.track_error_mv | 0.054 | 0.058 | 0.071 | 0.050 |
+| settling.error_mv at 20 MHz (stretch) | 17.5 | 5.9 | 4.9 | 15.0 |
+
+The booster margin is read on the OTA schematic with the extracted wire loads
+of its inner nets (DR25). At ff with 1.14 V, `make crossings` reported
+`startup` as not measured, because 0.0001 us looked like a figure without its
+unit; the bench now gives `time_us` as printed, and the start-up bench alone
+was run again at that crossing (0.0001 and 0 us).
 
 The first run of the passives crossings stopped in `flash` at ss_bcs, refused
 the operating point of `stability` at ff_wcs and read `settling` 1.03 mV there;
@@ -171,7 +233,15 @@ the table gives the run after the mend.
 
 ### CI time
 
-CI_TEXT
+A whole `.ci/run` in a clean clone took 25.0 minutes of wall time on this
+8-core machine (138 CPU minutes): `make test` 24.9 minutes, of which
+`signoff run signoff/core.toml` took under half a minute, the rows of
+`signoff run signoff/mdac.toml` 17.6 minutes and its three planted faults
+7.1 minutes. The longest single runs are the stage bench, about 6 minutes a
+run on the extracted core (three corners, three mismatch samples and the sine
+row, each one ngspice thread), the settling runs at about 3 minutes and the
+linearity runs at about 3 minutes. The stage and settling runs exceed the
+architecture's caps of 5 and 2 minutes, which stands in `signoff/pending`.
 
 ## Documents
 
