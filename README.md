@@ -233,11 +233,15 @@ the table gives the run after the mend.
 
 ### CI time
 
-A whole `.ci/run` in a clean clone took 25.0 minutes of wall time on this
-8-core machine (138 CPU minutes): `make test` 24.9 minutes, of which
+A whole `.ci/run` in a clean clone took 22.2 minutes of wall time on this
+8-core machine (125 CPU minutes), for the commit before these times were typed
+in, which differs from this tree only in the times in this section, in
+`doc/design_review.rst` and in `signoff/pending`: `make test` 22.1 minutes, of which
 `signoff run signoff/core.toml` took under half a minute, the rows of
-`signoff run signoff/mdac.toml` 17.6 minutes and its three planted faults
-7.1 minutes. The longest single runs are the stage bench, about 6 minutes a
+`signoff run signoff/mdac.toml` 16.1 minutes and its three planted faults
+5.8 minutes. A clean clone one commit earlier, with the same circuits, benches
+and configurations and the same figures, took 25.0 minutes (138 CPU minutes).
+The longest single runs are the stage bench, about 6 minutes a
 run on the extracted core (three corners, three mismatch samples and the sine
 row, each one ngspice thread), the settling runs at about 3 minutes and the
 linearity runs at about 3 minutes. The stage and settling runs exceed the
