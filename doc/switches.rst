@@ -29,9 +29,11 @@ listed; the n side is the same.
      - 2 um
      - carries the lower half of the 0.35 to 0.85 V input range
    * - dac_unit, flip_unit
-     - sampling PMOS (p1b), well on vdd
-     - 6 um, 2 fingers
-     - about 6 kohm at mid-rail at ss, a 0.8 ns track time constant with 125 fF
+     - sampling PMOS (p1b), well on the input
+     - 12 um, 4 fingers
+     - no body effect, so its resistance no longer peaks at mid-rail at ss,
+       where a sine crosses zero; 24 um gave 0.14 mV of track error at ff
+       (``doc/failures.rst``)
    * - dac_unit
      - vrefp switch PMOS (upb, dnb on the n side), well on vrefp
      - 12 um, 4 fingers
@@ -66,10 +68,14 @@ listed; the n side is the same.
      - about 1.1 kohm at 0.3 V at ss, a 1.3 ns time constant on 1.15 pF, and a
        small junction on the summing node
 
-The PMOS wells of the vrefp, vcm and flip switches are tied to the reference or
-output side, so those devices need wells of their own in layout. A bottom plate
-that sits up to 0.25 V above the vcm well in p1 forward-biases that junction
-slightly, which is harmless at these areas.
+The PMOS wells of the sampling, vrefp, vcm and flip switches are tied to the
+input, reference or output side, so those devices need wells of their own in
+layout. A bottom plate that sits up to 0.25 V above the vcm well in p1
+forward-biases that junction slightly, which is harmless at these areas. In
+amplify a bottom plate on vrefp sits up to 0.5 V above the sampling switch's
+well on the input; the junction's current is in the device models of every
+bench, but the well's capacitance to the substrate, which the input drives, is
+not in the schematics, because these blocks are not drawn.
 
 The summing node carries, a side, 1 fF of local wiring in each of the eight
 units, 20 fF of routing at the ``mdac`` level and the drain junction of one

@@ -21,21 +21,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import linearity  # noqa: E402
 import stage  # noqa: E402
 import waveform  # noqa: E402
+from results_table import bench_source  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
-
-
-def netlist(spec, bench):
-    """'extracted core' when the bench's runs at tt, ss and ff simulated the core drawn and extracted."""
-    extracted = []
-    for corner in CORNERS:
-        with open(os.path.join(spec, bench, corner, "cells.spice")) as handle:
-            extracted.append("extracted by Magic" in handle.read())
-    if all(extracted):
-        return "extracted core"
-    if not any(extracted):
-        return "schematic"
-    raise SystemExit(f"{bench}: the extracted core is in some corners' runs only")
 
 
 def stage_cycles(folder):
@@ -72,7 +60,7 @@ def residue_plot(spec, out):
     upper.legend()
     upper.grid(True)
     lower.grid(True)
-    figure.suptitle(f"stage bench, {netlist(spec, 'stage')}, 32-level staircase")
+    figure.suptitle(f"stage bench, {bench_source(spec, 'stage')}, 32-level staircase")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "residue.png"), dpi=80)
 
@@ -99,7 +87,7 @@ def power_up_plot(spec, out):
     axis.axhline(-30, color="grey", linestyle="--")
     axis.set_yscale("symlog", linthresh=10)
     finish(figure, axis, "cycle", "output CM - 0.6 V (mV)",
-           f"stage bench, CMFB from a 100 ns supply ramp, {netlist(spec, 'stage')}", os.path.join(out, "cm_power_up.png"))
+           f"stage bench, CMFB from a 100 ns supply ramp, {bench_source(spec, 'stage')}", os.path.join(out, "cm_power_up.png"))
 
 
 def linearity_plot(spec, out):
@@ -111,7 +99,7 @@ def linearity_plot(spec, out):
         slope, intercept = np.polyfit(vin, vres, 1)
         axis.plot(vres, 1e3 * (vres - slope * vin - intercept), "o-", markersize=3, label=corner)
     finish(figure, axis, "residue (V)", "deviation from line (mV)",
-           f"linearity bench, code 0, {netlist(spec, 'linearity')}", os.path.join(out, "linearity.png"))
+           f"linearity bench, code 0, {bench_source(spec, 'linearity')}", os.path.join(out, "linearity.png"))
 
 
 def main():
