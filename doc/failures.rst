@@ -366,3 +366,17 @@ capacitors would sample the OTA's noise onto them as well. The row stays
 unmet with its records in ``signoff/attempts/`` and its entry in
 ``signoff/pending``; the stage's output common mode holds in every sample
 (``stage_mismatch_cm``, 11.1 mV at worst).
+
+Small figures read as missing their unit
+----------------------------------------
+
+With the core extracted the output common mode sits closer to 0.6 V, and in
+``make crossings`` signoff reported ``output_cm`` as not measured at ss, 85 C
+(``stage.cm_error_mv`` 0.78 mV against at most 30 mV) and ``startup`` at ff,
+1.14 V (``startup.time_us`` 0.0001 us against at most 5 us), taking both as
+figures printed without their unit's prefix. Both are printed in their units:
+the common-mode error can be under 1 mV, and the start-up time is 0 when the
+cell is already within 5 % at the ramp's end. The ``stage`` and ``startup``
+benches of ``signoff/mdac.toml`` now give them as printed, and both rows are
+met at that crossing (``make crossings``, and the start-up bench run again at
+ff, 1.14 V).
