@@ -127,8 +127,8 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - 32-cycle stage run in CI, 100 cycles in ``make sim``, both comparator
        offsets in one run a sample.
      - Wall time of ``.ci/run``, recorded in ``README.md``.
-     - A whole ``.ci/run`` in a clean clone took 22.2 min of wall time on 8
-       cores (125 CPU minutes) with the core extracted, inside the 30-minute
+     - A whole ``.ci/run`` in a clean clone took 19.9 min of wall time on 8
+       cores (107 CPU minutes) with the core extracted, inside the 30-minute
        aim (DR28). The stage run takes about 6 min a corner and each
        settling run about 3 min, so both exceed the plan's caps of 5 and
        2 min (``signoff/pending``).
@@ -366,10 +366,10 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        fingers where no bias device copies them), a sine row of 3 cycles in
        29 samples, three mismatch samples in CI.
      - Wall time of ``.ci/run`` in a clean clone on 8 cores.
-     - 22.2 min of wall time in a clean clone on 8 cores (125 CPU minutes):
-       the rows of ``signoff/mdac.toml`` 16.1 min, its faults 5.8 min, the
-       drawn core's configuration and the tests under half a minute. A clean
-       clone one commit earlier, with the same circuits and benches, took
+     - 19.9 min of wall time in a clean clone on 8 cores (107 CPU minutes):
+       the rows of ``signoff/mdac.toml`` 13.7 min, its faults 6.0 min, the
+       drawn core's configuration and the tests under half a minute. Two
+       earlier clean clones with the same circuits and benches took 22.2 and
        25.0 min. Before the
        core was drawn, a clean clone on an 8-core machine of the same kind
        had taken 30.2 min.

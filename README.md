@@ -233,14 +233,16 @@ the table gives the run after the mend.
 
 ### CI time
 
-A whole `.ci/run` in a clean clone took 22.2 minutes of wall time on this
-8-core machine (125 CPU minutes), for the commit before these times were typed
-in, which differs from this tree only in the times in this section, in
-`doc/design_review.rst` and in `signoff/pending`: `make test` 22.1 minutes, of which
-`signoff run signoff/core.toml` took under half a minute, the rows of
-`signoff run signoff/mdac.toml` 16.1 minutes and its three planted faults
-5.8 minutes. A clean clone one commit earlier, with the same circuits, benches
-and configurations and the same figures, took 25.0 minutes (138 CPU minutes).
+A whole `.ci/run` in a clean clone, run with an empty HOME, took 19.9 minutes
+of wall time on this 8-core machine (107 CPU minutes): `make test` printed
+1193 s, of which `signoff run signoff/core.toml` took under half a minute, the
+rows of `signoff run signoff/mdac.toml` 13.7 minutes and its three planted
+faults 6.0 minutes. That clone is of the commit before the last, which differs
+from this tree only in `doc/failures.rst` and in the times typed into this
+section, `doc/design_review.rst` and `signoff/pending`. Two earlier clean clones
+with the same circuits, benches and configurations gave the same figures and
+took 22.2 and 25.0 minutes, so the wall time varies by a few minutes from run
+to run on this machine.
 The longest single runs are the stage bench, about 6 minutes a
 run on the extracted core (three corners, three mismatch samples and the sine
 row, each one ngspice thread), the settling runs at about 3 minutes and the
