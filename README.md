@@ -237,9 +237,10 @@ A whole `.ci/run` in a clean clone, run with an empty HOME, took 19.9 minutes
 of wall time on this 8-core machine (107 CPU minutes): `make test` printed
 1193 s, of which `signoff run signoff/core.toml` took under half a minute, the
 rows of `signoff run signoff/mdac.toml` 13.7 minutes and its three planted
-faults 6.0 minutes. That clone is of the commit before the last, which differs
-from this tree only in `doc/failures.rst` and in the times typed into this
-section, `doc/design_review.rst` and `signoff/pending`. Two earlier clean clones
+faults 6.0 minutes. That clone was taken at the commit "Switch page with the
+sampling gates as built"; the commits after it change only `doc/failures.rst`
+and the times typed into this section, `doc/design_review.rst` and
+`signoff/pending`. Two earlier clean clones
 with the same circuits, benches and configurations gave the same figures and
 took 22.2 and 25.0 minutes, so the wall time varies by a few minutes from run
 to run on this machine.
