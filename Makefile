@@ -4,25 +4,58 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim sine sine-corners crossings crossings-passives mismatch test pytest layout signoff pending plots clean
+.PHONY: sim sine sine-corners sine-frequencies crossings crossings-passives mismatch test pytest layout encoder logic flow power model-check model-records signoff pending plots clean
 
-sim:
+sim: encoder
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at cycles=$(CYCLES)
 
 # 0.48 V sine at 1.09375 MHz, 7 cycles in 64 samples after 10 at zero, SNDR and SFDR of the reconstruction
 SINE := --at span=0 --at sine=0.24 --at cycles=74
 
-sine:
+sine: encoder
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) $(SINE)
 
-sine-corners:
+sine-corners: encoder
 	signoff sim signoff/mdac.toml stage --corner tt,ss,ff $(SINE) --samples 0 --out build/signoff/sine
 
-test: pytest layout signoff
+# SNDR against input frequency at one corner: 1 to 31 cycles in 64 samples, 0.16 to 4.84 MHz
+sine-frequencies: encoder
+	signoff sim signoff/mdac.toml stage --corner $(CORNER) $(SINE) --at sine_cycles=1,3,7,13,21,31 --samples 0 --out build/signoff/sine_frequencies
+
+test: pytest layout encoder signoff
 
 # gds of the drawn core, never committed
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout/core.gds
+
+# the encoder as Icarus runs it beside the stage through d_cosim
+ENCODER := build/rtl/encoder.vvp
+
+encoder: $(ENCODER)
+
+$(ENCODER): rtl/encoder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# encoder bench and reset test, then the encoder through the OpenROAD flow
+logic: encoder
+	bash tb/logic.sh build/logic
+	$(MAKE) flow
+
+flow:
+	bash flow/run.sh build/flow
+
+# supply power of each block at every corner, for the datasheet
+power: encoder
+	signoff sim signoff/datasheet/power.toml power --corner tt,ss,ff --samples 0 --out build/signoff/power
+
+# the stage model against the transistors at one corner, and its parameters in the run folder
+model-check: encoder
+	signoff sim signoff/mdac.toml model --corner $(CORNER) --out build/signoff/model
+
+# long records of the model on the parameters of a model-check run at the same corner
+model-records:
+	$(PYTHON) tools/model_records.py build/signoff/model/spec/model/$(CORNER)/model.params build/model/$(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -40,17 +73,17 @@ pending:
 # every bench once at the crossings that the supply and temperature ranges allow
 BENCHES := ota_gain stability noise startup comparator linearity settling stage flash clockgen dac_logic switches
 
-crossings:
+crossings: encoder
 	signoff sim signoff/mdac.toml $(BENCHES) --corner ss --at temp=85 --samples 0 --out build/signoff/crossings_ss_hot
 	signoff sim signoff/mdac.toml $(BENCHES) --corner ff --at vdd=1.14 --samples 0 --out build/signoff/crossings_ff_low
 
 # passives against transistors at 1.14 V, from a configuration that make test never runs
-crossings-passives:
+crossings-passives: encoder
 	signoff sim signoff/crossings/passives.toml $(BENCHES) --corner ss_bcs,ff_wcs --samples 0 --out build/signoff/crossings_passives
 
 # the stage with every device's mismatch, 20 fixed-seed samples at tt
 # the table is typed out even when a sample misses its row, and make then still ends in an error
-mismatch:
+mismatch: encoder
 	signoff sim signoff/mdac.toml stage --corner tt --samples 20 --out build/signoff/mismatch; \
 	status=$$?; $(PYTHON) tools/mismatch_table.py build/signoff/mismatch && exit $$status
 

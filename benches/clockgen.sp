@@ -58,7 +58,7 @@ xwp1e p1e 0 cparasitic c=20f
 xwlat lat 0 cparasitic c=40f
 
 .control
-save v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(lat) i(vdd)
+save v(clk) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(lat) i(vdd)
 let period = 1/fclock
 let stop = 3.1*period
 let last = 3*period
@@ -81,6 +81,8 @@ meas tran period2 trig v(p2) val=$&half rise=2 targ v(p2) val=$&half rise=3 > /d
 meas tran skew1 trig v(p1) val=$&half fall=3 targ v(p1b) val=$&half rise=3 > /dev/null
 meas tran skew2 trig v(p2) val=$&half fall=3 targ v(p2b) val=$&half rise=3 > /dev/null
 meas tran skewlat trig v(p1e) val=$&half fall=3 targ v(lat) val=$&half rise=3 > /dev/null
+* the encoder registers the comparators on clk rising, and they hold until lat falls
+meas tran latfall trig v(clk) val=$&half rise=2 targ v(lat) val=$&half fall=2 > /dev/null
 meas tran charge integ i(vdd) from=$&period to=$&last > /dev/null
 
 let nonoverlap = 1e9*min(min(gap1a, gap1b), min(gap2a, gap2b))
@@ -90,6 +92,7 @@ let p2width = 1e9*width2
 let drift = 1e12*max(abs(gap1b - gap1a), abs(gap2b - gap2a))
 let skew = 1e12*max(max(abs(skew1), abs(skew2)), abs(skewlat))
 let power = -1e6*charge*supply/(last - period)
+let latwindow = 1e9*latfall
 let slip = max(abs(period1/period - 1), abs(period2/period - 1))
 
 * a phase that skips or slips an edge prints nothing
@@ -101,6 +104,7 @@ if slip < 0.001
   echo "drift_ps = $&drift"
   echo "skew_ps = $&skew"
   echo "power_uw = $&power"
+  echo "lat_fall_ns = $&latwindow"
 end
 .endc
 .end

@@ -1,9 +1,10 @@
 locus-mdac residue linearity, code held at zero at the reference select logic
 
-.param fclk=10e6 cycles=31 settle=10
+.param fclk=10e6 cycles=31 settle=10 step=6.25m
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
+.csparam step={step}
 .csparam supply={vdd}
 
 .include $ROOT/benches/fixture.spice
@@ -62,7 +63,7 @@ while k < cycles
 
   let level = 0
   if k ge settle
-    let level = -62.5m + 6.25m*(k - settle)
+    let level = -62.5m + step*(k - settle)
   end
   let change = start - period/4
   if k eq 0

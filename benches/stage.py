@@ -1,4 +1,8 @@
-"""Whole-stage reconstruction error or spectrum, output common mode and power."""
+"""Whole-stage reconstruction error or spectrum, output common mode and power.
+
+The stage code comes from the encoder that runs beside the stage, and the
+count of comparators high is kept as a cross-check that must agree.
+"""
 
 import os
 
@@ -24,6 +28,10 @@ VCM = 0.6
 # nonlinear charge: it read 79.0 dB at tt and 88.4 dB at ff in make sine-corners, which a check at
 # 80 dB refused. 70 dB still refuses a stimulus that is not a coherent sine of the stated cycles.
 LEAST_INPUT_SNDR_DB = 70.0
+CODE_BITS = 4
+# the encoder registers a cycle's comparators on the clk rising edge that ends its amplify, just
+# before p2 falls, so its code is read a little after that
+ENCODER_READ_DELAY = 5e-9
 
 
 def thresholds():
@@ -42,6 +50,31 @@ def code_from_flash(q, qb, half):
             return None
         ones += high > half
     return int(ones) - 7
+
+
+def code_from_encoder(bits, supply):
+    """Stage code from the encoder's output bits, least significant first, or None if one is unknown.
+
+    The bridge out of the encoder gives an unknown bit as half the supply.
+    """
+    value = 0
+    for weight, level in enumerate(bits):
+        if 0.25 * supply < level < 0.75 * supply:
+            return None
+        value += (level > 0.5 * supply) << weight
+    return value - 7
+
+
+def checked_code(cycle):
+    """The encoder's code of a cycle, once it agrees with the count of comparators high."""
+    if cycle["code"] is None:
+        raise waveform.MeasurementError(f"a comparator is undecided at {cycle['hold']:.4g} s")
+    if cycle["encoder"] is None:
+        raise waveform.MeasurementError(f"the encoder's output is unknown after {cycle['hold']:.4g} s")
+    if cycle["encoder"] != cycle["code"]:
+        raise waveform.MeasurementError(
+            f"the encoder gives {cycle['encoder']} where the comparators count {cycle['code']} at {cycle['hold']:.4g} s")
+    return cycle["encoder"]
 
 
 def decision_guard(environment=None):
@@ -115,11 +148,17 @@ def power(time, vdd, idd, start, stop):
     return energy / (time[window][-1] - time[window][0])
 
 
-def measure(folder):
+def read_cycles(folder, least_cycles=LEAST_CYCLES):
+    """Every cycle of the run, the index of the first measured one, the sine's parameters and the table.
+
+    A measured cycle, and the last one at zero input, carry the encoder's
+    code once it agrees with the count of comparators high.
+    """
     q_names = [f"q{j}" for j in range(1, COMPARATORS + 1)]
     qb_names = [f"qb{j}" for j in range(1, COMPARATORS + 1)]
+    code_names = [f"code{b}" for b in range(CODE_BITS)]
     columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd", "ota_inp", "ota_inn"]
-    table = waveform.read_table(os.path.join(folder, "stage.dat"), columns + q_names + qb_names)
+    table = waveform.read_table(os.path.join(folder, "stage.dat"), columns + q_names + qb_names + code_names)
     time = table["time"]
     half = 0.5 * float(np.max(table["vdd"]))
     vin_wave = table["vinp"] - table["vinn"]
@@ -129,9 +168,14 @@ def measure(folder):
     for sample, _, hold in marks:
         at = lambda name: waveform.value_at(time, table[name], hold)
         code = code_from_flash([at(n) for n in q_names], [at(n) for n in qb_names], half)
+        read = hold + ENCODER_READ_DELAY
+        encoder = None
+        if read <= time[-1]:
+            encoder = code_from_encoder([waveform.value_at(time, table[n], read) for n in code_names], 2 * half)
         cycles.append({
             "vin": waveform.value_at(time, vin_wave, sample),
             "code": code,
+            "encoder": encoder,
             "vres": at("outp") - at("outn"),
             "vref": at("vrefp") - at("vrefn"),
             "cm": 0.5 * (at("outp") + at("outn")),
@@ -159,13 +203,20 @@ def measure(folder):
         raise waveform.MeasurementError(f"{settle} cycles at zero input, at most {MOST_SETTLE_CYCLES}")
     measured = cycles[settle:]
     if sine is None:
-        if len(measured) < LEAST_CYCLES:
-            raise waveform.MeasurementError(f"{len(measured)} measured cycles, at least {LEAST_CYCLES}")
+        if len(measured) < least_cycles:
+            raise waveform.MeasurementError(f"{len(measured)} measured cycles, at least {least_cycles}")
     elif len(measured) != sine["samples"]:
         raise waveform.MeasurementError(f"{len(measured)} measured cycles, the sine spans {sine['samples']:g}")
     for cycle in measured:
-        if cycle["code"] is None:
-            raise waveform.MeasurementError(f"a comparator is undecided at {cycle['hold']:.4g} s")
+        cycle["code"] = checked_code(cycle)
+    cycles[settle - 1]["code"] = checked_code(cycles[settle - 1])
+    return cycles, settle, sine, table
+
+
+def measure(folder):
+    cycles, settle, sine, table = read_cycles(folder)
+    measured = cycles[settle:]
+    time = table["time"]
 
     with open(os.path.join(folder, "cm_trace.csv"), "w") as trace:
         trace.write("cycle,hold_s,cm_v,code\n")
@@ -182,8 +233,6 @@ def measure(folder):
     # the last cycle at zero input, reconstructed, is the stage's offset at its input: the OTA's
     # offset and the mismatch of the switches' charge, seen through the gain of 8 and divided by it
     zero = cycles[settle - 1]
-    if zero["code"] is None:
-        raise waveform.MeasurementError(f"a comparator is undecided at zero input at {zero['hold']:.4g} s")
     figures["offset_mv"] = float(reconstruct([(zero["vin"], zero["code"], zero["vres"], zero["vref"])], guard)[0]) * 1e3
     # at the end of that cycle's amplify the loop holds the OTA's input pins apart by its input
     # offset, less the output over the open-loop gain (some uV at this residue)

@@ -1,10 +1,11 @@
 locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 
-.param fclk=10e6 cycles=42 settle=10 span=1 sine=0 sine_cycles=7
+.param fclk=10e6 cycles=42 settle=10 span=1 shift=0 sine=0 sine_cycles=7
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
 .csparam span={span}
+.csparam shift={shift}
 .csparam sine={sine}
 .csparam sine_cycles={sine_cycles}
 .csparam supply={vdd}
@@ -32,6 +33,19 @@ xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 + vdd 0 stage
 xload outp outn vcm next_stage
 
+* encoder beside the stage in Icarus, reset over the supply ramp
+vreset reset_n 0 pwl(0 0 150n 0 151n {vdd})
+abits [clk reset_n q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1]
++ [dclk dreset_n dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1] to_logic
+aencoder [dclk dreset_n dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1]
++ [dcode3 dcode2 dcode1 dcode0] encoder
+acode [dcode3 dcode2 dcode1 dcode0] [code3 code2 code1 code0] to_analog
+* the bridges only convert, so their delays are 10 ps and not XSPICE's 1 ns; the encoder's own
+* timing is judged by its flow, and an unknown output bit reads as half the supply
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"]
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage's worst error
 * moved from 0.2342 to 0.2347 LSB and its common-mode error by 0.3 mV against 1e-4
@@ -58,7 +72,7 @@ while k < cycles
 
   let level = 0
   if k ge settle and sine eq 0
-    let level = span*(-0.5 + (k - settle)/(cycles - settle - 1))
+    let level = span*(-0.5 + (k - settle)/(cycles - settle - 1)) + shift
   end
   let change = start - period/4
   if k eq 0
@@ -95,6 +109,7 @@ save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(xstage.p1
 * the core's input pins, inp on the mdac's xn and inn on its xp
 save v(xstage.xmdac.xn) v(xstage.xmdac.xp)
 save v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7)
+save v(code0) v(code1) v(code2) v(code3)
 save v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
 let stop = (cycles + 0.1)*period
 tran 0.1n $&stop 0 2n
@@ -106,7 +121,7 @@ let ota_inp = v(xstage.xmdac.xn)
 let ota_inn = v(xstage.xmdac.xp)
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14
+wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 code0 code1 code2 code3
 .endc
 
 .end

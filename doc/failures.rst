@@ -380,3 +380,53 @@ cell is already within 5 % at the ramp's end. The ``stage`` and ``startup``
 benches of ``signoff/mdac.toml`` now give them as printed, and both rows are
 met at that crossing (``make crossings``, and the start-up bench run again at
 ff, 1.14 V).
+
+Model bench probes on the extracted core
+----------------------------------------
+
+The first run of the ``model`` bench stopped in its noise deck: the
+operating-point guard of ``benches/noise.sp`` reads nets inside the core by
+their hierarchical names (``xcore.xota.tail``), and the extracted core is flat
+(``xcore.xota_tail``). signoff renames such probes in the decks that it runs
+itself, but the model bench writes its own decks. ``benches/model.py`` now
+renames every probe into a cell that the run's netlist marks as extracted, and
+leaves them as they are on the schematic (``tests/test_model.py``).
+
+Model apart from the transistors by the input reading
+-----------------------------------------------------
+
+The first comparison at tt gave 1.34 mV, the residue differences growing with
+the code from -1.16 to +1.34 mV. The input at the stage's pins moves by up to
+0.15 mV in the last 0.2 ns before p1e crosses half the supply, where the
+stage bench reads it, because the p1e and lat edges reach the pins while the
+top-plate switches are opening. Fed with that reading, the model amplified the
+disturbance by 8. The sixteen levels are static, so the model bench reads each
+input 1 ns before the sampling instant, and the agreement at tt came to
+0.24 mV. The stage bench still reads at the half crossing, where a sine's
+slope would make an earlier reading wrong, so ``stage.error_lsb`` carries the
+disturbance as error.
+
+Model start-up at ss
+--------------------
+
+With six cycles at zero input before the sixteen levels the first level at ss
+differed by 0.64 mV and the others by 0.18 to 0.33 mV: bias and common mode
+had not settled. The model's stage and linearity runs keep ten start-up cycles,
+as the stage bench does.
+
+Encoder bench without a reset edge
+----------------------------------
+
+The first encoder bench saw an unknown code before the first clock edge,
+because ``rst_n`` started at 0 and an initial value is no falling edge for the
+asynchronous reset. The bench now starts it at 1 and drives it low at 1 ns.
+
+Encoder floorplan and load
+--------------------------
+
+In the first flow run the core of 20 to 120 um came out 99.8 by 94.5 um, because
+the floorplan snaps the core to the 3.78 um rows; ``flow/config.mk`` gives it on
+the site and row grid in a 145 um die. ``set_load 5`` would have been 5 pF, as
+the sg13g2 Liberty counts capacitance in pF, so the SDC gives 0.005. The first
+parser of the router's DRC report missed its tab-indented lines and now allows
+any leading space.

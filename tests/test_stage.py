@@ -76,9 +76,9 @@ def swap_comparator_outputs(lines):
     return lines[:1] + [" ".join(names)] + lines[2:]
 
 
-def test_swapped_comparator_outputs_refuse(edited_case):
+def test_swapped_comparator_outputs_disagree_with_the_encoder(edited_case):
     folder = edited_case("stage_ramp.dat", "stage.dat", swap_comparator_outputs)
-    with pytest.raises(waveform.MeasurementError, match="expected"):
+    with pytest.raises(waveform.MeasurementError, match="encoder gives"):
         stage.measure(folder)
 
 
@@ -160,7 +160,7 @@ def test_offset_is_the_last_zero_cycle_and_peak_the_largest_residue(run_folder):
 
 
 def test_undecided_zero_cycle_refuses(run_folder):
-    with pytest.raises(waveform.MeasurementError, match="undecided at zero input"):
+    with pytest.raises(waveform.MeasurementError, match="undecided"):
         stage.measure(run_folder("stage_undecided_zero.dat", "stage.dat"))
 
 
@@ -189,3 +189,19 @@ def test_mismatch_sample_still_refuses_a_wrong_tap():
     code = stage.ideal_code(vin) - 1
     with pytest.raises(waveform.MeasurementError, match="expected"):
         stage.reconstruct([(vin, code, 8 * vin - code * vref, vref)], stage.MISMATCH_DECISION_GUARD)
+
+
+def test_code_from_encoder_reads_bits_least_first_and_refuses_unknown():
+    assert stage.code_from_encoder([1.2, 0.0, 0.0, 1.2], 1.2) == 2
+    assert stage.code_from_encoder([0.0, 0.0, 0.0, 0.0], 1.2) == -7
+    assert stage.code_from_encoder([1.2, 0.6, 0.0, 0.0], 1.2) is None
+
+
+def test_encoder_that_disagrees_with_the_comparators_refuses(run_folder):
+    with pytest.raises(waveform.MeasurementError, match="encoder gives"):
+        stage.measure(run_folder("stage_encoder_slip.dat", "stage.dat"))
+
+
+def test_unknown_encoder_output_refuses(run_folder):
+    with pytest.raises(waveform.MeasurementError, match="encoder's output is unknown"):
+        stage.measure(run_folder("stage_encoder_unknown.dat", "stage.dat"))

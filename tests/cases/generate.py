@@ -89,7 +89,7 @@ def ideal_code(vin):
 
 
 def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, undecided=(), inputs=None,
-               ota_offset=0.0):
+               ota_offset=0.0, encoder_slips=None):
     """Settling cycles at zero, then inputs (a 32-level ramp by default) through an ideal stage.
 
     planted maps a measured cycle to an input-referred error in LSB, and
@@ -99,13 +99,19 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
     with ota_offset (V) between them.
     The references sit at 0.849 and 0.351 V, so a back end that takes
     Vref as 0.5 V errs.
+    The encoder's code of a cycle is held through the next one, as its
+    register gives it after the clk edge that ends the cycle's amplify, plus
+    the value of encoder_slips for a measured cycle (None: unknown, 0.6 V
+    on every bit). A last tenth of a cycle carries the last code.
     """
+    encoder_slips = encoder_slips or {}
     cm_offsets = cm_offsets or {}
     vrefp, vrefn = 0.849, 0.351
     vref = vrefp - vrefn
     inputs = inputs if inputs is not None else [-0.5 + k / 31 for k in range(32)]
     levels = [0.0] * settle + list(inputs)
     rows = []
+    held = [0.0] * 4
     for cycle, vin in enumerate(levels):
         measured = cycle - settle
         code = ideal_code(vin)
@@ -122,9 +128,16 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
             q = [VDD if deciding and j < ones else 0.0 for j in range(14)]
             qb = [VDD if deciding and j >= ones else 0.0 for j in range(14)]
             rows.append([time, 0.6 + vin / 2, 0.6 - vin / 2, cm + out, cm - out,
-                         vrefp, vrefn, p1e, p2, VDD, 1e-3, 0.3 + ota_offset / 2, 0.3 - ota_offset / 2] + q + qb)
+                         vrefp, vrefn, p1e, p2, VDD, 1e-3, 0.3 + ota_offset / 2, 0.3 - ota_offset / 2] + q + qb + held)
+        registered = (ones if measured not in undecided else 0) + (encoder_slips.get(measured) or 0)
+        held = [VDD * ((registered >> b) & 1) for b in range(4)]
+        if measured in encoder_slips and encoder_slips[measured] is None:
+            held = [0.5 * VDD] * 4
+    end = len(levels) * PERIOD
+    for time in (end, end + 0.1 * PERIOD):
+        rows.append([time, 0.6, 0.6, 0.6, 0.6, vrefp, vrefn, VDD, 0.0, VDD, 1e-3, 0.3, 0.3] + [0.0] * 28 + held)
     columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd", "ota_inp", "ota_inn"]
-    columns += [f"q{j}" for j in range(1, 15)] + [f"qb{j}" for j in range(1, 15)]
+    columns += [f"q{j}" for j in range(1, 15)] + [f"qb{j}" for j in range(1, 15)] + [f"code{b}" for b in range(4)]
     write(name, columns, rows)
 
 
@@ -154,4 +167,6 @@ if __name__ == "__main__":
     stage_case("stage_long_settle.dat", 11, {})
     stage_case("stage_undecided.dat", 3, {}, undecided=(4,))
     stage_case("stage_undecided_zero.dat", 3, {}, undecided=(-1,))
+    stage_case("stage_encoder_slip.dat", 3, {}, encoder_slips={12: 1})
+    stage_case("stage_encoder_unknown.dat", 3, {}, encoder_slips={20: None})
     stage_sine_case()
