@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim sine sine-corners sine-frequencies crossings crossings-passives mismatch test pytest layout encoder logic flow power model-check model-records signoff pending plots clean
+.PHONY: sim sine sine-corners sine-frequencies crossings crossings-passives mismatch test pytest layout encoder logic flow power aperture model-check model-records signoff pending plots clean
 
 sim: encoder
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at cycles=$(CYCLES)
@@ -48,6 +48,10 @@ flow:
 # supply power of each block at every corner, for the datasheet
 power: encoder
 	signoff sim signoff/datasheet/power.toml power --corner tt,ss,ff --samples 0 --out build/signoff/power
+
+# sampling instants of the flash and the mdac, and the skew between them, at every corner
+aperture:
+	signoff sim signoff/datasheet/aperture.toml aperture --corner tt,ss,ff --samples 0 --out build/signoff/aperture
 
 # the stage model against the transistors at one corner, and its parameters in the run folder
 model-check: encoder

@@ -1,14 +1,4 @@
-"""Stage model against the transistors at one corner.
-
-Block simulations at the corner give the model's parameters: the ladder its
-thresholds and reference, the linearity bench its gain, third-order term,
-offset and amplify time constant, and the noise bench its sampled noise. The
-transistor stage then runs at sixteen input levels across the full scale, the
-model at the same inputs, and the worst difference of the residue is printed
-as error_mv. A 4096-point sine through a 10-bit pipeline of the model and an
-ideal back end gives sndr_db. Every deck includes the run's header and
-netlist, so the drawn core is simulated extracted.
-"""
+"""Stage model against the transistors at one corner, and the model's SNDR in a 10-bit pipeline."""
 
 import os
 import re
@@ -29,7 +19,9 @@ COMPARATORS = 14
 # nearest threshold, from -453 to +484 mV: every code from -7 to +7 is met
 LEVELS = 16
 LEVEL_STEP = 62.5e-3
-LEVEL_SHIFT = 15.625e-3
+LOWEST_LEVEL = -453.125e-3
+STAGE_RUNS = ["stage_low", "stage_high"]
+HALF_LEVELS = LEVELS // len(STAGE_RUNS)
 SETTLE_CYCLES = 10
 # the model's own linearity run: eleven levels from -62.5 to +62.5 mV
 LINEARITY_LEVELS = 11
@@ -52,6 +44,9 @@ SINE_SEED = 1
 
 OSDI_MODELS = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted", re.IGNORECASE)
+
+
+STARTED = []
 
 
 class ModelError(Exception):
@@ -117,24 +112,38 @@ def flat_probes(text, cells):
     return text
 
 
-def simulate(folder, name, text):
-    """Runs one deck in the folder and returns its log."""
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
+def start(folder, name, text):
+    """Starts one deck in a folder of its own under the run folder, on one ngspice thread."""
+    place = os.path.join(folder, name)
+    os.makedirs(place, exist_ok=True)
+    write_spiceinit(place)
+    with open(os.path.join(place, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=place,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    STARTED.append(process)
+    return place, process
+
+
+def finish(name, started):
+    """Waits for a deck and returns its log, or fails on any ngspice error."""
+    place, process = started
+    status = process.wait()
+    log = os.path.join(place, f"{name}.log")
     if not os.path.isfile(log):
         raise ModelError(f"{name}: ngspice wrote no log")
     with open(log) as handle:
         output = handle.read()
-    if result.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {result.returncode}")
+    if status != 0:
+        raise ModelError(f"{name}: ngspice exited with {status}")
     for line in output.splitlines():
         if NGSPICE_ERROR.search(line):
             raise ModelError(f"{name}: {line.strip()}")
     return output
+
+
+def simulate(folder, name, text):
+    return finish(name, start(folder, name, text))
 
 
 def ladder_deck(header, netlist):
@@ -259,38 +268,54 @@ def read_columns(path, count):
     return data
 
 
+def stage_levels(folder, name):
+    """Measured cycles of one stage run, each with its input read before the sampling instant."""
+    try:
+        cycles, settle, _, table = stage.read_cycles(os.path.join(folder, name), least_cycles=HALF_LEVELS)
+        measured = cycles[settle:]
+        for cycle in measured:
+            cycle["vin"] = waveform.value_at(table["time"], table["vinp"] - table["vinn"], cycle["sample"] - INPUT_LEAD)
+    except waveform.MeasurementError as error:
+        raise ModelError(f"{name}: {error}") from None
+    if len(measured) != HALF_LEVELS:
+        raise ModelError(f"{len(measured)} measured cycles in {name}, expected {HALF_LEVELS}")
+    return measured
+
+
 def main():
     values = environment()
     header, netlist, folder = values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_DIR"]
-    write_spiceinit(folder)
+
+    # The linearity run and the two halves of the sixteen levels run side by side, each on one
+    # thread in its own folder, so that the bench takes the time of its longest run: a planted
+    # fault reruns it at the three corners one after another.
+    span = (HALF_LEVELS - 1) * LEVEL_STEP
+    runs = {"linearity": start(folder, "linearity", deck_text("linearity.sp", header, netlist, {
+        "cycles": SETTLE_CYCLES + LINEARITY_LEVELS, "settle": SETTLE_CYCLES, "step": LINEARITY_STEP}))}
+    for half, name in enumerate(STAGE_RUNS):
+        first = LOWEST_LEVEL + half * HALF_LEVELS * LEVEL_STEP
+        runs[name] = start(folder, name, deck_text("stage.sp", header, netlist, {
+            "cycles": SETTLE_CYCLES + HALF_LEVELS, "settle": SETTLE_CYCLES, "span": span,
+            "shift": first + span / 2}))
 
     # ladder: thresholds and reference; the comparators' own offsets are zero in a nominal run
     taps, vref = thresholds(simulate(folder, "ladder", ladder_deck(header, netlist)))
     parameters = {"threshold": taps, "comparator_offset": np.zeros(COMPARATORS), "vref": vref}
 
-    # linearity: gain, third-order term, offset, settling
-    simulate(folder, "linearity", deck_text("linearity.sp", header, netlist, {
-        "cycles": SETTLE_CYCLES + LINEARITY_LEVELS, "settle": SETTLE_CYCLES, "step": LINEARITY_STEP}))
-    parameters.update(linearity_parameters(folder))
-
     # noise: input-referred, the OTA's and the sampled kT/C together
     noise_log = simulate(folder, "noise", deck_text("noise.sp", header, netlist))
     parameters["noise"] = printed_values(noise_log, ["input_noise_uv"])["input_noise_uv"] * 1e-6
+
+    # linearity: gain, third-order term, offset, settling
+    finish("linearity", runs["linearity"])
+    parameters.update(linearity_parameters(os.path.join(folder, "linearity")))
     write_parameters(os.path.join(folder, "model.params"), parameters)
 
     # transistors at sixteen levels
-    span = (LEVELS - 1) * LEVEL_STEP
-    simulate(folder, "stage", deck_text("stage.sp", header, netlist, {
-        "cycles": SETTLE_CYCLES + LEVELS, "settle": SETTLE_CYCLES, "span": span, "shift": LEVEL_SHIFT}))
-    try:
-        cycles, settle, _, table = stage.read_cycles(folder, least_cycles=LEVELS)
-        measured = cycles[settle:]
-        for cycle in measured:
-            cycle["vin"] = waveform.value_at(table["time"], table["vinp"] - table["vinn"], cycle["sample"] - INPUT_LEAD)
-    except waveform.MeasurementError as error:
-        raise ModelError(f"stage: {error}") from None
-    if len(measured) != LEVELS:
-        raise ModelError(f"{len(measured)} measured cycles in the stage run, expected {LEVELS}")
+    measured = []
+    for name in STAGE_RUNS:
+        finish(name, runs[name])
+        measured += stage_levels(folder, name)
 
     # model at the same inputs
     with open(os.path.join(folder, "levels.txt"), "w") as handle:
@@ -338,3 +363,9 @@ if __name__ == "__main__":
     except (ModelError, waveform.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        # runs left going when another one failed are ended
+        for process in STARTED:
+            if process.poll() is None:
+                process.kill()
+                process.wait()

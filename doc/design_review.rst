@@ -5,7 +5,8 @@ The plan was reviewed before design work with only the requirements and the
 plan to hand, and a second review added DR14 and DR15. DR16 is an
 architecture change made while building the OTA, and DR17 and DR18 came from
 its review, held the same way. DR19 to DR28 are the parts of closing the
-stage over corners and mismatch and of drawing the core. Each row
+stage over corners and mismatch and of drawing the core, and DR29 to DR34
+those of the stage model and the encoder. Each row
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and what that run showed. A run named here is a
 ``signoff`` bench of ``signoff/mdac.toml``. Since the core was drawn, every
@@ -152,9 +153,13 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        sampling gates were mended) found every code equal to the ideal code of
        the input at the p1e crossing and the MDAC's sample matching the input
        about 1.0 ns before that crossing, which uses about 3 mV of the
-       redundancy against 1 mV in the budget (``signoff/pending``). The skew
-       was not measured again after the mend of DR21; the stage's SNDR with a
-       moving input is what ``stage_sine`` holds.
+       redundancy against 1 mV in the budget (``signoff/pending``). After the
+       mend of DR21 the ``aperture`` bench (``make aperture``, extracted core)
+       measured the flash 0.55 to 0.68 ns after p1e's half crossing and the
+       MDAC 0.62 to 1.50 ns before it: a skew of 1.17 to 2.18 ns, 3.7 to
+       6.8 mV at 1 MHz full scale, still over the budget's 1 mV and inside
+       the 9 mV left unallocated. The stage's SNDR with a moving input is what
+       ``stage_sine`` holds.
    * - DR12
      - The common-mode loop in p1 (outputs shorted, no load) has far less
        margin than in amplify.
@@ -169,8 +174,12 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        that the DAC did not use.
      - Moderate
      - The encoder counts ones.
-     - The encoder's self-checking bench with bubbled patterns.
-     - *open*: the encoder is not built (``signoff/pending``).
+     - ``logic`` (``tb/encoder_tb.sv``): the flash codes of the model over
+       the full scale, every single bubble and 4096 seeded random patterns
+       against the DAC's rule; fault ``tests/faults/encoder_first_zero.patch``.
+     - Met: no failure in 5349 patterns. The first-zero encoder of the fault
+       passes every clean code and fails 4275 patterns, so ``logic_bench``
+       fails (faults check).
    * - DR14
      - A comparator threshold error inside the redundancy is absorbed by the
        reconstruction, so the stage figure hides a flash that decides
@@ -195,9 +204,12 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - The encoder registers q1 to q14 on the clk rising edge that ends p2,
        which comes before lat falls (the comparators stay decided until p1e
        rises), and its hold check is constrained against lat falling.
-     - The encoder's bench and flow, once the encoder is built.
-     - *open*: the encoder is not built; the rule stands in its entry in
-       ``signoff/pending``.
+     - ``clockgen`` prints lat_fall_ns, the time from clk rising to lat
+       falling; ``flow/encoder.sdc`` holds q to that time as its minimum
+       input delay, and ``flow`` times hold at the slow and fast corners.
+     - Met: lat falls 1.17 ns (ff) to 1.83 ns (ss) after clk rises; the
+       routed encoder holds q with 0.91 ns to spare at the slow corner, and
+       ``flow.hold_slack_ns`` is 0.418 ns over all paths.
    * - DR16
      - A plain folded cascode on sg13_lv devices reaches about 48.5 dB, short
        of 66 dB, because the NMOS cascodes have an intrinsic gain of 20 to 30.
@@ -373,3 +385,71 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        25.0 min. Before the
        core was drawn, a clean clone on an 8-core machine of the same kind
        had taken 30.2 min.
+   * - DR29
+     - The model's parameters come from benches that hold the code at zero
+       (``linearity``) or hold no code (``noise``, the ladder), so a slip in
+       a DAC unit's references or selects leaves them as they were, and the
+       model then describes a stage that the circuit is not.
+     - Serious
+     - The ``model`` bench runs the transistor stage at sixteen levels a
+       code step apart, which meet every code from -7 to +7, and the model
+       at the same inputs; ``model_agreement`` holds the worst residue
+       difference to 1 mV at every corner.
+     - ``model`` at tt, ss and ff; fault
+       ``tests/faults/unit_reference_crossed.patch`` crosses unit 5's
+       references in ``spice/mdac.spice``.
+     - Met: 0.24, 0.64 and 0.09 mV at tt, ss and ff in single runs while the
+       bench was built (``signoff sim``); the fault is caught
+       (faults check).
+   * - DR30
+     - The transistors are silent in a transient run, and the model's sampled
+       noise (110 to 141 uV at the input, about 1 mV at the residue) would
+       take a noisy model past 1 mV of a noiseless stage. An unseeded draw
+       would also give another figure in every run.
+     - Moderate
+     - The agreement runs the model with its noise draw at zero. The noise
+       enters the pipeline record of ``model.sndr_db`` from a fixed seed
+       (Box-Muller on ``$random`` with its own seed variable).
+     - ``model`` (``model/agreement_tb.sv``, ``model/pipeline_tb.sv``);
+       ``tests/test_model.py``.
+     - Two runs of the pipeline record on the same parameters wrote the same
+       file, byte for byte; the tests
+       check the residue equation and the ideal converter's 61.6 dB.
+   * - DR31
+     - XSPICE bridges default to 1 ns of delay. Between the stage and the
+       encoder that would move the encoder's clk against q by as much as
+       the 1.17 ns from clk rising to lat falling, its whole hold window.
+     - Moderate
+     - The bridges of ``benches/stage.sp`` are set to 10 ps, and an unknown
+       encoder bit reads as half the supply, which the stage bench refuses.
+     - ``stage`` at every corner; ``tests/test_stage.py``.
+     - The encoder's code agreed with the count of comparators high in
+       every measured cycle of every stage run.
+   * - DR32
+     - A stage bench that counts the comparators itself passes an encoder
+       whose code differs from the DAC's.
+     - Moderate
+     - ``stage.error_lsb`` takes D from the encoder's output one cycle
+       later, and the count stays as a cross-check that must agree.
+     - ``stage`` at every corner; ``tests/test_stage.py`` (an encoder that
+       slips a code, an unknown output, swapped comparator columns).
+     - The stage rows are met with D from the encoder.
+   * - DR33
+     - An encoder register without a reset, or one whose reset misses a
+       path, gives the back end unknown codes after power-up.
+     - Moderate
+     - An asynchronous active-low reset clears the register that holds q.
+     - ``logic`` (``tb/reset_tb.sv``): q and rst_n unknown at the start,
+       six checks through reset, unknown q and release.
+     - Met: no unknown output bit after reset.
+   * - DR34
+     - The model bench and its planted fault add three corners each of a
+       linearity run and a 26-cycle stage run to CI.
+     - Serious
+     - The model's linearity run takes eleven levels, its stage run sixteen,
+       each after ten start-up cycles; the logic fault runs on the
+       encoder's bench, which takes under a second, and the flow about a
+       minute.
+     - Wall time of ``.ci/run`` in a clean clone on 8 cores.
+     - See the README's CI time.
+

@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// Residue of the model at the inputs listed in +levels, one "vin code residue" line each in +out.
-// The transistors are silent in a transient run, so the model's noise draw is zero here.
 module agreement_tb;
 
     stage_model model ();
@@ -22,6 +20,7 @@ module agreement_tb;
         if (input_file == 0 || output_file == 0) $fatal(1, "cannot open %s or %s", levels, out);
         count = 0;
         while ($fscanf(input_file, "%g\n", vin) == 1) begin
+            // the transistors are silent in a transient run, so the noise draw is zero
             code = model.code_of(model.flash(vin));
             $fdisplay(output_file, "%.9e %0d %.9e", vin, code, model.residue(vin, code, 0.0));
             count++;

@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// A 10-bit pipeline of this stage and an ideal back end, on a coherent sine or, with +ramp, on a
-// ramp from -amplitude to +amplitude. Each sample gives one "vin code residue output word" line in
-// +out: output is the reconstructed input (V) and word the 10-bit output code.
 module pipeline_tb;
 
     stage_model model ();
@@ -43,6 +40,7 @@ module pipeline_tb;
             // a stage step is 64 output codes, so the word runs from 0 to 1023
             word = 64 * code + level + 512;
 
+            // one line a sample: input, stage code, residue, reconstructed input, output word
             $fdisplay(output_file, "%.9e %0d %.9e %.9e %0d", vin, code, vres, output_value, word);
         end
         $fclose(output_file);

@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// Discrete-time model of the stage at one corner. The parameters come from block simulations and
-// are read from a file of "name value" lines by load().
 module stage_model;
 
     localparam int COMPARATORS = 14;

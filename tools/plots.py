@@ -1,13 +1,18 @@
-"""Draws the datasheet plots from the runs of the last signoff run.
+"""Draws the datasheet plots from named runs.
 
-Run from the project root after `signoff run signoff/mdac.toml`:
-python3 tools/plots.py [build/signoff/mdac/spec]
+Run from the project root after `signoff run signoff/mdac.toml`, make
+sine-frequencies, make model-check at tt, ss and ff and make model-records:
+python3 tools/plots.py [--spec build/signoff/mdac/spec] [--frequencies ...] [--model ...] [--records ...]
 Writes doc/plots/*.png.
 """
 
+import argparse
 import csv
 import os
+import re
+import subprocess
 import sys
+import tempfile
 
 import matplotlib
 
@@ -19,6 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import linearity  # noqa: E402
+import settling  # noqa: E402
 import stage  # noqa: E402
 import waveform  # noqa: E402
 from results_table import bench_source  # noqa: E402
@@ -27,21 +33,9 @@ CORNERS = ["tt", "ss", "ff"]
 
 
 def stage_cycles(folder):
-    q_names = [f"q{j}" for j in range(1, 15)]
-    qb_names = [f"qb{j}" for j in range(1, 15)]
-    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd"]
-    table = waveform.read_table(os.path.join(folder, "stage.dat"), columns + q_names + qb_names)
-    time = table["time"]
-    half = 0.5 * float(np.max(table["vdd"]))
-    points = []
-    for sample, _, hold in waveform.cycles(time, table["p1e"], table["p2"]):
-        at = lambda name: waveform.value_at(time, table[name], hold)
-        code = stage.code_from_flash([at(n) for n in q_names], [at(n) for n in qb_names], half)
-        vin = waveform.value_at(time, table["vinp"] - table["vinn"], sample)
-        points.append((vin, code, at("outp") - at("outn"), at("vrefp") - at("vrefn")))
-    while points and abs(points[0][0]) < stage.ZERO_BAND:
-        points.pop(0)
-    return points
+    """(vin, code, vres, vref) of every measured cycle, the code from the encoder beside the stage."""
+    cycles, settle, _, _ = stage.read_cycles(folder)
+    return [(c["vin"], c["code"], c["vres"], c["vref"]) for c in cycles[settle:]]
 
 
 def residue_plot(spec, out):
@@ -102,13 +96,143 @@ def linearity_plot(spec, out):
            f"linearity bench, code 0, {bench_source(spec, 'linearity')}", os.path.join(out, "linearity.png"))
 
 
+def settling_plot(spec, out):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    columns = ["time", "outp", "outn", "p1e", "p2"]
+    for corner in CORNERS:
+        table = waveform.read_table(os.path.join(spec, "settling", corner, "settling.dat"), columns)
+        time, vout = table["time"], table["outp"] - table["outn"]
+        marks = waveform.cycles(time, table["p1e"], table["p2"], after=settling.POWER_UP)
+        starts = np.array([start for _, start, _ in marks])
+        period = float(np.min(np.diff(starts)))
+        _, start, hold = next(m for m in marks if m[2] - m[1] > settling.LONG_AMPLIFY * period)
+        final = waveform.value_at(time, vout, hold)
+        window = (time > start) & (time < start + 60e-9)
+        axis.semilogy(1e9 * (time[window] - start), 1e3 * np.abs(vout[window] - final), label=corner)
+    axis.axhline(1, color="grey", linestyle="--")
+    axis.axvline(1e9 * settling.JUDGED_FRACTION * period, color="grey", linestyle=":")
+    axis.set_ylim(1e-3, 1e3)
+    finish(figure, axis, "time from p2 rising (ns)", "|residue - final| (mV)",
+           f"settling bench, D = -7 to +7 at full scale, {bench_source(spec, 'settling')}",
+           os.path.join(out, "settling.png"))
+
+
+def printed_figures(path):
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def frequency_points(folder):
+    """(MHz, SNDR, SFDR, refusal) of each run of make sine-frequencies, by frequency.
+
+    A run whose post script gave no figure has None for both and the
+    script's error as its refusal.
+    """
+    points = []
+    for run in sorted(os.listdir(os.path.join(folder, "stage"))):
+        match = re.search(r"sine_cycles_(\d+)", run)
+        if not match:
+            raise SystemExit(f"{run}: no sine_cycles in the run's name")
+        path = os.path.join(folder, "stage", run, "post.log")
+        figures = printed_figures(path)
+        with open(os.path.join(folder, "stage", run, "sine.txt")) as handle:
+            sine = dict(line.split() for line in handle if line.strip())
+        megahertz = int(match.group(1)) * 10.0 / float(sine["samples"])
+        if "sndr_db" in figures and "sfdr_db" in figures:
+            points.append((megahertz, figures["sndr_db"], figures["sfdr_db"], None))
+            continue
+        with open(path) as handle:
+            refusal = [line.strip() for line in handle if line.startswith("error:")]
+        if not refusal:
+            raise SystemExit(f"{path}: neither figures nor an error")
+        points.append((megahertz, None, None, refusal[0][len("error:"):].strip()))
+    return sorted(points)
+
+
+def frequency_plot(folder, out):
+    points = [p for p in frequency_points(folder) if p[3] is None]
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot([p[0] for p in points], [p[1] for p in points], "o-", label="SNDR")
+    axis.plot([p[0] for p in points], [p[2] for p in points], "s--", label="SFDR")
+    axis.axvline(1.0, color="grey", linestyle=":")
+    finish(figure, axis, "input frequency (MHz)", "dB",
+           f"stage bench at tt, 0.48 V sine, 64 samples, {bench_source(folder, 'stage')}",
+           os.path.join(out, "sndr_frequency.png"))
+
+
+def model_residue_plot(model, out):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    program = os.path.join(tempfile.mkdtemp(), "agreement_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", program, os.path.join(ROOT, "model", "stage_model.sv"),
+                    os.path.join(ROOT, "model", "agreement_tb.sv")], check=True)
+    for corner in CORNERS:
+        folder = os.path.join(model, "model", corner)
+        with open(os.path.join(folder, "agreement.csv")) as handle:
+            rows = list(csv.DictReader(handle))
+        vin = np.array([float(r["vin_v"]) for r in rows])
+        levels = os.path.join(os.path.dirname(program), f"levels_{corner}.txt")
+        line = os.path.join(os.path.dirname(program), f"line_{corner}.txt")
+        np.savetxt(levels, np.linspace(-0.5, 0.5, 801))
+        subprocess.run(["vvp", "-n", program, f"+params={folder}/model.params", f"+levels={levels}",
+                        f"+out={line}"], check=True, capture_output=True)
+        dense = np.loadtxt(line, ndmin=2)
+        shown = upper.plot(dense[:, 0], dense[:, 2], "-", linewidth=1, label=f"model {corner}")
+        upper.plot(vin, [float(r["residue_transistors_v"]) for r in rows], "o", markersize=3,
+                   color=shown[0].get_color())
+        lower.plot(vin, [float(r["difference_mv"]) for r in rows], "o-", markersize=3, label=corner)
+    upper.set_ylabel("residue (V)")
+    lower.set_ylabel("transistors - model (mV)")
+    lower.set_xlabel("differential input (V)")
+    upper.legend(fontsize=7)
+    lower.legend(fontsize=7)
+    upper.grid(True)
+    lower.grid(True)
+    figure.suptitle(f"model bench: lines the model, dots the stage ({bench_source(model, 'model')})")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "model_residue.png"), dpi=80)
+
+
+def model_spectrum_plot(records, out):
+    powers = np.loadtxt(os.path.join(records, "spectrum.csv"))
+    figures = printed_figures_records(os.path.join(records, "records.txt"))
+    points = 2 * (powers.size - 1)
+    decibels = 10 * np.log10(np.maximum(powers, 1e-30) / powers.max())
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(np.arange(powers.size) * 10.0 / points, decibels, linewidth=0.6, label="model, tt")
+    axis.set_ylim(-140, 5)
+    finish(figure, axis, "frequency (MHz)", "dB from the carrier",
+           f"10-bit pipeline on the stage model, {points} points: SNDR {figures['sndr_db']:.1f} dB, "
+           f"SFDR {figures['sfdr_db']:.1f} dB", os.path.join(out, "model_spectrum.png"))
+
+
+def printed_figures_records(path):
+    with open(path) as handle:
+        return {name: float(value) for name, value in (line.split() for line in handle)
+                if name != "parameters"}
+
+
 def main():
-    spec = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "mdac", "spec")
+    build = os.path.join(ROOT, "build")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--spec", default=os.path.join(build, "signoff", "mdac", "spec"))
+    parser.add_argument("--frequencies", default=os.path.join(build, "signoff", "sine_frequencies", "spec"))
+    parser.add_argument("--model", default=os.path.join(build, "signoff", "model", "spec"))
+    parser.add_argument("--records", default=os.path.join(build, "model", "tt"))
+    arguments = parser.parse_args()
     out = os.path.join(ROOT, "doc", "plots")
     os.makedirs(out, exist_ok=True)
-    residue_plot(spec, out)
-    power_up_plot(spec, out)
-    linearity_plot(spec, out)
+    residue_plot(arguments.spec, out)
+    power_up_plot(arguments.spec, out)
+    linearity_plot(arguments.spec, out)
+    settling_plot(arguments.spec, out)
+    frequency_plot(arguments.frequencies, out)
+    model_residue_plot(arguments.model, out)
+    model_spectrum_plot(arguments.records, out)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,16 @@ CORNERS = ["tt", "ss", "ff"]
 EXTRACTED_MARK = "extracted by Magic"
 # figures whose circuit is not the one the netlist column names: the booster loop of stability.sp is
 # built from the ota schematic with the extracted wire loads of its inner nets (doc/layout.rst)
-OWN_SOURCES = {"stability.boost_phase_margin_deg": "ota schematic with extracted wire loads"}
+OWN_SOURCES = {
+    "stability.boost_phase_margin_deg": "ota schematic with extracted wire loads",
+    "model.error_mv": "model against the stage, extracted core",
+    "model.sndr_db": "model, parameters from the extracted core",
+    "logic.failures": "RTL in Icarus",
+    "logic.reset_unknowns": "RTL in Icarus",
+    "flow.setup_slack_ns": "encoder layout, OpenROAD",
+    "flow.hold_slack_ns": "encoder layout, OpenROAD",
+    "flow.violations": "encoder layout, OpenROAD",
+}
 
 
 def limits():
@@ -55,6 +64,10 @@ def bench_source(spec_folder, bench):
     raise SystemExit(f"bench {bench} simulated the extracted core in some runs only")
 
 
+def figure_source(spec_folder, figure):
+    return OWN_SOURCES.get(figure) or bench_source(spec_folder, figure.split(".")[0])
+
+
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "mdac", "spec", "values.csv")
     table = {}
@@ -79,7 +92,7 @@ def main():
     for name in order:
         figure, bound = bounds.get(name, ("", ""))
         cells = ["<br>".join(table[name].get(corner, ["-"])) for corner in CORNERS]
-        source = OWN_SOURCES.get(figure) or bench_source(spec_folder, figure.split(".")[0])
+        source = figure_source(spec_folder, figure)
         print(f"| {name} | {figure} | {bound} | {table[name]['unit']} | " + " | ".join(cells)
               + f" | {source} |")
 

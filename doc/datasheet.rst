@@ -1,0 +1,264 @@
+locus-mdac first stage
+======================
+
+locus-mdac is the first stage of a 10-bit, 10 MS/s pipeline ADC on IHP SG13G2
+at 1.2 V. A 15-level flash of fourteen dynamic comparators on an rppd ladder
+resolves 3.5 bits, and a flip-around switched-capacitor MDAC subtracts the
+decision and amplifies the residue by 8 for the back end. The residue
+amplifier is a fully differential PMOS-input folded-cascode OTA with
+gain-boosted NMOS cascodes, and a switched-capacitor CMFB holds its output
+common mode. A ones-counting encoder registers the comparators at the end of
+each amplify phase and gives the stage code D to the back end one cycle later.
+The OTA and the CMFB are drawn as one cell (``core``); the other analog blocks
+are schematics with estimated wire loads, and the encoder is synthesised and
+routed on sg13g2_stdcell.
+
+Every figure on this page names its source: the extracted core (the stage
+simulated with the drawn core extracted and the other blocks as schematics),
+a schematic, the stage model, the encoder's RTL or its routed layout. The tables
+are typed out by ``tools/datasheet.py`` and the plots drawn by
+``tools/plots.py``, each from the run that its caption or the first line of
+its table file names.
+
+Block diagram
+-------------
+
+::
+
+   clk --> clockgen --+-- lat -----------------+
+                      +-- p2 -------------------------------+
+                      +-- p1 p1b p1e p2 p2b ----------------------------------------+
+                                               v            v                       v
+   vinp, vinn --+----------------------------> flash -----> dac_logic ----------> mdac --> outp, outn
+                |                          q, qb x 14   |   up, dn, mid x 7         ^
+                |                                       +--> encoder --> code[3:0]  |
+                +-------------------------------------------------------------------+
+   flash: ladder and 14 comparators; mdac: 7 dac_unit, flip_unit, vg_switch, core, bias
+
+In p1 the bottom plates of all sixteen 125 fF units track the input and the
+top plates sit at vcmi. p1e falls about 0.5 ns before p1, which fixes the
+charge and latches the comparators on the same edge. In p2 the feedback unit
+flips onto the output and each DAC unit connects to vrefp, vrefn or vcm once
+both of its comparators have decided. The residue is 8 Vin - D Vref, with
+D = (comparators high) - 7. A pairwise tri-level DAC applies exactly that D
+for any pattern of the flash, bubbles included, and the encoder counts ones
+so that its code is the one the DAC applied.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - input
+     - differential input, 0.6 V common mode, +-0.5 V full scale
+   * - outp, outn
+     - output
+     - residue, 0.6 V common mode, for a 0.4 pF-a-side next-stage sampler
+   * - vrefp, vrefn
+     - input
+     - references, 0.85 V and 0.35 V (Vref = 0.5 V), 156 uA into the ladder
+   * - vcm
+     - input
+     - 0.6 V, output common mode and mid level of the DAC
+   * - vcmi
+     - input
+     - 0.3 V, top-plate and OTA input common mode
+   * - clk
+     - input
+     - 10 MHz clock, high in p1; the encoder registers on its rising edge
+   * - q1..q14, qb1..qb14
+     - output
+     - comparator decisions, both low while undecided
+   * - rst_n
+     - input
+     - encoder reset, asynchronous, active low
+   * - code[3:0]
+     - output
+     - encoder output, the number of comparators high (0 to 14), so D = code - 7
+   * - vdd, vss
+     - supply
+     - 1.2 V, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Input band
+     - 0
+     -
+     - 1
+     - MHz
+   * - Input source impedance
+     -
+     - 50
+     -
+     - ohm
+   * - Reference buffers' output resistance
+     -
+     - 2
+     -
+     - ohm
+
+The corners signed off are tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives)
+and ff (1.26 V, 85 C, bcs passives). Noise is judged at 85 C at every corner.
+The crossings of ss at 85 C, ff at 1.14 V and passives against transistors
+were each run once by hand and are recorded in the README.
+
+Electrical characteristics
+--------------------------
+
+Min and Max are the least and greatest figure over tt, ss and ff, and Typ is
+the figure at tt. A row that a specification limit or a project row holds at
+fewer corners gives that corner only, and a mismatch row gives its worst
+sample. The reconstruction uses an ideal back end that shares the reference,
+Vin = (D Vref + Vres) / 8, in 10-bit LSB (0.977 mV), with D from the encoder.
+
+.. include:: datasheet/characteristics.rst
+
+SNDR against input frequency
+----------------------------
+
+The stage bench with a coherent 0.48 V sine in 64 samples, reconstructed
+by the ideal back end, at tt:
+
+.. include:: datasheet/frequencies.rst
+
+.. image:: plots/sndr_frequency.png
+
+The bench reads the input at the pins when p1e falls through half the
+supply. The MDAC's sampled input matches the input 0.86 ns before that
+instant in all six runs (``tools/sampling_instant.py``, a least-squares fit
+of the reconstruction over each record), because the top-plate switches open
+early in p1e's fall. A constant delay of the reconstruction leaves SNDR as
+it is. At 3.28 and 4.84 MHz the input moves by more than 7 mV in that time,
+and the bench refuses its figure: it gives none when a code differs from the
+ideal code of the input it reads at an input more than 7 mV from every
+threshold, the guard that keeps a wrong flash decision from hiding in the
+redundancy.
+
+The ``aperture`` bench (``make aperture``, ``signoff/datasheet/aperture.toml``)
+ramps the input at 10 mV/ns through comparator 8's threshold at a different
+time in each cycle. The flash's instant is where its decisions change side,
+and the MDAC's is where the input equalled the value that the residue gives:
+
+.. include:: datasheet/aperture.rst
+
+The flash decides about 0.5 ns after lat rises, and the MDAC's sampled value
+lags the pins by the sampling network's time constant, which grows at ss. The
+skew of 1.2 to 2.2 ns uses 3.7 to 6.8 mV of the 31.25 mV redundancy with a
+full-scale 1 MHz input, against 1 mV in the budget; the 9 mV that the budget
+leaves unallocated covers it. A fixed delay of lat cannot remove it at every
+corner, because the MDAC's instant moves by 0.88 ns between ss and ff.
+
+Timing
+------
+
+The phases come from ``clockgen``, driven by clk. The comparators latch when
+lat rises (p1e falling) and stay decided until lat falls after the next clk
+rising edge. The encoder registers q1 to q14 on that clk rising edge, which
+ends p2, so its code for a cycle is valid from just after the edge that ends
+the cycle's amplify phase until the next one: one cycle of latency. The
+encoder's inputs are constrained to arrive 55 ns after the clk edge that
+starts their cycle, and to hold until lat falls (1.17 ns after clk at ff);
+its output is given 50 ns of the next period, the rest being the back end's.
+
+.. include:: datasheet/timing.rst
+
+Power
+-----
+
+Supply power by block over six cycles of a full-scale staircase, from the
+``power`` bench of ``signoff/datasheet/power.toml`` (``make power``). The
+total from vdd agrees with the stage bench's ``power_mw`` to within 0.1 %.
+The encoder's power is not included: it runs as RTL beside the stage.
+
+.. include:: datasheet/power.rst
+
+Area
+----
+
+The drawn core (OTA and CMFB) measures 17,390 um2 (``doc/layout.rst``). The
+encoder's routed layout holds 1,798 um2 of cells in a 145 by 145 um block,
+most of which is the platform's power ring and fill. The flash, the DAC units,
+the switches, the bias and the clock generator are not drawn, so the stage's
+total area is not known yet.
+
+Stage model
+-----------
+
+The stage model (``model/stage_model.sv``) is a discrete-time SystemVerilog
+model that runs in Icarus. Its flash compares the input with fourteen
+thresholds, each with its offset, and its residue is
+
+.. code-block:: text
+
+   e    = vin + n - D vref / 8
+   vres = (1 - exp(-t / tau)) (gain (e + cubic e^3) + offset)
+
+with n a seeded normal draw of the sampled noise and t the time from p2 rising
+to the hold instant. The ``model`` bench (``make model-check CORNER=...``)
+takes the parameters at the corner from block simulations that include the
+extracted core: the thresholds and vref from the ladder with the reference
+buffers, gain, cubic, offset, tau and t from the linearity bench's residue
+transfer (eleven levels at code 0), and the noise from the noise bench. It
+then runs the transistor stage at sixteen levels a code step apart across
+the full scale and the model at the same inputs, with the noise draw at zero
+because the transistors are silent in a transient run. ``model_agreement``
+holds the worst residue difference to 1 mV.
+
+.. include:: datasheet/model.rst
+
+.. image:: plots/model_residue.png
+
+.. image:: plots/model_spectrum.png
+
+Curves
+------
+
+Residue and reconstruction error over the stage bench's 32-level staircase,
+and the residue's deviation from its best-fit line at code 0:
+
+.. image:: plots/residue.png
+
+.. image:: plots/linearity.png
+
+Settling of the residue after a full-scale step of the code (D = -7 to +7),
+against its value at the end of a ten-period amplify; the dotted line is the
+judging instant, 0.4/fclk into p2:
+
+.. image:: plots/settling.png
+
+Output common mode from the supply ramp:
+
+.. image:: plots/cm_power_up.png
+
+Layout of the core:
+
+.. image:: plots/core_layout.png

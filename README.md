@@ -33,8 +33,13 @@ plates sit at vcmi. p1e falls 0.5 ns before p1, which fixes the charge and
 latches the comparators on the same edge. In p2 the feedback unit flips onto the
 output and each DAC unit connects to vrefp, vrefn or vcm once both of its
 comparators have decided. The residue is 8 Vin - D Vref with the stage code
-D = (comparators high) - 7. The encoder that turns q1 to q14 into D is not built
-yet, and the stage testbench counts the comparator outputs itself.
+D = (comparators high) - 7. The encoder (`rtl/encoder.sv`) registers q1 to q14
+on the clk rising edge that ends p2 and counts their ones, so a bubble gives the
+code that the DAC applied; it runs beside the stage in the stage bench through
+ngspice's d_cosim and Icarus, and the stage's figures take D from it. The stage
+model (`model/stage_model.sv`) is a discrete-time SystemVerilog model whose
+parameters come from block simulations at each corner. The datasheet is
+`doc/datasheet.rst`.
 
 ## Ports of the stage
 
@@ -47,6 +52,8 @@ yet, and the stage testbench counts the comparator outputs itself.
 | vcmi | input | 0.3 V, top-plate and OTA input common mode |
 | clk | input | 10 MHz clock, high in p1 |
 | q1..q14, qb1..qb14 | output | comparator decisions, both low while undecided |
+| rst_n | input | encoder reset, asynchronous, active low |
+| code[3:0] | output | encoder output, comparators high (0 to 14), D = code - 7, one cycle after the sample |
 | vdd, vss | supply | 1.2 V (1.14 to 1.26 V), 0 to 85 C |
 
 ## Use
@@ -76,10 +83,29 @@ passives (0 C) and ff devices with wcs passives (85 C), both at 1.14 V, from
 `signoff/crossings/passives.toml`, which `make test` never runs. These targets
 are run by hand; their figures are below.
 
-`make test` runs the measurement tests (pytest), draws the layout, and then
-runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs
-what the project needs (make, patch, and the Python packages NumPy, pytest and klayout) and runs
-`make test`. Its wall time on an 8-core machine is given under Results.
+`make logic` builds the encoder, runs its self-checking bench and its Icarus
+reset test (`tb/logic.sh`), and then takes it through the kit's stock
+OpenROAD flow on sg13g2_stdcell (`flow/run.sh`, slow and fast corners with a
+5 % derate), printing the failures, unknown outputs, setup and hold slack and
+violations. `make model-check CORNER=ss` runs the stage model against the
+transistors at one corner (`CORNER=tt,ss,ff` for all three) and leaves the
+model's parameters in `build/signoff/model/spec/model/CORNER/model.params`;
+`make model-records CORNER=tt` then runs the records too long for CI on the
+model: a 10-bit pipeline with an ideal back end over a 262,144-point ramp
+(DNL, INL, missing codes) and a 65,536-point sine (SNDR, SFDR).
+`make sine-frequencies` runs the stage with sines from 0.16 to 4.84 MHz and
+`make power` gives the supply power of each block at every corner
+(`signoff/datasheet/power.toml`). `tools/datasheet.py` and `tools/plots.py`
+type out the datasheet's tables and plots from these runs.
+
+`make test` runs the measurement tests (pytest), draws the layout, builds the
+encoder for the stage bench, and then runs `signoff run` on every
+configuration in `signoff/`. `.ci/run` installs what the project needs (make,
+patch, and the Python packages NumPy, pytest and klayout), checks for the
+tools it takes from the machine (ngspice, signoff, Icarus, Yosys, OpenROAD,
+KLayout, the kit in `PDK_ROOT` and the OpenROAD flow scripts in `FLOW_HOME`),
+and runs `make test`. Its wall time on an 8-core machine is given under
+Results.
 
 ## Sign-off
 
@@ -258,8 +284,6 @@ architecture's caps of 5 and 2 minutes, which stands in `signoff/pending`.
 | `doc/layout.rst` | the drawn core: floorplan, matching, extracted capacitance |
 | `doc/flash.rst` | comparator, ladder and flash |
 | `doc/switches.rst` | sampling, reference and feedback switches, phases, reference selects |
+| `doc/datasheet.rst` | the stage's datasheet: pins, conditions, characteristics over corners, timing, power, model, curves |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met while building, with cause and fix |
-
-The datasheet of the stage is the Results section above with the block pages
-and plots in `doc/`.
