@@ -271,7 +271,8 @@ def read_columns(path, count):
 def stage_levels(folder, name):
     """Measured cycles of one stage run, each with its input read before the sampling instant."""
     try:
-        cycles, settle, _, table = stage.read_cycles(os.path.join(folder, name), least_cycles=HALF_LEVELS)
+        cycles, settle, _, table = stage.read_cycles(os.path.join(folder, name), least_cycles=HALF_LEVELS,
+                                                     encoder=False)
         measured = cycles[settle:]
         for cycle in measured:
             cycle["vin"] = waveform.value_at(table["time"], table["vinp"] - table["vinn"], cycle["sample"] - INPUT_LEAD)
@@ -288,7 +289,8 @@ def main():
 
     # The linearity run and the two halves of the sixteen levels run side by side, each on one
     # thread in its own folder, so that the bench takes the time of its longest run: a planted
-    # fault reruns it at the three corners one after another.
+    # fault reruns it at the three corners one after another. The stage runs leave the encoder
+    # out and take the count of comparators high, which the stage bench holds the encoder to.
     span = (HALF_LEVELS - 1) * LEVEL_STEP
     runs = {"linearity": start(folder, "linearity", deck_text("linearity.sp", header, netlist, {
         "cycles": SETTLE_CYCLES + LINEARITY_LEVELS, "settle": SETTLE_CYCLES, "step": LINEARITY_STEP}))}
@@ -296,7 +298,7 @@ def main():
         first = LOWEST_LEVEL + half * HALF_LEVELS * LEVEL_STEP
         runs[name] = start(folder, name, deck_text("stage.sp", header, netlist, {
             "cycles": SETTLE_CYCLES + HALF_LEVELS, "settle": SETTLE_CYCLES, "span": span,
-            "shift": first + span / 2}))
+            "shift": first + span / 2, "encoder": 0}))
 
     # ladder: thresholds and reference; the comparators' own offsets are zero in a nominal run
     taps, vref = thresholds(simulate(folder, "ladder", ladder_deck(header, netlist)))

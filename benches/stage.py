@@ -148,15 +148,16 @@ def power(time, vdd, idd, start, stop):
     return energy / (time[window][-1] - time[window][0])
 
 
-def read_cycles(folder, least_cycles=LEAST_CYCLES):
+def read_cycles(folder, least_cycles=LEAST_CYCLES, encoder=True):
     """Every cycle of the run, the index of the first measured one, the sine's parameters and the table.
 
     A measured cycle, and the last one at zero input, carry the encoder's
-    code once it agrees with the count of comparators high.
+    code once it agrees with the count of comparators high. A run without
+    the encoder (encoder False) carries the count.
     """
     q_names = [f"q{j}" for j in range(1, COMPARATORS + 1)]
     qb_names = [f"qb{j}" for j in range(1, COMPARATORS + 1)]
-    code_names = [f"code{b}" for b in range(CODE_BITS)]
+    code_names = [f"code{b}" for b in range(CODE_BITS)] if encoder else []
     columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd", "ota_inp", "ota_inn"]
     table = waveform.read_table(os.path.join(folder, "stage.dat"), columns + q_names + qb_names + code_names)
     time = table["time"]
@@ -169,13 +170,15 @@ def read_cycles(folder, least_cycles=LEAST_CYCLES):
         at = lambda name: waveform.value_at(time, table[name], hold)
         code = code_from_flash([at(n) for n in q_names], [at(n) for n in qb_names], half)
         read = hold + ENCODER_READ_DELAY
-        encoder = None
-        if read <= time[-1]:
-            encoder = code_from_encoder([waveform.value_at(time, table[n], read) for n in code_names], 2 * half)
+        encoded = None
+        if not encoder:
+            encoded = code
+        elif read <= time[-1]:
+            encoded = code_from_encoder([waveform.value_at(time, table[n], read) for n in code_names], 2 * half)
         cycles.append({
             "vin": waveform.value_at(time, vin_wave, sample),
             "code": code,
-            "encoder": encoder,
+            "encoder": encoded,
             "vres": at("outp") - at("outn"),
             "vref": at("vrefp") - at("vrefn"),
             "cm": 0.5 * (at("outp") + at("outn")),

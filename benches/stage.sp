@@ -1,6 +1,6 @@
 locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 
-.param fclk=10e6 cycles=42 settle=10 span=1 shift=0 sine=0 sine_cycles=7
+.param fclk=10e6 cycles=42 settle=10 span=1 shift=0 sine=0 sine_cycles=7 encoder=1
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
@@ -8,6 +8,7 @@ locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 .csparam shift={shift}
 .csparam sine={sine}
 .csparam sine_cycles={sine_cycles}
+.csparam encoder={encoder}
 .csparam supply={vdd}
 
 .include $ROOT/benches/fixture.spice
@@ -34,6 +35,8 @@ xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 xload outp outn vcm next_stage
 
 * encoder beside the stage in Icarus, reset over the supply ramp
+* its bridges double the analog time points, so a bench that needs only the residue (the model's) leaves it out
+.if (encoder == 1)
 vreset reset_n 0 pwl(0 0 150n 0 151n {vdd})
 abits [clk reset_n q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1]
 + [dclk dreset_n dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1] to_logic
@@ -45,6 +48,7 @@ acode [dcode3 dcode2 dcode1 dcode0] [code3 code2 code1 code0] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"]
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+.endif
 
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage's worst error
@@ -109,7 +113,9 @@ save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(xstage.p1
 * the core's input pins, inp on the mdac's xn and inn on its xp
 save v(xstage.xmdac.xn) v(xstage.xmdac.xp)
 save v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7)
-save v(code0) v(code1) v(code2) v(code3)
+if encoder eq 1
+  save v(code0) v(code1) v(code2) v(code3)
+end
 save v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
 let stop = (cycles + 0.1)*period
 tran 0.1n $&stop 0 2n
@@ -121,7 +127,11 @@ let ota_inp = v(xstage.xmdac.xn)
 let ota_inn = v(xstage.xmdac.xp)
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 code0 code1 code2 code3
+if encoder eq 1
+  wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 code0 code1 code2 code3
+else
+  wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14
+end
 .endc
 
 .end

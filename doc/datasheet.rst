@@ -229,8 +229,11 @@ extracted core: the thresholds and vref from the ladder with the reference
 buffers, gain, cubic, offset, tau and t from the linearity bench's residue
 transfer (eleven levels at code 0), and the noise from the noise bench. It
 then runs the transistor stage at sixteen levels a code step apart across
-the full scale and the model at the same inputs, with the noise draw at zero
-because the transistors are silent in a transient run. ``model_agreement``
+the full scale (two runs of eight, with the code counted from the comparators)
+and the model at the same inputs, with the noise draw at zero because the
+transistors are silent in a transient run. Each level lies 15.6 mV from its
+nearest threshold, and its input is read 1 ns before the sampling instant,
+because the p1e and lat edges move the pins just before p1e's half crossing. ``model_agreement``
 holds the worst residue difference to 1 mV.
 
 .. include:: datasheet/model.rst

@@ -444,12 +444,17 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - Met: no unknown output bit after reset.
    * - DR34
      - The model bench and its planted fault add three corners each of a
-       linearity run and a 26-cycle stage run to CI.
+       linearity run and a stage run to CI, and signoff reruns a fault's row
+       at the three corners one after another. The encoder's bridges in the
+       stage bench double its analog time points (14 against 7.5 CPU seconds
+       a cycle at tt).
      - Serious
-     - The model's linearity run takes eleven levels, its stage run sixteen,
-       each after ten start-up cycles; the logic fault runs on the
-       encoder's bench, which takes under a second, and the flow about a
-       minute.
+     - The model's linearity run takes eleven levels, and its sixteen levels
+       run as two stage runs of eight; the three run side by side, each on
+       one thread in its own folder, and the stage runs leave the encoder
+       out (the stage bench holds the encoder to the count). The logic fault
+       runs on the encoder's bench, which takes under a second, and the flow
+       about a minute.
      - Wall time of ``.ci/run`` in a clean clone on 8 cores.
      - See the README's CI time.
 

@@ -205,3 +205,16 @@ def test_encoder_that_disagrees_with_the_comparators_refuses(run_folder):
 def test_unknown_encoder_output_refuses(run_folder):
     with pytest.raises(waveform.MeasurementError, match="encoder's output is unknown"):
         stage.measure(run_folder("stage_encoder_unknown.dat", "stage.dat"))
+
+
+def test_a_run_without_the_encoder_takes_the_count(edited_case):
+    def drop_codes(lines):
+        names = lines[1].split()
+        keep = [i for i, name in enumerate(names) if not name.startswith("code")]
+        return lines[:1] + [" ".join(line.split()[i] for i in keep) for line in lines[1:]]
+
+    folder = edited_case("stage_encoder_slip.dat", "stage.dat", drop_codes)
+    cycles, settle, _, _ = stage.read_cycles(folder, encoder=False)
+    assert all(c["code"] == stage.ideal_code(c["vin"]) for c in cycles[settle:])
+    with pytest.raises(waveform.MeasurementError):
+        stage.read_cycles(folder)
