@@ -6,20 +6,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim sine sine-corners sine-frequencies crossings crossings-passives mismatch test pytest layout encoder logic flow power aperture model-check model-records signoff pending plots clean
 
-sim: encoder
+sim: layout encoder
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at cycles=$(CYCLES)
 
 # 0.48 V sine at 1.09375 MHz, 7 cycles in 64 samples after 10 at zero, SNDR and SFDR of the reconstruction
 SINE := --at span=0 --at sine=0.24 --at cycles=74
 
-sine: encoder
+sine: layout encoder
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) $(SINE)
 
-sine-corners: encoder
+sine-corners: layout encoder
 	signoff sim signoff/mdac.toml stage --corner tt,ss,ff $(SINE) --samples 0 --out build/signoff/sine
 
 # SNDR against input frequency at one corner: 1 to 31 cycles in 64 samples, 0.16 to 4.84 MHz
-sine-frequencies: encoder
+sine-frequencies: layout encoder
 	signoff sim signoff/mdac.toml stage --corner $(CORNER) $(SINE) --at sine_cycles=1,3,7,13,21,31 --samples 0 --out build/signoff/sine_frequencies
 
 test: pytest layout encoder signoff
@@ -46,15 +46,15 @@ flow:
 	bash flow/run.sh build/flow
 
 # supply power of each block at every corner, for the datasheet
-power: encoder
+power: layout encoder
 	signoff sim signoff/datasheet/power.toml power --corner tt,ss,ff --samples 0 --out build/signoff/power
 
 # sampling instants of the flash and the mdac, and the skew between them, at every corner
-aperture:
+aperture: layout
 	signoff sim signoff/datasheet/aperture.toml aperture --corner tt,ss,ff --samples 0 --out build/signoff/aperture
 
 # the stage model against the transistors at one corner, and its parameters in the run folder
-model-check: encoder
+model-check: layout encoder
 	signoff sim signoff/mdac.toml model --corner $(CORNER) --out build/signoff/model
 
 # long records of the model on the parameters of a model-check run at the same corner
@@ -77,17 +77,17 @@ pending:
 # every bench once at the crossings that the supply and temperature ranges allow
 BENCHES := ota_gain stability noise startup comparator linearity settling stage flash clockgen dac_logic switches
 
-crossings: encoder
+crossings: layout encoder
 	signoff sim signoff/mdac.toml $(BENCHES) --corner ss --at temp=85 --samples 0 --out build/signoff/crossings_ss_hot
 	signoff sim signoff/mdac.toml $(BENCHES) --corner ff --at vdd=1.14 --samples 0 --out build/signoff/crossings_ff_low
 
 # passives against transistors at 1.14 V, from a configuration that make test never runs
-crossings-passives: encoder
+crossings-passives: layout encoder
 	signoff sim signoff/crossings/passives.toml $(BENCHES) --corner ss_bcs,ff_wcs --samples 0 --out build/signoff/crossings_passives
 
 # the stage with every device's mismatch, 20 fixed-seed samples at tt
 # the table is typed out even when a sample misses its row, and make then still ends in an error
-mismatch: encoder
+mismatch: layout encoder
 	signoff sim signoff/mdac.toml stage --corner tt --samples 20 --out build/signoff/mismatch; \
 	status=$$?; $(PYTHON) tools/mismatch_table.py build/signoff/mismatch && exit $$status
 

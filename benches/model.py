@@ -27,8 +27,7 @@ SETTLE_CYCLES = 10
 LINEARITY_LEVELS = 11
 LINEARITY_STEP = 12.5e-3
 # The levels are static, so the input is read this long before the sampling instant: the p1e and
-# lat edges move the pins by up to 0.15 mV in the last 0.2 ns before p1e crosses half the supply,
-# after the top-plate switch has begun to open.
+# lat edges move the pins by up to 0.15 mV in the last 0.2 ns before p1e crosses half the supply.
 INPUT_LEAD = 1e-9
 
 # the settling fit takes the residue's approach to its final value between these errors

@@ -104,6 +104,18 @@ def reconstruct(samples, guard=DECISION_GUARD):
     return np.array(errors)
 
 
+def read_encoder(folder):
+    """True when the deck ran the encoder beside the stage, False when it left it out (encoder.txt)."""
+    path = os.path.join(folder, "encoder.txt")
+    if not os.path.isfile(path):
+        raise waveform.MeasurementError(f"no {path}")
+    with open(path) as handle:
+        fields = handle.read().split()
+    if len(fields) != 2 or fields[0] != "encoder" or fields[1] not in ("0", "1"):
+        raise waveform.MeasurementError(f"{path}: expected 'encoder 0' or 'encoder 1'")
+    return fields[1] == "1"
+
+
 def read_sine(folder):
     """Sine parameters that the deck writes to sine.txt, or None for the staircase."""
     path = os.path.join(folder, "sine.txt")
@@ -217,7 +229,8 @@ def read_cycles(folder, least_cycles=LEAST_CYCLES, encoder=True):
 
 
 def measure(folder):
-    cycles, settle, sine, table = read_cycles(folder)
+    encoder = read_encoder(folder)
+    cycles, settle, sine, table = read_cycles(folder, encoder=encoder)
     measured = cycles[settle:]
     time = table["time"]
 
@@ -244,6 +257,8 @@ def measure(folder):
     cm_error = max(abs(c["cm"] - VCM) for c in measured)
     supply = power(time, table["vdd"], table["idd"], measured[0]["sample"], measured[-1]["hold"])
     figures["cm_error_mv"] = cm_error * 1e3
+    # measured cycles whose code came from the encoder, 0 where the run counted the comparators
+    figures["encoder_cycles"] = len(measured) if encoder else 0
     figures["power_mw"] = supply * 1e3
     return figures
 

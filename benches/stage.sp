@@ -35,7 +35,7 @@ xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 xload outp outn vcm next_stage
 
 * encoder beside the stage in Icarus, reset over the supply ramp
-* its bridges double the analog time points, so a bench that needs only the residue (the model's) leaves it out
+* its bridges double the analog time points, so the runs that need only the residue leave it out (encoder=0)
 .if (encoder == 1)
 vreset reset_n 0 pwl(0 0 150n 0 151n {vdd})
 abits [clk reset_n q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1]
@@ -100,6 +100,9 @@ let clock[8*cycles+3] = supply
 alter @vclk[pwl] = clock
 alter @vinp[pwl] = plus
 alter @vinn[pwl] = minus
+
+* encoder.txt tells the measurement where the code comes from
+echo "encoder $&encoder" > encoder.txt
 
 if sine > 0
   let samples = cycles - settle

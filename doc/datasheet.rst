@@ -155,9 +155,8 @@ by the ideal back end, at tt:
 The bench reads the input at the pins when p1e falls through half the
 supply. The MDAC's sampled input matches the input 0.86 ns before that
 instant in all six runs (``tools/sampling_instant.py``, a least-squares fit
-of the reconstruction over each record), because the top-plate switches open
-early in p1e's fall. A constant delay of the reconstruction leaves SNDR as
-it is. At 3.28 and 4.84 MHz the input moves by more than 7 mV in that time,
+of the reconstruction over each record). A constant delay of the
+reconstruction leaves SNDR as it is. At 3.28 and 4.84 MHz the input moves by more than 7 mV in that time,
 and the bench refuses its figure: it gives none when a code differs from the
 ideal code of the input it reads at an input more than 7 mV from every
 threshold, the guard that keeps a wrong flash decision from hiding in the

@@ -398,9 +398,8 @@ Model apart from the transistors by the input reading
 The first comparison at tt gave 1.34 mV, the residue differences growing with
 the code from -1.16 to +1.34 mV. The input at the stage's pins moves by up to
 0.15 mV in the last 0.2 ns before p1e crosses half the supply, where the
-stage bench reads it, because the p1e and lat edges reach the pins while the
-top-plate switches are opening. Fed with that reading, the model amplified the
-disturbance by 8. The sixteen levels are static, so the model bench reads each
+stage bench reads it, as the p1e and lat edges reach the pins. Fed with that
+reading, the model amplified the disturbance by 8. The sixteen levels are static, so the model bench reads each
 input 1 ns before the sampling instant, and the agreement at tt came to
 0.24 mV. The stage bench still reads at the half crossing, where a sine's
 slope would make an earlier reading wrong, so ``stage.error_lsb`` carries the
@@ -430,3 +429,24 @@ the site and row grid in a 145 um die. ``set_load 5`` would have been 5 pF, as
 the sg13g2 Liberty counts capacitance in pF, so the SDC gives 0.005. The first
 parser of the router's DRC report missed its tab-indented lines and now allows
 any leading space.
+
+Encoder bridges doubled the stage run
+-------------------------------------
+
+With the encoder beside the stage, a 14-cycle stage run at tt took 3.3
+minutes against 1.75 without it, and wrote 6,574 time points against 3,025.
+The adc_bridge alone, with nothing behind it, gave the same count: every
+comparator edge becomes a digital event that the analog solver must meet, and
+its step is cut there. Wider bridge delays and slower output edges changed
+nothing (6,597 and 6,614 points). The stage bench keeps the encoder, because
+its figures take D from it; the model bench's stage runs leave it out
+(``encoder=0``) and count the comparators.
+
+Model fault ran its corners one after another
+---------------------------------------------
+
+The first whole run with the model bench spent 1,280 s on its planted faults,
+most of it on ``unit_reference_crossed``, whose rerun of ``model_agreement``
+took about 7 minutes a corner at tt, ss and ff in turn. The model bench now
+starts its linearity run and its two stage runs of eight levels side by side,
+each on one thread in its own folder, and takes 2.2 minutes at ss.

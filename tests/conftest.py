@@ -15,6 +15,9 @@ def run_folder(tmp_path):
 
     def place(case, name):
         shutil.copy(os.path.join(CASES, case), tmp_path / name)
+        # the stage deck says beside its record whether the encoder ran
+        if name == "stage.dat":
+            (tmp_path / "encoder.txt").write_text("encoder 1\n")
         return str(tmp_path)
 
     return place

@@ -218,3 +218,36 @@ def test_a_run_without_the_encoder_takes_the_count(edited_case):
     assert all(c["code"] == stage.ideal_code(c["vin"]) for c in cycles[settle:])
     with pytest.raises(waveform.MeasurementError):
         stage.read_cycles(folder)
+
+
+def test_stage_record_without_the_encoder_counts_the_comparators(edited_case):
+    def drop_codes(lines):
+        names = lines[1].split()
+        keep = [i for i, name in enumerate(names) if not name.startswith("code")]
+        return lines[:1] + [" ".join(line.split()[i] for i in keep) for line in lines[1:]]
+
+    folder = edited_case("stage_ramp_reordered.dat", "stage.dat", drop_codes)
+    with pytest.raises(waveform.MeasurementError):
+        stage.measure(folder)
+    with open(os.path.join(folder, "encoder.txt"), "w") as handle:
+        handle.write("encoder 0\n")
+    figures = stage.measure(folder)
+    assert figures["encoder_cycles"] == 0
+    assert stage.measure(folder)["error_lsb"] > 0
+
+
+@pytest.mark.parametrize("text", [None, "", "encoder\n", "encoder 2\n", "coder 1\n"])
+def test_missing_or_unreadable_encoder_note_refuses(run_folder, text):
+    folder = run_folder("stage_ramp_reordered.dat", "stage.dat")
+    path = os.path.join(folder, "encoder.txt")
+    if text is None:
+        os.remove(path)
+    else:
+        with open(path, "w") as handle:
+            handle.write(text)
+    with pytest.raises(waveform.MeasurementError, match="encoder.txt"):
+        stage.measure(folder)
+
+
+def test_encoder_cycles_count_the_measured_cycles(run_folder):
+    assert stage.measure(run_folder("stage_ramp_reordered.dat", "stage.dat"))["encoder_cycles"] == 32

@@ -18,7 +18,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from plots import frequency_points  # noqa: E402
+from plots import frequency_points, printed_figures as printed  # noqa: E402
 from results_table import CORNERS, bench_source, figure_source, limits  # noqa: E402
 
 OUT = os.path.join(ROOT, "doc", "datasheet")
@@ -60,22 +60,9 @@ RECORDS = [
     ("enob_bits", "ENOB", "bit"),
     ("dnl_max_lsb", "DNL, largest", "LSB"),
     ("dnl_min_lsb", "DNL, smallest", "LSB"),
-    ("inl_max_lsb", "INL, largest magnitude (end points fitted)", "LSB"),
+    ("inl_max_lsb", "INL, largest magnitude from the best-fit line", "LSB"),
     ("missing_codes", "missing codes", ""),
 ]
-
-
-def printed(path):
-    """The 'name = number' lines of a run's log."""
-    if not os.path.isfile(path):
-        raise SystemExit(f"no {path}")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def table(title, header, rows, widths=None):

@@ -118,10 +118,13 @@ def settling_plot(spec, out):
 
 
 def printed_figures(path):
+    """The 'name = number' lines of a run's log."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"no {path}")
     figures = {}
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            match = re.match(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
             if match:
                 figures[match.group(1)] = float(match.group(2))
     return figures
@@ -206,8 +209,8 @@ def model_spectrum_plot(records, out):
     axis.plot(np.arange(powers.size) * 10.0 / points, decibels, linewidth=0.6, label="model, tt")
     axis.set_ylim(-140, 5)
     finish(figure, axis, "frequency (MHz)", "dB from the carrier",
-           f"10-bit pipeline on the stage model, {points} points: SNDR {figures['sndr_db']:.1f} dB, "
-           f"SFDR {figures['sfdr_db']:.1f} dB", os.path.join(out, "model_spectrum.png"))
+           f"model pipeline, {points} points: SNDR {figures['sndr_db']:.1f} dB, SFDR {figures['sfdr_db']:.1f} dB",
+           os.path.join(out, "model_spectrum.png"))
 
 
 def printed_figures_records(path):

@@ -171,11 +171,26 @@ settling_20msps is unmet and gates nothing.
 | stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 0.4587 (sample 1)<br>4.325 (sample 2)<br>11.12 (sample 3) | - | - | extracted core |
 | stage_sine | stage.sndr_db | at least 62 | dB | - | 70.26 (cycles=39 sine=0.24 sine_cycles=3 span=0) | - | extracted core |
 
-The main curves are in `doc/plots/` (drawn by `tools/plots.py`): the residue and reconstruction error over the
-staircase (`residue.png`), the output common mode from the supply ramp
-(`cm_power_up.png`) and the residue's deviation from its line
-(`linearity.png`).
-They were drawn from the same run, with the core extracted.
+The datasheet (`doc/datasheet.rst`) gives these figures as minimum, typical
+and maximum over the corners, with the SNDR against input frequency, the
+sampling instants of the flash and the MDAC, the phase and encoder timing,
+the power of each block, the model's parameters and long records, and the
+main curves in `doc/plots/`. Its tables and plots are typed out by
+`tools/datasheet.py` and `tools/plots.py` from the runs that each names.
+
+### The model and the encoder
+
+The stage model agrees with the transistors at sixteen levels within 0.24,
+0.48 and 0.10 mV at tt, ss and ff (`model_agreement` in the table above, the
+model bench with its parameters from the extracted core), and a 10-bit
+pipeline of the model with an ideal back end reads about 60.7 dB SNDR on a
+4096-point sine (`sndr_model`, a stretch row). The encoder passes its
+self-checking bench (5,349 patterns: the model's flash codes over the full
+scale, every single bubble, 4,096 seeded random patterns) and its reset test,
+and its routed layout meets setup and hold at the slow and fast corners with
+a 5 % derate and no routing or antenna violation (`logic_*` and `flow_*`).
+The stage bench takes D from the encoder running beside it, and the count of
+comparators high agreed with it in every measured cycle.
 
 ### A moving input
 
