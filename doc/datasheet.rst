@@ -138,7 +138,10 @@ Min and Max are the least and greatest figure over tt, ss and ff, and Typ is
 the figure at tt. A row that a specification limit or a project row holds at
 fewer corners gives that corner only, and a mismatch row gives its worst
 sample. The reconstruction uses an ideal back end that shares the reference,
-Vin = (D Vref + Vres) / 8, in 10-bit LSB (0.977 mV), with D from the encoder.
+Vin = (D Vref + Vres) / 8, in 10-bit LSB (0.977 mV), with D from the encoder
+in the nominal stage runs and from the count of comparators high in the
+mismatch samples and the sine row, which leave the encoder out to save CI
+time.
 
 .. include:: datasheet/characteristics.rst
 

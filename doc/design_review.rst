@@ -208,7 +208,7 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        falling; ``flow/encoder.sdc`` holds q to that time as its minimum
        input delay, and ``flow`` times hold at the slow and fast corners.
      - Met: lat falls 1.17 ns (ff) to 1.83 ns (ss) after clk rises; the
-       routed encoder holds q with 0.91 ns to spare at the slow corner, and
+       routed encoder holds q with 0.93 ns to spare at the slow corner, and
        ``flow.hold_slack_ns`` is 0.418 ns over all paths.
    * - DR16
      - A plain folded cascode on sg13_lv devices reaches about 48.5 dB, short
@@ -398,8 +398,8 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - ``model`` at tt, ss and ff; fault
        ``tests/faults/unit_reference_crossed.patch`` crosses unit 5's
        references in ``spice/mdac.spice``.
-     - Met: 0.24, 0.64 and 0.09 mV at tt, ss and ff in single runs while the
-       bench was built (``signoff sim``); the fault is caught
+     - Met: 0.22, 0.48 and 0.11 mV at tt, ss and ff (clean-clone CI). With
+       the fault the row reads 806 to 940 mV at the three corners and fails
        (faults check).
    * - DR30
      - The transistors are silent in a transient run, and the model's sampled
@@ -430,10 +430,16 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        whose code differs from the DAC's.
      - Moderate
      - ``stage.error_lsb`` takes D from the encoder's output one cycle
-       later, and the count stays as a cross-check that must agree.
+       later, and the count stays as a cross-check that must agree. The deck
+       notes in ``encoder.txt`` whether the encoder ran, and the bench prints
+       ``encoder_cycles``, the measured cycles whose code came from it. The
+       three mismatch samples and the sine row leave the encoder out and
+       count the comparators (DR34).
      - ``stage`` at every corner; ``tests/test_stage.py`` (an encoder that
-       slips a code, an unknown output, swapped comparator columns).
-     - The stage rows are met with D from the encoder.
+       slips a code, an unknown output, swapped comparator columns, a missing
+       or unreadable ``encoder.txt``).
+     - The nominal stage rows at tt, ss and ff are met with D from the
+       encoder in all 32 measured cycles.
    * - DR33
      - An encoder register without a reset, or one whose reset misses a
        path, gives the back end unknown codes after power-up.
@@ -452,9 +458,14 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - The model's linearity run takes eleven levels, and its sixteen levels
        run as two stage runs of eight; the three run side by side, each on
        one thread in its own folder, and the stage runs leave the encoder
-       out (the stage bench holds the encoder to the count). The logic fault
-       runs on the encoder's bench, which takes under a second, and the flow
-       about a minute.
+       out. The stage bench keeps the encoder in its nominal runs at tt, ss
+       and ff; its three mismatch samples and the sine row count the
+       comparators (``at = { encoder = 0 }``), and these long rows come first
+       among the project's rows so that signoff starts them early. The logic
+       fault runs on the encoder's bench, which takes under a second, and the
+       flow about a minute.
      - Wall time of ``.ci/run`` in a clean clone on 8 cores.
-     - See the README's CI time.
+     - A clean clone with the encoder in every stage run and the long rows
+       last took 31.3 minutes (rows 22.5, faults 8.5). See the README's CI
+       time for the run after the fix.
 

@@ -136,29 +136,42 @@ this tree on 8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives)
 and ff (1.26 V, 85 C, bcs passives). Its Source column says, for each row,
 whether the bench simulated the core drawn and extracted (the other blocks of
 the stage, which are not drawn, are schematics with estimated wire loads in
-every bench) or holds no core. The run ended in `SIGNOFF OPEN`: every row of
-the specification with a bench is met at every corner, and its three planted
-faults are caught. The rows that fail are the model, logic and flow rows,
-whose parts are not built, and the project's row `stage_mismatch`, unmet after
-three recorded attempts; all stand in `signoff/pending`. The stretch row
-settling_20msps is unmet and gates nothing.
+every bench), holds no core, or is the model, the encoder's RTL or its routed
+layout. The run ended in `SIGNOFF OPEN`: every row of the specification is met
+at every corner, and its five planted faults are caught: four in circuits,
+one of which crosses a DAC unit's references so that `model_agreement` reads
+806 to 940 mV, and one in the encoder, a first-zero finder that fails 4,275
+of the bench's patterns. The layout fault is caught by LVS in the core's own
+configuration. The one row that fails is the project's row `stage_mismatch`,
+unmet after three recorded attempts, which stands in `signoff/pending`. The
+stretch row settling_20msps is unmet and gates nothing.
 
 | Row | Figure | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
 | ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 71.7 | 72.76 | 69.44 | extracted core |
 | settling | settling.error_mv | at most 1 | mV | 0.1151 | 0.5943 | 0.01611 | extracted core |
 | residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.03717 | 0.05384 | 0.129 | extracted core |
-| output_cm | stage.cm_error_mv | at most 30 | mV | 1.713 | 1.7 | 2.054 | extracted core |
+| output_cm | stage.cm_error_mv | at most 30 | mV | 1.58 | 1.723 | 1.933 | extracted core |
 | comparator_offset | comparator.offset_mv | at most 8 | mV | 4.052 (sigma of 30 samples) | - | - | schematic |
 | input_noise | noise.input_noise_uv | at most 150 | uV | 132.2 (temp=85) | 126.2 (temp=85) | 140.5 (temp=85) | extracted core |
-| power | stage.power_mw | at most 2 | mW | 0.5722 | - | - | extracted core |
-| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1628 | - | - | extracted core |
-| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1628 | 0.2464 | 0.24 | extracted core |
+| power | stage.power_mw | at most 2 | mW | 0.5719 | - | - | extracted core |
+| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1763 | - | - | extracted core |
+| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1763 | 0.2494 | 0.2585 | extracted core |
 | phase_margin | stability.phase_margin_deg | at least 60 | deg | 85.79 | 87.55 | 83.97 | extracted core |
 | cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 73.73 | 69.23 | 78.37 | extracted core |
 | startup | startup.time_us | at most 5 | us | 0.1925 (ramp_us=1)<br>0 (ramp_us=100) | 0.4905 (ramp_us=1)<br>0 (ramp_us=100) | 0.0065 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
+| model_agreement | model.error_mv | at most 1 | mV | 0.221 | 0.4781 | 0.1059 | model against the stage, extracted core |
+| logic_bench | logic.failures | at most 0 |  | 0 | - | - | RTL in Icarus |
+| logic_reset | logic.reset_unknowns | at most 0 |  | 0 | - | - | RTL in Icarus |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 |  | 45.02 | - | - | encoder layout, OpenROAD |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 |  | 0.418 | - | - | encoder layout, OpenROAD |
+| flow_violations | flow.violations | at most 0 |  | 0 | - | - | encoder layout, OpenROAD |
 | gain_error | linearity.gain_error_pct | stretch | % | -0.2199 | -0.1468 | -0.3486 | extracted core |
+| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.72 | 60.88 | 60.38 | model, parameters from the extracted core |
 | settling_20msps | settling.error_mv | at most 1, stretch | mV | 7.686 (fclk=20000000.0) | 17.23 (fclk=20000000.0) | 2.506 (fclk=20000000.0) | extracted core |
+| stage_mismatch | stage.error_lsb | at most 1 | LSB | 2.979 (encoder=0 sample 1)<br>1.078 (encoder=0 sample 2)<br>2.564 (encoder=0 sample 3) | - | - | extracted core |
+| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 0.4587 (encoder=0 sample 1)<br>4.325 (encoder=0 sample 2)<br>11.12 (encoder=0 sample 3) | - | - | extracted core |
+| stage_sine | stage.sndr_db | at least 62 | dB | - | 70.26 (cycles=39 encoder=0 sine=0.24 sine_cycles=3 span=0) | - | extracted core |
 | flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | schematic |
 | clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.47 | 1.856 | 1.265 | schematic |
 | clock_early | clockgen.early_ns | at least 0.3 | ns | 0.4622 | 0.5763 | 0.4035 | schematic |
@@ -167,9 +180,6 @@ settling_20msps is unmet and gates nothing.
 | sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.056 | 0.0586 | 0.0531 | schematic |
 | boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.49 | 59.97 | 59.54 | ota schematic with extracted wire loads |
 | residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.8974 (vdd=1.14) | extracted core |
-| stage_mismatch | stage.error_lsb | at most 1 | LSB | 2.979 (sample 1)<br>1.078 (sample 2)<br>2.564 (sample 3) | - | - | extracted core |
-| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 0.4587 (sample 1)<br>4.325 (sample 2)<br>11.12 (sample 3) | - | - | extracted core |
-| stage_sine | stage.sndr_db | at least 62 | dB | - | 70.26 (cycles=39 sine=0.24 sine_cycles=3 span=0) | - | extracted core |
 
 The datasheet (`doc/datasheet.rst`) gives these figures as minimum, typical
 and maximum over the corners, with the SNDR against input frequency, the
@@ -180,8 +190,8 @@ main curves in `doc/plots/`. Its tables and plots are typed out by
 
 ### The model and the encoder
 
-The stage model agrees with the transistors at sixteen levels within 0.24,
-0.48 and 0.10 mV at tt, ss and ff (`model_agreement` in the table above, the
+The stage model agrees with the transistors at sixteen levels within 0.22,
+0.48 and 0.11 mV at tt, ss and ff (`model_agreement` in the table above, the
 model bench with its parameters from the extracted core), and a 10-bit
 pipeline of the model with an ideal back end reads about 60.7 dB SNDR on a
 4096-point sine (`sndr_model`, a stretch row). The encoder passes its
@@ -189,8 +199,10 @@ self-checking bench (5,349 patterns: the model's flash codes over the full
 scale, every single bubble, 4,096 seeded random patterns) and its reset test,
 and its routed layout meets setup and hold at the slow and fast corners with
 a 5 % derate and no routing or antenna violation (`logic_*` and `flow_*`).
-The stage bench takes D from the encoder running beside it, and the count of
-comparators high agreed with it in every measured cycle.
+The stage bench takes D from the encoder running beside it in its nominal
+runs at tt, ss and ff, where the count of comparators high agreed with it in
+every measured cycle; its mismatch samples and sine row count the comparators,
+because the encoder's bridges double the time of a stage run.
 
 ### A moving input
 
@@ -274,22 +286,26 @@ the table gives the run after the mend.
 
 ### CI time
 
-A whole `.ci/run` in a clean clone, run with an empty HOME, took 19.9 minutes
-of wall time on this 8-core machine (107 CPU minutes): `make test` printed
-1193 s, of which `signoff run signoff/core.toml` took under half a minute, the
-rows of `signoff run signoff/mdac.toml` 13.7 minutes and its three planted
-faults 6.0 minutes. That clone was taken at the commit "Switch page with the
-sampling gates as built"; the commits after it change only `doc/failures.rst`
-and the times typed into this section, `doc/design_review.rst` and
-`signoff/pending`. Two earlier clean clones
-with the same circuits, benches and configurations gave the same figures and
-took 22.2 and 25.0 minutes, so the wall time varies by a few minutes from run
-to run on this machine.
-The longest single runs are the stage bench, about 6 minutes a
-run on the extracted core (three corners, three mismatch samples and the sine
-row, each one ngspice thread), the settling runs at about 3 minutes and the
-linearity runs at about 3 minutes. The stage and settling runs exceed the
-architecture's caps of 5 and 2 minutes, which stands in `signoff/pending`.
+A whole `.ci/run` in a clean clone, run with an empty HOME, took 25.2 minutes
+of wall time on this 8-core machine (155 CPU minutes): `make test` printed
+1508 s, of which `signoff run signoff/core.toml` took under half a minute, the
+rows of `signoff run signoff/mdac.toml` 16.5 minutes (992 s) and its five
+planted faults 8.4 minutes (504 s). That clone was taken at the commit "Long
+stage rows scheduled first; mismatch samples and the sine row count the
+comparators, the nominal stage runs keep the encoder"; the commits after it
+change only the documents, the generated datasheet tables and plots, and
+`signoff/pending`. A clean clone of the commit before, with the encoder in
+every stage run and the long rows last, took 31.3 minutes (rows 22.5, faults
+8.5). Clean clones of earlier trees with the same circuits varied by about
+three minutes from run to run on this machine.
+
+The longest single runs are the nominal stage runs with the encoder beside
+them, 10 to 11 minutes each at tt, ss and ff (its bridges double the analog
+time points), the stage runs without it, 4.4 to 4.8 minutes (the three
+mismatch samples and the sine row), the model bench, 3 to 3.5 minutes a
+corner with its three ngspice runs side by side, and the settling runs, 2 to
+3.6 minutes. The stage, settling and model runs exceed the architecture's caps
+of 5, 2 and 5 CPU minutes, which stands in `signoff/pending`.
 
 ## Documents
 
