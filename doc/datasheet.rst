@@ -159,11 +159,13 @@ The bench reads the input at the pins when p1e falls through half the
 supply. The MDAC's sampled input matches the input 0.86 ns before that
 instant in all six runs (``tools/sampling_instant.py``, a least-squares fit
 of the reconstruction over each record). A constant delay of the
-reconstruction leaves SNDR as it is. At 3.28 and 4.84 MHz the input moves by more than 7 mV in that time,
-and the bench refuses its figure: it gives none when a code differs from the
-ideal code of the input it reads at an input more than 7 mV from every
-threshold, the guard that keeps a wrong flash decision from hiding in the
-redundancy.
+reconstruction leaves SNDR as it is. At 3.28 and 4.84 MHz the bench refuses
+its figure. It gives none when a code differs from the ideal code of the
+input it reads at an input more than 7 mV from every threshold, the guard
+that keeps a wrong flash decision from hiding in the redundancy. The flash
+decides on the input about 0.6 ns after the half crossing (the aperture table
+below), and at 3.28 MHz a full-scale input moves by up to 6 mV in that time,
+which with the comparators' own offsets passes the guard.
 
 The ``aperture`` bench (``make aperture``, ``signoff/datasheet/aperture.toml``)
 ramps the input at 10 mV/ns through comparator 8's threshold at a different
@@ -197,9 +199,11 @@ Power
 -----
 
 Supply power by block over six cycles of a full-scale staircase, from the
-``power`` bench of ``signoff/datasheet/power.toml`` (``make power``). The
-total from vdd agrees with the stage bench's ``power_mw`` to within 0.1 %.
-The encoder's power is not included: it runs as RTL beside the stage.
+``power`` bench of ``signoff/datasheet/power.toml`` (``make power``). At tt
+the total from vdd is 0.07 % above the stage bench's ``power_mw`` (572.3
+against 571.9 uW); the two average over different windows. The encoder's
+power is not included: it runs as RTL beside the stage. The reference power
+is drawn from the bench's reference buffers, not from vdd.
 
 .. include:: datasheet/power.rst
 
