@@ -207,12 +207,13 @@ def test_unknown_encoder_output_refuses(run_folder):
         stage.measure(run_folder("stage_encoder_unknown.dat", "stage.dat"))
 
 
-def test_a_run_without_the_encoder_takes_the_count(edited_case):
-    def drop_codes(lines):
-        names = lines[1].split()
-        keep = [i for i, name in enumerate(names) if not name.startswith("code")]
-        return lines[:1] + [" ".join(line.split()[i] for i in keep) for line in lines[1:]]
+def drop_codes(lines):
+    names = lines[1].split()
+    keep = [i for i, name in enumerate(names) if not name.startswith("code")]
+    return lines[:1] + [" ".join(line.split()[i] for i in keep) for line in lines[1:]]
 
+
+def test_a_run_without_the_encoder_takes_the_count(edited_case):
     folder = edited_case("stage_encoder_slip.dat", "stage.dat", drop_codes)
     cycles, settle, _, _ = stage.read_cycles(folder, encoder=False)
     assert all(c["code"] == stage.ideal_code(c["vin"]) for c in cycles[settle:])
@@ -221,11 +222,6 @@ def test_a_run_without_the_encoder_takes_the_count(edited_case):
 
 
 def test_stage_record_without_the_encoder_counts_the_comparators(edited_case):
-    def drop_codes(lines):
-        names = lines[1].split()
-        keep = [i for i, name in enumerate(names) if not name.startswith("code")]
-        return lines[:1] + [" ".join(line.split()[i] for i in keep) for line in lines[1:]]
-
     folder = edited_case("stage_ramp_reordered.dat", "stage.dat", drop_codes)
     with pytest.raises(waveform.MeasurementError):
         stage.measure(folder)

@@ -8,15 +8,10 @@ import os
 
 import numpy as np
 
-FOLDER = os.path.dirname(os.path.abspath(__file__))
-PERIOD = 100e-9
-VDD = 1.2
-EDGE = 0.2e-9
-P1E_FALL = 48e-9
+from generate import EDGE, FOLDER, P1E_FALL, P2_FALL, P2_RISE, PERIOD, VDD
+
 LAT_DELAY = 0.05e-9
 DECIDED = 49e-9
-P2_RISE = 50e-9
-P2_FALL = 98.5e-9
 VREFP, VREFN = 0.849, 0.351
 SLOPE = 10e6
 LEAD, TRAIL = 6e-9, 4e-9
