@@ -93,9 +93,11 @@ model's parameters in `build/signoff/model/spec/model/CORNER/model.params`;
 `make model-records CORNER=tt` then runs the records too long for CI on the
 model: a 10-bit pipeline with an ideal back end over a 262,144-point ramp
 (DNL, INL, missing codes) and a 65,536-point sine (SNDR, SFDR).
-`make sine-frequencies` runs the stage with sines from 0.16 to 4.84 MHz and
+`make sine-frequencies` runs the stage with sines from 0.16 to 4.84 MHz,
 `make power` gives the supply power of each block at every corner
-(`signoff/datasheet/power.toml`). `tools/datasheet.py` and `tools/plots.py`
+(`signoff/datasheet/power.toml`), and `make aperture` the sampling instants of
+the flash and the MDAC and the skew between them
+(`signoff/datasheet/aperture.toml`). `tools/datasheet.py` and `tools/plots.py`
 type out the datasheet's tables and plots from these runs.
 
 `make test` runs the measurement tests (pytest), draws the layout, builds the
