@@ -46,7 +46,7 @@ flow:
 	bash flow/run.sh build/flow
 
 # supply power of each block at every corner, for the datasheet
-power: layout encoder
+power: layout
 	signoff sim signoff/datasheet/power.toml power --corner tt,ss,ff --samples 0 --out build/signoff/power
 
 # sampling instants of the flash and the mdac, and the skew between them, at every corner
@@ -54,7 +54,7 @@ aperture: layout
 	signoff sim signoff/datasheet/aperture.toml aperture --corner tt,ss,ff --samples 0 --out build/signoff/aperture
 
 # the stage model against the transistors at one corner, and its parameters in the run folder
-model-check: layout encoder
+model-check: layout
 	signoff sim signoff/mdac.toml model --corner $(CORNER) --out build/signoff/model
 
 # long records of the model on the parameters of a model-check run at the same corner

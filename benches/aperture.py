@@ -17,8 +17,8 @@ import stage
 import waveform
 
 COMPARATORS = stage.COMPARATORS
-ZERO_BAND = 0.5e-3
-MOST_SETTLE_CYCLES = 10
+ZERO_BAND = stage.ZERO_BAND
+MOST_SETTLE_CYCLES = stage.MOST_SETTLE_CYCLES
 # The level of a cycle is read before p1e falls, because the sampling switches and the latches
 # kick the pins by up to 2 mV from then on.
 LEVEL_WINDOW = (-3e-9, -0.3e-9)

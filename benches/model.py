@@ -13,7 +13,7 @@ import stage
 import waveform
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COMPARATORS = 14
+COMPARATORS = stage.COMPARATORS
 
 # sixteen levels a code step apart, shifted by a quarter step so that each lies 15.6 mV from its
 # nearest threshold, from -453 to +484 mV: every code from -7 to +7 is met

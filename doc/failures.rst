@@ -450,3 +450,25 @@ most of it on ``unit_reference_crossed``, whose rerun of ``model_agreement``
 took about 7 minutes a corner at tt, ss and ff in turn. The model bench now
 starts its linearity run and its two stage runs of eight levels side by side,
 each on one thread in its own folder, and takes 2.2 minutes at ss.
+
+CI over 30 minutes with the encoder in every stage run
+------------------------------------------------------
+
+The first clean clone with the model, the encoder and its flow took 31.3
+minutes: the rows of ``signoff/mdac.toml`` 22.5 and the faults 8.5. Every one
+of the seven stage runs carried the encoder's bridges, at 10 to 11 minutes a
+run, and the three mismatch samples and the sine row, listed last among the
+project's rows, started only after 13 minutes. The mismatch samples and the
+sine row now count the comparators (``at = { encoder = 0 }``) and come first
+among the project's rows; the next clean clone took 25.2 minutes.
+
+Stage bench refuses its figure above 2 MHz
+------------------------------------------
+
+``make sine-frequencies`` gave no SNDR at 3.28 and 4.84 MHz: the stage bench
+found a code one step from the ideal code of the input that it reads at p1e's
+half crossing, 9 to 11 mV from the nearest threshold. The flash decides on
+the input about 0.6 ns after that crossing (``make aperture``), and at these
+frequencies the input moves past the bench's 7 mV guard in that time. The
+guard stays, because it keeps a wrong flash decision from hiding in the
+redundancy; the datasheet gives the refusal in place of the two points.

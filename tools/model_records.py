@@ -36,10 +36,9 @@ class RecordError(Exception):
 
 
 def run_pipeline(folder, parameters, name, arguments):
-    program = os.path.join(folder, "pipeline_tb.vvp")
-    if not os.path.isfile(program):
-        sources = [os.path.join(ROOT, "model", "stage_model.sv"), os.path.join(ROOT, "model", "pipeline_tb.sv")]
-        subprocess.run(["iverilog", "-g2012", "-o", program] + sources, check=True)
+    program = os.path.join(folder, f"{name}.vvp")
+    sources = [os.path.join(ROOT, "model", "stage_model.sv"), os.path.join(ROOT, "model", "pipeline_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", program] + sources, check=True)
     out = os.path.join(folder, f"{name}.txt")
     result = subprocess.run(["vvp", "-n", program, f"+params={parameters}", f"+out={out}", f"+seed={SEED}"]
                             + arguments, capture_output=True, text=True)
