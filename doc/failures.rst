@@ -467,7 +467,7 @@ Stage bench refuses its figure above 2 MHz
 
 ``make sine-frequencies`` gave no SNDR at 3.28 and 4.84 MHz: the stage bench
 found a code one step from the ideal code of the input that it reads at p1e's
-half crossing, 9 to 11 mV from the nearest threshold. The flash decides on
+half crossing, 7.5 and 9.5 mV from the nearest threshold. The flash decides on
 the input about 0.6 ns after that crossing (``make aperture``), and at these
 frequencies the input moves past the bench's 7 mV guard in that time. The
 guard stays, because it keeps a wrong flash decision from hiding in the
