@@ -11,7 +11,6 @@ the output folder.
 """
 
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -19,6 +18,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import model  # noqa: E402
 import spectrum  # noqa: E402
 
 CODES = 1024
@@ -36,18 +36,10 @@ class RecordError(Exception):
 
 
 def run_pipeline(folder, parameters, name, arguments):
-    program = os.path.join(folder, f"{name}.vvp")
-    sources = [os.path.join(ROOT, "model", "stage_model.sv"), os.path.join(ROOT, "model", "pipeline_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", program] + sources, check=True)
     out = os.path.join(folder, f"{name}.txt")
-    result = subprocess.run(["vvp", "-n", program, f"+params={parameters}", f"+out={out}", f"+seed={SEED}"]
-                            + arguments, capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RecordError(f"{name}: {result.stdout}{result.stderr}")
-    data = np.loadtxt(out, ndmin=2)
-    if data.shape[1] != 5:
-        raise RecordError(f"{out}: {data.shape[1]} columns, expected 5")
-    return data
+    model.run_model(folder, "pipeline_tb", [f"+params={os.path.abspath(parameters)}", f"+out={out}",
+                                            f"+seed={SEED}"] + arguments)
+    return model.read_columns(out, 5)
 
 
 def ramp_linearity(words, points):
@@ -104,6 +96,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         main(sys.argv[1], sys.argv[2])
-    except (RecordError, subprocess.CalledProcessError, OSError, ValueError) as error:
+    except (RecordError, model.ModelError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

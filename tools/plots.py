@@ -10,7 +10,6 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
@@ -24,6 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import linearity  # noqa: E402
+import model  # noqa: E402
 import settling  # noqa: E402
 import stage  # noqa: E402
 import waveform  # noqa: E402
@@ -168,22 +168,20 @@ def frequency_plot(folder, out):
            os.path.join(out, "sndr_frequency.png"))
 
 
-def model_residue_plot(model, out):
+def model_residue_plot(runs, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    program = os.path.join(tempfile.mkdtemp(), "agreement_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", program, os.path.join(ROOT, "model", "stage_model.sv"),
-                    os.path.join(ROOT, "model", "agreement_tb.sv")], check=True)
+    scratch = tempfile.mkdtemp()
     for corner in CORNERS:
-        folder = os.path.join(model, "model", corner)
+        folder = os.path.abspath(os.path.join(runs, "model", corner))
         with open(os.path.join(folder, "agreement.csv")) as handle:
             rows = list(csv.DictReader(handle))
         vin = np.array([float(r["vin_v"]) for r in rows])
-        levels = os.path.join(os.path.dirname(program), f"levels_{corner}.txt")
-        line = os.path.join(os.path.dirname(program), f"line_{corner}.txt")
+        levels = os.path.join(scratch, f"levels_{corner}.txt")
+        line = os.path.join(scratch, f"line_{corner}.txt")
         np.savetxt(levels, np.linspace(-0.5, 0.5, 801))
-        subprocess.run(["vvp", "-n", program, f"+params={folder}/model.params", f"+levels={levels}",
-                        f"+out={line}"], check=True, capture_output=True)
-        dense = np.loadtxt(line, ndmin=2)
+        model.run_model(scratch, "agreement_tb", [f"+params={folder}/model.params", f"+levels={levels}",
+                                                  f"+out={line}"])
+        dense = model.read_columns(line, 3)
         shown = upper.plot(dense[:, 0], dense[:, 2], "-", linewidth=1, label=f"model {corner}")
         upper.plot(vin, [float(r["residue_transistors_v"]) for r in rows], "o", markersize=3,
                    color=shown[0].get_color())
@@ -195,7 +193,7 @@ def model_residue_plot(model, out):
     lower.legend(fontsize=7)
     upper.grid(True)
     lower.grid(True)
-    figure.suptitle(f"model bench: lines the model, dots the stage ({bench_source(model, 'model')})")
+    figure.suptitle(f"model bench: lines the model, dots the stage ({bench_source(runs, 'model')})")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "model_residue.png"), dpi=80)
 
