@@ -288,25 +288,24 @@ the table gives the run after the mend.
 
 ### CI time
 
-A whole `.ci/run` in a clean clone, run with an empty HOME, took 25.2 minutes
-of wall time on this 8-core machine (155 CPU minutes): `make test` printed
-1508 s, of which `signoff run signoff/core.toml` took under half a minute, the
-rows of `signoff run signoff/mdac.toml` 16.5 minutes (992 s) and its five
-planted faults 8.4 minutes (504 s). That clone was taken at the commit "Long
-stage rows scheduled first; mismatch samples and the sine row count the
-comparators, the nominal stage runs keep the encoder"; the commits after it
-change only the documents, the generated datasheet tables and plots, and
-`signoff/pending`. A clean clone of the commit before, with the encoder in
-every stage run and the long rows last, took 31.3 minutes (rows 22.5, faults
-8.5). Clean clones of earlier trees with the same circuits varied by about
-three minutes from run to run on this machine.
+A whole `.ci/run` in a clean clone, run with an empty HOME, took 25.8 minutes
+of wall time on this 8-core machine (158 CPU minutes): `make test` printed
+1542 s, of which `signoff run signoff/core.toml` took under half a minute, the
+rows of `signoff run signoff/mdac.toml` 17.1 minutes (1028 s) and its five
+planted faults 8.4 minutes (502 s). That clone was taken at the commit "Model
+records and plots run the model through the model bench's own runner"; the
+commits after it change only this section and the CI time in
+`signoff/pending`. Its table is the one above, figure
+for figure. An earlier clean clone of the same circuits, benches and
+configurations took 25.2 minutes. A clean clone with the encoder in every stage
+run and the long rows last took 31.3 minutes (rows 22.5, faults 8.5).
 
 The longest single runs are the nominal stage runs with the encoder beside
-them, 10 to 11 minutes each at tt, ss and ff (its bridges double the analog
-time points), the stage runs without it, 4.4 to 4.8 minutes (the three
-mismatch samples and the sine row), the model bench, 3 to 3.5 minutes a
-corner with its three ngspice runs side by side, and the settling runs, 2 to
-3.6 minutes. The stage, settling and model runs exceed the architecture's caps
+them, 10.7 to 11.7 minutes each at tt, ss and ff (its bridges double the analog
+time points), the stage runs without it, 4.5 to 5.0 minutes (the three
+mismatch samples and the sine row), the model bench, 3.0 to 3.8 minutes a
+corner with its three ngspice runs side by side, and the settling runs, 2.3 to
+3.7 minutes. The stage, settling and model runs exceed the architecture's caps
 of 5, 2 and 5 CPU minutes, which stands in `signoff/pending`.
 
 ## Documents
