@@ -1,4 +1,4 @@
-"""Whole-stage reconstruction error or spectrum, output common mode and power.
+"""Whole-stage reconstruction error and transition steps or spectrum, output common mode and power.
 
 The stage code comes from the encoder that runs beside the stage, and the
 count of comparators high is kept as a cross-check that must agree.
@@ -24,10 +24,15 @@ ZERO_BAND = 0.5e-3
 MOST_SETTLE_CYCLES = 10
 LEAST_CYCLES = 32
 VCM = 0.6
-# The input at the stage's pins, behind the bench's 50 ohm source, carries the sampling network's
-# nonlinear charge: it read 79.0 dB at tt and 88.4 dB at ff in make sine-corners, which a check at
-# 80 dB refused. 70 dB still refuses a stimulus that is not a coherent sine of the stated cycles.
+# The check reads the stimulus ahead of the 50 ohm sources, because the pins carry the sampling
+# network's nonlinear charge (79.0 dB at tt in make sine-corners). On the schematic at ss, 14 cycles
+# in 29 samples, the stimulus read 84.5 dB, set by the up to 19 ps spread of the simulated sampling
+# instants. A stimulus that is not a coherent sine of the stated cycles reads far below 70 dB.
 LEAST_INPUT_SNDR_DB = 70.0
+# the residue that the ideal back end takes before it clips
+BACK_END_RANGE = 0.5
+# staircase cycles whose inputs lie closer than this are one level
+LEVEL_TOLERANCE = 0.5e-3
 CODE_BITS = 4
 # the encoder registers a cycle's comparators on the clk rising edge that ends its amplify, just
 # before p2 falls, so its code is read a little after that
@@ -104,6 +109,73 @@ def reconstruct(samples, guard=DECISION_GUARD):
     return np.array(errors)
 
 
+def reconstruct_clipped(samples):
+    """Input-referred errors of an ideal back end that clips, and how many residues it clipped.
+
+    samples holds one tuple a cycle: (vin, code, vres, vref). The back end
+    takes a residue of +-0.5 V and computes (code vref + clip(vres)) / 8.
+    No code is refused: with a moving input the flash decides on another
+    instant's input than the MDAC samples, so a code that differs from the
+    ideal one is right while its residue stays inside the back end's range,
+    and an overrun shows as the error of the clip.
+    """
+    errors = []
+    clipped = 0
+    for vin, code, vres, vref in samples:
+        held = min(max(vres, -BACK_END_RANGE), BACK_END_RANGE)
+        clipped += held != vres
+        errors.append((code * vref + held) / 8.0 - vin)
+    return np.array(errors), clipped
+
+
+def staircase_levels(vin, errors):
+    """Distinct levels of a staircase in rising order, each with the mean error of its cycles."""
+    order = np.argsort(vin, kind="stable")
+    vin, errors = np.asarray(vin, dtype=float)[order], np.asarray(errors, dtype=float)[order]
+    breaks = np.nonzero(np.diff(vin) > LEVEL_TOLERANCE)[0] + 1
+    levels = np.array([np.mean(group) for group in np.split(vin, breaks)])
+    means = np.array([np.mean(group) for group in np.split(errors, breaks)])
+    return levels, means
+
+
+def transition_figures(vin, errors):
+    """Largest step at a transition, deviation from the best-fit line and gain error of a staircase.
+
+    The line is fitted by least squares to the levels' mean errors against
+    their inputs. The step at a threshold is the change of the mean error
+    between the nearest level below it and the nearest above it, less the
+    line's slope times the distance between the two levels.
+    """
+    levels, means = staircase_levels(vin, errors)
+    if levels.size < 3:
+        raise waveform.MeasurementError(f"{levels.size} staircase levels, too few for a line")
+    slope, intercept = np.polyfit(levels, means, 1)
+
+    steps = []
+    previous = None
+    for number, threshold in enumerate(thresholds(), start=1):
+        below = np.nonzero(levels <= threshold)[0]
+        above = np.nonzero(levels > threshold)[0]
+        if below.size == 0 or above.size == 0:
+            side = "below" if below.size == 0 else "above"
+            raise waveform.MeasurementError(
+                f"no staircase level {side} threshold {number} at {threshold * 1e3:.2f} mV")
+        low, high = below[-1], above[0]
+        # two thresholds with no level between them would share one step
+        if low == previous:
+            raise waveform.MeasurementError(
+                f"no staircase level between thresholds {number - 1} and {number}")
+        previous = low
+        steps.append(means[high] - means[low] - slope * (levels[high] - levels[low]))
+
+    deviation = means - (slope * levels + intercept)
+    return {
+        "step_lsb": float(np.max(np.abs(steps)) / LSB),
+        "fit_deviation_lsb": float(np.max(np.abs(deviation)) / LSB),
+        "gain_error_pct": float(slope * 100.0),
+    }
+
+
 def read_encoder(folder):
     """True when the deck ran the encoder beside the stage, False when it left it out (encoder.txt)."""
     path = os.path.join(folder, "encoder.txt")
@@ -139,17 +211,18 @@ def read_sine(folder):
     return values
 
 
-def sine_figures(vin, errors, cycles):
+def sine_figures(source, reconstructed, cycles):
     """SNDR and SFDR of the reconstructed input over a coherent record.
 
-    The sampled input itself must read as a clean coherent sine first, so a
-    stimulus that is not one gives no figure rather than a low one.
+    The stimulus ahead of the 50 ohm sources, at the sampling instants, must
+    read as a clean coherent sine first, so a stimulus that is not one gives
+    no figure rather than a low one.
     """
-    source = spectrum.figures(vin, cycles)
-    if source["sndr_db"] < LEAST_INPUT_SNDR_DB:
+    stimulus = spectrum.figures(source, cycles)
+    if stimulus["sndr_db"] < LEAST_INPUT_SNDR_DB:
         raise waveform.MeasurementError(
-            f"sampled input reads {source['sndr_db']:.1f} dB, so it is not a coherent sine of {cycles:g} cycles")
-    return spectrum.figures(vin + errors, cycles)
+            f"stimulus reads {stimulus['sndr_db']:.1f} dB, so it is not a coherent sine of {cycles:g} cycles")
+    return spectrum.figures(reconstructed, cycles)
 
 
 def power(time, vdd, idd, start, stop):
@@ -170,11 +243,13 @@ def read_cycles(folder, least_cycles=LEAST_CYCLES, encoder=True):
     q_names = [f"q{j}" for j in range(1, COMPARATORS + 1)]
     qb_names = [f"qb{j}" for j in range(1, COMPARATORS + 1)]
     code_names = [f"code{b}" for b in range(CODE_BITS)] if encoder else []
-    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd", "ota_inp", "ota_inn"]
+    columns = ["time", "vinp", "vinn", "srcp", "srcn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd",
+               "ota_inp", "ota_inn"]
     table = waveform.read_table(os.path.join(folder, "stage.dat"), columns + q_names + qb_names + code_names)
     time = table["time"]
     half = 0.5 * float(np.max(table["vdd"]))
     vin_wave = table["vinp"] - table["vinn"]
+    source_wave = table["srcp"] - table["srcn"]
 
     marks = waveform.cycles(time, table["p1e"], table["p2"])
     cycles = []
@@ -189,6 +264,7 @@ def read_cycles(folder, least_cycles=LEAST_CYCLES, encoder=True):
             encoded = code_from_encoder([waveform.value_at(time, table[n], read) for n in code_names], 2 * half)
         cycles.append({
             "vin": waveform.value_at(time, vin_wave, sample),
+            "source": waveform.value_at(time, source_wave, sample),
             "code": code,
             "encoder": encoded,
             "vres": at("outp") - at("outn"),
@@ -241,11 +317,24 @@ def measure(folder):
             trace.write(f"{number},{cycle['hold']:.6e},{cycle['cm']:.6f},{code}\n")
 
     guard = decision_guard()
-    errors = reconstruct([(c["vin"], c["code"], c["vres"], c["vref"]) for c in measured], guard)
+    samples = [(c["vin"], c["code"], c["vres"], c["vref"]) for c in measured]
+    vin = np.array([c["vin"] for c in measured])
     if sine is None:
+        # The staircase's reconstruction does not clip. Its end levels put the ideal residue on the
+        # back end's +-0.5 V, and with the measured reference a little under 0.5 V just beyond it, so
+        # a clip would count a right residue as an error (0.45 LSB in place of 0.16 at tt on the
+        # schematic). The decision guard judges the codes as before.
+        errors = reconstruct(samples, guard)
         figures = {"error_lsb": float(np.max(np.abs(errors)) / LSB)}
+        figures.update(transition_figures(vin, errors))
     else:
-        figures = sine_figures(np.array([c["vin"] for c in measured]), errors, sine["sine_cycles"])
+        # A sine's errors are taken against the pins, which the MDAC samples, as on the staircase.
+        # The SNDR is the spectrum of vin + errors, the reconstruction itself, so the choice does not
+        # move it, and only the stimulus check reads the source.
+        errors, clipped = reconstruct_clipped(samples)
+        source = np.array([c["source"] for c in measured])
+        figures = sine_figures(source, vin + errors, sine["sine_cycles"])
+        figures["clipped_samples"] = clipped
     # the last cycle at zero input, reconstructed, is the stage's offset at its input: the OTA's
     # offset and the mismatch of the switches' charge, seen through the gain of 8 and divided by it
     zero = cycles[settle - 1]

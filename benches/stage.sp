@@ -35,7 +35,7 @@ xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 xload outp outn vcm next_stage
 
 * encoder beside the stage in Icarus, reset over the supply ramp
-* its bridges double the analog time points, so the runs that need only the residue leave it out (encoder=0)
+* the runs that need only the residue leave it out (encoder=0)
 .if (encoder == 1)
 vreset reset_n 0 pwl(0 0 150n 0 151n {vdd})
 abits [clk reset_n q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1]
@@ -56,6 +56,11 @@ acode [dcode3 dcode2 dcode1 dcode0] [code3 code2 code1 code0] to_analog
 .option reltol=1e-3
 
 .control
+* ngspice lowers the truncation tolerance trtol from 7 to 1 once the deck holds an XSPICE device,
+* which more than doubled the time points of a run with the encoder; xtrtol keeps 7, so a run with
+* the encoder steps as one without it
+set xtrtol=7
+
 * clock high in the first half of every cycle, input moving in mid-amplify
 * sine > 0 replaces the staircase by the sine and writes sine.txt for the spectrum
 let period = 1/fclk
@@ -112,6 +117,8 @@ if sine > 0
   echo "start $&start" >> sine.txt
 end
 
+* the stimulus ahead of the 50 ohm sources, which the sampling network's charge does not disturb
+save v(inp_sine) v(inn_sine)
 save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(xstage.p1e) v(xstage.p2)
 * the core's input pins, inp on the mdac's xn and inn on its xp
 save v(xstage.xmdac.xn) v(xstage.xmdac.xp)
@@ -128,12 +135,14 @@ let p2 = v(xstage.p2)
 let idd = -i(vdd)
 let ota_inp = v(xstage.xmdac.xn)
 let ota_inn = v(xstage.xmdac.xp)
+let srcp = v(inp_sine)
+let srcn = v(inn_sine)
 set wr_singlescale
 set wr_vecnames
 if encoder eq 1
-  wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 code0 code1 code2 code3
+  wrdata stage.dat vinp vinn srcp srcn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 code0 code1 code2 code3
 else
-  wrdata stage.dat vinp vinn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14
+  wrdata stage.dat vinp vinn srcp srcn outp outn vrefp vrefn p1e p2 vdd idd ota_inp ota_inn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14
 end
 .endc
 

@@ -3,6 +3,7 @@ import os
 import numpy as np
 import pytest
 
+import spectrum
 import stage
 import waveform
 
@@ -48,6 +49,7 @@ def test_wrong_code_near_a_threshold_is_an_error_not_a_refusal():
 @pytest.mark.parametrize("case", ["stage_ramp.dat", "stage_ramp_reordered.dat"])
 def test_planted_errors_in_either_order(run_folder, case):
     figures = stage.measure(run_folder(case, "stage.dat"))
+    # the ends' residue of 514 mV is not clipped, or they would read 1.75 LSB
     assert figures["error_lsb"] == pytest.approx(0.4, rel=1e-3)
     assert figures["cm_error_mv"] == pytest.approx(12.0, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(1.2, rel=1e-6)
@@ -118,7 +120,8 @@ def test_sine_gives_the_planted_third_harmonic(run_folder):
     figures = stage.measure(sine_folder(run_folder))
     assert figures["sfdr_db"] == pytest.approx(expected, abs=0.05)
     assert figures["sndr_db"] == pytest.approx(expected, abs=0.05)
-    assert "error_lsb" not in figures
+    assert "error_lsb" not in figures and "step_lsb" not in figures
+    assert figures["clipped_samples"] == 0
     assert figures["cm_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
@@ -247,3 +250,140 @@ def test_missing_or_unreadable_encoder_note_refuses(run_folder, text):
 
 def test_encoder_cycles_count_the_measured_cycles(run_folder):
     assert stage.measure(run_folder("stage_ramp_reordered.dat", "stage.dat"))["encoder_cycles"] == 32
+
+
+def sine_case(run_folder, case):
+    folder = run_folder(case, "stage.dat")
+    with open(os.path.join(folder, "sine.txt"), "w") as handle:
+        handle.write("sine_cycles 3\nsamples 28\nstart 4e-07\n")
+    return folder
+
+
+def test_stimulus_check_reads_the_source_not_the_pins(run_folder):
+    folder = sine_case(run_folder, "stage_sine_pins.dat")
+    cycles, settle, _, _ = stage.read_cycles(folder)
+    pins = [c["vin"] for c in cycles[settle:]]
+    assert spectrum.figures(pins, 3)["sndr_db"] < stage.LEAST_INPUT_SNDR_DB
+    # the ideal stage passes on the pins' second harmonic at -40 dBc
+    assert stage.measure(folder)["sndr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_non_coherent_source_refuses(run_folder):
+    with pytest.raises(waveform.MeasurementError, match="not a coherent sine"):
+        stage.measure(sine_case(run_folder, "stage_sine_incoherent.dat"))
+
+
+@pytest.mark.parametrize("vres, held", [(0.3, 0.3), (0.5, 0.5), (0.62, 0.5), (-0.71, -0.5)])
+def test_back_end_clips_the_residue(vres, held):
+    vin, code, vref = 0.2, 3, 0.498
+    errors, clipped = stage.reconstruct_clipped([(vin, code, vres, vref)])
+    assert vin + errors[0] == pytest.approx((code * vref + held) / 8)
+    assert clipped == (held != vres)
+
+
+def test_clipped_reconstruction_takes_any_code():
+    # one code up at 0.2 V, whose residue of -0.398 V the back end still takes
+    vin, vref = 0.2, 0.498
+    code = stage.ideal_code(vin) + 1
+    errors, clipped = stage.reconstruct_clipped([(vin, code, 8 * vin - code * vref, vref)])
+    assert errors[0] == pytest.approx(0.0, abs=1e-15)
+    assert clipped == 0
+
+
+def test_sine_overrun_is_clipped_and_costs_sndr(run_folder):
+    folder = sine_case(run_folder, "stage_sine_overrun.dat")
+    figures = stage.measure(folder)
+    assert figures["clipped_samples"] == 2
+
+    # the slip inside the range reconstructs exactly, the two overruns lose what lies beyond 0.5 V
+    cycles, settle, _, _ = stage.read_cycles(folder)
+    measured = cycles[settle:]
+    vin = np.array([c["vin"] for c in measured])
+    slipped = [c for c in measured if c["code"] != stage.ideal_code(c["vin"])]
+    assert len(slipped) == 3
+    lost = np.array([(abs(c["vres"]) - 0.5) * np.sign(c["vres"]) / 8 if abs(c["vres"]) > 0.5 else 0.0
+                     for c in measured])
+    assert np.count_nonzero(lost) == 2
+    assert figures["sndr_db"] == pytest.approx(spectrum.figures(vin - lost, 3)["sndr_db"], abs=1e-3)
+
+
+def drop_source_column(lines):
+    names = lines[1].split()
+    keep = [i for i, name in enumerate(names) if name != "srcp"]
+    return lines[:1] + [" ".join(line.split()[i] for i in keep) for line in lines[1:]]
+
+
+def garble_line(lines):
+    fields = lines[100].split()
+    fields[3] = "nan?"
+    return lines[:100] + [" ".join(fields)] + lines[101:]
+
+
+@pytest.mark.parametrize("edit, match", [(drop_source_column, "no column srcp"), (garble_line, "not a number")])
+def test_garbled_sine_record_refuses(edited_case, edit, match):
+    folder = edited_case("stage_sine_overrun.dat", "stage.dat", edit)
+    with open(os.path.join(folder, "sine.txt"), "w") as handle:
+        handle.write("sine_cycles 3\nsamples 28\nstart 4e-07\n")
+    with pytest.raises(waveform.MeasurementError, match=match):
+        stage.measure(folder)
+
+
+RAMP = -0.5 + np.arange(32) / 31
+
+
+def planted_steps(steps):
+    """Step figure of the ramp with a step (LSB) at each threshold of steps, less the fitted slope."""
+    errors = sum(step * (RAMP > stage.thresholds()[j - 1]) for j, step in steps.items())
+    slope = np.polyfit(RAMP, errors, 1)[0]
+    return max(abs(step - slope / 31) for step in steps.values())
+
+
+def test_a_line_has_no_steps(run_folder):
+    figures = stage.measure(run_folder("stage_line.dat", "stage.dat"))
+    assert figures["step_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["fit_deviation_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["gain_error_pct"] == pytest.approx(-0.3, abs=1e-5)
+
+
+def test_one_lsb_step_reads_one_lsb(run_folder):
+    # the best-fit line takes up 0.045 LSB of the step across the 32 mV between the two levels
+    figures = stage.measure(run_folder("stage_step.dat", "stage.dat"))
+    assert figures["step_lsb"] == pytest.approx(planted_steps({9: 1.0}), rel=1e-4)
+    assert figures["step_lsb"] == pytest.approx(1.0, abs=0.05)
+    assert figures["step_lsb"] > 0.5
+    assert figures["fit_deviation_lsb"] > 0.5
+
+
+@pytest.mark.parametrize("case, steps", [
+    ("stage_steps_unequal.dat", {4: 0.3, 11: -0.7}),
+    ("stage_steps_unequal_reordered.dat", {4: -0.7, 11: 0.3}),
+])
+def test_unequal_steps_read_the_larger(run_folder, case, steps):
+    figures = stage.measure(run_folder(case, "stage.dat"))
+    assert figures["step_lsb"] == pytest.approx(planted_steps(steps), rel=1e-4)
+    assert figures["step_lsb"] == pytest.approx(0.7, abs=0.05)
+
+
+def test_garbled_staircase_record_refuses(edited_case):
+    folder = edited_case("stage_step.dat", "stage.dat", garble_line)
+    with pytest.raises(waveform.MeasurementError, match="not a number"):
+        stage.measure(folder)
+
+
+def test_repeated_levels_take_their_mean_error():
+    vin = np.concatenate([RAMP, RAMP[::-1]])
+    step = LSB * (vin > stage.thresholds()[6])
+    spread = np.where(np.arange(64) < 32, 0.2, -0.2) * LSB
+    once = stage.transition_figures(RAMP, LSB * (RAMP > stage.thresholds()[6]))
+    twice = stage.transition_figures(vin + 1e-5 * np.sign(spread), step + spread)
+    assert twice == pytest.approx(once)
+
+
+@pytest.mark.parametrize("vin, match", [
+    (np.linspace(-0.3, 0.5, 32), "no staircase level below threshold 1"),
+    (np.linspace(-0.5, 0.4, 32), "no staircase level above threshold 14"),
+    (np.concatenate([np.linspace(-0.5, -0.05, 16), np.linspace(0.05, 0.5, 16)]), "between thresholds 7 and 8"),
+])
+def test_threshold_without_a_level_on_each_side_gives_no_figure(vin, match):
+    with pytest.raises(waveform.MeasurementError, match=match):
+        stage.transition_figures(vin, np.zeros(vin.size))

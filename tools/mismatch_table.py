@@ -14,10 +14,15 @@ import sys
 
 import numpy as np
 
-# the stage rows' bounds, and the +-0.5 V residue that the back end takes
-BOUNDS = [("error_lsb", 1.0, "LSB"), ("cm_error_mv", 30.0, "mV"), ("residue_peak_mv", 500.0, "mV")]
+# the stage rows' bounds, the 0.5 LSB that a transition's step is aimed at, and the +-0.5 V residue
+# that the back end takes
+BOUNDS = [("error_lsb", 1.0, "LSB"), ("step_lsb", 0.5, "LSB"), ("cm_error_mv", 30.0, "mV"),
+          ("residue_peak_mv", 500.0, "mV")]
 FIGURES = [
     ("error_lsb", "worst reconstruction error", "LSB"),
+    ("step_lsb", "largest step at a transition, less the fitted slope", "LSB"),
+    ("fit_deviation_lsb", "largest deviation from the best-fit line", "LSB"),
+    ("gain_error_pct", "gain error, slope of the best-fit line", "%"),
     ("cm_error_mv", "output common mode from 0.6 V", "mV"),
     ("offset_mv", "stage offset, input-referred", "mV"),
     ("ota_offset_mv", "OTA input offset", "mV"),

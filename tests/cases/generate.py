@@ -1,7 +1,7 @@
 """Writes the synthetic waveform cases of the measurement tests.
 
-Every .dat file in this folder is written by this script; run it from the
-project root with `python3 tests/cases/generate.py`.
+Every .dat file in this folder but the aperture cases is written by this
+script; run it from the project root with `python3 tests/cases/generate.py`.
 """
 
 import math
@@ -88,15 +88,18 @@ def ideal_code(vin):
     return sum(vin > (2 * j - 15) * 31.25e-3 for j in range(1, 15)) - 7
 
 
-def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, undecided=(), inputs=None,
-               ota_offset=0.0, encoder_slips=None):
+def stage_case(name, settle, planted, code_slips=None, cm_offsets=None, undecided=(), inputs=None,
+               ota_offset=0.0, encoder_slips=None, sources=None):
     """Settling cycles at zero, then inputs (a 32-level ramp by default) through an ideal stage.
 
-    planted maps a measured cycle to an input-referred error in LSB, and
-    cm_offsets maps a measured cycle to an output common-mode offset (V),
-    and the comparators stay undecided in the cycles of undecided (the
-    settling cycles count from -settle). The OTA's input pins sit at 0.3 V
-    with ota_offset (V) between them.
+    planted maps a measured cycle to an input-referred error in LSB,
+    code_slips maps one to a change of its code (with the residue to match),
+    and cm_offsets maps one to an output common-mode offset (V), and the
+    comparators stay undecided in the cycles of undecided (the settling
+    cycles count from -settle). The OTA's input pins sit at 0.3 V with
+    ota_offset (V) between them. The stimulus ahead of the 50 ohm sources
+    equals the input at the pins unless sources gives it, one value a
+    measured cycle.
     The references sit at 0.849 and 0.351 V, so a back end that takes
     Vref as 0.5 V errs.
     The encoder's code of a cycle is held through the next one, as its
@@ -105,18 +108,18 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
     on every bit). A last tenth of a cycle carries the last code.
     """
     encoder_slips = encoder_slips or {}
+    code_slips = code_slips or {}
     cm_offsets = cm_offsets or {}
     vrefp, vrefn = 0.849, 0.351
     vref = vrefp - vrefn
     inputs = inputs if inputs is not None else [-0.5 + k / 31 for k in range(32)]
     levels = [0.0] * settle + list(inputs)
+    stimuli = [0.0] * settle + list(sources if sources is not None else inputs)
     rows = []
     held = [0.0] * 4
-    for cycle, vin in enumerate(levels):
+    for cycle, (vin, source) in enumerate(zip(levels, stimuli)):
         measured = cycle - settle
-        code = ideal_code(vin)
-        if measured == wrong_code_cycle:
-            code += 1
+        code = ideal_code(vin) + code_slips.get(measured, 0)
         vres = 8 * vin - code * vref + 8 * planted.get(measured, 0.0) / 1024
         cm = 0.6 + cm_offsets.get(measured, 0.0)
         ones = code + 7
@@ -127,7 +130,7 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
             out = vres / 2 if amplifying else 0.0
             q = [VDD if deciding and j < ones else 0.0 for j in range(14)]
             qb = [VDD if deciding and j >= ones else 0.0 for j in range(14)]
-            rows.append([time, 0.6 + vin / 2, 0.6 - vin / 2, cm + out, cm - out,
+            rows.append([time, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + source / 2, 0.6 - source / 2, cm + out, cm - out,
                          vrefp, vrefn, p1e, p2, VDD, 1e-3, 0.3 + ota_offset / 2, 0.3 - ota_offset / 2] + q + qb + held)
         registered = (ones if measured not in undecided else 0) + (encoder_slips.get(measured) or 0)
         held = [VDD * ((registered >> b) & 1) for b in range(4)]
@@ -135,10 +138,19 @@ def stage_case(name, settle, planted, wrong_code_cycle=None, cm_offsets=None, un
             held = [0.5 * VDD] * 4
     end = len(levels) * PERIOD
     for time in (end, end + 0.1 * PERIOD):
-        rows.append([time, 0.6, 0.6, 0.6, 0.6, vrefp, vrefn, VDD, 0.0, VDD, 1e-3, 0.3, 0.3] + [0.0] * 28 + held)
-    columns = ["time", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd", "ota_inp", "ota_inn"]
+        rows.append([time] + [0.6] * 6 + [vrefp, vrefn, VDD, 0.0, VDD, 1e-3, 0.3, 0.3] + [0.0] * 28 + held)
+    columns = ["time", "vinp", "vinn", "srcp", "srcn", "outp", "outn", "vrefp", "vrefn", "p1e", "p2", "vdd", "idd",
+               "ota_inp", "ota_inn"]
     columns += [f"q{j}" for j in range(1, 15)] + [f"qb{j}" for j in range(1, 15)] + [f"code{b}" for b in range(4)]
     write(name, columns, rows)
+
+
+SINE_SAMPLES = 28
+SINE_AMPLITUDE = 0.48
+
+
+def sine(cycles, amplitude=SINE_AMPLITUDE, phase=0.33):
+    return [amplitude * math.sin(2 * math.pi * cycles * k / SINE_SAMPLES + phase) for k in range(SINE_SAMPLES)]
 
 
 def stage_sine_case():
@@ -147,13 +159,53 @@ def stage_sine_case():
     The residue carries a third harmonic at -50 dBc of the input and a gain
     error of -2 %, so the reconstruction holds 0.98 of the input.
     """
-    samples, cycles, amplitude = 28, 3, 0.48
-    spur = amplitude * 10 ** (-50 / 20)
-    phases = [2 * math.pi * cycles * k / samples + 0.33 for k in range(samples)]
-    inputs = [amplitude * math.sin(phase) for phase in phases]
-    planted = {k: (spur * math.sin(3 * phase + 0.7) - 0.02 * vin) * 1024
-               for k, (phase, vin) in enumerate(zip(phases, inputs))}
+    spur = sine(9, SINE_AMPLITUDE * 10 ** (-50 / 20), 3 * 0.33 + 0.7)
+    inputs = sine(3)
+    planted = {k: (spur[k] - 0.02 * vin) * 1024 for k, vin in enumerate(inputs)}
     stage_case("stage_sine.dat", 4, planted, inputs=inputs)
+
+
+def stage_sine_source_cases():
+    """The sine at the pins and at the source apart.
+
+    In stage_sine_pins.dat the source is a clean sine and the pins add a
+    second harmonic at -40 dBc, which the ideal stage passes on. In
+    stage_sine_incoherent.dat the pins hold the clean sine and the source
+    runs 3.4 cycles in the 28 samples.
+    """
+    clean = sine(3)
+    distorted = [vin + harmonic for vin, harmonic in zip(clean, sine(6, SINE_AMPLITUDE * 10 ** (-40 / 20), 1.2))]
+    stage_case("stage_sine_pins.dat", 4, {}, inputs=distorted, sources=clean)
+    stage_case("stage_sine_incoherent.dat", 4, {}, inputs=clean, sources=sine(3.4))
+
+
+def stage_sine_overrun_case():
+    """A clean sine whose flash errs by one code in three samples.
+
+    The first slip leaves the residue inside +-0.5 V. The other two push it
+    beyond, one code up where the ideal residue is below -0.05 V and one
+    code down where it is above 0.05 V.
+    """
+    inputs = sine(3)
+    vref = 0.849 - 0.351
+    residues = [8 * vin - ideal_code(vin) * vref for vin in inputs]
+    inner = [k for k, vin in enumerate(inputs) if abs(ideal_code(vin)) < 7]
+    inside = next(k for k in inner if residues[k] > 0.05)
+    below = next(k for k in inner if residues[k] < -0.05)
+    above = next(k for k in inner if residues[k] > 0.05 and k != inside)
+    stage_case("stage_sine_overrun.dat", 4, {}, code_slips={inside: 1, below: 1, above: -1}, inputs=inputs)
+
+
+STEP_THRESHOLDS = [(2 * j - 15) * 31.25e-3 for j in range(1, 15)]
+
+
+def stage_step_case(name, steps=None, gain=0.0):
+    """The 32-level ramp with a gain error (a fraction) and a step (LSB) at each threshold of steps."""
+    steps = steps or {}
+    inputs = [-0.5 + k / 31 for k in range(32)]
+    planted = {k: gain * vin * 1024 + sum(step for j, step in steps.items() if vin > STEP_THRESHOLDS[j - 1])
+               for k, vin in enumerate(inputs)}
+    stage_case(name, 3, planted)
 
 
 if __name__ == "__main__":
@@ -163,10 +215,16 @@ if __name__ == "__main__":
     stage_case("stage_ramp.dat", 3, {-1: 0.25, 5: 0.3, 20: -0.4}, cm_offsets={7: 0.012, 25: -0.009}, undecided=(-3,),
                ota_offset=1.5e-3)
     stage_case("stage_ramp_reordered.dat", 3, {5: -0.4, 20: 0.3}, cm_offsets={7: -0.009, 25: 0.012})
-    stage_case("stage_wrong_code.dat", 3, {}, wrong_code_cycle=10)
+    stage_case("stage_wrong_code.dat", 3, {}, code_slips={10: 1})
     stage_case("stage_long_settle.dat", 11, {})
     stage_case("stage_undecided.dat", 3, {}, undecided=(4,))
     stage_case("stage_undecided_zero.dat", 3, {}, undecided=(-1,))
     stage_case("stage_encoder_slip.dat", 3, {}, encoder_slips={12: 1})
     stage_case("stage_encoder_unknown.dat", 3, {}, encoder_slips={20: None})
     stage_sine_case()
+    stage_sine_source_cases()
+    stage_sine_overrun_case()
+    stage_step_case("stage_line.dat", gain=-0.003)
+    stage_step_case("stage_step.dat", {9: 1.0})
+    stage_step_case("stage_steps_unequal.dat", {4: 0.3, 11: -0.7})
+    stage_step_case("stage_steps_unequal_reordered.dat", {4: -0.7, 11: 0.3})
