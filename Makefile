@@ -6,27 +6,31 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim sine sine-corners sine-frequencies crossings crossings-passives mismatch test pytest layout encoder logic flow power aperture model-check model-records signoff pending plots clean
 
+# one run of the whole stage, from the stage bench under a name that no row of signoff/mdac.toml uses
+RECORD := signoff sim signoff/datasheet/record.toml record --samples 0
+
 sim: layout encoder
-	signoff sim signoff/mdac.toml stage --corner $(CORNER) --at cycles=$(CYCLES)
+	$(RECORD) --corner $(CORNER) --at cycles=$(CYCLES) --out build/signoff/sim
 
 # 0.48 V sine at 1.09375 MHz, 7 cycles in 64 samples after 10 at zero, SNDR and SFDR of the reconstruction
 SINE := --at span=0 --at sine=0.24 --at cycles=74
 
 sine: layout encoder
-	signoff sim signoff/mdac.toml stage --corner $(CORNER) $(SINE)
+	$(RECORD) --corner $(CORNER) $(SINE) --out build/signoff/sine_$(CORNER)
 
 sine-corners: layout encoder
-	signoff sim signoff/mdac.toml stage --corner tt,ss,ff $(SINE) --samples 0 --out build/signoff/sine
+	$(RECORD) --corner tt,ss,ff $(SINE) --out build/signoff/sine
 
-# SNDR against input frequency at one corner: 1 to 31 cycles in 64 samples, 0.16 to 4.84 MHz
+# SNDR against input frequency at every corner: 1 to 31 cycles in 64 samples, 0.16 to 4.84 MHz
 sine-frequencies: layout encoder
-	signoff sim signoff/mdac.toml stage --corner $(CORNER) $(SINE) --at sine_cycles=1,3,7,13,21,31 --samples 0 --out build/signoff/sine_frequencies
+	$(RECORD) --corner tt,ss,ff $(SINE) --at sine_cycles=1,3,7,13,21,31 --out build/signoff/sine_frequencies
 
 test: pytest layout encoder signoff
 
-# gds of the drawn core, never committed
+# gds of the drawn core and comparator, never committed
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/comparator.py build/layout/comparator.gds
 
 # the encoder as Icarus runs it beside the stage through d_cosim
 ENCODER := build/rtl/encoder.vvp

@@ -166,3 +166,139 @@ Results
 The planted fault ``tests/faults/missing_drain_via.patch`` leaves out the vias where the drain jogs of XM8 meet the outp track, so the drain of XM8 is left on a floating wire and LVS fails.
 
 The testbench ``benches/ota_gain.sp`` instantiates the bias cell, which is not drawn. ``signoff/core.toml`` supplies its schematic through ``[spice] include``, because a second cell entry with an empty layout would make signoff judge the row on the schematic. In ``signoff/mdac.toml`` the bias is a cell of its own and the same deck runs unchanged.
+
+Comparator layout
+=================
+
+The comparator is drawn as one cell, ``comparator``, by ``layout/comparator.py``, and all fourteen instances of the flash use it. ``make layout`` writes it to ``build/layout/comparator.gds``, which is never committed. The script reads every device size from ``spice/comparator.spice``, so the width, length and finger count of the input pairs are changed in the schematic alone. It stops with a message if a device and its mirror partner differ in the schematic, if the input devices have an odd finger count, or if their fingers are narrower than the 2.1 um that the tracks over them need. The transistors, taps and vias are the kit's SG13_dev PCells, and the output stage is two instances of the kit's standard cell ``sg13g2_nor2_1``, placed from the kit's GDS and left unflattened so that LVS sees the kit cell. Everything else is flattened into the top cell. The pieces that the core's script uses too (the kit's PCells, via stacks, the tie ring, labels and the writing of the GDS) are in ``layout/kit.py``.
+
+.. image:: plots/comparator_layout.png
+   :width: 600
+   :alt: comparator layout, main layers
+
+The cell measures 38.7 um by 19.7 um (763 um\ :sup:`2`, the figure comparator.area_um2 of ``signoff run signoff/comparator.toml``). The picture is drawn by ``tools/layout_plot.py`` from the GDS with the same layers as the core's.
+
+Floorplan
+---------
+
+The cell is drawn as a left half, which holds the devices of the x side, and the mirror image of that half about the vertical axis, in which every net and device is exchanged for its partner (x for y, outx for outy, inp for inn, refp for refn, tailp for tailn, q for qb, XM1 for XM4, XM7 for XM8 and so on). A substrate tie ring centred on the axis surrounds the cell.
+
+.. list-table:: Rows, bottom first, left half (the right half is its mirror image)
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Body
+   * - 1
+     - input pair XM1 and XM2 with a dummy at each end, tail XM5 at the outer end
+     - substrate (vss)
+   * - 2
+     - latch NMOS XM7, next to the axis
+     - substrate (vss)
+   * - 3
+     - latch PMOS XM9 directly above XM7, reset devices XM13 and XM11 outward of it, an ntap at the outer end
+     - n-well on vdd
+   * - 4
+     - ``sg13g2_nor2_1`` X1, upside down
+     - its own n-well, joined to that of row 3
+
+The NOR cells stand upside down, so that their n-wells join that of row 3 and their vss rails meet the top of the tie ring. Their vdd rails are extended along row 3 to the ntaps.
+
+Matching
+--------
+
+.. list-table:: Matched groups
+   :header-rows: 1
+
+   * - Group
+     - Placement
+   * - XM1, XM2 (pair on tailp)
+     - Interdigitated about their own centroid, one finger a unit in the order XM1 XM2 XM2 XM1, with a dummy of the same size at each end. Every unit has the same orientation.
+   * - XM3, XM4 (pair on tailn)
+     - The mirror image of XM1 and XM2 (XM4 XM3 XM3 XM4), so that XM4 takes the place of XM1.
+   * - XM7 to XM14 (latch and reset)
+     - Each device and its partner mirrored about the axis, with their wiring.
+   * - X1, X2 (output stage)
+     - Mirrored about the axis.
+
+Dummies have their gate, source and drain on vss, and LVS drops them as shorted devices. A larger input pair keeps the same pattern: with four fingers a device the row reads XM1 XM2 XM2 XM1 XM1 XM2 XM2 XM1 between the dummies.
+
+Each pair drives both x and y, so the x drains of the left pair must reach those of the right pair across the axis, and x and y cannot be exact mirror images of each other. The same holds for the cross-coupled latch (outx and outy) and the NOR pair (q and qb). Each of these three pairs of nets therefore crosses once on the axis, one net of the pair on a lower metal and the other on the next metal up (x on Metal2 under y on Metal3, outy on Metal1 under outx on Metal2, q on Metal2 under qb on Metal3), and all other wiring is mirrored exactly. The balance matters because the threshold is very sensitive to it. ``signoff sim`` of the bench ``comparator_nominal`` at tt on a copy of the schematic (with its former wire loads) that carried 0.3 fF more on x than on y moved the outer and centre thresholds by 2.65 mV and 2.45 mV, and the same load on outx moved them by 1.58 mV and 1.45 mV.
+
+Wiring
+------
+
+Over the input pairs, Metal2 tracks join the sources (tailp) and the drains of each device (x and y), and two Metal2 tracks above the row join the gates (inp and refp). The gates are contacted 0.45 um beyond the active edge, above the active for the pair devices and below it for the dummies, whose sources, drains and gates go down on Metal1 to the ring. Vertical Metal3 columns join the rows: x rises from its track over the pair to the source of XM7 and, through a Metal2 track in row 3, to the drain of XM11. The drains of XM7 and XM9 lie on one column that continues to input A of the NOR cell, and the drain of XM13 joins it on a Metal2 track. The gates of XM7 and XM9 face each other across the gap between rows 2 and 3 and are joined there on Metal1. lat runs from the tail's gate up a column at the outer edge to a Metal1 bar under the reset gates, and across the axis on a Metal2 track along the bottom of the cell.
+
+Labels
+------
+
+Every port of ``comparator`` is labelled in the top cell on the metal of its track (inp, inn, refp, refn, lat and q on Metal2, qb on Metal3, vdd and vss on Metal1). The inner nets x, y, outx, outy, tailp and tailn carry labels too, so that the extracted netlist keeps their names.
+
+Extracted capacitance
+---------------------
+
+The wire loads that the schematic used to estimate are gone. The table compares them with the wiring capacitance of the extracted netlist of the run ``signoff run signoff/comparator.toml`` (``build/signoff/comparator/netlists/comparator.spice``). The total adds up every extracted wiring capacitor on the net, coupling to other nets included. Device capacitances come from the models and are not in these figures.
+
+.. list-table:: Wiring capacitance (fF), extracted comparator
+   :header-rows: 1
+
+   * - Net
+     - Former estimate
+     - Extracted total
+     - Of which to vss
+   * - x, y
+     - 3
+     - 6.78, 6.78
+     - 1.27, 1.29
+   * - outx, outy
+     - 3
+     - 3.49, 3.51
+     - 0.76, 0.82
+   * - tailp, tailn
+     - 2
+     - 3.00, 3.00
+     - 0.66, 0.66
+
+The totals of x and y differ by 0.002 fF and those of outx and outy by 0.019 fF, which the q and qb crossing next to the NOR inputs causes. The largest single part of x is its coupling to y (2.0 fF), because the x and y tracks run side by side over the pairs and cross once more on the axis. That coupling is the same seen from either net, so it loads their difference without favouring one side and gives no offset. Its tracks over the pairs also couple x to tailp by 0.84 fF and to tailn by 0.57 fF, and y the other way round.
+
+Results
+-------
+
+.. list-table:: ``signoff run signoff/comparator.toml`` (build/signoff/comparator)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no errors in the kit's deck
+   * - lvs
+     - match, 22 devices and 9 ports
+   * - pex
+     - 36.1 fF of wiring
+   * - comparator_systematic_offset, extracted comparator
+     - 0.087 mV at tt, 0.075 mV at ss, 0.087 mV at ff (at most 2.5)
+   * - rules (own script, ``layout/rules.py``)
+     - LU.b worst distance 8.1 um (at most 20), wide-line spacing errors 0
+   * - fault comparator_source_via
+     - caught by lvs
+
+The row ``comparator_systematic_offset`` takes the larger magnitude of two nominal offsets from ``benches/comparator_nominal.sp``, which runs comparator 14 (refp on t29 at 0.803125 V, refn on t3 at 0.396875 V) and comparator 8 (t17 and t15) alone, with ideal sources at the taps and the inputs through 50 ohm. Each trip point is found by four pairs of rising and falling ramps, the last at 0.025 mV a clock, and the offset is the mean of the rising and falling trips less the nominal threshold. The limit is the systematic share of the 31.25 mV redundancy.
+
+.. list-table:: Nominal offset (mV), extracted comparator, ``signoff run signoff/comparator.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Comparator 14 (outer)
+     - Comparator 8 (centre)
+   * - tt, 1.2 V, 27 C
+     - 0.087
+     - -0.075
+   * - ss, 1.14 V, 0 C
+     - 0.025
+     - -0.075
+   * - ff, 1.26 V, 85 C
+     - 0.063
+     - -0.087
+
+The planted fault ``tests/faults/comparator_source_via.patch`` leaves out the via stack from the source of XM7 to the x column, so the sources of XM7 and of its mirror image XM8 float and LVS fails. ``tests/test_layout.py`` checks that the two halves of the drawn cell are mirror images outside the crossings, that the NOR cells stay kit instances and that every port is labelled.

@@ -2,12 +2,9 @@ import os
 import re
 import sys
 
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import klayout.db as db
+from kit import Drawing, new_layout, number, root, um
 
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 probed = ["foldp", "foldn", "srcp", "srcn", "tail", "gatep", "gaten"]
 
 # floorplan, bottom row first
@@ -51,16 +48,7 @@ spines = {
     +1: "vdd foldp shiftp gatep outp mirrorp botp topp srcp vctl vbp shiftr vbpc cmfb",
 }
 
-layers = {name: (number, 0) for name, number in [
-    ("Activ", 1), ("GatPoly", 5), ("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67),
-    ("TopMetal1", 126), ("NWell", 31)]}
-stack = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 pitch, gap, well_gap = 0.7, 1.8, 3.2
-
-
-def number(text):
-    scale = {"n": 1e-3, "u": 1.0}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
 
 
 def netlist():
@@ -82,37 +70,13 @@ def netlist():
 
 
 ports, devices = netlist()
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("core")
-index = {name: layout.layer(*pair) for name, pair in layers.items()}
+layout = new_layout()
+drawing = Drawing(layout, "core")
+top, index = drawing.cell, drawing.index
+box, pcell, via = drawing.box, drawing.pcell, drawing.via
 tracks = {}
 terminals = []
 wells = []
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def pcell(name, x, y, rotation=0, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
-    return cell
-
-
-def via(x, y, bottom, upper, rotation=0):
-    if stack.index(bottom) < stack.index(upper):
-        pcell("via_stack", x, y, rotation, b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1)
-
-    # the pads between the ends of a stack are below the minimum metal area
-    for middle in stack[stack.index(bottom) + 1:stack.index(upper)]:
-        box(middle, x - 0.26, y - 0.15, x + 0.26, y + 0.15)
-
-
-def um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def mos(name, x, y, part="1/1", rail=None, flip=False):
@@ -305,31 +269,14 @@ for area in wells:
 vdd_well = db.Region(db.DBox(left - 1.0, min(vdd_rows) - 1.0, right + 1.0, vdd_top + 1.0).to_itype(layout.dbu)) - special
 top.shapes(index["NWell"]).insert(vdd_well)
 
-# substrate tie ring, in pieces 0.4 um apart because overlapping PCells break, joined on Metal1
-extent = top.dbbox()
-x1, x2, y2 = extent.left - 1.0, extent.right + 1.0, extent.top + 1.0
-pcell("ptap1", x1, 0, w="1u", l=um(y2 + 1.0))
-pcell("ptap1", x2, 0, w="1u", l=um(y2 + 1.0))
-pcell("ptap1", x2 - 0.4, 0, 1, w="1u", l=um(x2 - x1 - 1.8))
-pcell("ptap1", x2 - 0.4, y2, 1, w="1u", l=um(x2 - x1 - 1.8))
-for yy in (0, y2):
-    box("Metal1", x1 + 0.5, yy + 0.15, x2 + 0.5, yy + 0.85)
-
-# flatten, and drop the PCells' own texts ('well', 'sub!'), which would name nets
-top.flatten(True)
-for layer_index in layout.layer_indexes():
-    texts = [shape for shape in top.shapes(layer_index).each() if shape.is_text()]
-    for shape in texts:
-        top.shapes(layer_index).erase(shape)
+# substrate tie ring
+drawing.ring(0)
 
 # An inner net's label carries the name that extraction gives it (xota/foldp becomes xota_foldp),
 # so that a bench's probe of xcore.xota.foldp still finds it when the layout does not match.
-label_layer = layout.layer(50, 25)
 for net in ports + probed:
     b = min(b for (b, name) in tracks if name == net)
     x = min(tracks[(b, net)] + ([spine_x[net]] if net in spine_x else []))
-    name = net if net in ports else "xota_" + net
-    top.shapes(label_layer).insert(db.DText(name, db.DTrans(x, band_y[b][net])))
+    drawing.label(net if net in ports else "xota_" + net, x, band_y[b][net], "Metal4")
 
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
+drawing.write(sys.argv[1])

@@ -29,12 +29,4 @@ XM14 outy lat vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u 
 * fall sets its side and locks out the other
 X1 q outx qb vdd vss sg13g2_nor2_1
 X2 qb outy q vdd vss sg13g2_nor2_1
-
-* wiring
-XC1 x vss cparasitic c=3f
-XC2 y vss cparasitic c=3f
-XC3 outx vss cparasitic c=3f
-XC4 outy vss cparasitic c=3f
-XC5 tailp vss cparasitic c=2f
-XC6 tailn vss cparasitic c=2f
 .ends

@@ -1,8 +1,10 @@
-"""Draws the core's GDS as a small PNG for doc/layout.rst.
+"""Draws a drawn cell's GDS as a small PNG for doc/layout.rst.
 
 Shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1 in the kit's colours, with the port
-labels hidden. Run with the Python that has the klayout module, after `make layout`:
+labels hidden, 900 pixels wide and as tall as the cell's aspect asks. Run with the Python that has the
+klayout module, after `make layout`:
 $PYTHON_EXE tools/layout_plot.py [build/layout/core.gds [doc/plots/core_layout.png]]
+$PYTHON_EXE tools/layout_plot.py build/layout/comparator.gds doc/plots/comparator_layout.png
 """
 
 import os
@@ -32,5 +34,6 @@ while not layers.at_end():
     layers.next()
 
 view.zoom_fit()
-view.save_image(target, 900, 1000)
+extent = view.cellview(0).layout().top_cell().dbbox()
+view.save_image(target, 900, round(900 * extent.height() / extent.width()))
 print(f"wrote {os.path.relpath(target, root)}, {os.path.getsize(target) // 1024} kB")
