@@ -20,8 +20,6 @@ COMPARATORS = stage.COMPARATORS
 LEVELS = 16
 LEVEL_STEP = 62.5e-3
 LOWEST_LEVEL = -453.125e-3
-STAGE_RUNS = ["stage_low", "stage_high"]
-HALF_LEVELS = LEVELS // len(STAGE_RUNS)
 SETTLE_CYCLES = 10
 # the model's own linearity run: eleven levels from -62.5 to +62.5 mV
 LINEARITY_LEVELS = 11
@@ -270,15 +268,15 @@ def read_columns(path, count):
 def stage_levels(folder, name):
     """Measured cycles of one stage run, each with its input read before the sampling instant."""
     try:
-        cycles, settle, _, table = stage.read_cycles(os.path.join(folder, name), least_cycles=HALF_LEVELS,
+        cycles, settle, _, table = stage.read_cycles(os.path.join(folder, name), least_cycles=LEVELS,
                                                      encoder=False)
         measured = cycles[settle:]
         for cycle in measured:
             cycle["vin"] = waveform.value_at(table["time"], table["vinp"] - table["vinn"], cycle["sample"] - INPUT_LEAD)
     except waveform.MeasurementError as error:
         raise ModelError(f"{name}: {error}") from None
-    if len(measured) != HALF_LEVELS:
-        raise ModelError(f"{len(measured)} measured cycles in {name}, expected {HALF_LEVELS}")
+    if len(measured) != LEVELS:
+        raise ModelError(f"{len(measured)} measured cycles in {name}, expected {LEVELS}")
     return measured
 
 
@@ -286,18 +284,17 @@ def main():
     values = environment()
     header, netlist, folder = values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_DIR"]
 
-    # The linearity run and the two halves of the sixteen levels run side by side, each on one
-    # thread in its own folder, so that the bench takes the time of its longest run: a planted
-    # fault reruns it at the three corners one after another. The stage runs leave the encoder
-    # out and take the count of comparators high, which the stage bench holds the encoder to.
-    span = (HALF_LEVELS - 1) * LEVEL_STEP
+    # The linearity run and the stage run at sixteen levels run side by side, each on one thread in
+    # its own folder. One stage run, not two of eight levels, because each run repeats the ten
+    # cycles that bias and CMFB take from the supply ramp, and three runs at once on a loaded
+    # machine ran each at a third of its speed. The stage run leaves the encoder out and takes the
+    # count of comparators high, which the stage bench holds the encoder to.
+    span = (LEVELS - 1) * LEVEL_STEP
     runs = {"linearity": start(folder, "linearity", deck_text("linearity.sp", header, netlist, {
         "cycles": SETTLE_CYCLES + LINEARITY_LEVELS, "settle": SETTLE_CYCLES, "step": LINEARITY_STEP}))}
-    for half, name in enumerate(STAGE_RUNS):
-        first = LOWEST_LEVEL + half * HALF_LEVELS * LEVEL_STEP
-        runs[name] = start(folder, name, deck_text("stage.sp", header, netlist, {
-            "cycles": SETTLE_CYCLES + HALF_LEVELS, "settle": SETTLE_CYCLES, "span": span,
-            "shift": first + span / 2, "encoder": 0}))
+    runs["stage"] = start(folder, "stage", deck_text("stage.sp", header, netlist, {
+        "cycles": SETTLE_CYCLES + LEVELS, "settle": SETTLE_CYCLES, "span": span,
+        "shift": LOWEST_LEVEL + span / 2, "encoder": 0}))
 
     # ladder: thresholds and reference; the comparators' own offsets are zero in a nominal run
     taps, vref = thresholds(simulate(folder, "ladder", ladder_deck(header, netlist)))
@@ -313,10 +310,8 @@ def main():
     write_parameters(os.path.join(folder, "model.params"), parameters)
 
     # transistors at sixteen levels
-    measured = []
-    for name in STAGE_RUNS:
-        finish(name, runs[name])
-        measured += stage_levels(folder, name)
+    finish("stage", runs["stage"])
+    measured = stage_levels(folder, "stage")
 
     # model at the same inputs
     with open(os.path.join(folder, "levels.txt"), "w") as handle:

@@ -466,6 +466,10 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        flow about a minute.
      - Wall time of ``.ci/run`` in a clean clone on 8 cores.
      - A clean clone with the encoder in every stage run and the long rows
-       last took 31.3 minutes (rows 22.5, faults 8.5). See the README's CI
-       time for the run after the fix.
+       last took 31.3 minutes (rows 22.5, faults 8.5). The encoder's cost
+       was later traced to ngspice lowering ``trtol`` to 1 in any deck with
+       an XSPICE device (``doc/failures.rst``); with ``xtrtol`` at 7 a run
+       with the encoder steps as one without it, so every stage run now
+       carries the encoder, and the model's sixteen levels run as one stage
+       run beside its linearity run. See the README's CI time.
 

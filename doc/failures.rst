@@ -472,3 +472,20 @@ the input about 0.6 ns after that crossing (``make aperture``), and at these
 frequencies the input moves past the bench's 7 mV guard in that time. The
 guard stays, because it keeps a wrong flash decision from hiding in the
 redundancy; the datasheet gives the refusal in place of the two points.
+
+Encoder runs at twice the time points
+-------------------------------------
+
+A stage run with the encoder beside it took more than twice the time of the
+same run without it (20 cycles at tt: 4.6 against 2.5 minutes, 9441 against
+4325 time points). The extra points lay at the clock edges, where every step
+was about a third of the step without the encoder, and edges of 1 ns on the
+bridges changed nothing. Runs of the stage bench at 4 and 14 cycles showed
+that a single ``adc_bridge`` on a grounded node, with no co-simulation and no
+event after time zero, doubles the points as well (858 against 1871 at 4
+cycles), and that the run without any XSPICE device reaches the same count
+once its ``trtol`` is set to 1. ngspice lowers the truncation tolerance from
+7 to 1 whenever the deck holds an XSPICE device, and an ``.option trtol``
+does not override it. The stage bench now sets ``xtrtol`` to 7, so a run with
+the encoder steps as one without it (14 cycles at tt: 89 s and 3061 points
+against 218 s and 6615 points, with the same codes in every cycle).

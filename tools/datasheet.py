@@ -188,15 +188,21 @@ def aperture(folder, label):
 
 
 def frequencies(folder, label):
+    points = {corner: frequency_points(folder, corner) for corner in CORNERS}
+    frequencies = [p[0] for p in points["tt"]]
+    for corner in CORNERS:
+        if [p[0] for p in points[corner]] != frequencies:
+            raise SystemExit(f"the runs at {corner} are not at the frequencies of those at tt")
     rows = []
-    for megahertz, sndr, sfdr, refusal in frequency_points(folder):
-        if refusal is None:
-            rows.append([f"{megahertz:.3f}", f"{sndr:.1f}", f"{sfdr:.1f}", "-"])
-        else:
-            rows.append([f"{megahertz:.3f}", "-", "-", f"no figure: {refusal}"])
-    source = bench_source(folder, "stage")
-    text = table(f"SNDR and SFDR against input frequency at tt, make sine-frequencies, {source}",
-                 ["Input (MHz)", "SNDR (dB)", "SFDR (dB)", "Note"], rows)
+    for number, megahertz in enumerate(frequencies):
+        row = [f"{megahertz:.3f}"]
+        for corner in CORNERS:
+            _, sndr, sfdr, clipped = points[corner][number]
+            row.append(f"{sndr:.1f} / {sfdr:.1f}" + (f" ({clipped} clipped)" if clipped else ""))
+        rows.append(row)
+    source = bench_source(folder, "record")
+    text = table(f"SNDR / SFDR (dB) against input frequency, make sine-frequencies, {source}",
+                 ["Input (MHz)", "tt", "ss", "ff"], rows)
     write("frequencies.rst", "make sine-frequencies", label, text)
 
 

@@ -130,41 +130,38 @@ def printed_figures(path):
     return figures
 
 
-def frequency_points(folder):
-    """(MHz, SNDR, SFDR, refusal) of each run of make sine-frequencies, by frequency.
-
-    A run whose post script gave no figure has None for both and the
-    script's error as its refusal.
-    """
+def frequency_points(folder, corner):
+    """(MHz, SNDR, SFDR, clipped samples) of each run of make sine-frequencies at one corner, by frequency."""
     points = []
-    for run in sorted(os.listdir(os.path.join(folder, "stage"))):
+    runs = sorted(run for run in os.listdir(os.path.join(folder, "record")) if run.split("_")[0] == corner)
+    if not runs:
+        raise SystemExit(f"no run at {corner} in {folder}")
+    for run in runs:
         match = re.search(r"sine_cycles_(\d+)", run)
         if not match:
             raise SystemExit(f"{run}: no sine_cycles in the run's name")
-        path = os.path.join(folder, "stage", run, "post.log")
+        path = os.path.join(folder, "record", run, "post.log")
         figures = printed_figures(path)
-        with open(os.path.join(folder, "stage", run, "sine.txt")) as handle:
+        for name in ("sndr_db", "sfdr_db", "clipped_samples"):
+            if name not in figures:
+                raise SystemExit(f"{path}: no {name}")
+        with open(os.path.join(folder, "record", run, "sine.txt")) as handle:
             sine = dict(line.split() for line in handle if line.strip())
         megahertz = int(match.group(1)) * 10.0 / float(sine["samples"])
-        if "sndr_db" in figures and "sfdr_db" in figures:
-            points.append((megahertz, figures["sndr_db"], figures["sfdr_db"], None))
-            continue
-        with open(path) as handle:
-            refusal = [line.strip() for line in handle if line.startswith("error:")]
-        if not refusal:
-            raise SystemExit(f"{path}: neither figures nor an error")
-        points.append((megahertz, None, None, refusal[0][len("error:"):].strip()))
+        points.append((megahertz, figures["sndr_db"], figures["sfdr_db"], int(figures["clipped_samples"])))
     return sorted(points)
 
 
 def frequency_plot(folder, out):
-    points = [p for p in frequency_points(folder) if p[3] is None]
-    figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot([p[0] for p in points], [p[1] for p in points], "o-", label="SNDR")
-    axis.plot([p[0] for p in points], [p[2] for p in points], "s--", label="SFDR")
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner, mark in zip(CORNERS, "os^"):
+        points = frequency_points(folder, corner)
+        axis.plot([p[0] for p in points], [p[1] for p in points], mark + "-", label=f"SNDR {corner}")
+        axis.plot([p[0] for p in points], [p[2] for p in points], mark + ":", label=f"SFDR {corner}")
     axis.axvline(1.0, color="grey", linestyle=":")
+    axis.axhline(62.0, color="grey", linestyle="--")
     finish(figure, axis, "input frequency (MHz)", "dB",
-           f"stage bench at tt, 0.48 V sine, 64 samples, {bench_source(folder, 'stage')}",
+           f"stage bench, 0.48 V sine, 64 samples, back end clipping at 0.5 V, {bench_source(folder, 'record')}",
            os.path.join(out, "sndr_frequency.png"))
 
 

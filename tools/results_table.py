@@ -7,13 +7,16 @@ python3 tools/results_table.py [build/signoff/mdac/spec/values.csv]
 import csv
 import glob
 import os
+import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss", "ff"]
-# the core's netlist in a run folder's cells.spice, when signoff extracted it from the layout
-EXTRACTED_MARK = "extracted by Magic"
+# a drawn cell's netlist in a run folder's cells.spice, when signoff extracted it from the layout
+EXTRACTED_MARK = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
+# how the source column names each drawn cell
+DRAWN_NAMES = {"core": "core", "comparator": "comparators"}
 # figures whose circuit is not the one the netlist column names: the booster loop of stability.sp is
 # built from the ota schematic with the extracted wire loads of its inner nets (doc/layout.rst)
 OWN_SOURCES = {
@@ -45,23 +48,27 @@ def limits():
 
 
 def bench_source(spec_folder, bench):
-    """'extracted core' when every run of the bench simulated the extracted core, else 'schematic'.
+    """Which drawn cells every run of the bench simulated as extracted, or 'schematic'.
 
     The netlist column of values.csv says schematic whenever any cell of a bench has no layout, so
-    the runs' own cells.spice tell whether the drawn core was in them.
+    the runs' own cells.spice tell which drawn cells were extracted in them.
     """
     runs = sorted(glob.glob(os.path.join(spec_folder, bench, "*", "cells.spice")))
     if not runs:
         raise SystemExit(f"no run of bench {bench} in {spec_folder}")
-    extracted = []
+    found = []
     for run in runs:
         with open(run) as handle:
-            extracted.append(EXTRACTED_MARK in handle.read())
-    if all(extracted):
-        return "extracted core"
-    if not any(extracted):
+            found.append(tuple(sorted(set(EXTRACTED_MARK.findall(handle.read())))))
+    if len(set(found)) != 1:
+        raise SystemExit(f"bench {bench} simulated different extracted cells in different runs")
+    cells = found[0]
+    if not cells:
         return "schematic"
-    raise SystemExit(f"bench {bench} simulated the extracted core in some runs only")
+    unknown = [cell for cell in cells if cell not in DRAWN_NAMES]
+    if unknown:
+        raise SystemExit(f"bench {bench}: no name for the drawn cell {unknown[0]}")
+    return "extracted " + " and ".join(DRAWN_NAMES[cell] for cell in cells)
 
 
 def figure_source(spec_folder, figure):

@@ -58,22 +58,34 @@ parameters come from block simulations at each corner. The datasheet is
 
 ## Use
 
-`make layout` draws the core with the kit's PCells into `build/layout/core.gds`
-(never committed), which every stage bench simulates after extraction.
-`make sim` then runs the whole stage in ngspice for 100 clock cycles at the
-typical corner (`make sim CORNER=ss` for the slow one). The input is a
-staircase from -0.5 to +0.5 V through 50 ohm with 1 ns edges, the load is the
-next-stage sampler, and the run starts from a 100 ns supply ramp with ten
-cycles at zero input left out of the figures. The run folder is
-`build/signoff/mdac.sim.stage/spec/stage/CORNER_cycles_100.0/`.
+On a fresh machine two commands do everything:
+
+```
+bash .ci/run
+make sim CORNER=ss
+```
+
+`bash .ci/run` installs what the project needs and passes its tests (below).
+`make sim CORNER=ss` then runs the main job: one run of the whole stage in
+ngspice for 100 clock cycles at the slow corner (`CORNER=tt` or `ff` for the
+others), with the core and the comparators drawn, extracted and simulated as
+extracted, and the encoder beside the stage. The input is a staircase from
+-0.5 to +0.5 V through 50 ohm with 1 ns edges, the load is the next-stage
+sampler, and the run starts from a 100 ns supply ramp with ten cycles at zero
+input left out of the figures. It prints the stage's figures (reconstruction
+error, transition steps, offset, common mode, power), and its folder is
+`build/signoff/sim/spec/record/CORNER_cycles_100.0/`. It runs the stage bench
+under the name `record` from `signoff/datasheet/record.toml`, which no row
+uses, so that the rows' own variants of the bench (mismatch samples, sine
+records) are not run with it.
 
 `make sine` runs the stage with a 0.48 V peak differential sine at
 1.09375 MHz (7 cycles in 64 samples, coherent) in place of the staircase, and
-prints the SNDR and SFDR of the stage reconstructed by an ideal back end;
-`make sine-corners` runs it at tt, ss and ff. Both print the staircase rows as
-not measured and `make` ends with an error, because a sine run gives no
-staircase figure; the sine figures are the lines `stage CORNER ...: sndr_db=...,
-sfdr_db=...`. `make mismatch` runs the stage with every device's mismatch in 20
+prints the SNDR and SFDR of the stage reconstructed by an ideal back end that
+takes a residue of +-0.5 V and clips beyond it (`record CORNER ...: sndr_db=...,
+sfdr_db=..., clipped_samples=...`); `make sine-corners` runs it at tt, ss and
+ff, and `make sine-frequencies` at 0.16 to 4.84 MHz at tt, ss and ff.
+`make mismatch` runs the stage with every device's mismatch in 20
 fixed-seed samples at tt and types out their distribution
 (`tools/mismatch_table.py`); `make` ends with an error while a sample misses
 its row. `make crossings` runs every bench at ss with 85 C
@@ -93,11 +105,10 @@ model's parameters in `build/signoff/model/spec/model/CORNER/model.params`;
 `make model-records CORNER=tt` then runs the records too long for CI on the
 model: a 10-bit pipeline with an ideal back end over a 262,144-point ramp
 (DNL, INL, missing codes) and a 65,536-point sine (SNDR, SFDR).
-`make sine-frequencies` runs the stage with sines from 0.16 to 4.84 MHz,
 `make power` gives the supply power of each block at every corner
 (`signoff/datasheet/power.toml`), and `make aperture` the sampling instants of
-the flash and the MDAC and the skew between them
-(`signoff/datasheet/aperture.toml`). `tools/datasheet.py` and `tools/plots.py`
+the flash and the MDAC and the skew between them at tt, ss, ff and at ss with
+85 C (the `aperture` bench of `signoff/mdac.toml`). `tools/datasheet.py` and `tools/plots.py`
 type out the datasheet's tables and plots from these runs.
 
 `make test` runs the measurement tests (pytest), draws the layout, builds the
