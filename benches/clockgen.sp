@@ -80,9 +80,13 @@ meas tran period2 trig v(p2) val=$&half rise=2 targ v(p2) val=$&half rise=3 > /d
 * complements and latch clock against their phases
 meas tran skew1 trig v(p1) val=$&half fall=3 targ v(p1b) val=$&half rise=3 > /dev/null
 meas tran skew2 trig v(p2) val=$&half fall=3 targ v(p2b) val=$&half rise=3 > /dev/null
-meas tran skewlat trig v(p1e) val=$&half fall=3 targ v(lat) val=$&half rise=3 > /dev/null
+* p1e falls after lat rises, so that the mdac samples when the flash decides
+meas tran latlead trig v(lat) val=$&half rise=3 targ v(p1e) val=$&half fall=3 > /dev/null
 * the encoder registers the comparators on clk rising, and they hold until lat falls
-meas tran latfall trig v(clk) val=$&half rise=2 targ v(lat) val=$&half fall=2 > /dev/null
+meas tran clkrisea when v(clk)=$&half rise=2 > /dev/null
+meas tran clkriseb when v(clk)=$&half rise=3 > /dev/null
+meas tran latfalla when v(lat)=$&half fall=1 td=$&clkrisea > /dev/null
+meas tran latfallb when v(lat)=$&half fall=1 td=$&clkriseb > /dev/null
 meas tran charge integ i(vdd) from=$&period to=$&last > /dev/null
 
 let nonoverlap = 1e9*min(min(gap1a, gap1b), min(gap2a, gap2b))
@@ -90,9 +94,10 @@ let early = 1e9*min(earlya, earlyb)
 let p1width = 1e9*width1
 let p2width = 1e9*width2
 let drift = 1e12*max(abs(gap1b - gap1a), abs(gap2b - gap2a))
-let skew = 1e12*max(max(abs(skew1), abs(skew2)), abs(skewlat))
+let skew = 1e12*max(abs(skew1), abs(skew2))
+let lead = 1e9*latlead
 let power = -1e6*charge*supply/(last - period)
-let latwindow = 1e9*latfall
+let hold = 1e9*min(latfalla - clkrisea, latfallb - clkriseb)
 let slip = max(abs(period1/period - 1), abs(period2/period - 1))
 
 * a phase that skips or slips an edge prints nothing
@@ -104,7 +109,8 @@ if slip < 0.001
   echo "drift_ps = $&drift"
   echo "skew_ps = $&skew"
   echo "power_uw = $&power"
-  echo "lat_fall_ns = $&latwindow"
+  echo "lat_hold_ns = $&hold"
+  echo "lat_lead_ns = $&lead"
 end
 .endc
 .end

@@ -140,9 +140,10 @@ let period = 1/fclock
 let stop = period + 6n
 let half = supply/2
 
-* decisions: in time 1 ns after clk falls, late 6 ns after (4 ns into p2)
+* decisions: in time 1 ns after clk falls, late 8 ns after, at least 3 ns into p2, which rises 3.2 to
+* 4.7 ns after clk falls now that p1 follows p1e by four delay cells
 let intime = 0.5*period + 1n
-let latetime = 0.5*period + 6n
+let latetime = 0.5*period + 8n
 let reset = period + 1.5n
 
 * checks: in p1, in p2 before the late decisions, late in p2, after p2

@@ -9,24 +9,33 @@ xck2 clkd clkb vdd vss sg13g2_inv_1
 xnor1 s1 clkb back2 vdd vss sg13g2_nor2_1
 xnor2 s2 clkd back1 vdd vss sg13g2_nor2_1
 
-* early phase and latch clock
+* early phase and latch clock, from one node
+* lat is never moved: the encoder registers the comparators on clk rising and they hold until lat
+* falls. p1e is not delayed behind lat either: from 0.15 ns after lat rises the comparators kick the
+* pins by up to 3.7 % of the input, and with p1e one or two delay cells behind lat the mdac sampled
+* 0.6 or 1.6 % of it, 3.0 or 7.9 LSB of error against the source at tt (doc/failures.rst).
 xe1 s1b s1 vdd vss sg13g2_inv_2
-xe2 p1e s1b vdd vss sg13g2_inv_2
+xe2 p1e s1b vdd vss sg13g2_inv_2 $ two top-plate gates of 4u and 40 fF of line
 xe3 lat s1b vdd vss sg13g2_buf_8 $ 14 comparator clock inputs and the line
 
-* sampling phase, 0.5 ns behind p1e on both edges
+* sampling phase, 1.5 ns behind p1e on both edges
+* The sampling gates open after the comparators have decided, because the 36u pmos dumps its channel
+* charge onto the input pins. Opening 0.45 ns after p1e, they turned a decision 7 mV from a threshold.
 xd1 s1da s1 vdd vss sg13g2_dlygate4sd3_1
 xd2 s1d s1da vdd vss sg13g2_buf_1
-xp1 s1db s1d vdd vss sg13g2_inv_2
-xp2 p1 s1db vdd vss sg13g2_inv_8 $ 17 nmos gates, 110 ff with the line
-xp3 p1b s1db vdd vss sg13g2_buf_8 $ 17 pmos gates, 200 ff with the line
+xd3 s1dx s1d vdd vss sg13g2_dlygate4sd3_1
+xd4 s1dy s1dx vdd vss sg13g2_dlygate4sd3_1
+xd5 s1dz s1dy vdd vss sg13g2_dlygate4sd3_1
+xp1 s1db s1dz vdd vss sg13g2_inv_2
+xp2 p1 s1db vdd vss sg13g2_inv_8 $ 17 nmos gates of 6u and the line
+xp3 p1b s1db vdd vss sg13g2_buf_8 $ 17 pmos gates of 36u and the line
 
 * amplify phase
 xa1 s2b s2 vdd vss sg13g2_inv_2
 xa2 p2 s2b vdd vss sg13g2_inv_8 $ flip and cmfb gates, 21 logic inputs
 xa3 p2b s2b vdd vss sg13g2_buf_8
 
-* gap delays, the p2 chain shorter by the 0.5 ns lag of p1
+* gap delays
 xg11 back1a p1 vdd vss sg13g2_dlygate4sd3_1
 xg12 back1b back1a vdd vss sg13g2_dlygate4sd3_1
 xg13 back1c back1b vdd vss sg13g2_dlygate4sd3_1

@@ -5,10 +5,10 @@ xcp xp fp cap_cmim w=9.075u l=9.075u
 xcn xn fn cap_cmim w=9.075u l=9.075u
 
 * sampling gates, pmos wells on the input as in the dac units
-xsnp vinp p1 fp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xspp vinp p1b fp vinp sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u $ as the dac units, so the flip caps track alike
-xsnn vinn p1 fn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xspn vinn p1b fn vinn sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+xsnp vinp p1 fp vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+xspp vinp p1b fp vinp sg13_lv_pmos w=36u l=0.13u ng=12 ad=5.22p as=6.09p pd=39.48u ps=46.06u $ as the dac units, so the flip caps track alike
+xsnn vinn p1 fn vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+xspn vinn p1b fn vinn sg13_lv_pmos w=36u l=0.13u ng=12 ad=5.22p as=6.09p pd=39.48u ps=46.06u
 
 * flip gates
 xfnp fp p2 outp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u

@@ -1,4 +1,4 @@
 .subckt vg_switch xp xn vcmi p1e vss
-xgp xp p1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 1.1 kohm at ss, tau 1.3 ns on 1.15 pf, small junction on the summing node
-xgn xn p1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xgp xp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u $ 550 ohm at ss, tau 0.63 ns on 1.15 pf; 8u pushed the switches bench's track error past 0.1 mV
+xgn xn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
 .ends
