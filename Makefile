@@ -53,9 +53,11 @@ flow:
 power: layout
 	signoff sim signoff/datasheet/power.toml power --corner tt,ss,ff --samples 0 --out build/signoff/power
 
-# sampling instants of the flash and the mdac, and the skew between them, at every corner
+# sampling instants of the flash and the mdac, and the skew between them, at every corner and at ss
+# with 85 C, with the full sweep of ramp offsets
 aperture: layout
-	signoff sim signoff/datasheet/aperture.toml aperture --corner tt,ss,ff --samples 0 --out build/signoff/aperture
+	signoff sim signoff/datasheet/aperture.toml aperture_sweep --corner tt,ss,ff --samples 0 --out build/signoff/aperture
+	signoff sim signoff/datasheet/aperture.toml aperture_sweep --corner ss --at temp=85 --samples 0 --out build/signoff/aperture_ss_hot
 
 # the stage model against the transistors at one corner, and its parameters in the run folder
 model-check: layout

@@ -4,8 +4,11 @@ Every measured cycle either holds a static level or ramps up or down
 through one comparator's threshold, crossing it at its own offset from
 p1e's half crossing. The flash's instant is the offset at which that
 comparator's decisions change side, and the MDAC's is the time at which
-the input at the pins equalled the value that the residue gives. Both are
-printed in ns from p1e's half crossing, negative before it.
+the input at the pins, on the line fitted to them while they track,
+equalled the value that the residue gives. Both are printed in ns from
+lat's half crossing, negative before it: lat starts the comparators and is
+the edge that the clock generator never moves, while p1e, which opens the
+MDAC's top plates, is delayed behind it.
 """
 
 import math
@@ -19,19 +22,20 @@ import waveform
 COMPARATORS = stage.COMPARATORS
 ZERO_BAND = stage.ZERO_BAND
 MOST_SETTLE_CYCLES = stage.MOST_SETTLE_CYCLES
-# The level of a cycle is read before p1e falls, because the sampling switches and the latches
-# kick the pins by up to 2 mV from then on.
+# Every window counts from lat rising. The level of a cycle is read before lat rises, because the
+# latches and then the sampling switches kick the pins by up to 2 mV from then on.
 LEVEL_WINDOW = (-3e-9, -0.3e-9)
 FLAT_BAND = 0.1e-3
-# A ramp's crossing is read on a line fitted to the pins while they still track, not on the pins
-# after p1e falls: the kicks there move them by up to 2 mV, and once p1 opens the lighter load
-# shortens their lag behind the source. Both instants are then timed on the one arriving ramp.
+# A ramp's crossing is read on a line fitted to the pins while they still track, before lat rises,
+# not on the pins after it: the latches' kicks move them by up to 2 mV, and once p1 opens the lighter
+# load shortens their lag behind the source. Both instants are then timed on that one line.
 FIT_WINDOW = (-1.5e-9, -0.3e-9)
 FIT_RESIDUE = 50e-6
 LEAST_SLOPE = 1e6
 SLOPE_MISMATCH = 0.05
-MDAC_WINDOW = (-4e-9, 0.0)
-LAT_WINDOW = (-1e-9, 2e-9)
+MDAC_WINDOW = (-4e-9, 3e-9)
+# lat rises within this window about p1e's fall
+LAT_WINDOW = (-2e-9, 1e-9)
 # a full-scale 1 MHz sine at its steepest changes by 0.5 V x 2 pi x 1 MHz = 3.14 mV/ns
 SINE_SLOPE = 0.5 * 2 * math.pi * 1e6
 
@@ -81,11 +85,13 @@ def read_cycles(folder):
     lat_rises = waveform.crossings(time, table["lat"], half, rising=True)
 
     cycles = []
-    for sample, _, hold in waveform.cycles(time, table["p1e"], table["p2"]):
+    for p1e, _, hold in waveform.cycles(time, table["p1e"], table["p2"]):
         at = lambda name, when=hold: waveform.value_at(time, table[name], when)
         q = [at(name) for name in Q_NAMES]
         qb = [at(name) for name in QB_NAMES]
-        rises = lat_rises[(lat_rises > sample + LAT_WINDOW[0]) & (lat_rises < sample + LAT_WINDOW[1])]
+        rises = lat_rises[(lat_rises > p1e + LAT_WINDOW[0]) & (lat_rises < p1e + LAT_WINDOW[1])]
+        # a cycle without one lat edge near p1e keeps p1e's instant, and is refused if it is measured
+        sample = float(rises[0]) if rises.size == 1 else p1e
         level, peak = level_before(time, vin, sample)
         cycles.append({
             "sample": sample,
@@ -95,7 +101,7 @@ def read_cycles(folder):
             "vres": at("outp") - at("outn"),
             "vref": at("vrefp") - at("vrefn"),
             "vref_sample": at("vrefp", sample) - at("vrefn", sample),
-            "lat": float(rises[0] - sample) if rises.size == 1 else None,
+            "p1e": p1e - sample if rises.size == 1 else None,
             "level": level,
             "peak": peak,
         })
@@ -115,7 +121,7 @@ def read_cycles(folder):
     for cycle in cycles[settle - 1:]:
         if cycle["code"] is None:
             raise waveform.MeasurementError(f"a comparator is undecided at {cycle['hold']:.4g} s")
-        if cycle["lat"] is None:
+        if cycle["p1e"] is None:
             raise waveform.MeasurementError(f"no single lat rising edge near {cycle['sample']:.4g} s")
         cycle["slope"] = cycle["value"] = None
         if cycle["level"] is None:
@@ -205,15 +211,14 @@ def calibration(points):
     return float(gain), float(reference), float(offset)
 
 
-def mdac_instant(time, vin, cycle, value):
-    """Time from the sampling edge at which the input at the pins equalled value, on the cycle's ramp."""
-    points, values = window(time, vin, cycle["sample"], MDAC_WINDOW)
-    found = waveform.crossings(points, values, value, rising=cycle["slope"] > 0)
-    if found.size != 1:
+def mdac_instant(cycle, value):
+    """Time from lat rising at which the ramp's line through the pins equalled value."""
+    instant = (value - cycle["value"]) / cycle["slope"]
+    if not MDAC_WINDOW[0] < instant < MDAC_WINDOW[1]:
         raise waveform.MeasurementError(
-            f"the input at the pins equals the sampled {value * 1e3:.3g} mV {found.size} times "
-            f"before {cycle['sample']:.4g} s, not once")
-    return float(found[0] - cycle["sample"])
+            f"the ramp at the pins equals the sampled {value * 1e3:.3g} mV {instant * 1e9:.3g} ns from lat "
+            f"rising at {cycle['sample']:.4g} s, outside {MDAC_WINDOW[0] * 1e9:.3g} to {MDAC_WINDOW[1] * 1e9:.3g} ns")
+    return float(instant)
 
 
 def measure(folder):
@@ -231,7 +236,7 @@ def measure(folder):
     instants = []
     for cycle in ramps:
         sampled = (cycle["vres"] + reference * cycle["code"] * cycle["vref"] - offset) / gain
-        instants.append(mdac_instant(time, vin, cycle, sampled))
+        instants.append(mdac_instant(cycle, sampled))
     mdac = float(np.mean(instants))
 
     skew = flash - mdac
@@ -246,7 +251,7 @@ def measure(folder):
         "mdac_spread_ns": (max(instants) - min(instants)) * 1e9,
         "mdac_gain": gain,
         "mdac_offset_mv": offset / gain * 1e3,
-        "lat_ns": float(np.mean([cycle["lat"] for cycle in measured])) * 1e9,
+        "p1e_ns": float(np.mean([cycle["p1e"] for cycle in measured])) * 1e9,
     }
 
 

@@ -10,9 +10,10 @@ import waveform
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# tests/cases/generate_aperture.py: flash at +0.12 ns with a 0.4 mV threshold offset, MDAC at -0.86 ns,
-# rising ramps crossing from -0.6 ns in steps of 0.2 ns and falling ones half a step earlier
-FLASH_NS, MDAC_NS, STEP_NS = 0.12, -0.86, 0.2
+# tests/cases/generate_aperture.py: flash at +0.12 ns from p1e's fall with a 0.4 mV threshold offset, MDAC
+# at -0.86 ns, rising ramps crossing from -0.6 ns in steps of 0.2 ns and falling ones half a step earlier;
+# lat rises 0.05 ns after p1e falls, and the measurement counts from lat
+FLASH_NS, MDAC_NS, STEP_NS, P1E_NS = 0.12 - 0.05, -0.86 - 0.05, 0.2, -0.05
 
 
 def test_sweep_gives_both_instants(run_folder):
@@ -20,14 +21,14 @@ def test_sweep_gives_both_instants(run_folder):
     assert figures["comparator"] == 8
     assert figures["mdac_ns"] == pytest.approx(MDAC_NS, abs=1e-6)
     assert figures["mdac_spread_ns"] == pytest.approx(0.0, abs=1e-6)
-    # the rising switch lies between 0.0 and 0.2 ns, the falling one between 0.1 and 0.3 ns
-    assert figures["flash_ns"] == pytest.approx(0.15, abs=1e-6)
+    # the rising switch lies between 0.0 and 0.2 ns from p1e, the falling one between 0.1 and 0.3 ns
+    assert figures["flash_ns"] == pytest.approx(0.15 + P1E_NS, abs=1e-6)
     assert abs(figures["flash_ns"] - FLASH_NS) <= STEP_NS / 4
     assert figures["flash_offset_mv"] == pytest.approx(0.5, abs=1e-6)
     assert figures["flash_bracket_ns"] == pytest.approx(STEP_NS, abs=1e-6)
     assert figures["skew_ns"] == pytest.approx(figures["flash_ns"] - figures["mdac_ns"])
     assert figures["skew_mv"] == pytest.approx(figures["skew_ns"] * math.pi)
-    assert figures["lat_ns"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["p1e_ns"] == pytest.approx(P1E_NS, abs=1e-6)
 
 
 def test_calibration_removes_gain_and_offset(run_folder):

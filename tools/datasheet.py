@@ -37,7 +37,8 @@ TIMING = [
     ("p2_ns", "p2 (amplify) high time"),
     ("nonoverlap_ns", "gap between p1 and p2, least of both"),
     ("early_ns", "p1e falling ahead of p1 (bottom-plate sampling)"),
-    ("lat_fall_ns", "clk rising to lat falling, the encoder's hold window"),
+    ("lat_hold_ns", "clk rising to lat falling, the encoder's hold window"),
+    ("lat_lead_ns", "lat rising to p1e falling, the delay that aligns the mdac's instant with the flash's"),
 ]
 MODEL_PARAMETERS = [
     ("gain", "static closed-loop gain", 1, "", "{:.5f}"),
@@ -53,6 +54,7 @@ APERTURE = [
     ("mdac_ns", "MDAC's sampling instant", "{:+.2f}"),
     ("skew_ns", "skew, flash less MDAC", "{:.2f}"),
     ("skew_mv", "skew at a full-scale 1 MHz sine (mV)", "{:.1f}"),
+    ("p1e_ns", "p1e falling", "{:+.2f}"),
 ]
 RECORDS = [
     ("sndr_db", "SNDR", "dB"),
@@ -179,10 +181,10 @@ def timing(spec, flow_spec, label):
 
 
 def aperture(folder, label):
-    figures = {corner: printed(os.path.join(folder, "aperture", corner, "post.log")) for corner in CORNERS}
+    figures = {corner: printed(os.path.join(folder, "aperture_sweep", corner, "post.log")) for corner in CORNERS}
     rows = [[about] + [form.format(figures[c][name]) for c in CORNERS] for name, about, form in APERTURE]
-    source = bench_source(folder, "aperture")
-    text = table(f"Sampling instants from p1e falling through half the supply (ns), make aperture, {source}",
+    source = bench_source(folder, "aperture_sweep")
+    text = table(f"Sampling instants from lat rising through half the supply (ns), make aperture, {source}",
                  ["Figure", "tt", "ss", "ff"], rows)
     write("aperture.rst", "make aperture", label, text)
 

@@ -216,6 +216,10 @@ if __name__ == "__main__":
                ota_offset=1.5e-3)
     stage_case("stage_ramp_reordered.dat", 3, {5: -0.4, 20: 0.3}, cm_offsets={7: -0.009, 25: 0.012})
     stage_case("stage_wrong_code.dat", 3, {}, code_slips={10: 1})
+    # the same ramp at the source, without and with a kick at the pins of -2 % of the input
+    stage_case("stage_ramp_plain.dat", 3, {})
+    stage_case("stage_ramp_kicked.dat", 3, {}, inputs=[0.98 * (-0.5 + k / 31) for k in range(32)],
+               sources=[-0.5 + k / 31 for k in range(32)])
     stage_case("stage_long_settle.dat", 11, {})
     stage_case("stage_undecided.dat", 3, {}, undecided=(4,))
     stage_case("stage_undecided_zero.dat", 3, {}, undecided=(-1,))
