@@ -9,12 +9,14 @@ amplifier is a fully differential PMOS-input folded-cascode OTA with
 gain-boosted NMOS cascodes, and a switched-capacitor CMFB holds its output
 common mode. A ones-counting encoder registers the comparators at the end of
 each amplify phase and gives the stage code D to the back end one cycle later.
-The OTA and the CMFB are drawn as one cell (``core``); the other analog blocks
-are schematics with estimated wire loads, and the encoder is synthesised and
+The OTA and the CMFB are drawn as one cell (``core``) and the comparator as
+another (``comparator``, fourteen instances); the other analog blocks are
+schematics with estimated wire loads, and the encoder is synthesised and
 routed on sg13g2_stdcell.
 
-Every figure on this page names its source: the extracted core (the stage
-simulated with the drawn core extracted and the other blocks as schematics),
+Every figure on this page names its source: the extracted core and
+comparators (the stage simulated with the drawn cells extracted and the other
+blocks as schematics),
 a schematic, the stage model, the encoder's RTL or its routed layout. The tables
 are typed out by ``tools/datasheet.py`` and the plots drawn by
 ``tools/plots.py``, each from the run that its caption or the first line of
@@ -36,7 +38,7 @@ Block diagram
    flash: ladder and 14 comparators; mdac: 7 dac_unit, flip_unit, vg_switch, core, bias
 
 In p1 the bottom plates of all sixteen 125 fF units track the input and the
-top plates sit at vcmi. p1e falls about 0.5 ns before p1, which fixes the
+top plates sit at vcmi. p1e falls 1.4 to 1.9 ns before p1, which fixes the
 charge and latches the comparators on the same edge. In p2 the feedback unit
 flips onto the output and each DAC unit connects to vrefp, vrefn or vcm once
 both of its comparators have decided. The residue is 8 Vin - D Vref, with
@@ -139,47 +141,123 @@ the figure at tt. A row that a specification limit or a project row holds at
 fewer corners gives that corner only, and a mismatch row gives its worst
 sample. The reconstruction uses an ideal back end that shares the reference,
 Vin = (D Vref + Vres) / 8, in 10-bit LSB (0.977 mV), with D from the encoder
-in the nominal stage runs and from the count of comparators high in the
-mismatch samples and the sine row, which leave the encoder out to save CI
-time.
+in every stage run.
 
 .. include:: datasheet/characteristics.rst
 
 SNDR against input frequency
 ----------------------------
 
-The stage bench with a coherent 0.48 V sine in 64 samples, reconstructed
-by the ideal back end, at tt:
+The stage bench with a coherent 0.48 V peak sine in 64 samples after ten at
+zero, at 1 to 31 cycles (0.16 to 4.84 MHz) and at tt, ss and ff, reconstructed
+by an ideal back end that takes a residue of +-0.5 V and clips beyond it, so
+that a residue overrun costs SNDR. With a moving input the flash decides on
+another instant's input than the MDAC samples, so a code may differ from the
+ideal one while its residue stays inside the back end's range; the sine's
+reconstruction therefore refuses no code, and counts the clipped samples
+instead. The bench checks the stimulus ahead of the 50 ohm sources, whose
+own SNDR must be far above the stage's, and takes the errors against the pins:
 
 .. include:: datasheet/frequencies.rst
 
 .. image:: plots/sndr_frequency.png
 
-The bench reads the input at the pins when p1e falls through half the
-supply. The MDAC's sampled input matches the input 0.86 ns before that
-instant in all six runs (``tools/sampling_instant.py``, a least-squares fit
-of the reconstruction over each record). A constant delay of the
-reconstruction leaves SNDR as it is. At 3.28 and 4.84 MHz the bench refuses
-its figure. It gives none when a code differs from the ideal code of the
-input it reads at an input more than 7 mV from every threshold, the guard
-that keeps a wrong flash decision from hiding in the redundancy. The flash
-decides on the input about 0.6 ns after the half crossing (the aperture table
-below), and at 3.28 MHz a full-scale input moves by up to 6 mV in that time,
-which with the comparators' own offsets passes the guard.
+The project's rows hold 62 dB at ss on short records that fit the CI time:
+``stage_sine`` at 1.0345 MHz (3 cycles in 29 samples) and
+``stage_sine_nyquist`` at 4.83 MHz (14 cycles in 29 samples).
 
-The ``aperture`` bench (``make aperture``, ``signoff/datasheet/aperture.toml``)
-ramps the input at 10 mV/ns through comparator 8's threshold at a different
-time in each cycle. The flash's instant is where its decisions change side,
-and the MDAC's is where the input equalled the value that the residue gives:
+Sampling instants
+-----------------
+
+The ``aperture`` bench (``make aperture``, the bench ``aperture_sweep`` of
+``signoff/datasheet/aperture.toml``) ramps the input at 10 mV/ns through
+comparator 8's threshold at a different time in each cycle. The flash's
+instant is where its decisions change side, and the MDAC's is where the line
+fitted to the pins before lat rises equals the value that the residue gives.
+Both count from lat rising:
 
 .. include:: datasheet/aperture.rst
 
-The flash decides about 0.5 ns after lat rises, and the MDAC's sampled value
-lags the pins by the sampling network's time constant, which grows at ss. The
-skew of 1.2 to 2.2 ns uses 3.7 to 6.8 mV of the 31.25 mV redundancy with a
-full-scale 1 MHz input, against 1 mV in the budget; the 9 mV that the budget
-leaves unallocated covers it. A fixed delay of lat cannot remove it at every
-corner, because the MDAC's instant moves by 0.88 ns between ss and ff.
+The flash decides about 0.5 to 0.6 ns after lat rises, and the MDAC's sampled
+value lags the pins by the sampling network's time constant, which grows at
+ss. p1e and lat come from one node: with p1e delayed behind lat the MDAC
+sampled the comparators' kick, up to 1.6 % of the input, which broke the
+stage's accuracy (``doc/failures.rst``). The redundancy budget of
+``doc/flash.rst`` closes at the 1 MHz band edge but not near Nyquist, where
+the skew at ss uses 21.8 mV of full-scale redundancy against 7.2 mV left; the
+row ``sampling_skew`` stands unmet in ``signoff/pending``.
+
+Mismatch
+--------
+
+``make mismatch``: the stage at tt with every device's mismatch (transistors,
+MIM capacitors, the ladder and the real flash) in 20 fixed-seed samples,
+extracted core and comparators, the encoder beside the stage. The table is
+the one that ``tools/mismatch_table.py`` typed out of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Least
+     - Mean
+     - Sigma
+     - Greatest
+   * - worst reconstruction error (error_lsb)
+     - LSB
+     - 0.1979
+     - 1.386
+     - 0.97
+     - 3.827
+   * - largest step at a transition, less the fitted slope (step_lsb)
+     - LSB
+     - 0.09158
+     - 0.1417
+     - 0.0311
+     - 0.2013
+   * - largest deviation from the best-fit line (fit_deviation_lsb)
+     - LSB
+     - 0.05744
+     - 0.1677
+     - 0.0595
+     - 0.2969
+   * - gain error, slope of the best-fit line (gain_error_pct)
+     - %
+     - -0.02214
+     - 0.003951
+     - 0.014
+     - 0.03116
+   * - output common mode from 0.6 V (cm_error_mv)
+     - mV
+     - 0.4829
+     - 4.046
+     - 2.75
+     - 9.466
+   * - stage offset, input-referred (offset_mv)
+     - mV
+     - -3.582
+     - -0.0378
+     - 1.54
+     - 2.365
+   * - OTA input offset (ota_offset_mv)
+     - mV
+     - -2.119
+     - 0.02539
+     - 1.39
+     - 3.215
+   * - largest residue, differential (residue_peak_mv)
+     - mV
+     - 503.5
+     - 512.4
+     - 7.52
+     - 531.5
+
+The worst reconstruction error is over 1 LSB in 12 of the 20 samples, because
+the stage's offset (sigma 1.54 mV at the input) adds one for one; offset trim
+is later work, and the row ``stage_mismatch`` stands in ``signoff/pending``.
+The largest step at a transition is at most 0.20 LSB, so mismatch moves the
+stage's offset but does not break its transfer at a threshold.
 
 Timing
 ------
@@ -190,7 +268,8 @@ rising edge. The encoder registers q1 to q14 on that clk rising edge, which
 ends p2, so its code for a cycle is valid from just after the edge that ends
 the cycle's amplify phase until the next one: one cycle of latency. The
 encoder's inputs are constrained to arrive 55 ns after the clk edge that
-starts their cycle, and to hold until lat falls (1.17 ns after clk at ff);
+starts their cycle, and to hold until lat falls (1.15 ns after clk, the row ``lat_hold``; 1.17 ns
+at ff);
 its output is given 50 ns of the next period, the rest being the back end's.
 
 .. include:: datasheet/timing.rst

@@ -5,8 +5,9 @@ The plan was reviewed before design work with only the requirements and the
 plan to hand, and a second review added DR14 and DR15. DR16 is an
 architecture change made while building the OTA, and DR17 and DR18 came from
 its review, held the same way. DR19 to DR28 are the parts of closing the
-stage over corners and mismatch and of drawing the core, and DR29 to DR34
-those of the stage model and the encoder. Each row
+stage over corners and mismatch and of drawing the core, DR29 to DR34
+those of the stage model and the encoder, and DR35 to DR43 those of taking
+the stage to Nyquist, drawing the comparator and drawing the array. Each row
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and what that run showed. A run named here is a
 ``signoff`` bench of ``signoff/mdac.toml``. Since the core was drawn, every
@@ -472,4 +473,109 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        with the encoder steps as one without it, so every stage run now
        carries the encoder, and the model's sixteen levels run as one stage
        run beside its linearity run. See the README's CI time.
-
+   * - DR35
+     - The skew between the flash's decision and the MDAC's sampled instant
+       cannot be brought to the budget by the top-plate switch alone: the
+       NMOS switch opens while p1e is near 0.75 V, and the flash decides
+       0.55 to 0.68 ns after p1e's half crossing.
+     - Serious
+     - The top-plate switch is 4 um (8 um pushed ``sampling_track`` past its
+       limit). Delaying p1e and p1 behind lat by two delay cells and by one
+       brought the skew at ss to 0.53 and 1.03 ns, but the MDAC then sampled
+       the comparators' kick, 1.6 and 0.6 % of the input, and
+       ``stage_typical`` failed (``signoff/attempts/sampling_skew_*.txt``);
+       p1e and lat again come from one node. lat is never moved.
+     - ``make aperture`` at tt, ss, ff and at ss with 85 C; the staircase
+       pair of ``benches/kick.py`` (``record`` bench at tt, with and without
+       the delay).
+     - Open: the skew is 1.09, 1.49 and 0.83 ns at tt, ss and ff and 1.56 ns
+       at ss with 85 C (``make aperture``, extracted core and comparators),
+       against 0.49 ns from the budget. The row ``sampling_skew`` stands in
+       ``signoff/pending`` after three recorded attempts.
+   * - DR36
+     - A sine row cannot see the redundancy used: the reconstruction did not
+       clip the residue at the back end's +-0.5 V.
+     - Serious
+     - The sine's reconstruction clips the residue at +-0.5 V and counts the
+       clipped samples (``reconstruct_clipped``); the skew is a row at ss
+       (``sampling_skew``); ``flash_decisions`` stays the check of a wrong
+       tap, and the staircase keeps its 7 mV guard.
+     - ``stage_sine`` and ``stage_sine_nyquist`` at ss; ``make
+       sine-frequencies`` at tt, ss and ff; ``tests/test_stage.py`` (a
+       residue inside the range, one beyond it each way, a garbled record).
+     - TBD_SINE
+   * - DR37
+     - The redundancy budget leaves nothing once the stage offset is
+       counted.
+     - Serious
+     - The budget is closed from measured figures in ``doc/flash.rst``; the
+       extracted comparator's nominal offset is judged in its own
+       configuration (``comparator_systematic_offset``, at most 0.5 mV).
+     - The budget table of ``doc/flash.rst``; ``signoff run
+       signoff/comparator.toml``; ``sampling_skew``.
+     - Closes at the 1 MHz band edge with 2.5 mV to spare at ss with 85 C;
+       does not close at 4.84 MHz, where the skew at ss uses 21.8 mV of the
+       7.2 mV left (``doc/flash.rst``). ``comparator_systematic_offset`` is met: the
+       extracted comparator alone reads at most 0.087 mV at tt, ss and ff.
+   * - DR38
+     - Folding the units into one drawn array breaks the crossed-reference
+       fault, the block benches and the model's agreement.
+     - Serious
+     - The array is not drawn yet: ``spice/array.spice``, the fault moved to
+       ``spice/stage.spice``, the block benches on ``array`` and the unit
+       weights in the model come with it.
+     - Not run yet.
+     - Open: stands in ``signoff/pending``.
+   * - DR39
+     - Repeating rows in the new configurations overruns the CPU budget.
+     - Moderate
+     - ``signoff/comparator.toml`` has one short row of its own (the nominal
+       offset of the comparator alone), the 64-sample sines run by make
+       target, and CI holds one short record near Nyquist at ss
+       (``stage_sine_nyquist``, 14 cycles in 29 samples). The array's
+       configuration is not written yet.
+     - CI time and CPU minutes of a clean clone (README).
+     - TBD_CI
+   * - DR40
+     - A best-fit line hides a missing code: a 1 LSB step at one transition
+       reads 0.49 LSB after the line.
+     - Minor
+     - ``benches/stage.py`` gives the step at each of the fourteen
+       transitions, less the line's slope across it (``step_lsb``), and the
+       best-fit deviation; the row ``stage_mismatch_steps`` holds the largest
+       step to 0.5 LSB in every sample of ``stage_mismatch``.
+     - ``tests/test_stage.py`` (a known line, a 1 LSB step that reads 0.955
+       LSB and fails a 0.5 LSB row, unequal steps in both orders, a garbled
+       record); ``stage_mismatch_steps``; ``make mismatch``.
+     - Met: the 1 LSB step reads 0.955 LSB and fails a 0.5 LSB row in the
+       pytest case; step_lsb is 0.10 to 0.15 LSB in the nominal stage runs
+       and 0.13 to 0.16 LSB in the three samples of ``signoff run
+       signoff/mdac.toml``, and at most 0.20 LSB over the 20 samples of
+       ``make mismatch`` (extracted core and comparators).
+   * - DR41
+     - The input check refused a sine near Nyquist, because the sampling
+       network's charge through 50 ohm lowers the SNDR at the pins.
+     - Minor
+     - The stimulus is checked ahead of the 50 ohm sources (``srcp``,
+       ``srcn``).
+     - ``make sine-frequencies`` to 4.84 MHz at tt, ss and ff.
+     - TBD_FREQ
+   * - DR42
+     - The encoder's hold rested on a typed figure in ``flow/encoder.sdc``.
+     - Minor
+     - The clockgen bench gives lat's fall after clk rising
+       (``lat_hold_ns``), and the row ``lat_hold`` holds it at the figure of
+       ``flow/encoder.sdc`` (1.15 ns) or more at every corner.
+     - ``lat_hold`` at tt, ss and ff.
+     - Met: lat falls 1.41, 1.83 and 1.17 ns after clk rises at tt, ss and
+       ff (``signoff run signoff/mdac.toml``, schematic clockgen), 1.95 ns at
+       ss with 85 C (``make crossings``).
+   * - DR43
+     - The small-signal benches never see the array: ``noise``,
+       ``stability`` and ``ota_gain`` build the amplify network from bare
+       capacitors with a 20 fF estimate on each summing node.
+     - Moderate
+     - Comes with the drawn array: ``noise`` and ``stability`` take the
+       array in its amplify and sampling states.
+     - Not run yet.
+     - Open: stands in ``signoff/pending``.

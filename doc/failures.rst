@@ -489,3 +489,69 @@ once its ``trtol`` is set to 1. ngspice lowers the truncation tolerance from
 does not override it. The stage bench now sets ``xtrtol`` to 7, so a run with
 the encoder steps as one without it (14 cycles at tt: 89 s and 3061 points
 against 218 s and 6615 points, with the same codes in every cycle).
+
+Sampling network distortion at ss near Nyquist
+-----------------------------------------------
+
+With sampling gates of 2 um nmos and 12 um pmos in every unit, the stage's
+sine at 4.84 MHz (31 cycles in 64 samples) reconstructed to 57.9 dB SNDR at ss
+(SFDR 60.3 dB) against 72.2 dB at tt. At ss both devices of a gate conduct
+least near 0.5 V, so the lag of the sampled value behind the input changes
+with the input, and the differential sample adds the two sides' lags into odd
+harmonics. The gates are now 6 um nmos and 36 um pmos, which keeps the change
+of the lag near 55 ps over the range at ss; the short record of 14 cycles in
+29 samples at 4.83 MHz then read 66.8 dB at ss and 73.1 dB at tt (stage bench,
+extracted core, schematic comparators).
+
+Top-plate switch of 8 um
+------------------------
+
+Widening the top-plate switch of ``vg_switch`` from 2 um to 8 um, to shorten
+the mdac's lag behind p1e, pushed the switches bench's track error past the
+0.1 mV of ``sampling_track``. The switch is 4 um (two fingers), 550 ohm at ss,
+which took the skew at ss from 2.18 to 1.49 ns.
+
+Sampling gates opening while the comparators decide
+---------------------------------------------------
+
+With the 36 um pmos sampling gates, p1 opening 0.45 ns after p1e dumped their
+channel charge onto the input pins while the comparators were still deciding,
+and it turned a decision 7 mV from a threshold. p1 now opens 1.5 ns after p1e
+(three more delay cells), after every comparator has decided.
+
+p1e delayed behind lat sampled the comparators' kick
+----------------------------------------------------
+
+To bring the mdac's instant onto the flash's, p1e and p1 were delayed behind
+lat by two delay cells, and then by one (``signoff/attempts/sampling_skew_2.txt``
+and ``_3.txt``). The skew at ss fell from 1.49 to 0.53 and 1.03 ns, but from
+0.15 ns after lat rises the comparators kick the pins by up to 3.7 % of the
+input, in proportion to it, and the mdac sampled 1.6 and 0.6 % of it. The
+staircase's error against the stimulus ahead of the 50 ohm sources became a
+gain error of -1.57 and -0.59 % (7.9 and 3.0 LSB at -0.5 V, against 0.19 LSB
+with p1e and lat from one node), so ``stage_typical`` failed. A 4.3 kohm
+resistor in series with each comparator input, tried with the two delay cells,
+left the kick nearly as it was and moved the threshold of comparator 8 by
+3.5 mV. p1e and lat again come from one node; the skew row stays unmet in
+``signoff/pending``.
+
+Aperture bench read the pins inside the kick
+--------------------------------------------
+
+With p1e delayed behind lat, ``benches/aperture.py`` refused every ramp: it
+fitted the line of the pins in a window before p1e's fall, and the
+comparators' kick now lay inside that window. The windows count from lat
+rising now, the edge that the clock generator never moves, and the mdac's
+instant is read on the line fitted before it rather than on the kicked pins.
+
+Select bench's late decision before the selects at ss and 85 C
+-------------------------------------------------------------
+
+Once p1 followed p1e by four delay cells, p2 rose 3.2 to 4.7 ns after clk
+falls instead of about 2 ns, and ``make crossings`` counted 42 wrong selects
+in ``dac_logic`` at ss with 85 C: the bench's late decision, 6 ns after clk
+falls, and its check 1 ns before it had been placed for the old p2, and at that
+crossing the selects had not yet connected at the check. The circuit was
+right; the bench's late decision is now 8 ns after clk falls, at least 3 ns
+into p2 at every corner and crossing, and the bench reads no wrong select at
+tt, ss, ff, ss with 85 C and ff with 1.14 V.

@@ -1,7 +1,7 @@
 Flash
 =====
 
-The flash resolves the 3.5-bit stage code. Fourteen identical dynamic comparators (``spice/comparator.spice``) sit on one resistor ladder (``spice/ladder.spice``), and ``spice/flash.spice`` connects them. Every comparator latches on the rising edge of ``lat``, which is the complement of p1e, so the flash decides at the instant the MDAC samples.
+The flash resolves the 3.5-bit stage code. Fourteen identical dynamic comparators (``spice/comparator.spice``) sit on one resistor ladder (``spice/ladder.spice``), and ``spice/flash.spice`` connects them. Every comparator latches on the rising edge of ``lat``, which comes from the same node as p1e, the MDAC's top-plate phase. The flash decides on the input 0.44 to 0.73 ns after lat rises, and the MDAC's sampled value matches the input 0.39 to 0.86 ns before it (``make aperture`` at tt, ss, ff and ss with 85 C; the skew below).
 
 Ladder
 ------
@@ -125,3 +125,51 @@ The ladder, the flash level and the input sources of this testbench (``benches/f
      - 39 uW
 
 The planted fault ``tests/faults/comparator_tap.patch`` takes the upper reference of comparator 11 from t25 instead of t23, which raises its threshold by 31.25 mV. The stage would absorb that inside its redundancy, but the flash testbench counts one wrong decision at every corner, so the row ``flash_decisions`` fails (faults check of the same signoff run).
+
+Redundancy budget
+-----------------
+
+The stage's residue is 8 (Vin + Vos) - D Vref, and the back end takes +-0.5 V of it, so the MDAC's sampled input may lie 31.25 mV beyond the threshold that the flash decided on before the residue overruns. That 31.25 mV is shared by everything that moves a decision away from the MDAC's sampled value, and by the MDAC's own offset Vos, which shifts the residue one for one. The table closes it from measured figures for a full-scale input of 0.48 V peak at the 1 MHz band edge (3.0 mV/ns at its steepest) and near Nyquist at 4.84 MHz (14.6 mV/ns).
+
+.. list-table:: Redundancy budget (mV of the 31.25 mV)
+   :header-rows: 1
+   :widths: 30 12 12 46
+
+   * - Share
+     - 1 MHz
+     - 4.84 MHz
+     - Basis and run
+   * - comparator random offset
+     - 16.8
+     - 16.8
+     - 3.7 sigma of the outer threshold's 4.55 mV (centre 3.51 mV), since all fourteen comparators must lie inside it; 30 fixed-seed samples of ``comparator`` on the ladder at tt, extracted comparator (``signoff run signoff/mdac.toml``, row ``comparator_offset``)
+   * - comparator systematic offset
+     - 0.5
+     - 0.5
+     - the limit of ``comparator_systematic_offset`` in ``signoff/comparator.toml``; the extracted comparator alone reads at most 0.087 mV at tt, ss and ff
+   * - ladder and reference
+     - 2.1
+     - 2.1
+     - nominal offset of comparator 14 on the ladder with the references through 2 ohm, extracted comparator: -2.1, -2.0 and -2.1 mV at tt, ss and ff at the outer threshold, -0.25 mV at the centre (``signoff sim signoff/mdac.toml comparator --corner tt,ss,ff --samples 0``)
+   * - stage offset
+     - 4.6
+     - 4.6
+     - 3 sigma of the reconstructed stage offset in ``make mismatch`` (1.54 mV sigma, 20 samples, tt)
+   * - kick that the MDAC samples
+     - 0
+     - 0
+     - p1e and lat come from one node, and the MDAC's instant lies 0.53 to 0.86 ns before lat rises, while the comparators kick the pins only from 0.15 ns after it. With p1e one or two delay cells behind lat the kick was 2.7 and 7.6 mV at -0.5 V (``benches/kick.py`` on two ``record`` staircases at tt, ``signoff/attempts/sampling_skew_*.txt``)
+   * - left for the skew
+     - 7.2
+     - 7.2
+     - 31.25 mV less the shares above
+   * - skew allowed
+     - 2.38 ns
+     - 0.49 ns
+     - what is left, divided by the slope
+   * - skew measured
+     - 4.7
+     - 22.8
+     - 1.56 ns at ss with 85 C, the worst; 1.49 ns at ss, 1.09 ns at tt and 0.83 ns at ff (``make aperture``, extracted core and comparators)
+
+At the 1 MHz band edge the budget closes with 2.5 mV to spare at ss with 85 C. Near Nyquist it does not: the skew at ss uses 21.8 mV (22.8 mV with 85 C) where 7.2 mV is left, so a full-scale input near 4.84 MHz can overrun the back end where a comparator's offset lies near 3.7 sigma. The stage meets its sine rows there because the nominal comparators sit near their thresholds (``stage_sine_nyquist``, 66.9 dB at ss). The row ``sampling_skew`` holds the skew at ss to the 0.49 ns that the budget allows at 4.84 MHz, and it stands unmet in ``signoff/pending`` after three recorded attempts. A larger input pair cannot close the budget alone: with the skew as it is, the comparators' random share would have to fall to 2.3 mV (sigma 0.6 mV). Closing it needs the MDAC to sample after lat without the kick, that is a comparator whose input pairs do not kick the pins in proportion to the input.

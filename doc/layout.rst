@@ -277,13 +277,13 @@ Results
    * - pex
      - 36.1 fF of wiring
    * - comparator_systematic_offset, extracted comparator
-     - 0.087 mV at tt, 0.075 mV at ss, 0.087 mV at ff (at most 2.5)
+     - 0.087 mV at tt, 0.075 mV at ss, 0.087 mV at ff (at most 0.5)
    * - rules (own script, ``layout/rules.py``)
      - LU.b worst distance 8.1 um (at most 20), wide-line spacing errors 0
    * - fault comparator_source_via
      - caught by lvs
 
-The row ``comparator_systematic_offset`` takes the larger magnitude of two nominal offsets from ``benches/comparator_nominal.sp``, which runs comparator 14 (refp on t29 at 0.803125 V, refn on t3 at 0.396875 V) and comparator 8 (t17 and t15) alone, with ideal sources at the taps and the inputs through 50 ohm. Each trip point is found by four pairs of rising and falling ramps, the last at 0.025 mV a clock, and the offset is the mean of the rising and falling trips less the nominal threshold. The limit is the systematic share of the 31.25 mV redundancy.
+The row ``comparator_systematic_offset`` takes the larger magnitude of two nominal offsets from ``benches/comparator_nominal.sp``, which runs comparator 14 (refp on t29 at 0.803125 V, refn on t3 at 0.396875 V) and comparator 8 (t17 and t15) alone, with ideal sources at the taps and the inputs through 50 ohm. Each trip point is found by four pairs of rising and falling ramps, the last at 0.025 mV a clock, and the offset is the mean of the rising and falling trips less the nominal threshold. The limit, 0.5 mV, is the systematic share of the 31.25 mV redundancy in the budget of ``doc/flash.rst``.
 
 .. list-table:: Nominal offset (mV), extracted comparator, ``signoff run signoff/comparator.toml``
    :header-rows: 1

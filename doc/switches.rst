@@ -26,14 +26,15 @@ listed; the n side is the same.
      - Reason
    * - dac_unit, flip_unit
      - sampling NMOS (p1)
-     - 2 um
-     - carries the lower half of the 0.35 to 0.85 V input range
+     - 6 um, 2 fingers
+     - carries the lower half of the 0.35 to 0.85 V input range, where the PMOS
+       fades
    * - dac_unit, flip_unit
      - sampling PMOS (p1b), well on the input
-     - 12 um, 4 fingers
-     - no body effect, so its resistance no longer peaks at mid-rail at ss,
-       where a sine crosses zero; 24 um gave 0.14 mV of track error at ff
-       (``doc/failures.rst``)
+     - 36 um, 12 fingers
+     - no body effect; with the 6 um NMOS the lag of the sampled value changes
+       by about 55 ps over the input range at ss, where 2 um and 12 um gave
+       57.9 dB SNDR at 4.84 MHz (``doc/failures.rst``)
    * - dac_unit
      - vrefp switch PMOS (upb, dnb on the n side), well on vrefp
      - 12 um, 4 fingers
@@ -64,9 +65,9 @@ listed; the n side is the same.
      - clears a 0.5 V residue well within p1
    * - vg_switch
      - top-plate NMOS (p1e)
-     - 2 um
-     - about 1.1 kohm at 0.3 V at ss, a 1.3 ns time constant on 1.15 pF, and a
-       small junction on the summing node
+     - 4 um, 2 fingers
+     - about 550 ohm at 0.3 V at ss, a 0.63 ns time constant on 1.15 pF; 8 um
+       pushed the track error past 0.1 mV
 
 The PMOS wells of the sampling, vrefp, vcm and flip switches are tied to the
 input, reference or output side, so those devices need wells of their own in
@@ -79,54 +80,34 @@ not in the schematics, because these blocks are not drawn.
 
 The summing node carries, a side, 1 fF of local wiring in each of the eight
 units, 20 fF of routing at the ``mdac`` level and the drain junction of one
-2 um NMOS, about 30 fF before the OTA input capacitance is added.
+4 um NMOS, about 31 fF before the OTA input capacitance is added.
 
 Phases
 ------
 
 ``clockgen`` is built from kit standard cells. A cross-coupled pair of NOR gates
 makes the two phases, and each NOR is released by the far phase's driven output
-through a chain of delay cells, so the gaps hold with the real loads. p1e is
-taken ahead of one delay cell on the p1 path, so it falls before p1. lat is the
-complement of p1e and drives the fourteen comparators. The drivers are
-``inv_8`` and ``buf_8`` cells.
-
-The table gives the edges at tt as simulated with the real switch loads, a
-model of the comparator and CMFB gate loads, and the estimated lines, at
-vdd/2, from p1 rising.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Event
-     - Time (ns)
-   * - p1e rises, lat falls
-     - -0.45
-   * - p1 rises
-     - 0
-   * - p1e falls, lat rises (sampling instant)
-     - 48.48
-   * - p1 falls
-     - 48.94
-   * - p2 rises
-     - 50.41
-   * - p2 falls
-     - 98.53
-   * - p1e rises
-     - 99.55
-   * - p1 rises
-     - 100.00
-
-p1 rises 1.77 ns after the clock's rising edge and p1e falls 0.25 ns after its
-falling edge. Both gaps between p1 and p2 are 1.47 ns at tt, and p1e rises
-1.02 ns after p2 falls, so the top plates never reach vcmi while the residue is
-being held.
+through a chain of delay cells, so the gaps hold with the real loads. p1e and
+lat come from one node: p1e opens the top plates and lat, its complement, drives
+the fourteen comparators, so the flash starts to decide as the MDAC's charge is
+fixed. p1 follows p1e by four delay cells (1.4 to 1.9 ns), so that the 36 um
+PMOS sampling gates open only after every comparator has decided: opening
+0.45 ns after p1e, their channel charge on the input pins turned a decision
+7 mV from a threshold. p1e is not delayed behind lat, because from 0.15 ns after
+lat rises the comparators kick the pins by up to 3.7 % of the input, and the
+MDAC would sample part of it (``doc/failures.rst``, ``doc/flash.rst``). The
+drivers are ``inv_8`` and ``buf_8`` cells.
 
 The testbench ``clockgen`` prints the smaller of the two gaps
-(nonoverlap_ns), the time by which p1e falls before p1 (early_ns), the widths of p1 and p2,
-the change of the gaps from one period to the next (drift_ps), the worst skew
-of p1b, p2b and lat against their phases (skew_ps) and the supply power of the
-generator and its loads (power_uw).
+(nonoverlap_ns), the time by which p1e falls before p1 (early_ns), the widths
+of p1 and p2, the change of the gaps from one period to the next (drift_ps),
+the worst skew of p1b and p2b against their phases (skew_ps), the supply power
+of the generator and its loads (power_uw), the time from clk rising to lat
+falling (lat_hold_ns, the comparators' hold after the encoder's register
+edge, which the row ``lat_hold`` holds to the 1.15 ns of
+``flow/encoder.sdc``), and the time from lat rising to p1e falling
+(lat_lead_ns, negative when p1e falls first). Figures of ``signoff run
+signoff/mdac.toml`` on this tree, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -137,24 +118,35 @@ generator and its loads (power_uw).
      - p1_ns
      - p2_ns
      - power_uw
+     - lat_hold_ns
+     - lat_lead_ns
    * - tt
-     - 1.47
-     - 0.46
-     - 48.94
-     - 48.12
-     - 17.8
+     - 1.48
+     - 1.56
+     - 48.98
+     - 47.00
+     - 26.7
+     - 1.41
+     - -0.08
    * - ss
-     - 1.86
-     - 0.58
-     - 48.65
-     - 47.63
-     - 15.6
+     - 1.88
+     - 1.92
+     - 48.74
+     - 46.26
+     - 23.1
+     - 1.83
+     - -0.10
    * - ff
-     - 1.26
-     - 0.40
-     - 49.09
-     - 48.38
-     - 21.3
+     - 1.27
+     - 1.39
+     - 49.11
+     - 47.37
+     - 31.9
+     - 1.17
+     - -0.06
+
+p2 is about 1 ns shorter than before p1 was delayed behind p1e, and the
+settling rows hold with it (README).
 
 Reference selects
 -----------------
@@ -211,11 +203,10 @@ AOI22 feeding a NAND2B for midb with an inverter for mid.
 Results
 -------
 
-All figures come from the schematic with estimated wire loads, from
-``signoff sim signoff/mdac.toml BENCH --corner C`` of each testbench at each
-corner. The figures that rows hold (nonoverlap_ns, early_ns, errors,
-connect_ns, track_error_mv) read the same in the signoff run whose results are
-in README.md.
+All figures come from the schematic with estimated wire loads, from the
+runs of ``signoff run signoff/mdac.toml`` on this tree (the sampling gates of
+6 um and 36 um and the top-plate switch of 4 um); the README's table gives the
+figures that rows hold from the clean clone's run.
 
 The testbench ``switches`` drives seven ``dac_unit`` instances and the
 ``flip_unit`` from 50 ohm sources, with the real clocks and selects. The input
@@ -229,7 +220,7 @@ switch to its current when 10 mV remain.
 The testbench ``dac_logic`` loads the selects with seven real units and drives
 the fourteen comparator outputs through 50 ohm with 0.5 ns edges. Ten cases
 cover every unit in the four decided states with both comparators in time,
-the same four states with one comparator deciding 4 ns into p2, and undecided
+the same four states with one comparator deciding 8 ns after clk falls (3 ns or more into p2), and undecided
 comparators. Every select is checked in p1, in p2 before and after the late
 decisions, and after p2. errors counts the wrong levels, and connect_ns is the
 worst time from p2 rising, or from the late decision, to the select and its
@@ -245,14 +236,14 @@ complement crossing vdd/2.
      - ff
    * - switches
      - track_error_mv
-     - 0.019
-     - 0.026
-     - 0.018
+     - 0.069
+     - 0.077
+     - 0.060
    * - switches
      - ref_ron_ohm
-     - 361
-     - 818
-     - 239
+     - 357
+     - 816
+     - 237
    * - dac_logic
      - errors
      - 0
@@ -264,7 +255,7 @@ complement crossing vdd/2.
      - 0.62
      - 0.36
 
-The vcm switch sets ref_ron_ohm at tt (vrefp 298 ohm, vrefn 203 ohm, vcm
-361 ohm), and its DC resistance of about 700 ohm at ss makes it the worst there
+The vcm switch sets ref_ron_ohm at tt (in an earlier run vrefp 298 ohm,
+vrefn 203 ohm, vcm 361 ohm), and its DC resistance of about 700 ohm at ss makes it the worst there
 too. At ss the figure is about twice the 400 ohm aim, which adds about 0.1 ns in series with each 125 fF unit that
 selects mid.

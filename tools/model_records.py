@@ -59,6 +59,8 @@ def ramp_linearity(words, points):
 def main(parameters, folder):
     if not os.path.isfile(parameters):
         raise RecordError(f"no parameter file {parameters}; run make model-check at this corner first")
+    # the model runs in the folder, so every path handed to it is absolute
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
 
     ramp = run_pipeline(folder, parameters, "ramp",

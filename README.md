@@ -11,8 +11,9 @@ only about 48.5 dB against the 66 dB that the stage needs (the NMOS cascodes'
 intrinsic gain is 20 to 30; DR16 in `doc/design_review.rst`). Its output
 common mode is held by a switched-capacitor CMFB clocked by the stage's own
 non-overlapping phases, so nothing resistive loads the output. The OTA and
-the CMFB are drawn as one cell, `core` (`layout/core.py`, `doc/layout.rst`),
-and every bench that holds the core simulates its extracted netlist. Every block is a
+the CMFB are drawn as one cell, `core` (`layout/core.py`), and the comparator
+as another, `comparator` (`layout/comparator.py`, both in `doc/layout.rst`);
+every bench that holds either simulates its extracted netlist. Every block is a
 SPICE subcircuit in `spice/`, written by hand except the regular ladder and
 flash netlists, which `tools/flash_netlists.py` types out.
 
@@ -29,8 +30,9 @@ flash netlists, which `tools/flash_netlists.py` types out.
 ```
 
 In p1 the bottom plates of all sixteen 125 fF units track the input and the top
-plates sit at vcmi. p1e falls 0.5 ns before p1, which fixes the charge and
-latches the comparators on the same edge. In p2 the feedback unit flips onto the
+plates sit at vcmi. p1e falls 1.4 to 1.9 ns before p1, which fixes the charge
+and latches the comparators on the same edge; the MDAC's sampled value matches
+the input 0.5 to 0.9 ns before the flash decides (the skew, `doc/flash.rst`). In p2 the feedback unit flips onto the
 output and each DAC unit connects to vrefp, vrefn or vcm once both of its
 comparators have decided. The residue is 8 Vin - D Vref with the stage code
 D = (comparators high) - 7. The encoder (`rtl/encoder.sv`) registers q1 to q14
@@ -108,7 +110,9 @@ model: a 10-bit pipeline with an ideal back end over a 262,144-point ramp
 `make power` gives the supply power of each block at every corner
 (`signoff/datasheet/power.toml`), and `make aperture` the sampling instants of
 the flash and the MDAC and the skew between them at tt, ss, ff and at ss with
-85 C (the `aperture` bench of `signoff/mdac.toml`). `tools/datasheet.py` and `tools/plots.py`
+85 C (the aperture bench under the name `aperture_sweep` of
+`signoff/datasheet/aperture.toml`, with sixteen ramp offsets; the row
+`sampling_skew` of `signoff/mdac.toml` runs the same deck at ss with eight). `tools/datasheet.py` and `tools/plots.py`
 type out the datasheet's tables and plots from these runs.
 
 `make test` runs the measurement tests (pytest), draws the layout, builds the
@@ -141,23 +145,37 @@ script gives a worst LU.b distance of 13.1 um (at most 20) and no wide-line
 spacing error, and the planted layout fault is caught by LVS. The cell
 measures 17,390 um2 (`doc/layout.rst`).
 
+### The drawn comparator
+
+`signoff run signoff/comparator.toml` ends in `SIGNOFF PASS`: no DRC error,
+LVS matches, the rule script's rows are met on the comparator's GDS, and the
+planted layout fault (a source via left out) is caught by LVS. Its own row,
+`comparator_systematic_offset`, runs the extracted comparator alone with
+ideal taps and reads at most 0.087, 0.075 and 0.087 mV of nominal offset at
+tt, ss and ff at the outer and centre thresholds, against the 0.5 mV share of
+the redundancy budget (`doc/flash.rst`). The cell measures 763 um2
+(`doc/layout.rst`), and every bench of `signoff/mdac.toml` that holds the flash
+simulates fourteen extracted comparators.
+
 ### The stage
 
 The table is typed out by `tools/results_table.py` from `spec/values.csv` of
 the `signoff run signoff/mdac.toml` that `.ci/run` made in a clean clone of
 this tree on 8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives)
 and ff (1.26 V, 85 C, bcs passives). Its Source column says, for each row,
-whether the bench simulated the core drawn and extracted (the other blocks of
-the stage, which are not drawn, are schematics with estimated wire loads in
-every bench), holds no core, or is the model, the encoder's RTL or its routed
-layout. The run ended in `SIGNOFF OPEN`: every row of the specification is met
-at every corner, and its five planted faults are caught: four in circuits,
-one of which crosses a DAC unit's references so that `model_agreement` reads
-806 to 940 mV, and one in the encoder, a first-zero finder that fails 4,275
-of the bench's patterns. The layout fault is caught by LVS in the core's own
-configuration. The one row that fails is the project's row `stage_mismatch`,
-unmet after three recorded attempts, which stands in `signoff/pending`. The
-stretch row settling_20msps is unmet and gates nothing.
+which drawn cells the bench simulated extracted (the core and the comparators;
+the other blocks of the stage, which are not drawn, are schematics with
+estimated wire loads in every bench), or that it holds neither, or is the
+model, the encoder's RTL or its routed layout. The run ended in
+`SIGNOFF OPEN`: every row of the specification is met at every corner, and
+its five planted faults are caught: four in circuits, one of which crosses a
+DAC unit's references so that `model_agreement` fails, and one in the
+encoder, a first-zero finder that fails the bench's patterns. The layout
+faults are caught by LVS in the core's and the comparator's own
+configurations. The two rows that fail are the project's rows
+`stage_mismatch` and `sampling_skew`, each unmet after three recorded
+attempts, which stand in `signoff/pending`. The stretch row settling_20msps
+is unmet and gates nothing.
 
 | Row | Figure | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
@@ -212,10 +230,11 @@ self-checking bench (5,349 patterns: the model's flash codes over the full
 scale, every single bubble, 4,096 seeded random patterns) and its reset test,
 and its routed layout meets setup and hold at the slow and fast corners with
 a 5 % derate and no routing or antenna violation (`logic_*` and `flow_*`).
-The stage bench takes D from the encoder running beside it in its nominal
-runs at tt, ss and ff, where the count of comparators high agreed with it in
-every measured cycle; its mismatch samples and sine row count the comparators,
-because the encoder's bridges double the time of a stage run.
+Every run of the stage bench takes D from the encoder running beside it, and
+the count of comparators high agreed with it in every measured cycle. The
+encoder once doubled a stage run's time points, because ngspice lowers the
+truncation tolerance whenever a deck holds an XSPICE device; the stage bench
+sets `xtrtol` back to 7 (`doc/failures.rst`).
 
 ### A moving input
 
@@ -235,67 +254,76 @@ run of the table above.
 
 ### Mismatch of the whole stage
 
-`make mismatch` (extracted core, tt, 20 fixed-seed samples with every
-device's mismatch: transistors, MIM capacitors, the ladder and the real flash)
-gave:
+`make mismatch` (extracted core and comparators, tt, 20 fixed-seed samples with
+every device's mismatch: transistors, MIM capacitors, the ladder and the real
+flash, the encoder beside the stage; `tools/mismatch_table.py`) gave:
 
 | Figure | Unit | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|---|
-| worst reconstruction error (error_lsb) | LSB | 0.4652 | 1.405 | 0.741 | 2.979 |
-| output common mode from 0.6 V (cm_error_mv) | mV | 0.4587 | 4.297 | 2.92 | 11.12 |
-| stage offset, input-referred (offset_mv) | mV | -1.946 | 0.4257 | 1.31 | 2.715 |
-| OTA input offset (ota_offset_mv) | mV | -2.441 | -0.3734 | 1.17 | 1.764 |
-| largest residue, differential (residue_peak_mv) | mV | 504.4 | 511.8 | 6.18 | 524.6 |
+| worst reconstruction error (error_lsb) | LSB | 0.1979 | 1.386 | 0.97 | 3.827 |
+| largest step at a transition, less the fitted slope (step_lsb) | LSB | 0.09158 | 0.1417 | 0.0311 | 0.2013 |
+| largest deviation from the best-fit line (fit_deviation_lsb) | LSB | 0.05744 | 0.1677 | 0.0595 | 0.2969 |
+| gain error, slope of the best-fit line (gain_error_pct) | % | -0.02214 | 0.003951 | 0.014 | 0.03116 |
+| output common mode from 0.6 V (cm_error_mv) | mV | 0.4829 | 4.046 | 2.75 | 9.466 |
+| stage offset, input-referred (offset_mv) | mV | -3.582 | -0.0378 | 1.54 | 2.365 |
+| OTA input offset (ota_offset_mv) | mV | -2.119 | 0.02539 | 1.39 | 3.215 |
+| largest residue, differential (residue_peak_mv) | mV | 503.5 | 512.4 | 7.52 | 531.5 |
 
-error_lsb is over 1 LSB in 13 of 20 samples, cm_error_mv is within 30 mV in
-all 20, and the largest residue is over the +-0.5 V that the back end takes in
-all 20, by 4 to 25 mV. The nominal run is over it too, by 2.9 mV: at the ends
-of the staircase (+-0.5 V in, code +-7) the ideal residue is exactly +-0.5 V,
-so any gain or offset error takes it past. The error is the stage's offset:
-the OTA's input offset (sigma 1.17 mV) and the capacitor mismatch, which the
-reconstruction cannot tell from the input. The project's row
-`stage_mismatch` (three of these samples in CI) is unmet after three recorded
-attempts (`signoff/attempts/`) and stands in `signoff/pending` with its
-reason; `stage_mismatch_cm` is met.
+error_lsb is over 1 LSB in 12 of 20 samples, the largest step at a transition
+(step_lsb) is within 0.5 LSB in all 20 (at most 0.20 LSB), cm_error_mv is
+within 30 mV in all 20, and the largest residue is over the +-0.5 V that the
+back end takes in all 20, by 3.5 to 31.5 mV. The nominal run is over it too,
+by 2.9 mV: at the ends of the staircase (+-0.5 V in, code +-7) the ideal
+residue is exactly +-0.5 V, so any gain or offset error takes it past. The
+error is the stage's offset: the OTA's input offset (sigma 1.39 mV) and the
+capacitor mismatch, which the reconstruction cannot tell from the input; the
+gain error and the best-fit deviation stay small, and no sample breaks the
+transfer at a transition. The project's row `stage_mismatch` (three of these
+samples in CI) is unmet after three recorded attempts (`signoff/attempts/`)
+and stands in `signoff/pending` with its reason; `stage_mismatch_cm` and
+`stage_mismatch_steps` are met in the same three samples.
 
 ### Crossings
 
 Every bench was run once by hand at the crossings that the specification's
-ranges allow, with the core extracted. `make crossings` gave ss devices at
-1.14 V and 85 C and ff devices at 1.14 V and 85 C, and `make crossings-passives`
-gave ss devices with bcs passives at 1.14 V and 0 C (ss_bcs) and ff devices
-with wcs passives at 1.14 V and 85 C (ff_wcs). Every row with a bench is met at
-all four; the stretch row settling_20msps is not.
+ranges allow, on this tree with the core and the comparators extracted.
+`make crossings` gave ss devices at 1.14 V and 85 C and ff devices at 1.14 V
+and 85 C, and `make crossings-passives` gave ss devices with bcs passives at
+1.14 V and 0 C (ss_bcs) and ff devices with wcs passives at 1.14 V and 85 C
+(ff_wcs). At ss with 85 C the first run counted 42 wrong selects in
+`dac_logic`, whose late decision had been placed for the earlier p2
+(`doc/failures.rst`); the mended bench was then run alone at all four
+crossings, and its figures stand in the table. The ff crossing at 1.14 V was
+run by the second command of `make crossings` on its own, after the first
+stopped on that miss. Every row with a bench is met at all four; the stretch
+row settling_20msps is not.
 
 | Figure | ss, 1.14 V, 85 C | ff, 1.14 V, 85 C | ss_bcs, 1.14 V, 0 C | ff_wcs, 1.14 V, 85 C |
 |---|---|---|---|---|
 | ota_gain.dc_gain_db | 69.3 | 68.6 | 72.1 | 69.0 |
-| settling.error_mv | 0.91 | 0.50 | 0.058 | 0.79 |
-| linearity.deviation_mv | 0.44 | 0.90 | 0.065 | 0.51 |
-| stage.error_lsb | 0.27 | 0.34 | 0.25 | 0.24 |
-| stage.cm_error_mv | 0.78 | 0.88 | 1.24 | 1.12 |
-| stage.power_mw | 0.549 | 0.738 | 0.520 | 0.587 |
-| stage.sndr_db (3 cycles in 29 samples) | 72.7 | 72.5 | 70.9 | 72.6 |
+| settling.error_mv | 0.85 | 0.48 | 0.059 | 0.70 |
+| linearity.deviation_mv | 0.46 | 0.91 | 0.068 | 0.52 |
+| stage.error_lsb | 0.32 | 0.39 | 0.24 | 0.30 |
+| stage.step_lsb | 0.15 | 0.14 | 0.13 | 0.13 |
+| stage.cm_error_mv | 0.73 | 0.90 | 1.10 | 1.09 |
+| stage.power_mw | 0.557 | 0.746 | 0.528 | 0.596 |
+| stage.sndr_db, 3 cycles in 29 samples (1.03 MHz) | 72.2 | 72.7 | 75.0 | 72.4 |
+| stage.sndr_db, 14 cycles in 29 samples (4.83 MHz) | 71.2 | 72.8 | 67.6 | 72.0 |
 | noise.input_noise_uv (at 85 C) | 126.2 | 140.4 | 138.7 | 127.2 |
 | stability: phase, common-mode and booster margins (deg) | 86.6, 71.6, 61.4 | 84.3, 77.6, 60.0 | 86.5, 68.8, 58.8 | 85.3, 77.4, 61.2 |
 | startup.time_us, 1 and 100 us ramps | 0.32, 0 | 0.0001, 0 | 0.47, 0 | 0.015, 0 |
-| comparator.offset_mv, offset_center_mv (nominal) | -1.40, -0.10 | -1.50, -0.10 | -1.75, -0.15 | -1.45, -0.10 |
+| comparator.offset_mv, offset_center_mv (nominal) | -1.80, -0.25 | -1.95, -0.25 | -2.05, -0.25 | -1.90, -0.20 |
 | flash.wrong_decisions | 0 | 0 | 0 | 0 |
-| clockgen.nonoverlap_ns, early_ns | 2.03, 0.63 | 1.45, 0.46 | 1.84, 0.58 | 1.46, 0.46 |
-| dac_logic.errors, connect_ns | 0, 0.62 | 0, 0.42 | 0, 0.61 | 0, 0.43 |
-| switches.track_error_mv | 0.054 | 0.058 | 0.071 | 0.050 |
-| settling.error_mv at 20 MHz (stretch) | 17.5 | 5.9 | 4.9 | 15.0 |
+| clockgen.nonoverlap_ns, early_ns | 2.05, 2.15 | 1.46, 1.59 | 1.87, 1.92 | 1.47, 1.58 |
+| clockgen.lat_hold_ns | 1.95 | 1.36 | 1.82 | 1.36 |
+| dac_logic.errors, connect_ns (mended bench) | 0, 0.62 | 0, 0.42 | 0, 0.61 | 0, 0.43 |
+| switches.track_error_mv | 0.069 | 0.067 | 0.087 | 0.059 |
+| settling.error_mv at 20 MHz (stretch) | 15.5 | 4.8 | 4.6 | 12.6 |
 
+Settling at ss with 85 C, the thinnest margin, reads 0.85 mV against 1 mV
+(0.91 mV before the comparators were drawn and p2 shortened by about 1 ns).
 The booster margin is read on the OTA schematic with the extracted wire loads
-of its inner nets (DR25). At ff with 1.14 V, `make crossings` reported
-`startup` as not measured, because 0.0001 us looked like a figure without its
-unit; the bench now gives `time_us` as printed, and the start-up bench alone
-was run again at that crossing (0.0001 and 0 us).
-
-The first run of the passives crossings stopped in `flash` at ss_bcs, refused
-the operating point of `stability` at ff_wcs and read `settling` 1.03 mV there;
-those were mended (DR19 in `doc/design_review.rst`, `doc/failures.rst`) and
-the table gives the run after the mend.
+of its inner nets (DR25).
 
 ### CI time
 
