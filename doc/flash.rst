@@ -74,29 +74,31 @@ A cross-coupled NOR pair follows the latch. While ``lat`` is low both latch outp
 Results
 -------
 
-All figures are from the schematic with estimated wire loads. The nominal rows below come from ``signoff sim signoff/mdac.toml comparator --corner C --samples 0`` at each corner, and the mismatch rows from the 30 samples of the signoff run whose results are in README.md. The comparator testbench (``benches/comparator.sp``) runs comparators 14 and 8 on a real ladder with references through 2 ohm and 100 pF, inputs through 50 ohm, and ``lat`` from a kit buffer. Each trip point is found by three pairs of rising and falling ramps of one decision per clock, the last at 0.1 mV a clock. The offset is the mean of the rising and falling trips less the nominal threshold.
+The comparator is the extracted ``comparator`` cell in every figure below; the ladder and the flash level are schematics. The nominal rows come from ``signoff sim signoff/mdac.toml comparator --corner tt,ss,ff --samples 0`` on this tree, and the mismatch rows from the 30 fixed-seed samples of ``signoff run signoff/mdac.toml`` on this tree (row ``comparator_offset``). The comparator testbench (``benches/comparator.sp``) runs comparators 14 and 8 on a real ladder with references through 2 ohm and 100 pF, inputs through 50 ohm, and ``lat`` from a kit buffer. Each trip point is found by three pairs of rising and falling ramps of one decision per clock, the last at 0.1 mV a clock. The offset is the mean of the rising and falling trips less the nominal threshold.
 
-.. list-table:: Comparator offset, ``benches/comparator.sp``
+.. list-table:: Comparator offset, ``benches/comparator.sp``, extracted comparator
    :header-rows: 1
 
    * - Case
      - Comparator 14 (outer)
      - Comparator 8 (centre)
    * - tt, nominal
-     - -1.8 mV
-     - -0.15 mV
+     - -2.1 mV
+     - -0.25 mV
    * - ss, nominal
-     - -1.7 mV
-     - -0.10 mV
+     - -2.0 mV
+     - -0.25 mV
    * - ff, nominal
-     - -1.7 mV
-     - -0.15 mV
+     - -2.1 mV
+     - -0.25 mV
    * - tt, 30 mismatch samples, mean
-     - -0.55 mV
-     - -1.26 mV
+     - -1.96 mV
+     - -1.29 mV
    * - tt, 30 mismatch samples, sigma
-     - 4.05 mV
-     - 3.78 mV
+     - 4.55 mV
+     - 3.51 mV
+
+The comparator alone with ideal sources at its taps reads at most 0.087 mV (``signoff/comparator.toml``), so the -2.1 mV at the outer threshold on the ladder is what this bench's ladder and references add; the redundancy budget below counts it as the ladder and reference share.
 
 The rising and falling trips agree within the 0.1 mV resolution of the last ramp, so the hysteresis is not resolved. The specification's limit on the offset sigma is 8 mV.
 
@@ -104,7 +106,7 @@ The flash testbench (``benches/flash.sp``) runs the whole flash with its own lad
 
 The ladder, the flash level and the input sources of this testbench (``benches/flash_drive.spice``) are regular netlists typed out by ``tools/flash_netlists.py``, and each says so in its first line.
 
-.. list-table:: Flash, ``benches/flash.sp``, in the signoff run whose results are in README.md
+.. list-table:: Flash, ``benches/flash.sp``, extracted comparators, ``signoff run signoff/mdac.toml`` on this tree
    :header-rows: 1
 
    * - Corner
@@ -113,15 +115,15 @@ The ladder, the flash level and the input sources of this testbench (``benches/f
      - Power at 10 MHz
    * - tt, 1.2 V, 27 C
      - 0
-     - 1.54 ns
+     - 1.49 ns
      - 31 uW
    * - ss, 1.14 V, 0 C
      - 0
-     - 2.00 ns
+     - 1.95 ns
      - 26 uW
    * - ff, 1.26 V, 85 C
      - 0
-     - 1.38 ns
+     - 1.33 ns
      - 39 uW
 
 The planted fault ``tests/faults/comparator_tap.patch`` takes the upper reference of comparator 11 from t25 instead of t23, which raises its threshold by 31.25 mV. The stage would absorb that inside its redundancy, but the flash testbench counts one wrong decision at every corner, so the row ``flash_decisions`` fails (faults check of the same signoff run).

@@ -238,19 +238,32 @@ sets `xtrtol` back to 7 (`doc/failures.rst`).
 
 ### A moving input
 
-`make sine-corners` (extracted core, 7 cycles in 64 samples at 1.09375 MHz,
-0.48 V peak differential, ideal back end):
+`make sine-frequencies` (extracted core and comparators, 1 to 31 cycles in 64
+samples, 0.48 V peak differential, an ideal back end that takes a residue of
++-0.5 V and clips beyond it), SNDR / SFDR in dB; no residue was clipped in
+any of the eighteen runs:
 
-| Corner | SNDR (dB) | SFDR (dB) |
-|---|---|---|
-| tt | 74.8 | 79.2 |
-| ss | 68.9 | 72.1 |
-| ff | 72.6 | 77.4 |
+| Input (MHz) | tt | ss | ff |
+|---|---|---|---|
+| 0.156 | 74.9 / 79.6 | 73.5 / 78.3 | 72.7 / 77.5 |
+| 0.469 | 74.9 / 79.6 | 73.4 / 77.9 | 72.8 / 77.6 |
+| 1.094 | 74.9 / 79.1 | 72.2 / 75.3 | 72.5 / 77.7 |
+| 2.031 | 74.6 / 79.1 | 70.3 / 73.5 | 72.7 / 77.4 |
+| 3.281 | 74.4 / 80.7 | 68.4 / 71.1 | 73.3 / 80.3 |
+| 4.844 | 74.4 / 78.8 | 65.1 / 66.8 | 72.8 / 78.6 |
 
-The project's row `stage_sine` holds the SNDR to at least 62 dB at ss, the
-corner where the sampling network lags most, on a shorter record of 3 cycles
-in 29 samples (1.0345 MHz) that fits the CI time; it reads 70.3 dB in the
-run of the table above.
+The row at 1.094 MHz is the record of `make sine-corners`. The project's rows
+hold the SNDR to at least 62 dB at ss, the corner where the sampling network
+lags most, on short records that fit the CI time: `stage_sine`, 3 cycles in
+29 samples (1.0345 MHz), and `stage_sine_nyquist`, 14 cycles in 29 samples
+(4.83 MHz); the table above gives their figures from the clean clone's run.
+With sampling gates of 2 and 12 um the 4.84 MHz record read 57.9 dB at ss;
+6 and 36 um gates took it to 65.1 dB (`doc/failures.rst`). The skew between
+the flash and the MDAC (1.09 to 1.56 ns, `make aperture`) stays inside the
+redundancy at these records, whose nominal comparators sit near their
+thresholds; with 3.7-sigma comparator offsets the redundancy budget closes at
+1 MHz but not at 4.84 MHz (`doc/flash.rst`), and the row `sampling_skew`
+stands in `signoff/pending`.
 
 ### Mismatch of the whole stage
 
