@@ -499,9 +499,10 @@ sine at 4.84 MHz (31 cycles in 64 samples) reconstructed to 57.9 dB SNDR at ss
 least near 0.5 V, so the lag of the sampled value behind the input changes
 with the input, and the differential sample adds the two sides' lags into odd
 harmonics. The gates are now 6 um nmos and 36 um pmos, which keeps the change
-of the lag near 55 ps over the range at ss; the short record of 14 cycles in
-29 samples at 4.83 MHz then read 66.8 dB at ss and 73.1 dB at tt (stage bench,
-extracted core, schematic comparators).
+of the lag near 55 ps over the range at ss. The short record of 14 cycles in
+29 samples at 4.83 MHz now reads 66.9 dB at ss (``stage_sine_nyquist`` in the
+clean clone of the README, extracted core and comparators), and the
+64-sample record at 4.84 MHz 65.1 dB at ss (``make sine-frequencies``).
 
 Top-plate switch of 8 um
 ------------------------
@@ -555,3 +556,18 @@ crossing the selects had not yet connected at the check. The circuit was
 right; the bench's late decision is now 8 ns after clk falls, at least 3 ns
 into p2 at every corner and crossing, and the bench reads no wrong select at
 tt, ss, ff, ss with 85 C and ff with 1.14 V.
+
+CI over its time with the comparator drawn
+------------------------------------------
+
+The first clean clone with the comparator drawn, the skew row and the Nyquist
+sine row took 39.6 minutes of wall time and 201.8 CPU minutes (``make test``
+2371 s: the rows of ``signoff/mdac.toml`` 1444 s, its faults 879 s). The
+flash bench, at 4.6 CPU minutes a corner with fourteen extracted comparators,
+ran six times (its row and the planted wrong tap, whose runs took up to 10
+minutes at ss and ff), and the skew row started last among the rows. The flash
+bench now runs at reltol 1e-3 (2.2 CPU minutes a corner, the same decisions at
+every corner with and without the wrong tap), and the skew row comes right
+after the sine rows. The next clean clone took 32.9 minutes and 183.0 CPU
+minutes (rows 1222 s, faults 700 s), still over both limits; it stands in
+``signoff/pending``.

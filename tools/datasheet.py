@@ -54,7 +54,7 @@ APERTURE = [
     ("mdac_ns", "MDAC's sampling instant", "{:+.2f}"),
     ("skew_ns", "skew, flash less MDAC", "{:.2f}"),
     ("skew_mv", "skew at a full-scale 1 MHz sine (mV)", "{:.1f}"),
-    ("p1e_ns", "p1e falling", "{:+.2f}"),
+    ("p1e_ns", "p1e falling, before lat rises when negative", "{:+.2f}"),
 ]
 RECORDS = [
     ("sndr_db", "SNDR", "dB"),

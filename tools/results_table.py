@@ -21,7 +21,7 @@ DRAWN_NAMES = {"core": "core", "comparator": "comparators"}
 # built from the ota schematic with the extracted wire loads of its inner nets (doc/layout.rst)
 OWN_SOURCES = {
     "stability.boost_phase_margin_deg": "ota schematic with extracted wire loads",
-    "model.error_mv": "model against the stage, extracted core",
+    "model.error_mv": "model against the stage, extracted comparators and core",
     "model.sndr_db": "model, parameters from the extracted core",
     "logic.failures": "RTL in Icarus",
     "logic.reset_unknowns": "RTL in Icarus",

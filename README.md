@@ -32,7 +32,8 @@ flash netlists, which `tools/flash_netlists.py` types out.
 In p1 the bottom plates of all sixteen 125 fF units track the input and the top
 plates sit at vcmi. p1e falls 1.4 to 1.9 ns before p1, which fixes the charge
 and latches the comparators on the same edge; the MDAC's sampled value matches
-the input 0.5 to 0.9 ns before the flash decides (the skew, `doc/flash.rst`). In p2 the feedback unit flips onto the
+the input 0.8 to 1.6 ns before the instant that the flash decides on (the
+skew, `make aperture` and `doc/flash.rst`). In p2 the feedback unit flips onto the
 output and each DAC unit connects to vrefp, vrefn or vcm once both of its
 comparators have decided. The residue is 8 Vin - D Vref with the stage code
 D = (comparators high) - 7. The encoder (`rtl/encoder.sv`) registers q1 to q14
@@ -132,7 +133,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 its reason, and `make test` prints that list before the run. The limits of the
 specification are in `signoff/mdac.limits.toml` for the stage and
 `signoff/core.limits.toml` for the drawn core; `signoff/mdac.toml` and
-`signoff/core.toml` add the benches, the cells and the project's own rows.
+`signoff/core.toml` add the benches, the cells and the project's own rows, and
+`signoff/comparator.toml` judges the drawn comparator with project rows of its
+own.
 
 ## Results
 
@@ -180,37 +183,41 @@ is unmet and gates nothing.
 | Row | Figure | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
 | ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 71.7 | 72.76 | 69.44 | extracted core |
-| settling | settling.error_mv | at most 1 | mV | 0.1151 | 0.5943 | 0.01611 | extracted core |
-| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.03717 | 0.05384 | 0.129 | extracted core |
-| output_cm | stage.cm_error_mv | at most 30 | mV | 1.58 | 1.723 | 1.933 | extracted core |
-| comparator_offset | comparator.offset_mv | at most 8 | mV | 4.052 (sigma of 30 samples) | - | - | schematic |
+| settling | settling.error_mv | at most 1 | mV | 0.1093 | 0.55 | 0.01362 | extracted comparators and core |
+| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.03588 | 0.06799 | 0.1326 | extracted core |
+| output_cm | stage.cm_error_mv | at most 30 | mV | 1.761 | 1.506 | 2.014 | extracted comparators and core |
+| comparator_offset | comparator.offset_mv | at most 8 | mV | 4.553 (sigma of 30 samples) | - | - | extracted comparators |
 | input_noise | noise.input_noise_uv | at most 150 | uV | 132.2 (temp=85) | 126.2 (temp=85) | 140.5 (temp=85) | extracted core |
-| power | stage.power_mw | at most 2 | mW | 0.5719 | - | - | extracted core |
-| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1763 | - | - | extracted core |
-| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1763 | 0.2494 | 0.2585 | extracted core |
+| power | stage.power_mw | at most 2 | mW | 0.581 | - | - | extracted comparators and core |
+| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1372 | - | - | extracted comparators and core |
+| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1372 | 0.2294 | 0.2018 | extracted comparators and core |
 | phase_margin | stability.phase_margin_deg | at least 60 | deg | 85.79 | 87.55 | 83.97 | extracted core |
 | cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 73.73 | 69.23 | 78.37 | extracted core |
 | startup | startup.time_us | at most 5 | us | 0.1925 (ramp_us=1)<br>0 (ramp_us=100) | 0.4905 (ramp_us=1)<br>0 (ramp_us=100) | 0.0065 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
-| model_agreement | model.error_mv | at most 1 | mV | 0.221 | 0.4781 | 0.1059 | model against the stage, extracted core |
+| model_agreement | model.error_mv | at most 1 | mV | 0.1887 | 0.5862 | 0.1242 | model against the stage, extracted comparators and core |
 | logic_bench | logic.failures | at most 0 |  | 0 | - | - | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 | - | - | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 |  | 45.02 | - | - | encoder layout, OpenROAD |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 |  | 0.418 | - | - | encoder layout, OpenROAD |
 | flow_violations | flow.violations | at most 0 |  | 0 | - | - | encoder layout, OpenROAD |
-| gain_error | linearity.gain_error_pct | stretch | % | -0.2199 | -0.1468 | -0.3486 | extracted core |
-| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.72 | 60.88 | 60.38 | model, parameters from the extracted core |
-| settling_20msps | settling.error_mv | at most 1, stretch | mV | 7.686 (fclk=20000000.0) | 17.23 (fclk=20000000.0) | 2.506 (fclk=20000000.0) | extracted core |
-| stage_mismatch | stage.error_lsb | at most 1 | LSB | 2.979 (encoder=0 sample 1)<br>1.078 (encoder=0 sample 2)<br>2.564 (encoder=0 sample 3) | - | - | extracted core |
-| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 0.4587 (encoder=0 sample 1)<br>4.325 (encoder=0 sample 2)<br>11.12 (encoder=0 sample 3) | - | - | extracted core |
-| stage_sine | stage.sndr_db | at least 62 | dB | - | 70.26 (cycles=39 encoder=0 sine=0.24 sine_cycles=3 span=0) | - | extracted core |
-| flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | schematic |
-| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.47 | 1.856 | 1.265 | schematic |
-| clock_early | clockgen.early_ns | at least 0.3 | ns | 0.4622 | 0.5763 | 0.4035 | schematic |
+| gain_error | linearity.gain_error_pct | stretch | % | -0.2257 | -0.12 | -0.3601 | extracted core |
+| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.7 | 60.88 | 60.36 | model, parameters from the extracted core |
+| settling_20msps | settling.error_mv | at most 1, stretch | mV | 7.11 (fclk=20000000.0) | 15.81 (fclk=20000000.0) | 2.169 (fclk=20000000.0) | extracted comparators and core |
+| stage_mismatch | stage.error_lsb | at most 1 | LSB | 0.437 (sample 1)<br>1.212 (sample 2)<br>0.1979 (sample 3) | - | - | extracted comparators and core |
+| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 2.597 (sample 1)<br>4.853 (sample 2)<br>6.356 (sample 3) | - | - | extracted comparators and core |
+| stage_mismatch_steps | stage.step_lsb | at most 0.5 | LSB | 0.1601 (sample 1)<br>0.1319 (sample 2)<br>0.1338 (sample 3) | - | - | extracted comparators and core |
+| stage_sine | stage.sndr_db | at least 62 | dB | - | 73.47 (cycles=39 sine=0.24 sine_cycles=3 span=0) | - | extracted comparators and core |
+| stage_sine_nyquist | stage.sndr_db | at least 62 | dB | - | 66.85 (cycles=39 sine=0.24 sine_cycles=14 span=0) | - | extracted comparators and core |
+| sampling_skew | aperture.skew_ns | at most 0.49 | ns | - | 1.491 (earliest=3e-10 offsets=8) | - | extracted comparators and core |
+| flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | extracted comparators |
+| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.479 | 1.877 | 1.274 | schematic |
+| clock_early | clockgen.early_ns | at least 0.3 | ns | 1.562 | 1.919 | 1.393 | schematic |
+| lat_hold | clockgen.lat_hold_ns | at least 1.15 | ns | 1.412 | 1.835 | 1.173 | schematic |
 | select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | schematic |
-| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4564 | 0.6228 | 0.3574 | schematic |
-| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.056 | 0.0586 | 0.0531 | schematic |
+| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4572 | 0.6238 | 0.3583 | schematic |
+| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.069 | 0.0773 | 0.0599 | schematic |
 | boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.49 | 59.97 | 59.54 | ota schematic with extracted wire loads |
-| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.8974 (vdd=1.14) | extracted core |
+| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.9128 (vdd=1.14) | extracted core |
 
 The datasheet (`doc/datasheet.rst`) gives these figures as minimum, typical
 and maximum over the corners, with the SNDR against input frequency, the
@@ -221,8 +228,8 @@ main curves in `doc/plots/`. Its tables and plots are typed out by
 
 ### The model and the encoder
 
-The stage model agrees with the transistors at sixteen levels within 0.22,
-0.48 and 0.11 mV at tt, ss and ff (`model_agreement` in the table above, the
+The stage model agrees with the transistors at sixteen levels within 0.19,
+0.59 and 0.12 mV at tt, ss and ff (`model_agreement` in the table above, the
 model bench with its parameters from the extracted core), and a 10-bit
 pipeline of the model with an ideal back end reads about 60.7 dB SNDR on a
 4096-point sine (`sndr_model`, a stretch row). The encoder passes its
@@ -340,33 +347,38 @@ of its inner nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone, run with an empty HOME, took 25.8 minutes
-of wall time on this 8-core machine (158 CPU minutes): `make test` printed
-1542 s, of which `signoff run signoff/core.toml` took under half a minute, the
-rows of `signoff run signoff/mdac.toml` 17.1 minutes (1028 s) and its five
-planted faults 8.4 minutes (502 s). That clone was taken at the commit "Model
-records and plots run the model through the model bench's own runner"; the
-commits after it change only this section and the CI time in
-`signoff/pending`. Its table is the one above, figure
-for figure. An earlier clean clone of the same circuits, benches and
-configurations took 25.2 minutes. A clean clone with the encoder in every stage
-run and the long rows last took 31.3 minutes (rows 22.5, faults 8.5).
+A whole `.ci/run` in a clean clone (`git clone` of commit 3c3ee59 beside the
+project folder, so that signoff compares the lock), run with an empty HOME on
+this 8-core machine, took 32.9 minutes of wall time (`real 32m53s`) and 183.0
+CPU minutes (`user 182m13s`, `sys 0m45s`). That is over both of its limits,
+30 minutes and 170 CPU minutes, and stands in `signoff/pending` (`ci_time`).
+`make test` printed 1971 s: pytest, the layout, the encoder and the
+configurations `comparator` and `core` took 49 s together, the rows of
+`signoff run signoff/mdac.toml` 1222 s and its five planted faults 700 s. The
+table above is that run's. The commits after it change only documents, the
+datasheet's tables and plots, `tools/results_table.py` and
+`tools/datasheet.py`, which CI does not run.
 
-The longest single runs are the nominal stage runs with the encoder beside
-them, 10.7 to 11.7 minutes each at tt, ss and ff (its bridges double the analog
-time points), the stage runs without it, 4.5 to 5.0 minutes (the three
-mismatch samples and the sine row), the model bench, 3.0 to 3.8 minutes a
-corner with its three ngspice runs side by side, and the settling runs, 2.3 to
-3.7 minutes. The stage, settling and model runs exceed the architecture's caps
-of 5, 2 and 5 CPU minutes, which stands in `signoff/pending`.
+The runs that take most, from the run folders' file times (wall time under
+the load of the whole run): a stage run with the encoder beside it, 6.6 to
+8.5 minutes (three nominal runs and the three samples of `stage_mismatch`)
+and 7.7 minutes for each of the two sine rows at ss, which start only once the
+specification's rows are under way, the skew row's aperture run 6.5 minutes at
+ss, the model bench 4.5 to 5.9 minutes a corner with two ngspice runs side by
+side, the settling runs 2.8 to 4.6 minutes, the flash bench with fourteen extracted comparators 2.4
+minutes a corner, and among the faults the model bench on the crossed unit,
+up to 7.9 minutes at tt. The clean clone before the flash bench took reltol
+1e-3 and the skew row moved up took 39.6 minutes and 201.8 CPU minutes
+(`doc/failures.rst`). The earlier clean clone of the README, before the
+comparator was drawn, took 25.8 minutes and 158 CPU minutes.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/core.rst` | OTA, CMFB and bias: devices, operating point, headroom at ss |
-| `doc/layout.rst` | the drawn core: floorplan, matching, extracted capacitance |
-| `doc/flash.rst` | comparator, ladder and flash |
+| `doc/layout.rst` | the drawn core and comparator: floorplan, matching, extracted capacitance |
+| `doc/flash.rst` | comparator, ladder and flash, and the redundancy budget |
 | `doc/switches.rst` | sampling, reference and feedback switches, phases, reference selects |
 | `doc/datasheet.rst` | the stage's datasheet: pins, conditions, characteristics over corners, timing, power, model, curves |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
