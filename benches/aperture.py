@@ -8,7 +8,7 @@ the input at the pins, on the line fitted to them while they track,
 equalled the value that the residue gives. Both are printed in ns from
 lat's half crossing, negative before it: lat starts the comparators and is
 the edge that the clock generator never moves, while p1e, which opens the
-MDAC's top plates, is delayed behind it.
+MDAC's top plates, may be moved against it (benches/clockgen_delayed.spice).
 """
 
 import math

@@ -80,7 +80,7 @@ meas tran period2 trig v(p2) val=$&half rise=2 targ v(p2) val=$&half rise=3 > /d
 * complements and latch clock against their phases
 meas tran skew1 trig v(p1) val=$&half fall=3 targ v(p1b) val=$&half rise=3 > /dev/null
 meas tran skew2 trig v(p2) val=$&half fall=3 targ v(p2b) val=$&half rise=3 > /dev/null
-* p1e falls after lat rises, so that the mdac samples when the flash decides
+* lat rising to p1e falling, negative when p1e falls first, as it does with both from one node
 meas tran latlead trig v(lat) val=$&half rise=3 targ v(p1e) val=$&half fall=3 > /dev/null
 * the encoder registers the comparators on clk rising, and they hold until lat falls
 meas tran clkrisea when v(clk)=$&half rise=2 > /dev/null

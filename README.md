@@ -357,7 +357,9 @@ configurations `comparator` and `core` took 49 s together, the rows of
 `signoff run signoff/mdac.toml` 1222 s and its five planted faults 700 s. The
 table above is that run's. The commits after it change only documents, the
 datasheet's tables and plots, `tools/results_table.py` and
-`tools/datasheet.py`, which CI does not run.
+`tools/datasheet.py`, which CI does not run, the wording of one row's reason
+in `signoff/mdac.toml` and comments in `benches/aperture.py` and
+`benches/clockgen.sp`.
 
 The runs that take most, from the run folders' file times (wall time under
 the load of the whole run): a stage run with the encoder beside it, 6.6 to
