@@ -9,8 +9,8 @@ set_timing_derate -late 1.05
 
 # the comparators decide after lat rises, at most 55 ns after the clk rising edge that starts the cycle
 set_input_delay -max 55 -clock clk [get_ports {q[*]}]
-# they hold their decision until lat falls, 1.16 ns after clk rises at ff and 1.81 ns at ss (clockgen bench,
-# schematic); the row lat_hold of signoff/mdac.toml holds it at 1.15 ns or more at every corner, the figure
+# they hold their decision until lat falls, 1.17 ns after clk rises at ff and 1.83 ns at ss (clockgen bench,
+# schematic, signoff run of signoff/mdac.toml); the row lat_hold of signoff/mdac.toml holds it at 1.15 ns or more at every corner, the figure
 # typed here; q is registered on that edge, so its hold check is against lat falling
 set_input_delay -min 1.15 -clock clk [get_ports {q[*]}]
 

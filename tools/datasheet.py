@@ -38,7 +38,7 @@ TIMING = [
     ("nonoverlap_ns", "gap between p1 and p2, least of both"),
     ("early_ns", "p1e falling ahead of p1 (bottom-plate sampling)"),
     ("lat_hold_ns", "clk rising to lat falling, the encoder's hold window"),
-    ("lat_lead_ns", "lat rising to p1e falling, the delay that aligns the mdac's instant with the flash's"),
+    ("lat_lead_ns", "lat rising to p1e falling, negative when p1e falls first (both from one node)"),
 ]
 MODEL_PARAMETERS = [
     ("gain", "static closed-loop gain", 1, "", "{:.5f}"),
