@@ -571,3 +571,12 @@ every corner with and without the wrong tap), and the skew row comes right
 after the sine rows. The next clean clone took 32.9 minutes and 183.0 CPU
 minutes (rows 1222 s, faults 700 s), still over both limits; it stands in
 ``signoff/pending``.
+
+Model records refused a relative folder
+---------------------------------------
+
+``make model-records`` stopped with "pipeline_tb: iverilog failed": it passes
+``build/model/CORNER``, a relative folder, and the model's runner runs
+iverilog and vvp inside that folder with paths joined to it, so the program
+and record paths pointed one level too deep. ``tools/model_records.py`` now
+makes the folder absolute before it runs the model.
