@@ -538,7 +538,7 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        (``stage_sine_nyquist``, 14 cycles in 29 samples). The array's
        configuration is not written yet.
      - CI time and CPU minutes of a clean clone (README).
-     - Open: the clean clone of commit 3c3ee59 took 32.9 minutes and 183.0
+     - Open: the clean clone of commit 14a3c19 took 34.9 minutes and 192.9
        CPU minutes against 30 and 170 (README, CI time); it stands in
        ``signoff/pending`` (``ci_time``).
    * - DR40

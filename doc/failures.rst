@@ -569,8 +569,9 @@ minutes at ss and ff), and the skew row started last among the rows. The flash
 bench now runs at reltol 1e-3 (2.2 CPU minutes a corner, the same decisions at
 every corner with and without the wrong tap), and the skew row comes right
 after the sine rows. The next clean clone took 32.9 minutes and 183.0 CPU
-minutes (rows 1222 s, faults 700 s), still over both limits; it stands in
-``signoff/pending``.
+minutes (rows 1222 s, faults 700 s), and the clone of the same circuits and
+rows at commit 14a3c19 34.9 minutes and 192.9 CPU minutes (rows 1298 s,
+faults 748 s), still over both limits; it stands in ``signoff/pending``.
 
 Model records refused a relative folder
 ---------------------------------------

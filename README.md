@@ -347,22 +347,21 @@ of its inner nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone (`git clone` of commit 3c3ee59 beside the
-project folder, so that signoff compares the lock), run with an empty HOME on
-this 8-core machine, took 32.9 minutes of wall time (`real 32m53s`) and 183.0
-CPU minutes (`user 182m13s`, `sys 0m45s`). That is over both of its limits,
-30 minutes and 170 CPU minutes, and stands in `signoff/pending` (`ci_time`).
-`make test` printed 1971 s: pytest, the layout, the encoder and the
-configurations `comparator` and `core` took 49 s together, the rows of
-`signoff run signoff/mdac.toml` 1222 s and its five planted faults 700 s. The
-table above is that run's. The commits after it change only documents, the
-datasheet's tables and plots, `tools/results_table.py` and
-`tools/datasheet.py`, which CI does not run, the wording of one row's reason
-in `signoff/mdac.toml` and comments in `benches/aperture.py` and
-`benches/clockgen.sp`.
+A whole `.ci/run` in a clean clone (`git clone` of commit 14a3c19 into a fresh
+temporary folder beside the project folder, so that signoff compares the
+lock), run with an empty HOME on this 8-core machine, took 34.9 minutes of
+wall time (`real 34m54.624s`) and 192.9 CPU minutes (`user 192m4.265s`, `sys 0m50.148s`).
+That is over both of its limits, 30 minutes and 170 CPU minutes, and stands
+in `signoff/pending` (`ci_time`). `make test` printed 2092 s: pytest, the
+layout, the encoder and the configurations `comparator` and `core` took
+46 s together, the rows of `signoff run signoff/mdac.toml` 1298 s and its five
+planted faults 748 s. The table above is that run's. The commits after it
+change only comments (`flow/encoder.sdc`), a label of `tools/datasheet.py`,
+documents, and the datasheet's tables and plots, typed out from that run.
+The clean clone of commit 3c3ee59 took 32.9 minutes and 183.0 CPU minutes.
 
 The runs that take most, from the run folders' file times (wall time under
-the load of the whole run): a stage run with the encoder beside it, 6.6 to
+the load of the whole run, clean clone of commit 3c3ee59): a stage run with the encoder beside it, 6.6 to
 8.5 minutes (three nominal runs and the three samples of `stage_mismatch`)
 and 7.7 minutes for each of the two sine rows at ss, which start only once the
 specification's rows are under way, the skew row's aperture run 6.5 minutes at
