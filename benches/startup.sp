@@ -30,9 +30,12 @@ XBIAS2 vbp2 vbpc2 vbnc2 vbn2 vctl2 vdd2 vss bias
 XCORE2 vcmi vcmi outp2 outn2 cmc2 cmc2 vcm vctl2 vbp2 vbpc2 vbnc2 vbn2 lo hi hi lo vdd vss core
 Ikick vbp2 vss pwl(0 0 {ramp_us*1u} 0 {ramp_us*1u+0.1u} 5u {ramp_us*1u+1u} 5u {ramp_us*1u+1.1u} 0)
 
-.option method=gear
+* the maximum step is a tenth of the ramp, so the step can grow over the settled tail, and
+* trtol=1 keeps it short while the current moves. With the 1 us ramp this took the run at tt
+* from 170 s to 10 s, and time_us from 0.1925 to 0.1914 us at tt and 0.4905 to 0.4890 us at ss
+.option method=gear trtol=1
 .csparam rampend={ramp_us*1u}
-.tran {ramp_us*1n} {ramp_us*1u+settle_us*1u}
+.tran {ramp_us*1n} {ramp_us*1u+settle_us*1u} 0 {ramp_us*100n}
 
 .control
 save i(vsense1) i(vsense2)
@@ -46,12 +49,16 @@ let finalua = final * 1e6
 let referenceua = reference * 1e6
 echo "startup: final $&finalua uA, forced start $&referenceua uA"
 
-* last sample outside 5 % of the final value
+* last crossing of 5 % of the final value
+* the crossing is interpolated from the last sample outside, because the samples there are about 12 ns apart
+let band = 0.05 * abs(final)
 let k = count - 1
 let last = 0
 while k > 0
-  if abs(current[k] - final) > 0.05 * abs(final)
-    let last = time[k]
+  let outside = abs(current[k] - final)
+  if outside > band
+    let inside = abs(current[k + 1] - final)
+    let last = time[k] + (time[k + 1] - time[k]) * (outside - band) / (outside - inside)
     let k = 0
   end
   let k = k - 1
