@@ -7,16 +7,16 @@ import numpy as np
 import waveform
 
 JUDGED_FRACTION = 0.4
-LONG_AMPLIFY = 5.0
+LONG_AMPLIFY = 3.0
 CASES = 3
-# the supply ramp of benches/settling.sp; at 20 MHz the clock generator gives part pulses on it
+# the supply ramp of benches/settling.sp; at 10 MHz the clock generator gives part pulses on it
 POWER_UP = 100e-9
 
 
 def settling_errors(time, vout, p1e, p2):
     """Error at 0.4 periods into each long amplify against its final value.
 
-    A long amplify lasts at least five normal periods, and the period is
+    A long amplify lasts at least three normal periods, and the period is
     the least spacing of the amplify starts. Returns one error (V) for
     each long amplify, in the order of the record.
     """

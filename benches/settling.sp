@@ -1,4 +1,4 @@
-locus-mdac residue settling, whole stage with three ten-period amplifies
+locus-mdac residue settling, whole stage with three long amplifies
 
 .param fclk=10e6
 .csparam fclk={fclk}
@@ -27,21 +27,32 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
 * linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
-.option reltol=1e-3
+* trtol 14, twice ngspice's default, cut a fifth of the run and moved error_mv from 0.1095 to
+* 0.1064 mV at tt and from 0.5501 to 0.5642 mV at ss
+.option reltol=1e-3 trtol=14
 
 .control
-* one microsecond of cycles at zero input while bias and cmfb settle, at any clock rate
-let warm = floor(1u*fclk + 0.5)
-* the cases follow at these slots; a gap of ten slots is one long amplify
-compose steps values 0 1 12 13 24 25 36
+* zero input for one microsecond while bias and cmfb settle, at any clock rate. Only the last ten
+* periods cycle and the clock is held before them, because a cycle costs far more CPU than a held
+* clock. The bias cell starts in its own time (about 0.6 us after the ramp at ss), but the cmfb
+* halves its power-up error once a cycle and needs all ten (370 mV down to 0.5 mV at tt, 10 MHz).
+let warm = 10
+let hold = floor(1u*fclk + 0.5) - warm
+if hold < 0
+  let hold = 0
+end
+* the cases follow at these slots; a gap of five slots is one long amplify of about 4.5 periods.
+* The residue is within 1 % of the figure of its ten-period value one period into amplify at tt and
+* ss. At ff it droops by about 0.7 uV a microsecond, so the ff figure at 10 MHz reads 0.6 uV higher.
+compose steps values 0 1 6 7 12 13 18
 * full-scale steps from code -7 to +7 and back, then comparator 8 at 1 mV overdrive
 compose targets values (-0.5) 0.5 0.5 (-0.5) 0 0.03225 0
 let cycles = warm + length(steps)
-let slots = vector(cycles)
+let slots = hold + vector(cycles)
 let levels = 0*vector(cycles)
 let k = 0
 while k < length(steps)
-  let slots[warm + k] = warm + steps[k]
+  let slots[warm + k] = hold + warm + steps[k]
   let levels[warm + k] = targets[k]
   let k = k + 1
 end

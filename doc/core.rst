@@ -224,7 +224,7 @@ Results
 
 At ff with the supply at 1.14 V and 85 C, a crossing that the specification's ranges allow, linearity.deviation_mv reads 0.90 mV on the extracted core (the project's row residue_linearity_hot_low_supply).
 
-The bias cell takes 0.51 us to start at ss (startup.time_us), and the output common mode stays near the supply until about 680 ns after the supply ramp there. The settling testbench therefore gives one microsecond of cycles at zero input at any clock rate, which the 20 MS/s stretch run had lacked.
+The bias cell takes 0.51 us to start at ss (startup.time_us), and the output common mode stays near the supply until about 680 ns after the supply ramp there. The settling testbench therefore holds the input at zero for one microsecond at any clock rate, which the 20 MS/s stretch run had lacked. The clock runs only in the last ten periods of it, because the bias cell starts without a clock and the CMFB needs about ten refreshes to halve its power-up error to under a millivolt.
 
 A breakdown by device at ff and 85 C (a scratch copy of the noise testbench, before the output capacitors and the present output stack) gave the cascode boosters about 38 % of the OTA's output noise power, the input pair 29 %, the PMOS sources 14 %, the folding sinks 14 % and the cascodes 5 %. The boosters matter because the folding node has a conductance of about 0.26 mS (11 % of the input gm), so any noise voltage that a booster puts on it becomes output current. The follower currents were therefore doubled and a capacitor placed on each output, which narrows the noise bandwidth that the settling at 10 MS/s does not need. It was 200 fF until the drawn core added about 75 fF of wiring to each output and settling at ss read 1.11 mV, and 150 fF until settling at ff with wcs passives and 1.14 V read 1.03 mV; it is now 100 fF (``doc/failures.rst``). The OTA part is above its 85 uV share at ff, and only the total is held to the specification. Note that in the ``.noise`` per-device summary the total of each OSDI MOS device reads about 1e10 too large, while its components (idid, igig, flicker) add up to the output noise, so a breakdown must be built from the components.
 

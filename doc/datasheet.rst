@@ -338,7 +338,8 @@ and the residue's deviation from its best-fit line at code 0:
 .. image:: plots/linearity.png
 
 Settling of the residue after a full-scale step of the code (D = -7 to +7),
-against its value at the end of a ten-period amplify; the dotted line is the
+against its value at the end of a long amplify (ten periods in the plot's run, about 4.5 in the
+settling bench since); the dotted line is the
 judging instant, 0.4/fclk into p2:
 
 .. image:: plots/settling.png
