@@ -62,7 +62,9 @@ save v(clk) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(lat) i(vdd)
 let period = 1/fclock
 let stop = 3.1*period
 let last = 3*period
-tran 50p $&stop
+* a 1 ns maximum step, not the 50 ps that tran takes from its print step, leaves the edges to the
+* truncation error and cut the run at tt from 60 to 23 s; the three gaps moved by at most 1.4 ps
+tran 50p $&stop 0 1n
 let half = supply/2
 
 * gaps and early edge in the second and third periods

@@ -192,7 +192,9 @@ while cases lt 10
     let unit = unit + 1
   end
 
-  tran 0.1n $&stop
+  * a 1 ns maximum step, not the print step, cut the ten runs at tt from 126 to 71 s and moved
+  * connect_ns from 0.4572 to 0.4578 ns with no select changed
+  tran 0.1n $&stop 0 1n
 
   let errors = $errortotal
   let connect = $connecttotal

@@ -87,7 +87,9 @@ save v(p1e) v(p2) v(inpsrc) v(innsrc) v(xp) v(xn) v(xu1.bp) v(xu1.bn) v(xflip.fp
 + v(rvrefp) v(rvrefn) v(rvcm) v(xr.bp) v(xr.bn) i(vsensep) i(vsensen) i(vsensec)
 let period = 1/fclock
 let stop = 3.2*period
-tran 50p $&stop
+* a 1 ns maximum step, not the 50 ps that tran takes from its print step, cut the run at tt from
+* 72 to 27 s and moved the tracking error from 0.0690 to 0.0682 mV
+tran 50p $&stop 0 1n
 let half = supply/2
 
 * sampled input error at the p1e fall of cycle 2
