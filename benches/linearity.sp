@@ -41,7 +41,10 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
 * linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
-.option reltol=1e-3
+* trtol 14, twice ngspice's default, takes about 30 % of the time points; at tt deviation_mv
+* read 0.0359 and 0.0341 mV at trtol 7 and 14 (0.0385 at reltol 1e-4), gain_error_pct -0.226
+* and -0.260 % (-0.204 % at reltol 1e-4)
+.option reltol=1e-3 trtol=14
 
 .control
 * clock high in the first half of every cycle, input moving in mid-amplify

@@ -53,13 +53,16 @@ acode [dcode3 dcode2 dcode1 dcode0] [code3 code2 code1 code0] to_analog
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage's worst error
 * moved from 0.2342 to 0.2347 LSB and its common-mode error by 0.3 mV against 1e-4
-.option reltol=1e-3
+* trtol 14, twice ngspice's default, takes about 30 % of the time points out of a run; at tt the
+* worst error moved from 0.1372 to 0.1418 LSB and the 4.83 MHz sine from 70.95 to 74.31 dB, against
+* 75.76 dB at reltol 1e-4 (doc/failures.rst)
+.option reltol=1e-3 trtol=14
 
 .control
-* ngspice lowers the truncation tolerance trtol from 7 to 1 once the deck holds an XSPICE device,
-* which more than doubled the time points of a run with the encoder; xtrtol keeps 7, so a run with
-* the encoder steps as one without it
-set xtrtol=7
+* ngspice lowers the truncation tolerance trtol to 1 once the deck holds an XSPICE device and then
+* ignores .option trtol, which more than doubled the time points of a run with the encoder; xtrtol
+* sets it back, so a run with the encoder steps as one without it
+set xtrtol=14
 
 * clock high in the first half of every cycle, input moving in mid-amplify
 * sine > 0 replaces the staircase by the sine and writes sine.txt for the spectrum
