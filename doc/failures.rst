@@ -138,7 +138,7 @@ Settling stretch run without time to start
 The 20 MS/s settling run gave its first long amplify after ten cycles, 500 ns,
 while at ss the bias and CMFB take longer than that to start, so the output
 common mode was still near the supply and the run read 496 mV. The settling
-testbench now gives one microsecond of cycles at zero input at any clock rate,
+testbench was then given one microsecond of cycles at zero input at any clock rate,
 and the stretch row reads 3.8, 8.8 and 1.4 mV at tt, ss and ff. It is still
 unmet, and gates nothing.
 
@@ -581,3 +581,85 @@ Model records refused a relative folder
 iverilog and vvp inside that folder with paths joined to it, so the program
 and record paths pointed one level too deep. ``tools/model_records.py`` now
 makes the folder absolute before it runs the model.
+
+CI over 150 CPU minutes
+-----------------------
+
+The clean clone of commit 44b9911 took 36.6 minutes of wall time and 201.1 CPU
+minutes, against 30 minutes and 150 CPU minutes, and its five planted faults
+started only once every row had ended. A stage run spends about 250 time points
+a cycle, nearly all of them in the 5 ns after each clock edge, where the clock
+generator, the comparators and the selects switch in turn at steps of 40 to
+70 ps, and each point evaluates some 1,150 transistors. The settle cycles at
+zero input are not spare: at ss the bias cell starts in the fifth cycle and the
+output common mode reaches 1.7 mV from its final value only in the ninth, and at
+tt it is still 40 mV off in the fifth, so the stage, linearity, aperture and
+model benches keep their ten. The cuts below were each run at tt against the
+bench as it was, on the extracted core and comparators.
+
+Truncation tolerance. ``trtol`` 14, twice ngspice's default, in the stage,
+linearity, settling and flash benches (and so in the model bench, which runs
+the stage and linearity decks) takes about 30 % of the time points out of a
+run: a 16-cycle stage run at tt went from 5362 to 3623 points and from 218 to
+162 CPU seconds, and a 42-cycle one from 10513 to 7490 points. ``trtol`` 25
+stopped with 'timestep too small' in the supply ramp at tt, and so did the
+trapezoidal method at ss at ``trtol`` 7, so neither is used. The figures that
+it moved, with a run at reltol 1e-4 where one was made:
+
+==========================================  ==========  ==========  =============
+Figure at tt                                trtol 7     trtol 14    reltol 1e-4
+==========================================  ==========  ==========  =============
+stage.error_lsb (LSB)                       0.1372      0.1418
+stage.step_lsb (LSB)                        0.1013      0.1121
+stage.cm_error_mv (mV)                      1.761       1.759
+stage.power_mw (mW)                         0.581       0.581
+stage.sndr_db, 4.83 MHz (dB)                70.95       74.31       75.76
+stage.sndr_db, 4.83 MHz at ss (dB)          66.85       64.61       66.74
+linearity.deviation_mv (mV)                 0.0359      0.0341      0.0385
+linearity.gain_error_pct (%)                -0.226      -0.260      -0.204
+model.error_mv (mV)                         0.1887      0.1119
+model.sndr_db (dB)                          60.70       60.69
+flash.wrong_decisions                       0           0
+flash.decision_ns (ns)                      1.464       1.422
+==========================================  ==========  ==========  =============
+
+The SNDR near Nyquist scatters by a few dB with the placement of the time
+points around the sampling edge (75.74 dB at ``trtol`` 10 at tt), and at
+``trtol`` 14 it lies 1.5 and 2.1 dB under the reltol 1e-4 run at tt and ss. The
+aperture bench keeps ``trtol`` 7: its ramps put a breakpoint every 0.2 ns, which
+set its steps, so ``trtol`` 14 saved nothing (skew 1.489 against 1.491 ns at
+ss).
+
+Start-up. The 1 us ramp of ``startup`` ran at 1 ns steps over 21 us, because
+``.tran`` takes its print step as the maximum step. The maximum step is now a
+tenth of the ramp, with ``trtol`` 1 so that the step stays short while the
+current moves, and the crossing of the 5 % band is interpolated between
+samples. A run at tt took 10 CPU seconds in place of 170, and ``time_us`` read
+0.1914 against 0.1925 us at tt and 0.4890 against 0.4905 us at ss. The
+planted fault without the start-up leg fails at ss as before (0.25 uA against
+60.8 uA forced) and, as before, starts anyway at tt and ff.
+
+Comparator offset. The third ramp pair at 0.1 mV a clock is left out, so the
+trip is found to 0.6 mV a clock. No sample moved by more than 0.3 mV, the sigma
+of the 30 samples read 4.524 against 4.553 mV, and a sample takes 13.7 CPU
+seconds in place of 22.2.
+
+Settling. The long amplifies last about 4.5 periods in place of ten: the
+residue lies within 1 % of the figure of its ten-period value one period into
+amplify at tt and ss, and at ff, where it droops by about 0.7 uV a microsecond,
+the figure reads 0.6 uV higher. At 20 MHz the clock is held for the first half
+of the microsecond at zero input and runs only its last ten periods, because
+the bias cell starts without a clock and the CMFB needs ten refreshes.
+``error_mv`` read 0.1095 against 0.1093 mV at tt, 0.5501 against 0.5500 mV at
+ss and 0.0143 against 0.0136 mV at ff, and the 20 MHz row 7.112 against
+7.110 mV at tt, before ``trtol`` 14; the three corners of both rates took 1287
+CPU seconds in place of 1772. ``trtol`` 14 then moved ``error_mv`` to 0.1064 mV
+at tt and 0.5642 mV at ss, and the 20 MHz row to 6.915 and 15.887 mV, and
+took the runs at tt and ss from 870 to 710 CPU seconds.
+
+Clock generator, switches and selects. Their benches stepped at the print step
+(50 or 100 ps) over the whole run. With a 1 ns maximum step the clock
+generator's gaps moved by at most 1.4 ps (``lat_hold_ns`` 1.4119 to 1.4106 ns),
+the tracking error from 0.0690 to 0.0682 mV and ``connect_ns`` from 0.4572 to
+0.4578 ns with no select changed, and the three runs at tt fell from 4.3 to 2.0
+minutes.
