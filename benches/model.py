@@ -20,7 +20,9 @@ COMPARATORS = stage.COMPARATORS
 LEVELS = 16
 LEVEL_STEP = 62.5e-3
 LOWEST_LEVEL = -453.125e-3
-SETTLE_CYCLES = 10
+# the bias cell has started by the sixth cycle at ss and the differential residue has settled by the
+# eighth; at ss eight cycles read error_mv 0.4217 mV against 0.4219 mV with ten
+SETTLE_CYCLES = 8
 # the model's own linearity run: eleven levels from -62.5 to +62.5 mV
 LINEARITY_LEVELS = 11
 LINEARITY_STEP = 12.5e-3
@@ -285,7 +287,7 @@ def main():
     header, netlist, folder = values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_DIR"]
 
     # The linearity run and the stage run at sixteen levels run side by side, each on one thread in
-    # its own folder. One stage run, not two of eight levels, because each run repeats the ten
+    # its own folder. One stage run, not two of eight levels, because each run repeats the
     # cycles that bias and CMFB take from the supply ramp, and three runs at once on a loaded
     # machine ran each at a third of its speed. The stage run leaves the encoder out and takes the
     # count of comparators high, which the stage bench holds the encoder to.

@@ -1,6 +1,9 @@
 locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 
-.param fclk=10e6 cycles=42 settle=10 span=1 shift=0 sine=0 sine_cycles=7 encoder=1
+* eight cycles at zero input: at ss the bias cell has started by the sixth and the output common mode
+* lies within 2 mV of its final value by the eighth; at tt eight in place of ten moved cm_error_mv from
+* 1.759 to 1.839 mV and left error_lsb, step_lsb and power_mw as they were
+.param fclk=10e6 cycles=40 settle=8 span=1 shift=0 sine=0 sine_cycles=7 encoder=1
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}

@@ -410,8 +410,9 @@ Model start-up at ss
 
 With six cycles at zero input before the sixteen levels the first level at ss
 differed by 0.64 mV and the others by 0.18 to 0.33 mV: bias and common mode
-had not settled. The model's stage and linearity runs keep ten start-up cycles,
-as the stage bench does.
+had not settled. The model's stage and linearity runs were then given ten
+start-up cycles, as the stage bench has, and eight since the cuts of the next
+CI budget (below).
 
 Encoder bench without a reset edge
 ----------------------------------
@@ -590,16 +591,16 @@ minutes, against 30 minutes and 150 CPU minutes, and its five planted faults
 started only once every row had ended. A stage run spends about 250 time points
 a cycle, nearly all of them in the 5 ns after each clock edge, where the clock
 generator, the comparators and the selects switch in turn at steps of 40 to
-70 ps, and each point evaluates some 1,150 transistors. The settle cycles at
-zero input are not spare: at ss the bias cell starts in the fifth cycle and the
+70 ps, and each point evaluates some 1,150 transistors. Few of the settle cycles
+at zero input are spare: at ss the bias cell starts in the fifth cycle and the
 output common mode reaches 1.7 mV from its final value only in the ninth, and at
-tt it is still 40 mV off in the fifth, so the stage, linearity, aperture and
-model benches keep their ten. The cuts below were each run at tt against the
-bench as it was, on the extracted core and comparators.
+tt it is still 40 mV off in the fifth. The cuts below were each run against the
+bench as it was, at tt unless the row's corner is another, on the extracted
+core and comparators.
 
 Truncation tolerance. ``trtol`` 14, twice ngspice's default, in the stage,
-linearity, settling and flash benches (and so in the model bench, which runs
-the stage and linearity decks) takes about 30 % of the time points out of a
+linearity, settling, flash, aperture and select benches (and so in the model
+bench, which runs the stage and linearity decks) takes about 30 % of the time points out of a
 run: a 16-cycle stage run at tt went from 5362 to 3623 points and from 218 to
 162 CPU seconds, and a 42-cycle one from 10513 to 7490 points. ``trtol`` 25
 stopped with 'timestep too small' in the supply ramp at tt, and so did the
@@ -625,10 +626,11 @@ flash.decision_ns (ns)                      1.464       1.422
 
 The SNDR near Nyquist scatters by a few dB with the placement of the time
 points around the sampling edge (75.74 dB at ``trtol`` 10 at tt), and at
-``trtol`` 14 it lies 1.5 and 2.1 dB under the reltol 1e-4 run at tt and ss. The
-aperture bench keeps ``trtol`` 7: its ramps put a breakpoint every 0.2 ns, which
-set its steps, so ``trtol`` 14 saved nothing (skew 1.489 against 1.491 ns at
-ss).
+``trtol`` 14 it lies 1.5 and 2.1 dB under the reltol 1e-4 run at tt and ss.
+The aperture bench, whose row is at ss, took 362 CPU seconds at ``trtol`` 14
+against 446 at 7 there, and its skew read 1.4894 against 1.4913 ns. The select
+bench took 54 CPU seconds in place of 66 at tt, and ``connect_ns`` read 0.4569
+against 0.4578 ns.
 
 Start-up. The 1 us ramp of ``startup`` ran at 1 ns steps over 21 us, because
 ``.tran`` takes its print step as the maximum step. The maximum step is now a
@@ -656,6 +658,16 @@ ss and 0.0143 against 0.0136 mV at ff, and the 20 MHz row 7.112 against
 CPU seconds in place of 1772. ``trtol`` 14 then moved ``error_mv`` to 0.1064 mV
 at tt and 0.5642 mV at ss, and the 20 MHz row to 6.915 and 15.887 mV, and
 took the runs at tt and ss from 870 to 710 CPU seconds.
+
+Settle cycles. The stage, aperture and model benches start their measured
+cycles after eight cycles at zero input in place of ten (the model bench sets
+eight for its linearity run too, and the linearity bench keeps ten). At ss the
+bias cell has started by the sixth cycle and the differential residue at zero
+input has settled to 0.6 uV by the eighth. At tt the stage bench's
+``cm_error_mv`` read 1.839 against 1.759 mV, and ``error_lsb``, ``step_lsb``
+and ``power_mw`` did not move; the model bench's ``error_mv`` read 0.4217
+against 0.4219 mV at ss, in 345 CPU seconds in place of 391. The Nyquist sine
+at ss read 66.18 dB in place of 64.61 dB, within the scatter given above.
 
 Clock generator, switches and selects. Their benches stepped at the print step
 (50 or 100 ps) over the whole run. With a 1 ns maximum step the clock

@@ -74,7 +74,7 @@ ngspice for 100 clock cycles at the slow corner (`CORNER=tt` or `ff` for the
 others), with the core and the comparators drawn, extracted and simulated as
 extracted, and the encoder beside the stage. The input is a staircase from
 -0.5 to +0.5 V through 50 ohm with 1 ns edges, the load is the next-stage
-sampler, and the run starts from a 100 ns supply ramp with ten cycles at zero
+sampler, and the run starts from a 100 ns supply ramp with eight cycles at zero
 input left out of the figures. It prints the stage's figures (reconstruction
 error, transition steps, offset, common mode, power), and its folder is
 `build/signoff/sim/spec/record/CORNER_cycles_100.0/`. It runs the stage bench
@@ -113,17 +113,19 @@ model: a 10-bit pipeline with an ideal back end over a 262,144-point ramp
 the flash and the MDAC and the skew between them at tt, ss, ff and at ss with
 85 C (the aperture bench under the name `aperture_sweep` of
 `signoff/datasheet/aperture.toml`, with sixteen ramp offsets; the row
-`sampling_skew` of `signoff/mdac.toml` runs the same deck at ss with eight). `tools/datasheet.py` and `tools/plots.py`
-type out the datasheet's tables and plots from these runs.
+`sampling_skew` of `signoff/mdac.toml` runs the same deck at ss with eight).
+`tools/datasheet.py` and `tools/plots.py` type out the datasheet's tables and
+plots from these runs, and `tools/run_times.py` sums the wall minutes of a
+signoff run's folders by bench.
 
 `make test` runs the measurement tests (pytest), draws the layout, builds the
 encoder for the stage bench, and then runs `signoff run` on every
 configuration in `signoff/`. `.ci/run` installs what the project needs (make,
-patch, and the Python packages NumPy, pytest and klayout), checks for the
-tools it takes from the machine (ngspice, signoff, Icarus, Yosys, OpenROAD,
-KLayout, the kit in `PDK_ROOT` and the OpenROAD flow scripts in `FLOW_HOME`),
-and runs `make test`. Its wall time on an 8-core machine is given under
-Results.
+patch, and the Python packages NumPy, pytest, klayout and matplotlib, which
+`make plots` needs), checks for the tools it takes from the machine (ngspice,
+signoff, Icarus, Yosys, OpenROAD, KLayout, the kit in `PDK_ROOT` and the
+OpenROAD flow scripts in `FLOW_HOME`), and runs `make test`. Its wall and CPU
+time on an 8-core machine are given under Results.
 
 ## Sign-off
 
