@@ -12,8 +12,8 @@ RECORD := signoff sim signoff/datasheet/record.toml record --samples 0
 sim: layout encoder
 	$(RECORD) --corner $(CORNER) --at cycles=$(CYCLES) --out build/signoff/sim
 
-# 0.48 V sine at 1.09375 MHz, 7 cycles in 64 samples after 8 at zero, SNDR and SFDR of the reconstruction
-SINE := --at span=0 --at sine=0.24 --at cycles=72
+# 0.48 V sine at 1.09375 MHz, 7 cycles in 64 samples after 10 at zero, SNDR and SFDR of the reconstruction
+SINE := --at span=0 --at sine=0.24 --at cycles=74
 
 sine: layout encoder
 	$(RECORD) --corner $(CORNER) $(SINE) --out build/signoff/sine_$(CORNER)

@@ -1,6 +1,6 @@
 locus-mdac whole stage, input ramps through a comparator threshold at stepped times around the sampling edge
 
-* eight settle cycles, as the stage bench has
+* eight settle cycles: the skew reads the differential residue, which has settled by the eighth at ss
 .param fclk=10e6 settle=8 offsets=16 earliest=-0.2n step=0.1n
 .param threshold=31.25m slope=10e6 lead=10n trail=4n grid=0.2n delay=0.5n
 .csparam fclk={fclk}
@@ -39,9 +39,9 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 and not the project's 1e-4 halves the run; at tt the skew read 1.456 ns against 1.449 ns
 * at 1e-4, with every decision the same
-* trtol 14, twice ngspice's default, took the run at ss from 446 to 362 CPU seconds and the skew from
-* 1.4913 to 1.4894 ns
-.option reltol=1e-3 trtol=14
+* trtol 17 as in the stage bench; at 14 the run at ss took 362 in place of 446 CPU seconds and the
+* skew read 1.4894 against 1.4913 ns (doc/failures.rst)
+.option reltol=1e-3 trtol=17
 
 .control
 * clock high in the first half of every cycle, p1e falling about delay after its falling edge starts

@@ -2,9 +2,9 @@ dac_logic select patterns
 .param fclk=10e6
 * floating nodes of stacked gates stop the operating point at ss and 0 C,
 * so every node gets 1 tohm to ground
-* trtol 14, twice ngspice's default, took the ten runs at tt from 66 to 54 CPU seconds and moved
-* connect_ns from 0.4578 to 0.4569 ns with no select changed
-.option rshunt=1e12 trtol=14
+* trtol 17 as in the stage bench; at 14 the ten runs at tt took 54 in place of 66 CPU seconds and
+* connect_ns read 0.4569 against 0.4578 ns with no select changed
+.option rshunt=1e12 trtol=17
 .param period={1/fclk}
 .csparam fclock={fclk}
 .csparam supply={vdd}

@@ -1,6 +1,6 @@
 locus-mdac residue linearity, code held at zero at the reference select logic
 
-.param fclk=10e6 cycles=31 settle=10 step=6.25m
+.param fclk=10e6 cycles=29 settle=8 step=6.25m
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
@@ -41,10 +41,9 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
 * linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
-* trtol 14, twice ngspice's default, takes about 30 % of the time points; at tt deviation_mv
-* read 0.0359 and 0.0341 mV at trtol 7 and 14 (0.0385 at reltol 1e-4), gain_error_pct -0.226
-* and -0.260 % (-0.204 % at reltol 1e-4)
-.option reltol=1e-3 trtol=14
+* trtol 17 as in the stage bench; the figures that it moved, against a run at reltol 1e-4, are in
+* doc/failures.rst
+.option reltol=1e-3 trtol=17
 
 .control
 * clock high in the first half of every cycle, input moving in mid-amplify

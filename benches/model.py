@@ -23,9 +23,9 @@ LOWEST_LEVEL = -453.125e-3
 # the bias cell has started by the sixth cycle at ss and the differential residue has settled by the
 # eighth; at ss eight cycles read error_mv 0.4217 mV against 0.4219 mV with ten
 SETTLE_CYCLES = 8
-# the model's own linearity run: eleven levels from -62.5 to +62.5 mV
-LINEARITY_LEVELS = 11
-LINEARITY_STEP = 12.5e-3
+# the model's own linearity run: six levels from -62.5 to +62.5 mV, for the three terms of the fit
+LINEARITY_LEVELS = 6
+LINEARITY_STEP = 25e-3
 # The levels are static, so the input is read this long before the sampling instant: the p1e and
 # lat edges move the pins by up to 0.15 mV in the last 0.2 ns before p1e crosses half the supply.
 INPUT_LEAD = 1e-9

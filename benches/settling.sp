@@ -27,16 +27,15 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
 * linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
-* trtol 14, twice ngspice's default, cut a fifth of the run and moved error_mv from 0.1095 to
-* 0.1064 mV at tt and from 0.5501 to 0.5642 mV at ss
-.option reltol=1e-3 trtol=14
+* trtol 17 as in the stage bench; the figures that it moved are in doc/failures.rst
+.option reltol=1e-3 trtol=17
 
 .control
-* zero input for one microsecond while bias and cmfb settle, at any clock rate. Only the last ten
+* zero input for one microsecond while bias and cmfb settle, at any clock rate. Only the last eight
 * periods cycle and the clock is held before them, because a cycle costs far more CPU than a held
-* clock. The bias cell starts in its own time (about 0.6 us after the ramp at ss), but the cmfb
-* halves its power-up error once a cycle and needs all ten (370 mV down to 0.5 mV at tt, 10 MHz).
-let warm = 10
+* clock. The bias cell starts in its own time (about 0.6 us after the ramp at ss), and the cmfb
+* halves its power-up error once a cycle (from 370 mV to about 5 mV at tt, 10 MHz, in eight).
+let warm = 8
 let hold = floor(1u*fclk + 0.5) - warm
 if hold < 0
   let hold = 0

@@ -1,9 +1,6 @@
 locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 
-* eight cycles at zero input: at ss the bias cell has started by the sixth and the output common mode
-* lies within 2 mV of its final value by the eighth; at tt eight in place of ten moved cm_error_mv from
-* 1.759 to 1.839 mV and left error_lsb, step_lsb and power_mw as they were
-.param fclk=10e6 cycles=40 settle=8 span=1 shift=0 sine=0 sine_cycles=7 encoder=1
+.param fclk=10e6 cycles=42 settle=10 span=1 shift=0 sine=0 sine_cycles=7 encoder=1
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
@@ -56,16 +53,16 @@ acode [dcode3 dcode2 dcode1 dcode0] [code3 code2 code1 code0] to_analog
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage's worst error
 * moved from 0.2342 to 0.2347 LSB and its common-mode error by 0.3 mV against 1e-4
-* trtol 14, twice ngspice's default, takes about 30 % of the time points out of a run; at tt the
-* worst error moved from 0.1372 to 0.1418 LSB and the 4.83 MHz sine from 70.95 to 74.31 dB, against
-* 75.76 dB at reltol 1e-4 (doc/failures.rst)
-.option reltol=1e-3 trtol=14
+* trtol 17, over twice ngspice's default of 7, takes about a third of the time points out of a run;
+* the figures that it moved, against runs at reltol 1e-4, are in doc/failures.rst. At trtol 20 the
+* 4.83 MHz sine at ss stopped with 'timestep too small'.
+.option reltol=1e-3 trtol=17
 
 .control
 * ngspice lowers the truncation tolerance trtol to 1 once the deck holds an XSPICE device and then
 * ignores .option trtol, which more than doubled the time points of a run with the encoder; xtrtol
 * sets it back, so a run with the encoder steps as one without it
-set xtrtol=14
+set xtrtol=17
 
 * clock high in the first half of every cycle, input moving in mid-amplify
 * sine > 0 replaces the staircase by the sine and writes sine.txt for the spectrum

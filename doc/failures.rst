@@ -659,15 +659,17 @@ CPU seconds in place of 1772. ``trtol`` 14 then moved ``error_mv`` to 0.1064 mV
 at tt and 0.5642 mV at ss, and the 20 MHz row to 6.915 and 15.887 mV, and
 took the runs at tt and ss from 870 to 710 CPU seconds.
 
-Settle cycles. The stage, aperture and model benches start their measured
-cycles after eight cycles at zero input in place of ten (the model bench sets
-eight for its linearity run too, and the linearity bench keeps ten). At ss the
-bias cell has started by the sixth cycle and the differential residue at zero
-input has settled to 0.6 uV by the eighth. At tt the stage bench's
-``cm_error_mv`` read 1.839 against 1.759 mV, and ``error_lsb``, ``step_lsb``
-and ``power_mw`` did not move; the model bench's ``error_mv`` read 0.4217
-against 0.4219 mV at ss, in 345 CPU seconds in place of 391. The Nyquist sine
-at ss read 66.18 dB in place of 64.61 dB, within the scatter given above.
+Settle cycles. The aperture and model benches start their measured cycles
+after eight cycles at zero input in place of ten (the model bench sets eight
+for its linearity run too), because their figures read the differential
+residue only: at ss the bias cell has started by the sixth cycle and the
+differential residue at zero input has settled to 0.6 uV by the eighth. The
+model bench's ``error_mv`` read 0.4217 against 0.4219 mV at ss, in 345 CPU
+seconds in place of 391, and the skew 1.489 ns at ss as before. The stage bench
+keeps ten: with eight, ``error_lsb``, ``step_lsb`` and ``power_mw`` did not
+move at tt, but ``cm_error_mv`` read 1.839 against 1.759 mV at tt and 4.448
+against 1.424 mV at ss, because the output common mode is still settling in
+the first measured cycles there. The linearity bench keeps ten as well.
 
 Clock generator, switches and selects. Their benches stepped at the print step
 (50 or 100 ps) over the whole run. With a 1 ns maximum step the clock

@@ -32,7 +32,7 @@ def test_deck_parameters_are_replaced_and_a_missing_one_refused(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* The cells of bench model\n* core, extracted by Magic\n")
     text = model.deck_text("stage.sp", "header.spice", str(netlist), {"cycles": 22, "shift": 0.015625})
-    assert ".param fclk=10e6 cycles=22 settle=8" in text
+    assert ".param fclk=10e6 cycles=22 settle=10" in text
     assert "shift=0.015625" in text
     assert "sine_cycles=7" in text
     assert text.splitlines()[1:3] == [".include header.spice", f".include {netlist}"]

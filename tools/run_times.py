@@ -3,28 +3,42 @@
 Run from the project root after `signoff run signoff/mdac.toml`:
 python3 tools/run_times.py [build/signoff/mdac]
 
-A run folder's time is from its first file written to its last, so under the load of the whole run
-it is wall time, not CPU time. The rows' runs lie under spec/BENCH/POINT and a fault's under
+A run folder's time is from the birth of its log (run.log or command.log), which signoff creates as
+it starts the tool, to the last file written, so under the load of the whole run it is wall time, not
+CPU time. The netlists and the command line beside the log are written earlier, while the run still
+waits for a core. The rows' runs lie under spec/BENCH/POINT and a fault's under
 faults/NAME/run/spec/BENCH/POINT.
 """
 
 import os
+import subprocess
 import sys
 from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+def birth(path):
+    """Creation time of a file, which os.stat does not give on Linux."""
+    result = subprocess.run(["stat", "-c", "%W", path], capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip().isdigit() or int(result.stdout) == 0:
+        raise SystemExit(f"{path}: the file system gives no creation time")
+    return int(result.stdout)
+
+
 def folder_minutes(folder):
+    logs = [os.path.join(folder, name) for name in ("run.log", "command.log")]
+    logs = [path for path in logs if os.path.isfile(path)]
+    if len(logs) != 1:
+        raise SystemExit(f"{folder}: no single run.log or command.log, no start")
+    start = birth(logs[0])
     times = []
     for place, _, files in os.walk(folder):
         for name in files:
             path = os.path.join(place, name)
             if not os.path.islink(path):
                 times.append(os.stat(path).st_mtime)
-    if len(times) < 2:
-        raise SystemExit(f"{folder}: fewer than two files, no time")
-    return (max(times) - min(times)) / 60
+    return (max(times) - start) / 60
 
 
 def bench_runs(spec):

@@ -74,7 +74,7 @@ ngspice for 100 clock cycles at the slow corner (`CORNER=tt` or `ff` for the
 others), with the core and the comparators drawn, extracted and simulated as
 extracted, and the encoder beside the stage. The input is a staircase from
 -0.5 to +0.5 V through 50 ohm with 1 ns edges, the load is the next-stage
-sampler, and the run starts from a 100 ns supply ramp with eight cycles at zero
+sampler, and the run starts from a 100 ns supply ramp with ten cycles at zero
 input left out of the figures. It prints the stage's figures (reconstruction
 error, transition steps, offset, common mode, power), and its folder is
 `build/signoff/sim/spec/record/CORNER_cycles_100.0/`. It runs the stage bench
@@ -243,13 +243,15 @@ Every run of the stage bench takes D from the encoder running beside it, and
 the count of comparators high agreed with it in every measured cycle. The
 encoder once doubled a stage run's time points, because ngspice lowers the
 truncation tolerance whenever a deck holds an XSPICE device; the stage bench
-sets `xtrtol` back to 7 (`doc/failures.rst`).
+sets `xtrtol` back, now to 14 as its `trtol` (`doc/failures.rst`).
 
 ### A moving input
 
 `make sine-frequencies` (extracted core and comparators, 1 to 31 cycles in 64
 samples, 0.48 V peak differential, an ideal back end that takes a residue of
-+-0.5 V and clips beyond it), SNDR / SFDR in dB; no residue was clipped in
++-0.5 V and clips beyond it; run before the benches' time steps and settle
+cycles were cut, at `trtol` 7 with ten settle cycles, and not run again
+since), SNDR / SFDR in dB; no residue was clipped in
 any of the eighteen runs:
 
 | Input (MHz) | tt | ss | ff |
@@ -278,7 +280,8 @@ stands in `signoff/pending`.
 
 `make mismatch` (extracted core and comparators, tt, 20 fixed-seed samples with
 every device's mismatch: transistors, MIM capacitors, the ladder and the real
-flash, the encoder beside the stage; `tools/mismatch_table.py`) gave:
+flash, the encoder beside the stage; `tools/mismatch_table.py`; run before the
+benches' time steps and settle cycles were cut, and not run again since) gave:
 
 | Figure | Unit | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|---|
@@ -308,7 +311,9 @@ and stands in `signoff/pending` with its reason; `stage_mismatch_cm` and
 ### Crossings
 
 Every bench was run once by hand at the crossings that the specification's
-ranges allow, on this tree with the core and the comparators extracted.
+ranges allow, on the circuits of this tree with the core and the comparators
+extracted, before the benches' time steps and settle cycles were cut (CI time,
+below); of these, only the settling at ss with 85 C was run again since.
 `make crossings` gave ss devices at 1.14 V and 85 C and ff devices at 1.14 V
 and 85 C, and `make crossings-passives` gave ss devices with bcs passives at
 1.14 V and 0 C (ss_bcs) and ff devices with wcs passives at 1.14 V and 85 C
