@@ -39,8 +39,8 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 and not the project's 1e-4 halves the run; at tt the skew read 1.456 ns against 1.449 ns
 * at 1e-4, with every decision the same
-* trtol 17 as in the stage bench; at 14 the run at ss took 362 in place of 446 CPU seconds and the
-* skew read 1.4894 against 1.4913 ns (doc/failures.rst)
+* trtol 17 as in the stage bench's sine records, which its ramps resemble; at 14 the run at ss took
+* 362 in place of 446 CPU seconds and the skew read 1.4894 against 1.4913 ns (doc/failures.rst)
 .option reltol=1e-3 trtol=17
 
 .control

@@ -2,8 +2,8 @@ dac_logic select patterns
 .param fclk=10e6
 * floating nodes of stacked gates stop the operating point at ss and 0 C,
 * so every node gets 1 tohm to ground
-* trtol 17 as in the stage bench; at 14 the ten runs at tt took 54 in place of 66 CPU seconds and
-* connect_ns read 0.4569 against 0.4578 ns with no select changed
+* trtol 17, over twice ngspice's default of 7; at 14 the ten runs at tt took 54 in place of 66 CPU
+* seconds and connect_ns read 0.4569 against 0.4578 ns with no select changed
 .option rshunt=1e12 trtol=17
 .param period={1/fclk}
 .csparam fclock={fclk}

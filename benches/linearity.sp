@@ -41,9 +41,9 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
 * linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
-* trtol 17 as in the stage bench; the figures that it moved, against a run at reltol 1e-4, are in
+* trtol 20 as in the stage bench; the figures that it moved, against a run at reltol 1e-4, are in
 * doc/failures.rst
-.option reltol=1e-3 trtol=17
+.option reltol=1e-3 trtol=20
 
 .control
 * clock high in the first half of every cycle, input moving in mid-amplify

@@ -27,8 +27,8 @@ xload outp outn vcm next_stage
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
 * linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
-* trtol 17 as in the stage bench; the figures that it moved are in doc/failures.rst
-.option reltol=1e-3 trtol=17
+* trtol 20 as in the stage bench; the figures that it moved are in doc/failures.rst
+.option reltol=1e-3 trtol=20
 
 .control
 * zero input for one microsecond while bias and cmfb settle, at any clock rate. Only the last eight

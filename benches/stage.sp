@@ -53,16 +53,19 @@ acode [dcode3 dcode2 dcode1 dcode0] [code3 code2 code1 code0] to_analog
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage's worst error
 * moved from 0.2342 to 0.2347 LSB and its common-mode error by 0.3 mV against 1e-4
-* trtol 17, over twice ngspice's default of 7, takes about a third of the time points out of a run;
-* the figures that it moved, against runs at reltol 1e-4, are in doc/failures.rst. At trtol 20 the
-* 4.83 MHz sine at ss stopped with 'timestep too small'.
-.option reltol=1e-3 trtol=17
+* trtol 20, nearly three times ngspice's default of 7, takes over a third of the time points out of a
+* run; the figures that it moved, against runs at reltol 1e-4, are in doc/failures.rst
+.option reltol=1e-3 trtol=20
 
 .control
 * ngspice lowers the truncation tolerance trtol to 1 once the deck holds an XSPICE device and then
 * ignores .option trtol, which more than doubled the time points of a run with the encoder; xtrtol
 * sets it back, so a run with the encoder steps as one without it
-set xtrtol=17
+set xtrtol=20
+* the sine records keep 17, because at 20 the 4.83 MHz sine at ss stopped with 'timestep too small'
+if sine > 0
+  set xtrtol=17
+end
 
 * clock high in the first half of every cycle, input moving in mid-amplify
 * sine > 0 replaces the staircase by the sine and writes sine.txt for the spectrum

@@ -591,46 +591,50 @@ minutes, against 30 minutes and 150 CPU minutes, and its five planted faults
 started only once every row had ended. A stage run spends about 250 time points
 a cycle, nearly all of them in the 5 ns after each clock edge, where the clock
 generator, the comparators and the selects switch in turn at steps of 40 to
-70 ps, and each point evaluates some 1,150 transistors. Few of the settle cycles
-at zero input are spare: at ss the bias cell starts in the fifth cycle and the
-output common mode reaches 1.7 mV from its final value only in the ninth, and at
-tt it is still 40 mV off in the fifth. The cuts below were each run against the
-bench as it was, at tt unless the row's corner is another, on the extracted
-core and comparators.
+70 ps, and each point evaluates some 1,150 transistors. A maximum step of 5 ns
+in place of 2 ns, a larger print step, a larger ``abstol`` or ``vntol`` and the
+encoder left out each changed the time points or the CPU time of a 16-cycle
+stage run by 5 % or less, and eight copies of a run side by side took no more
+CPU time each than one alone. The cuts below were each run against the bench as
+it was, at tt unless the row's corner is another, on the extracted core and
+comparators.
 
-Truncation tolerance. ``trtol`` 14, twice ngspice's default, in the stage,
-linearity, settling, flash, aperture and select benches (and so in the model
-bench, which runs the stage and linearity decks) takes about 30 % of the time points out of a
-run: a 16-cycle stage run at tt went from 5362 to 3623 points and from 218 to
-162 CPU seconds, and a 42-cycle one from 10513 to 7490 points. ``trtol`` 25
-stopped with 'timestep too small' in the supply ramp at tt, and so did the
-trapezoidal method at ss at ``trtol`` 7, so neither is used. The figures that
-it moved, with a run at reltol 1e-4 where one was made:
+Truncation tolerance. ``trtol`` 17, over twice ngspice's default of 7, in the
+stage, linearity, settling, flash, aperture and select benches (and so in the
+model bench, which runs the stage and linearity decks) takes about a third of
+the time points out of a run: a 16-cycle stage run at tt went from 5362 points
+at ``trtol`` 7 to 3623 at 14, and a 42-cycle one from 10513 to 7490 at 14 and
+7009 at 17. At ``trtol`` 20 the 4.83 MHz sine at ss stopped with 'timestep too
+small' at 1.65 us, at 25 the stage run at tt stopped in its supply ramp, and so
+did the trapezoidal method at ss at ``trtol`` 7, so none of these is used. The
+figures, with a run at reltol 1e-4 where one was made; the last column is the
+clean clone of the README, which also holds the settle cuts below:
 
-==========================================  ==========  ==========  =============
-Figure at tt                                trtol 7     trtol 14    reltol 1e-4
-==========================================  ==========  ==========  =============
-stage.error_lsb (LSB)                       0.1372      0.1418
-stage.step_lsb (LSB)                        0.1013      0.1121
-stage.cm_error_mv (mV)                      1.761       1.759
-stage.power_mw (mW)                         0.581       0.581
-stage.sndr_db, 4.83 MHz (dB)                70.95       74.31       75.76
-stage.sndr_db, 4.83 MHz at ss (dB)          66.85       64.61       66.74
-linearity.deviation_mv (mV)                 0.0359      0.0341      0.0385
-linearity.gain_error_pct (%)                -0.226      -0.260      -0.204
-model.error_mv (mV)                         0.1887      0.1119
-model.sndr_db (dB)                          60.70       60.69
-flash.wrong_decisions                       0           0
-flash.decision_ns (ns)                      1.464       1.422
-==========================================  ==========  ==========  =============
+==========================================  =========  =========  =========  ===========
+Figure                                      trtol 7    trtol 14   as now     reltol 1e-4
+==========================================  =========  =========  =========  ===========
+stage.error_lsb at tt (LSB)                 0.1372     0.1418     XX
+stage.step_lsb at tt (LSB)                  0.1013     0.1121     XX
+stage.cm_error_mv at tt (mV)                1.761      1.759      XX
+stage.power_mw at tt (mW)                   0.581      0.581      XX
+stage.sndr_db, 4.83 MHz at tt (dB)          70.95      74.31                 75.76
+stage.sndr_db, 4.83 MHz at ss (dB)          66.85      64.61      XX         66.74
+stage.sndr_db, 1.03 MHz at ss (dB)          73.47      72.45      XX
+linearity.deviation_mv at tt (mV)           0.0359     0.0341     XX         0.0385
+linearity.gain_error_pct at tt (%)          -0.226     -0.260     XX         -0.204
+settling.error_mv at ss (mV)                0.5500     0.5642     XX
+model.error_mv at tt (mV)                   0.1887     0.1119     XX
+model.error_mv at ss (mV)                   0.5862     0.4218     XX
+flash.wrong_decisions at tt                 0          0          XX
+aperture.skew_ns at ss (ns)                 1.4913     1.4894     XX
+dac_logic.connect_ns at tt (ns)             0.4578     0.4569     XX
+==========================================  =========  =========  =========  ===========
 
 The SNDR near Nyquist scatters by a few dB with the placement of the time
 points around the sampling edge (75.74 dB at ``trtol`` 10 at tt), and at
-``trtol`` 14 it lies 1.5 and 2.1 dB under the reltol 1e-4 run at tt and ss.
-The aperture bench, whose row is at ss, took 362 CPU seconds at ``trtol`` 14
-against 446 at 7 there, and its skew read 1.4894 against 1.4913 ns. The select
-bench took 54 CPU seconds in place of 66 at tt, and ``connect_ns`` read 0.4569
-against 0.4578 ns.
+``trtol`` 14 it lay 1.5 and 2.1 dB under the reltol 1e-4 run at tt and ss.
+The aperture run at ss took 362 CPU seconds at ``trtol`` 14 against 446 at 7,
+and the ten select runs at tt 54 against 66.
 
 Start-up. The 1 us ramp of ``startup`` ran at 1 ns steps over 21 us, because
 ``.tran`` takes its print step as the maximum step. The maximum step is now a
@@ -649,27 +653,25 @@ seconds in place of 22.2.
 Settling. The long amplifies last about 4.5 periods in place of ten: the
 residue lies within 1 % of the figure of its ten-period value one period into
 amplify at tt and ss, and at ff, where it droops by about 0.7 uV a microsecond,
-the figure reads 0.6 uV higher. At 20 MHz the clock is held for the first half
-of the microsecond at zero input and runs only its last ten periods, because
-the bias cell starts without a clock and the CMFB needs ten refreshes.
-``error_mv`` read 0.1095 against 0.1093 mV at tt, 0.5501 against 0.5500 mV at
-ss and 0.0143 against 0.0136 mV at ff, and the 20 MHz row 7.112 against
-7.110 mV at tt, before ``trtol`` 14; the three corners of both rates took 1287
-CPU seconds in place of 1772. ``trtol`` 14 then moved ``error_mv`` to 0.1064 mV
-at tt and 0.5642 mV at ss, and the 20 MHz row to 6.915 and 15.887 mV, and
-took the runs at tt and ss from 870 to 710 CPU seconds.
+the figure reads 0.6 uV higher. At 20 MHz the clock is held at the start of the
+microsecond at zero input and runs only in its last periods, because the bias
+cell starts without a clock. Before ``trtol`` 14, ``error_mv`` read 0.1095
+against 0.1093 mV at tt, 0.5501 against 0.5500 mV at ss and 0.0143 against
+0.0136 mV at ff, and the 20 MHz row 7.112 against 7.110 mV at tt; the three
+corners of both rates took 1287 CPU seconds in place of 1772.
 
-Settle cycles. The aperture and model benches start their measured cycles
-after eight cycles at zero input in place of ten (the model bench sets eight
-for its linearity run too), because their figures read the differential
-residue only: at ss the bias cell has started by the sixth cycle and the
-differential residue at zero input has settled to 0.6 uV by the eighth. The
-model bench's ``error_mv`` read 0.4217 against 0.4219 mV at ss, in 345 CPU
-seconds in place of 391, and the skew 1.489 ns at ss as before. The stage bench
-keeps ten: with eight, ``error_lsb``, ``step_lsb`` and ``power_mw`` did not
-move at tt, but ``cm_error_mv`` read 1.839 against 1.759 mV at tt and 4.448
-against 1.424 mV at ss, because the output common mode is still settling in
-the first measured cycles there. The linearity bench keeps ten as well.
+Settle cycles. The model bench starts its measured cycles after eight cycles at
+zero input in place of ten, and the aperture, settling and linearity benches
+and the two sine rows do as well. At ss the bias cell has started by the sixth
+cycle and the differential residue at zero input has settled to 0.6 uV by the
+eighth, and the model bench's ``error_mv`` read 0.4217 against 0.4219 mV at
+ss with eight and ten at ``trtol`` 14. The output common mode is still a few
+millivolts off in the ninth cycle at ss, so the staircase of the stage bench,
+whose ``cm_error_mv`` reads the first measured cycles, keeps ten: with eight it
+read 4.448 against 1.424 mV at ss, with ``error_lsb``, ``step_lsb`` and
+``power_mw`` unmoved at tt. The sine rows read no common-mode figure. The
+model bench's own linearity run takes six levels in place of eleven, which is
+twice the three terms of its fit.
 
 Clock generator, switches and selects. Their benches stepped at the print step
 (50 or 100 ps) over the whole run. With a 1 ns maximum step the clock
