@@ -5,8 +5,9 @@ flash decisions 7 mV either side of every threshold
 * reltol 1e-3 and not the project's 1e-4 takes a run from 4.6 to 2.2 CPU minutes at tt with the
 * extracted comparators: every decision was the same at tt, ss and ff, with and without the planted
 * wrong tap, and the decision time read 1.464 against 1.492 ns at tt
-* trtol 20 as in the stage bench left every decision as it was (doc/failures.rst)
-.option reltol=1e-3 trtol=20
+* trtol 17, over twice ngspice's default of 7, left every decision as it was (doc/failures.rst); at
+* 20 the run with comparator 11 on the wrong tap stopped at ss with 'timestep too small' at vrefp
+.option reltol=1e-3 trtol=17
 
 * supplies and references
 * a 20 ns supply ramp, over before the first latch edge: every node starts at zero, so the

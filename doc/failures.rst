@@ -599,35 +599,38 @@ CPU time each than one alone. The cuts below were each run against the bench as
 it was, at tt unless the row's corner is another, on the extracted core and
 comparators.
 
-Truncation tolerance. ``trtol`` 17, over twice ngspice's default of 7, in the
-stage, linearity, settling, flash, aperture and select benches (and so in the
-model bench, which runs the stage and linearity decks) takes about a third of
-the time points out of a run: a 16-cycle stage run at tt went from 5362 points
-at ``trtol`` 7 to 3623 at 14, and a 42-cycle one from 10513 to 7490 at 14 and
-7009 at 17. At ``trtol`` 20 the 4.83 MHz sine at ss stopped with 'timestep too
-small' at 1.65 us, at 25 the stage run at tt stopped in its supply ramp, and so
-did the trapezoidal method at ss at ``trtol`` 7, so none of these is used. The
-figures, with a run at reltol 1e-4 where one was made; the last column is the
-clean clone of the README, which also holds the settle cuts below:
+Truncation tolerance. ``trtol`` 20, nearly three times ngspice's default of 7,
+in the stage bench's staircases and in the linearity, settling and flash
+benches (and so in the model bench, which runs the stage and linearity decks),
+and 17 in the stage bench's sine records and the aperture and select benches,
+takes over a third of the time points out of a run: a 16-cycle stage run at tt
+went from 5362 points at ``trtol`` 7 to 3623 at 14, a 14-cycle one from 3099
+at 14 to 2532 at 20, and a 42-cycle one from 10513 at 7 to 7490 at 14 and 7009
+at 17. At ``trtol`` 20 the 4.83 MHz sine at ss stopped with 'timestep too
+small' at 1.65 us, so the sine records keep 17; at 25 the stage run at tt
+stopped in its supply ramp, and so did the trapezoidal method at ss at
+``trtol`` 7, so neither is used. The figures, with a run at reltol 1e-4 where
+one was made; the last column is the clean clone of the README, which also
+holds the settle cuts below:
 
 ==========================================  =========  =========  =========  ===========
 Figure                                      trtol 7    trtol 14   as now     reltol 1e-4
 ==========================================  =========  =========  =========  ===========
-stage.error_lsb at tt (LSB)                 0.1372     0.1418     XX
-stage.step_lsb at tt (LSB)                  0.1013     0.1121     XX
-stage.cm_error_mv at tt (mV)                1.761      1.759      XX
-stage.power_mw at tt (mW)                   0.581      0.581      XX
+stage.error_lsb at tt (LSB)                 0.1372     0.1418     0.1542
+stage.step_lsb at tt (LSB)                  0.1013     0.1121     0.0980
+stage.cm_error_mv at tt (mV)                1.761      1.759      1.431
+stage.power_mw at tt (mW)                   0.581      0.581      0.581
 stage.sndr_db, 4.83 MHz at tt (dB)          70.95      74.31                 75.76
-stage.sndr_db, 4.83 MHz at ss (dB)          66.85      64.61      XX         66.74
-stage.sndr_db, 1.03 MHz at ss (dB)          73.47      72.45      XX
-linearity.deviation_mv at tt (mV)           0.0359     0.0341     XX         0.0385
-linearity.gain_error_pct at tt (%)          -0.226     -0.260     XX         -0.204
-settling.error_mv at ss (mV)                0.5500     0.5642     XX
-model.error_mv at tt (mV)                   0.1887     0.1119     XX
-model.error_mv at ss (mV)                   0.5862     0.4218     XX
-flash.wrong_decisions at tt                 0          0          XX
-aperture.skew_ns at ss (ns)                 1.4913     1.4894     XX
-dac_logic.connect_ns at tt (ns)             0.4578     0.4569     XX
+stage.sndr_db, 4.83 MHz at ss (dB)          66.85      64.61      66.90      66.74
+stage.sndr_db, 1.03 MHz at ss (dB)          73.47      72.45      73.21
+linearity.deviation_mv at tt (mV)           0.0359     0.0341     0.0363     0.0385
+linearity.gain_error_pct at tt (%)          -0.226     -0.260     -0.269     -0.204
+settling.error_mv at ss (mV)                0.5500     0.5642     0.5424
+model.error_mv at tt (mV)                   0.1887     0.1119     0.0689
+model.error_mv at ss (mV)                   0.5862     0.4218     0.3870
+flash.wrong_decisions at tt                 0          0          0
+aperture.skew_ns at ss (ns)                 1.4913     1.4894     1.4893
+dac_logic.connect_ns at tt (ns)             0.4578     0.4569     0.4585
 ==========================================  =========  =========  =========  ===========
 
 The SNDR near Nyquist scatters by a few dB with the placement of the time

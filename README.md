@@ -185,41 +185,41 @@ is unmet and gates nothing.
 | Row | Figure | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
 | ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 71.7 | 72.76 | 69.44 | extracted core |
-| settling | settling.error_mv | at most 1 | mV | 0.1093 | 0.55 | 0.01362 | extracted comparators and core |
-| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.03588 | 0.06799 | 0.1326 | extracted core |
-| output_cm | stage.cm_error_mv | at most 30 | mV | 1.761 | 1.506 | 2.014 | extracted comparators and core |
-| comparator_offset | comparator.offset_mv | at most 8 | mV | 4.553 (sigma of 30 samples) | - | - | extracted comparators |
+| settling | settling.error_mv | at most 1 | mV | 0.1065 | 0.5424 | 0.01314 | extracted comparators and core |
+| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.03629 | 0.06964 | 0.1295 | extracted core |
+| output_cm | stage.cm_error_mv | at most 30 | mV | 1.431 | 1.296 | 2.452 | extracted comparators and core |
+| comparator_offset | comparator.offset_mv | at most 8 | mV | 4.524 (sigma of 30 samples) | - | - | extracted comparators |
 | input_noise | noise.input_noise_uv | at most 150 | uV | 132.2 (temp=85) | 126.2 (temp=85) | 140.5 (temp=85) | extracted core |
-| power | stage.power_mw | at most 2 | mW | 0.581 | - | - | extracted comparators and core |
-| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1372 | - | - | extracted comparators and core |
-| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1372 | 0.2294 | 0.2018 | extracted comparators and core |
+| power | stage.power_mw | at most 2 | mW | 0.5809 | - | - | extracted comparators and core |
+| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1542 | - | - | extracted comparators and core |
+| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1542 | 0.1916 | 0.2214 | extracted comparators and core |
 | phase_margin | stability.phase_margin_deg | at least 60 | deg | 85.79 | 87.55 | 83.97 | extracted core |
 | cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 73.73 | 69.23 | 78.37 | extracted core |
-| startup | startup.time_us | at most 5 | us | 0.1925 (ramp_us=1)<br>0 (ramp_us=100) | 0.4905 (ramp_us=1)<br>0 (ramp_us=100) | 0.0065 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
-| model_agreement | model.error_mv | at most 1 | mV | 0.1887 | 0.5862 | 0.1242 | model against the stage, extracted comparators and core |
+| startup | startup.time_us | at most 5 | us | 0.1914 (ramp_us=1)<br>0 (ramp_us=100) | 0.489 (ramp_us=1)<br>0 (ramp_us=100) | 0.006873 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
+| model_agreement | model.error_mv | at most 1 | mV | 0.0689 | 0.387 | 0.09405 | model against the stage, extracted comparators and core |
 | logic_bench | logic.failures | at most 0 |  | 0 | - | - | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 | - | - | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 |  | 45.02 | - | - | encoder layout, OpenROAD |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 |  | 0.418 | - | - | encoder layout, OpenROAD |
 | flow_violations | flow.violations | at most 0 |  | 0 | - | - | encoder layout, OpenROAD |
-| gain_error | linearity.gain_error_pct | stretch | % | -0.2257 | -0.12 | -0.3601 | extracted core |
-| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.7 | 60.88 | 60.36 | model, parameters from the extracted core |
-| settling_20msps | settling.error_mv | at most 1, stretch | mV | 7.11 (fclk=20000000.0) | 15.81 (fclk=20000000.0) | 2.169 (fclk=20000000.0) | extracted comparators and core |
-| stage_mismatch | stage.error_lsb | at most 1 | LSB | 0.437 (sample 1)<br>1.212 (sample 2)<br>0.1979 (sample 3) | - | - | extracted comparators and core |
-| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 2.597 (sample 1)<br>4.853 (sample 2)<br>6.356 (sample 3) | - | - | extracted comparators and core |
-| stage_mismatch_steps | stage.step_lsb | at most 0.5 | LSB | 0.1601 (sample 1)<br>0.1319 (sample 2)<br>0.1338 (sample 3) | - | - | extracted comparators and core |
-| stage_sine | stage.sndr_db | at least 62 | dB | - | 73.47 (cycles=39 sine=0.24 sine_cycles=3 span=0) | - | extracted comparators and core |
-| stage_sine_nyquist | stage.sndr_db | at least 62 | dB | - | 66.85 (cycles=39 sine=0.24 sine_cycles=14 span=0) | - | extracted comparators and core |
-| sampling_skew | aperture.skew_ns | at most 0.49 | ns | - | 1.491 (earliest=3e-10 offsets=8) | - | extracted comparators and core |
+| gain_error | linearity.gain_error_pct | stretch | % | -0.2689 | -0.2331 | -0.3798 | extracted core |
+| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.68 | 60.82 | 60.34 | model, parameters from the extracted core |
+| settling_20msps | settling.error_mv | at most 1, stretch | mV | 6.901 (fclk=20000000.0) | 15.5 (fclk=20000000.0) | 2.104 (fclk=20000000.0) | extracted comparators and core |
+| stage_mismatch | stage.error_lsb | at most 1 | LSB | 0.4102 (sample 1)<br>1.213 (sample 2)<br>0.2099 (sample 3) | - | - | extracted comparators and core |
+| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 2.326 (sample 1)<br>4.459 (sample 2)<br>5.954 (sample 3) | - | - | extracted comparators and core |
+| stage_mismatch_steps | stage.step_lsb | at most 0.5 | LSB | 0.1569 (sample 1)<br>0.1407 (sample 2)<br>0.1348 (sample 3) | - | - | extracted comparators and core |
+| stage_sine | stage.sndr_db | at least 62 | dB | - | 73.21 (cycles=37 settle=8 sine=0.24 sine_cycles=3 span=0) | - | extracted comparators and core |
+| stage_sine_nyquist | stage.sndr_db | at least 62 | dB | - | 66.9 (cycles=37 settle=8 sine=0.24 sine_cycles=14 span=0) | - | extracted comparators and core |
+| sampling_skew | aperture.skew_ns | at most 0.49 | ns | - | 1.489 (earliest=3e-10 offsets=8) | - | extracted comparators and core |
+| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.9208 (vdd=1.14) | extracted core |
 | flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | extracted comparators |
-| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.479 | 1.877 | 1.274 | schematic |
-| clock_early | clockgen.early_ns | at least 0.3 | ns | 1.562 | 1.919 | 1.393 | schematic |
-| lat_hold | clockgen.lat_hold_ns | at least 1.15 | ns | 1.412 | 1.835 | 1.173 | schematic |
 | select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | schematic |
-| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4572 | 0.6238 | 0.3583 | schematic |
-| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.069 | 0.0773 | 0.0599 | schematic |
+| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4585 | 0.6062 | 0.3585 | schematic |
+| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.48 | 1.875 | 1.267 | schematic |
+| clock_early | clockgen.early_ns | at least 0.3 | ns | 1.561 | 1.922 | 1.391 | schematic |
+| lat_hold | clockgen.lat_hold_ns | at least 1.15 | ns | 1.411 | 1.834 | 1.169 | schematic |
+| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.0682 | 0.0763 | 0.0619 | schematic |
 | boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.49 | 59.97 | 59.54 | ota schematic with extracted wire loads |
-| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.9128 (vdd=1.14) | extracted core |
 
 The datasheet (`doc/datasheet.rst`) gives these figures as minimum, typical
 and maximum over the corners, with the SNDR against input frequency, the
@@ -230,8 +230,8 @@ main curves in `doc/plots/`. Its tables and plots are typed out by
 
 ### The model and the encoder
 
-The stage model agrees with the transistors at sixteen levels within 0.19,
-0.59 and 0.12 mV at tt, ss and ff (`model_agreement` in the table above, the
+The stage model agrees with the transistors at sixteen levels within 0.07,
+0.39 and 0.09 mV at tt, ss and ff (`model_agreement` in the table above, the
 model bench with its parameters from the extracted core), and a 10-bit
 pipeline of the model with an ideal back end reads about 60.7 dB SNDR on a
 4096-point sine (`sndr_model`, a stretch row). The encoder passes its
