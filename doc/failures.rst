@@ -600,14 +600,16 @@ it was, at tt unless the row's corner is another, on the extracted core and
 comparators.
 
 Truncation tolerance. ``trtol`` 20, nearly three times ngspice's default of 7,
-in the stage bench's staircases and in the linearity, settling and flash
-benches (and so in the model bench, which runs the stage and linearity decks),
-and 17 in the stage bench's sine records and the aperture and select benches,
+in the stage bench's staircases and in the linearity and settling benches (and
+so in the model bench, which runs the stage and linearity decks), and 17 in the
+stage bench's sine records and the flash, aperture and select benches,
 takes over a third of the time points out of a run: a 16-cycle stage run at tt
 went from 5362 points at ``trtol`` 7 to 3623 at 14, a 14-cycle one from 3099
 at 14 to 2532 at 20, and a 42-cycle one from 10513 at 7 to 7490 at 14 and 7009
 at 17. At ``trtol`` 20 the 4.83 MHz sine at ss stopped with 'timestep too
-small' at 1.65 us, so the sine records keep 17; at 25 the stage run at tt
+small' at 1.65 us, so the sine records keep 17, and so did the flash bench
+with the planted wrong tap at ss, at vrefp, which failed the clean clone of
+commit 607a021, so the flash bench keeps 17 as well; at 25 the stage run at tt
 stopped in its supply ramp, and so did the trapezoidal method at ss at
 ``trtol`` 7, so neither is used. The figures, with a run at reltol 1e-4 where
 one was made; the last column is the clean clone of the README, which also
@@ -682,3 +684,9 @@ generator's gaps moved by at most 1.4 ps (``lat_hold_ns`` 1.4119 to 1.4106 ns),
 the tracking error from 0.0690 to 0.0682 mV and ``connect_ns`` from 0.4572 to
 0.4578 ns with no select changed, and the three runs at tt fell from 4.3 to 2.0
 minutes.
+
+The clean clones after these cuts took 29.9 minutes and 156.2 CPU minutes
+(commit 86e24d7), 30.0 and 154.4 (92ae36c), 28.9 and 152.6 (688596c) and, with
+``trtol`` 20, 32.9 and 172.7 (bca5b9e), while the same unchanged runs took up
+to 80 % longer on this machine in the later clones; both figures stay over
+their limits and stand in ``signoff/pending``.

@@ -243,7 +243,8 @@ Every run of the stage bench takes D from the encoder running beside it, and
 the count of comparators high agreed with it in every measured cycle. The
 encoder once doubled a stage run's time points, because ngspice lowers the
 truncation tolerance whenever a deck holds an XSPICE device; the stage bench
-sets `xtrtol` back, now to 14 as its `trtol` (`doc/failures.rst`).
+sets `xtrtol` back, now to its own `trtol` (20, and 17 for the sine
+records; `doc/failures.rst`).
 
 ### A moving input
 
@@ -313,7 +314,7 @@ and stands in `signoff/pending` with its reason; `stage_mismatch_cm` and
 Every bench was run once by hand at the crossings that the specification's
 ranges allow, on the circuits of this tree with the core and the comparators
 extracted, before the benches' time steps and settle cycles were cut (CI time,
-below); of these, only the settling at ss with 85 C was run again since.
+below), and not run again since.
 `make crossings` gave ss devices at 1.14 V and 85 C and ff devices at 1.14 V
 and 85 C, and `make crossings-passives` gave ss devices with bcs passives at
 1.14 V and 0 C (ss_bcs) and ff devices with wcs passives at 1.14 V and 85 C
@@ -354,31 +355,66 @@ of its inner nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone (`git clone` of commit 14a3c19 into a fresh
+A whole `.ci/run` in a clean clone (`git clone` of commit bca5b9e into a fresh
 temporary folder beside the project folder, so that signoff compares the
-lock), run with an empty HOME on this 8-core machine, took 34.9 minutes of
-wall time (`real 34m54.624s`) and 192.9 CPU minutes (`user 192m4.265s`, `sys 0m50.148s`).
-That is over both of its limits, 30 minutes and 170 CPU minutes, and stands
-in `signoff/pending` (`ci_time`). `make test` printed 2092 s: pytest, the
-layout, the encoder and the configurations `comparator` and `core` took
-46 s together, the rows of `signoff run signoff/mdac.toml` 1298 s and its five
-planted faults 748 s. The table above is that run's. The commits after it
-change only comments (`flow/encoder.sdc`), a label of `tools/datasheet.py`,
-documents, and the datasheet's tables and plots, typed out from that run.
-The clean clone of commit 3c3ee59 took 32.9 minutes and 183.0 CPU minutes.
+lock), run as `time bash .ci/run` with an empty HOME on this 8-core machine,
+took 32.9 minutes of wall time (`real 32m53.751s`) and 172.7 CPU minutes
+(`user 171m38.116s`, `sys 1m1.935s`), against 30 minutes and 150 CPU minutes.
+That is over both limits and stands in `signoff/pending` (`ci_time`).
+`make test` printed 1966 s: pytest, the layout, the encoder and the
+configurations `comparator` and `core` took 78 s together, the rows of
+`signoff run signoff/mdac.toml` 1114 s and its five planted faults 774 s.
+The table above is that run's; the commits after it change only documents.
 
-The runs that take most, from the run folders' file times (wall time under
-the load of the whole run, clean clone of commit 3c3ee59): a stage run with the encoder beside it, 6.6 to
-8.5 minutes (three nominal runs and the three samples of `stage_mismatch`)
-and 7.7 minutes for each of the two sine rows at ss, which start only once the
-specification's rows are under way, the skew row's aperture run 6.5 minutes at
-ss, the model bench 4.5 to 5.9 minutes a corner with two ngspice runs side by
-side, the settling runs 2.8 to 4.6 minutes, the flash bench with fourteen extracted comparators 2.4
-minutes a corner, and among the faults the model bench on the crossed unit,
-up to 7.9 minutes at tt. The clean clone before the flash bench took reltol
-1e-3 and the skew row moved up took 39.6 minutes and 201.8 CPU minutes
-(`doc/failures.rst`). The earlier clean clone of the README, before the
-comparator was drawn, took 25.8 minutes and 158 CPU minutes.
+Wall minutes of each run under the load of the whole run, summed by bench
+(`tools/run_times.py` on that run's `build/signoff/mdac`; a run counts from the
+creation of its log to its last file):
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| stage | 8 | 61.4 | 9.3 |
+| settling | 6 | 18.9 | 3.7 |
+| model | 3 | 15.4 | 6.0 |
+| fault unit_reference_crossed (model) | 3 | 12.8 | 4.7 |
+| linearity | 4 | 9.9 | 2.7 |
+| comparator | 30 | 9.6 | 0.4 |
+| aperture | 1 | 7.4 | 7.4 |
+| fault comparator_tap (flash) | 3 | 6.9 | 2.5 |
+| flash | 3 | 6.6 | 2.4 |
+| dac_logic | 3 | 6.0 | 2.7 |
+| flow | 1 | 2.2 | 2.2 |
+| switches | 3 | 1.8 | 0.7 |
+| clockgen | 3 | 1.6 | 0.6 |
+| stability | 3 | 1.1 | 0.4 |
+| startup | 6 | 1.1 | 0.3 |
+| noise | 3 | 1.1 | 0.6 |
+| fault no_startup_leg (startup) | 6 | 0.7 | 0.2 |
+| ota_gain | 3 | 0.2 | 0.1 |
+| fault no_dc_path (ota_gain) | 3 | 0.1 | 0.0 |
+| fault encoder_first_zero (logic) | 1 | 0.0 | 0.0 |
+| logic | 1 | 0.0 | 0.0 |
+| all | 97 | 164.9 | |
+
+The model bench runs its stage and linearity runs side by side, so its CPU
+time is about one and a half times its wall time. Each planted fault reruns
+its row at the row's corners one after another on one core, so the fault phase
+lasts as long as the crossed-reference fault's three model runs.
+
+The clean clone of commit 44b9911 took 36.6 minutes and 201.1 CPU minutes.
+The cuts since, each run before and after and listed in `doc/failures.rst`
+(CI over 150 CPU minutes), are the truncation tolerance of the transient
+benches, the start-up bench's maximum step, two ramp pairs in place of three in
+the comparator bench, shorter long amplifies and warm-up in the settling bench,
+eight settle cycles where a figure reads only the differential residue, six
+linearity levels in the model bench, a 1 ns maximum step in the clock
+generator, switch and select benches, and the project's rows ordered from the
+longest run to the shortest. Clean clones on the way took 29.9 minutes and
+156.2 CPU minutes (commit 86e24d7), 30.0 and 154.4 (commit 92ae36c) and 28.9
+and 152.6 (commit 688596c); the clone of commit 607a021, with the flash bench
+at `trtol` 20, failed its wrong-tap fault (`doc/failures.rst`) and took 34.1
+minutes and 176.3 CPU minutes; its runs were slower than the same runs in the
+other clones, and its clock generator runs, which no change touched, took 36
+to 43 s against 20 to 24 s in the clone of commit 92ae36c.
 
 ## Documents
 
