@@ -61,7 +61,7 @@ let centre8 = centre
 
 * two ramp pairs, 6 mV and 0.6 mV a clock, the second centred on the first
 * the search stops at 0.6 mV a clock. A third pair at 0.1 mV a clock moved no sample at tt
-* by more than 0.3 mV, and the sigma of the 30 samples only from 4.524 to 4.553 mV
+* by more than 0.3 mV, and without it the sigma of the 30 samples read 4.524 against 4.553 mV
 let spans = vector(2)
 let spans[0] = 0.036
 let spans[1] = 0.003
