@@ -70,11 +70,27 @@ model-records:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' configurations run beside the stage's, whose rows keep every core busy for most of
+# its run: one after another they took about 100 s of wall time before it, and beside it they take
+# their few CPU minutes shared over the cores. The stage's output streams; each other log is printed
+# once its run has ended, and make fails when any run fails.
+BESIDE := $(filter-out signoff/mdac.toml,$(CONFIGS))
+
 signoff: pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; status=0; started=""; \
+	for config in $(BESIDE); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		started="$$started $$!:$$config"; \
+	done; \
+	echo "signoff run signoff/mdac.toml"; \
+	signoff run signoff/mdac.toml || status=1; \
+	for entry in $$started; do \
+		config=$${entry#*:}; \
+		wait $${entry%%:*} || status=1; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -1,10 +1,11 @@
 locus-mdac residue linearity, code held at zero at the reference select logic
 
-.param fclk=10e6 cycles=29 settle=8 step=6.25m
+.param fclk=10e6 cycles=29 settle=8 step=6.25m hold=0
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
 .csparam step={step}
+.csparam hold={hold}
 .csparam supply={vdd}
 
 .include $ROOT/benches/fixture.spice
@@ -47,6 +48,8 @@ xload outp outn vcm next_stage
 
 .control
 * clock high in the first half of every cycle, input moving in mid-amplify
+* hold > 0 holds the first cycle's p1 for that many periods more, at zero input, as in the stage
+* bench
 let period = 1/fclk
 let edge = 0.5n
 let clock = 0*vector(8*cycles + 4)
@@ -55,9 +58,13 @@ let minus = 0*vector(4*cycles)
 let previous = 0
 let k = 0
 while k < cycles
-  let start = k*period
-  let clock[8*k] = start
-  let clock[8*k+2] = start + edge
+  let start = (hold + k)*period
+  let rise = start
+  if k eq 0
+    let rise = 0
+  end
+  let clock[8*k] = rise
+  let clock[8*k+2] = rise + edge
   let clock[8*k+3] = supply
   let clock[8*k+4] = start + period/2
   let clock[8*k+5] = supply
@@ -83,15 +90,15 @@ while k < cycles
   let k = k + 1
 end
 * a last clock edge ends the last amplify
-let clock[8*cycles] = cycles*period
-let clock[8*cycles+2] = cycles*period + edge
+let clock[8*cycles] = (hold + cycles)*period
+let clock[8*cycles+2] = (hold + cycles)*period + edge
 let clock[8*cycles+3] = supply
 alter @vclk[pwl] = clock
 alter @vinp[pwl] = plus
 alter @vinn[pwl] = minus
 
 save v(vinp) v(vinn) v(outp) v(outn) v(p1e) v(p2)
-let stop = (cycles + 0.1)*period
+let stop = (hold + cycles + 0.1)*period
 * every node starts at zero under the supply ramp, a power-up that needs no operating point
 tran 0.1n $&stop 0 2n uic
 

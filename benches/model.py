@@ -20,9 +20,13 @@ COMPARATORS = stage.COMPARATORS
 LEVELS = 16
 LEVEL_STEP = 62.5e-3
 LOWEST_LEVEL = -453.125e-3
-# the bias cell has started by the sixth cycle at ss and the differential residue has settled by the
-# eighth; at ss eight cycles read error_mv 0.4217 mV against 0.4219 mV with ten
-SETTLE_CYCLES = 8
+# The clock is held for the first HOLD_PERIODS periods, at zero input, while the bias cell starts
+# (it starts without a clock), and then SETTLE_CYCLES cycles run at zero input before the measured
+# ones. A held period costs far less CPU than a cycle. At ss the bias cell has started by the sixth
+# period, and six cycles with none held left the linearity run before it, which read error_mv
+# 3.19 mV at ss (doc/failures.rst).
+HOLD_PERIODS = 2
+SETTLE_CYCLES = 6
 # the model's own linearity run: six levels from -62.5 to +62.5 mV, for the three terms of the fit
 LINEARITY_LEVELS = 6
 LINEARITY_STEP = 25e-3
@@ -293,10 +297,11 @@ def main():
     # count of comparators high, which the stage bench holds the encoder to.
     span = (LEVELS - 1) * LEVEL_STEP
     runs = {"linearity": start(folder, "linearity", deck_text("linearity.sp", header, netlist, {
-        "cycles": SETTLE_CYCLES + LINEARITY_LEVELS, "settle": SETTLE_CYCLES, "step": LINEARITY_STEP}))}
+        "cycles": SETTLE_CYCLES + LINEARITY_LEVELS, "settle": SETTLE_CYCLES, "step": LINEARITY_STEP,
+        "hold": HOLD_PERIODS}))}
     runs["stage"] = start(folder, "stage", deck_text("stage.sp", header, netlist, {
         "cycles": SETTLE_CYCLES + LEVELS, "settle": SETTLE_CYCLES, "span": span,
-        "shift": LOWEST_LEVEL + span / 2, "encoder": 0}))
+        "shift": LOWEST_LEVEL + span / 2, "encoder": 0, "hold": HOLD_PERIODS}))
 
     # ladder: thresholds and reference; the comparators' own offsets are zero in a nominal run
     taps, vref = thresholds(simulate(folder, "ladder", ladder_deck(header, netlist)))

@@ -1,6 +1,6 @@
 locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 
-.param fclk=10e6 cycles=42 settle=10 span=1 shift=0 sine=0 sine_cycles=7 encoder=1
+.param fclk=10e6 cycles=42 settle=10 span=1 shift=0 sine=0 sine_cycles=7 encoder=1 hold=0
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam settle={settle}
@@ -9,6 +9,7 @@ locus-mdac whole stage from a supply ramp, staircase input through 50 ohm
 .csparam sine={sine}
 .csparam sine_cycles={sine_cycles}
 .csparam encoder={encoder}
+.csparam hold={hold}
 .csparam supply={vdd}
 
 .include $ROOT/benches/fixture.spice
@@ -23,10 +24,10 @@ vclk clk_source 0 pwl(0 0 1n 0)
 rclk clk_source clk 50
 * the sine runs exactly sine_cycles periods over the cycles - settle samples, so the record is coherent
 vinp inp_source 0 pwl(0 0.6 1n 0.6)
-vsinep inp_sine inp_source sin(0 {sine} {sine_cycles*fclk/(cycles-settle)} {settle/fclk})
+vsinep inp_sine inp_source sin(0 {sine} {sine_cycles*fclk/(cycles-settle)} {(hold+settle)/fclk})
 rinp inp_sine vinp 50
 vinn inn_source 0 pwl(0 0.6 1n 0.6)
-vsinen inn_sine inn_source sin(0 {-sine} {sine_cycles*fclk/(cycles-settle)} {settle/fclk})
+vsinen inn_sine inn_source sin(0 {-sine} {sine_cycles*fclk/(cycles-settle)} {(hold+settle)/fclk})
 rinn inn_sine vinn 50
 
 xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
@@ -69,6 +70,9 @@ end
 
 * clock high in the first half of every cycle, input moving in mid-amplify
 * sine > 0 replaces the staircase by the sine and writes sine.txt for the spectrum
+* hold > 0 holds the first cycle's p1 for that many periods more, at zero input: the bias cell
+* starts without a clock, and a held period costs far less CPU than a cycle. The supply ramps in p1
+* as without a hold; held low instead, the run at tt stopped in the ramp with 'timestep too small'
 let period = 1/fclk
 let edge = 0.5n
 let clock = 0*vector(8*cycles + 4)
@@ -77,9 +81,13 @@ let minus = 0*vector(4*cycles)
 let previous = 0
 let k = 0
 while k < cycles
-  let start = k*period
-  let clock[8*k] = start
-  let clock[8*k+2] = start + edge
+  let start = (hold + k)*period
+  let rise = start
+  if k eq 0
+    let rise = 0
+  end
+  let clock[8*k] = rise
+  let clock[8*k+2] = rise + edge
   let clock[8*k+3] = supply
   let clock[8*k+4] = start + period/2
   let clock[8*k+5] = supply
@@ -105,8 +113,8 @@ while k < cycles
   let k = k + 1
 end
 * a last clock edge ends the last amplify
-let clock[8*cycles] = cycles*period
-let clock[8*cycles+2] = cycles*period + edge
+let clock[8*cycles] = (hold + cycles)*period
+let clock[8*cycles+2] = (hold + cycles)*period + edge
 let clock[8*cycles+3] = supply
 alter @vclk[pwl] = clock
 alter @vinp[pwl] = plus
@@ -119,7 +127,7 @@ if sine > 0
   let samples = cycles - settle
   echo "sine_cycles $&sine_cycles" > sine.txt
   echo "samples $&samples" >> sine.txt
-  let start = settle/fclk
+  let start = (hold + settle)/fclk
   echo "start $&start" >> sine.txt
 end
 
@@ -133,7 +141,7 @@ if encoder eq 1
   save v(code0) v(code1) v(code2) v(code3)
 end
 save v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
-let stop = (cycles + 0.1)*period
+let stop = (hold + cycles + 0.1)*period
 tran 0.1n $&stop 0 2n
 
 let p1e = v(xstage.p1e)

@@ -678,6 +678,60 @@ read 4.448 against 1.424 mV at ss, with ``error_lsb``, ``step_lsb`` and
 model bench's own linearity run takes six levels in place of eleven, which is
 twice the three terms of its fit.
 
+Held periods in the model bench. Its stage and linearity runs hold the first
+cycle's p1 for two periods more, at zero input, while the bias cell starts,
+and then run six settle cycles in place of eight, so the measured cycles start
+at the same time as before. ``model.error_mv`` read 0.06884, 0.3863 and
+0.09384 mV at tt, ss and ff against 0.06890, 0.3870 and 0.09405 mV with eight
+cycles, the model's gain, time constant and noise were unmoved, and at tt the
+stage run took 3375 time points against 3549 and the linearity run 1862
+against 2035. The staircase, linearity and sine rows keep their settle cycles,
+because at tt and ff the output common mode still halves once a cycle in them.
+
+The drawn cells' configurations. ``make test`` ran ``signoff/comparator.toml``
+and ``signoff/core.toml`` one after the other before ``signoff/mdac.toml``, for
+about 100 s of wall time; they now run beside it, while its rows keep the
+cores busy.
+
+Tried and not used. These were run on the tree of commit 457933a, at tt unless
+said, and none of them is in the benches:
+
+- ngspice's charge tolerance ``chgtol`` at 1e-13 in place of its default
+  1e-14, with a 10 ns maximum step, took a 12-cycle stage run at tt from 10775
+  to 5926 Newton iterations (5e-14: 7648, 3e-14: 9079), and at 1e-12 the run
+  stopped with 'timestep too small'. At 1e-13 ``settling.error_mv`` read 5.52
+  against 0.1065 mV and ``linearity.deviation_mv`` 1.48 against 0.036 mV, the
+  staircase stopped with 'timestep too small' and the sine records left a
+  comparator undecided; at 2e-14 the two figures read 2.43 and 0.95 mV.
+- A 10 ns maximum step in place of 2 ns took the 12-cycle run from 11576 to
+  10775 iterations (4 ns: 11058, 20 ns: 10940), but alone it moved
+  ``settling.error_mv`` to 2.15 mV and ``linearity.deviation_mv`` to 0.81 mV,
+  because the residue is then read between time points up to 10 ns apart.
+- The KLU solver (``.option klu``) cut the factor time of the 12-cycle run
+  from 8.9 to 3.3 s but raised its load time, about 2 % in all, inside the
+  scatter of two runs side by side (96.6 to 101.8 s with KLU, 100.2 to 100.8 s
+  without). ``itl4`` 20 and 40 and ``maxord`` 3 left the iterations as they
+  were. In the 12-cycle run 87 % of the time is the devices' load, at 6.4
+  Newton iterations an accepted time point.
+- Six settle cycles in the model bench: ``model.error_mv`` read 3.19 mV at ss
+  (0.069 and 0.095 mV at tt and ff), because its linearity run took the offset
+  (-3.88 mV) and the third-order term before the bias cell had started.
+- The aperture bench's input ramps with a corner every 2 ns in place of every
+  0.2 ns (the same ramps, with 4767 time points in place of 9109): the skew at
+  ss read 1.604 against 1.489 ns, so the short steps along the ramp stay.
+- reltol 1e-3 in place of the project's 1e-4: in the comparator bench 23 of
+  the 30 samples at tt never tripped within their ramps; the clock
+  generator's ``nonoverlap_ns`` read 1.275 against 1.480 ns and ``lat_hold_ns``
+  1.331 against 1.411 ns; the tracking error of ``switches`` 0.0156 against
+  0.0682 mV; and ``connect_ns`` of the selects 0.4484 against 0.4585 ns, with
+  no select wrong. None is used.
+- ``trtol`` 14 in the comparator bench: the 30 samples at tt took 8 m 45 s of
+  CPU time against 8 m 10 s at the default, and the sigma read 4.611 against
+  4.524 mV.
+- The model bench's clock held low for its first two periods: the stage run at
+  tt stopped in the supply ramp with 'timestep too small' at vrefp. The hold
+  now keeps the first p1 instead (below).
+
 Clock generator, switches and selects. Their benches stepped at the print step
 (50 or 100 ps) over the whole run. With a 1 ns maximum step the clock
 generator's gaps moved by at most 1.4 ps (``lat_hold_ns`` 1.4119 to 1.4106 ns),

@@ -40,6 +40,16 @@ def test_deck_parameters_are_replaced_and_a_missing_one_refused(tmp_path):
         model.deck_text("stage.sp", "header.spice", str(netlist), {"nothing": 1})
 
 
+
+def test_held_periods_reach_both_decks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n")
+    for deck in ("stage.sp", "linearity.sp"):
+        text = model.deck_text(deck, "header.spice", str(netlist), {"hold": model.HOLD_PERIODS, "settle": 6})
+        assert f" hold={model.HOLD_PERIODS}" in text
+        assert "let start = (hold + k)*period" in text
+        assert "let stop = (hold + cycles + 0.1)*period" in text
+
 def test_thresholds_take_the_tap_pairs_of_each_comparator():
     taps = {k: 0.35 + 0.5 * k / 32 for k in range(3, 30, 2)}
     log = "v(vrefp) = 8.5e-01\nv(vrefn) = 3.5e-01\n" + "".join(f"v(t{k}) = {v:.9e}\n" for k, v in taps.items())

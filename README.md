@@ -120,7 +120,9 @@ signoff run's folders by bench.
 
 `make test` runs the measurement tests (pytest), draws the layout, builds the
 encoder for the stage bench, and then runs `signoff run` on every
-configuration in `signoff/`. `.ci/run` installs what the project needs (make,
+configuration in `signoff/`: the drawn cells' configurations beside the
+stage's, whose output streams, and each of their logs printed once its run
+has ended; it fails if any run fails. `.ci/run` installs what the project needs (make,
 patch, and the Python packages NumPy, pytest, klayout and matplotlib, which
 `make plots` needs), checks for the tools it takes from the machine (ngspice,
 signoff, Icarus, Yosys, OpenROAD, KLayout, the kit in `PDK_ROOT` and the
