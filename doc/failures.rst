@@ -628,8 +628,8 @@ stage.sndr_db, 1.03 MHz at ss (dB)          73.47      72.45      73.21
 linearity.deviation_mv at tt (mV)           0.0359     0.0341     0.0363     0.0385
 linearity.gain_error_pct at tt (%)          -0.226     -0.260     -0.269     -0.204
 settling.error_mv at ss (mV)                0.5500     0.5642     0.5424
-model.error_mv at tt (mV)                   0.1887     0.1119     0.0689
-model.error_mv at ss (mV)                   0.5862     0.4218     0.3870
+model.error_mv at tt (mV)                   0.1887     0.1119     0.0688
+model.error_mv at ss (mV)                   0.5862     0.4218     0.3863
 flash.wrong_decisions at tt                 0          0          0
 aperture.skew_ns at ss (ns)                 1.4913     1.4894     1.4893
 dac_logic.connect_ns at tt (ns)             0.4578     0.4569     0.4585

@@ -198,7 +198,7 @@ is unmet and gates nothing.
 | phase_margin | stability.phase_margin_deg | at least 60 | deg | 85.79 | 87.55 | 83.97 | extracted core |
 | cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 73.73 | 69.23 | 78.37 | extracted core |
 | startup | startup.time_us | at most 5 | us | 0.1914 (ramp_us=1)<br>0 (ramp_us=100) | 0.489 (ramp_us=1)<br>0 (ramp_us=100) | 0.006873 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
-| model_agreement | model.error_mv | at most 1 | mV | 0.0689 | 0.387 | 0.09405 | model against the stage, extracted comparators and core |
+| model_agreement | model.error_mv | at most 1 | mV | 0.06884 | 0.3863 | 0.09384 | model against the stage, extracted comparators and core |
 | logic_bench | logic.failures | at most 0 |  | 0 | - | - | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 | - | - | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 |  | 45.02 | - | - | encoder layout, OpenROAD |
@@ -357,45 +357,58 @@ of its inner nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone (`git clone` of commit bca5b9e into a fresh
+A whole `.ci/run` in a clean clone (`git clone` of commit d7e19cd into a fresh
 temporary folder beside the project folder, so that signoff compares the
 lock), run as `time bash .ci/run` with an empty HOME on this 8-core machine,
-took 32.9 minutes of wall time (`real 32m53.751s`) and 172.7 CPU minutes
-(`user 171m38.116s`, `sys 1m1.935s`), against 30 minutes and 150 CPU minutes.
-That is over both limits and stands in `signoff/pending` (`ci_time`).
-`make test` printed 1966 s: pytest, the layout, the encoder and the
-configurations `comparator` and `core` took 78 s together, the rows of
-`signoff run signoff/mdac.toml` 1114 s and its five planted faults 774 s.
-The table above is that run's; the commits after it change only documents.
+took 25.5 minutes of wall time (`real 25m28.603s`) and 142.8 CPU minutes
+(`user 141m55.762s`, `sys 0m50.264s`), against 30 minutes and the 150 CPU
+minutes that leave room for the array's devices inside 170. `make test`
+printed 1523 s: pytest, the layout and the encoder took 9 s, the rows of
+`signoff run signoff/mdac.toml` 958 s and its five planted faults 556 s, and
+the configurations `comparator` and `core` ran beside it. The table above is
+that run's.
+
+The clone of its parent, commit 457933a, made on the same day shortly
+before, took 31.0 minutes (`real 30m59.829s`) and 167.9 CPU minutes
+(`user 166m52.522s`, `sys 0m59.069s`), with `make test` at 1854 s and its
+faults at 672 s. Between the two, of what CI runs, only the model bench (two
+held periods in place of two settle cycles, about 5 % of the time points of
+its stage run and 9 % of its linearity run) and the order of the
+configurations (whose checks had taken about 100 s before the stage's)
+changed; yet runs that neither change touched were
+faster in the later clone (the 30 comparator samples 7.2 against 9.9 minutes,
+the flash bench 6.0 against 7.3, the aperture run 6.2 against 7.2). Most of
+the difference is this machine's speed, which varies from clone to clone, so
+one clone's figures repeat only to some 15 %.
 
 Wall minutes of each run under the load of the whole run, summed by bench
-(`tools/run_times.py` on that run's `build/signoff/mdac`; a run counts from the
+(`tools/run_times.py` on the clone of commit d7e19cd; a run counts from the
 creation of its log to its last file):
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| stage | 8 | 61.4 | 9.3 |
-| settling | 6 | 18.9 | 3.7 |
-| model | 3 | 15.4 | 6.0 |
-| fault unit_reference_crossed (model) | 3 | 12.8 | 4.7 |
-| linearity | 4 | 9.9 | 2.7 |
-| comparator | 30 | 9.6 | 0.4 |
-| aperture | 1 | 7.4 | 7.4 |
-| fault comparator_tap (flash) | 3 | 6.9 | 2.5 |
-| flash | 3 | 6.6 | 2.4 |
-| dac_logic | 3 | 6.0 | 2.7 |
-| flow | 1 | 2.2 | 2.2 |
+| stage | 8 | 53.9 | 8.4 |
+| settling | 6 | 17.4 | 3.8 |
+| model | 3 | 11.6 | 4.4 |
+| linearity | 4 | 9.7 | 2.7 |
+| fault unit_reference_crossed (model) | 3 | 9.2 | 3.3 |
+| comparator | 30 | 7.2 | 0.3 |
+| aperture | 1 | 6.2 | 6.2 |
+| flash | 3 | 6.0 | 2.0 |
+| fault comparator_tap (flash) | 3 | 5.4 | 1.9 |
+| dac_logic | 3 | 4.7 | 2.1 |
 | switches | 3 | 1.8 | 0.7 |
-| clockgen | 3 | 1.6 | 0.6 |
-| stability | 3 | 1.1 | 0.4 |
-| startup | 6 | 1.1 | 0.3 |
-| noise | 3 | 1.1 | 0.6 |
-| fault no_startup_leg (startup) | 6 | 0.7 | 0.2 |
-| ota_gain | 3 | 0.2 | 0.1 |
+| flow | 1 | 1.7 | 1.7 |
+| clockgen | 3 | 1.4 | 0.5 |
+| startup | 6 | 0.9 | 0.2 |
+| fault no_startup_leg (startup) | 6 | 0.8 | 0.2 |
+| stability | 3 | 0.7 | 0.3 |
+| noise | 3 | 0.7 | 0.4 |
+| ota_gain | 3 | 0.4 | 0.1 |
 | fault no_dc_path (ota_gain) | 3 | 0.1 | 0.0 |
 | fault encoder_first_zero (logic) | 1 | 0.0 | 0.0 |
 | logic | 1 | 0.0 | 0.0 |
-| all | 97 | 164.9 | |
+| all | 97 | 139.8 | |
 
 The model bench runs its stage and linearity runs side by side, so its CPU
 time is about one and a half times its wall time. Each planted fault reruns
@@ -408,15 +421,16 @@ The cuts since, each run before and after and listed in `doc/failures.rst`
 benches, the start-up bench's maximum step, two ramp pairs in place of three in
 the comparator bench, shorter long amplifies and warm-up in the settling bench,
 eight settle cycles where a figure reads only the differential residue, six
-linearity levels in the model bench, a 1 ns maximum step in the clock
-generator, switch and select benches, and the project's rows ordered from the
-longest run to the shortest. Clean clones on the way took 29.9 minutes and
-156.2 CPU minutes (commit 86e24d7), 30.0 and 154.4 (commit 92ae36c) and 28.9
-and 152.6 (commit 688596c); the clone of commit 607a021, with the flash bench
-at `trtol` 20, failed its wrong-tap fault (`doc/failures.rst`) and took 34.1
-minutes and 176.3 CPU minutes; its runs were slower than the same runs in the
-other clones, and its clock generator runs, which no change touched, took 36
-to 43 s against 20 to 24 s in the clone of commit 92ae36c.
+linearity levels and two held periods in the model bench, a 1 ns maximum step
+in the clock generator, switch and select benches, the project's rows ordered
+from the longest run to the shortest, and the drawn cells' configurations run
+beside the stage's. Clean clones on the way took 29.9 minutes and 156.2 CPU
+minutes (commit 86e24d7), 30.0 and 154.4 (92ae36c), 28.9 and 152.6 (688596c),
+32.9 and 172.7 (bca5b9e) and 31.0 and 167.9 (457933a); the clone of commit
+607a021, with the flash bench at `trtol` 20, failed its wrong-tap fault
+(`doc/failures.rst`) and took 34.1 minutes and 176.3 CPU minutes. The levers
+tried and not used (the charge tolerance, a longer maximum step, KLU, reltol
+1e-3 in the timing benches, coarser aperture ramps) are in the same section.
 
 ## Documents
 
