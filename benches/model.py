@@ -20,11 +20,11 @@ COMPARATORS = stage.COMPARATORS
 LEVELS = 16
 LEVEL_STEP = 62.5e-3
 LOWEST_LEVEL = -453.125e-3
-# The clock is held for the first HOLD_PERIODS periods, at zero input, while the bias cell starts
-# (it starts without a clock), and then SETTLE_CYCLES cycles run at zero input before the measured
-# ones. A held period costs far less CPU than a cycle. At ss the bias cell has started by the sixth
-# period, and six cycles with none held left the linearity run before it, which read error_mv
-# 3.19 mV at ss (doc/failures.rst).
+# The first cycle's p1 is held HOLD_PERIODS periods more, at zero input, while the bias cell starts
+# (it starts without a clock), and SETTLE_CYCLES cycles at zero input follow, so the measured cycles
+# start when they did with eight settle cycles and none held. A held period takes fewer time points
+# than a cycle. Six settle cycles with none held read error_mv 3.19 mV at ss, because the linearity
+# run then measured before the bias cell had started (doc/failures.rst).
 HOLD_PERIODS = 2
 SETTLE_CYCLES = 6
 # the model's own linearity run: six levels from -62.5 to +62.5 mV, for the three terms of the fit

@@ -71,8 +71,9 @@ end
 * clock high in the first half of every cycle, input moving in mid-amplify
 * sine > 0 replaces the staircase by the sine and writes sine.txt for the spectrum
 * hold > 0 holds the first cycle's p1 for that many periods more, at zero input: the bias cell
-* starts without a clock, and a held period costs far less CPU than a cycle. The supply ramps in p1
-* as without a hold; held low instead, the run at tt stopped in the ramp with 'timestep too small'
+* starts without a clock, and a held period takes fewer time points than a cycle. The supply ramps
+* in p1 as without a hold; held low instead, the run at tt stopped in the ramp with 'timestep too
+* small'
 let period = 1/fclk
 let edge = 0.5n
 let clock = 0*vector(8*cycles + 4)

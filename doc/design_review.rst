@@ -538,10 +538,10 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        (``stage_sine_nyquist``, 14 cycles in 29 samples). The array's
        configuration is not written yet.
      - CI time and CPU minutes of a clean clone (README).
-     - Open: the clean clone of commit bca5b9e took 32.9 minutes and 172.7
-       CPU minutes against 30 and 150, and that of commit 688596c 28.9 and
-       152.6 (README, CI time); it stands in ``signoff/pending``
-       (``ci_time``).
+     - Open: the clean clone of commit 71fb16e took 26.7 minutes and 151.3
+       CPU minutes against 30 and 150, and that of commit d7e19cd, with the
+       same benches, 25.5 and 142.8 (README, CI time); the CPU time stands in
+       ``signoff/pending`` (``ci_time``).
    * - DR40
      - A best-fit line hides a missing code: a 1 LSB step at one transition
        reads 0.49 LSB after the line.

@@ -742,5 +742,8 @@ minutes.
 The clean clones after these cuts took 29.9 minutes and 156.2 CPU minutes
 (commit 86e24d7), 30.0 and 154.4 (92ae36c), 28.9 and 152.6 (688596c) and, with
 ``trtol`` 20, 32.9 and 172.7 (bca5b9e), while the same unchanged runs took up
-to 80 % longer on this machine in the later clones; both figures stay over
-their limits and stand in ``signoff/pending``.
+to 80 % longer on this machine in the later clones. With the model bench's
+held periods and the drawn cells' configurations beside the stage's, the
+clones of commits d7e19cd and 71fb16e, whose benches are the same, took 25.5
+and 26.7 minutes and 142.8 and 151.3 CPU minutes: the wall time is met, and
+the CPU time lies about the 150 minutes and stands in ``signoff/pending``.
