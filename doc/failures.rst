@@ -730,7 +730,7 @@ said, and none of them is in the benches:
   4.524 mV.
 - The model bench's clock held low for its first two periods: the stage run at
   tt stopped in the supply ramp with 'timestep too small' at vrefp. The hold
-  now keeps the first p1 instead (below).
+  now keeps the first p1 instead (above).
 
 Clock generator, switches and selects. Their benches stepped at the print step
 (50 or 100 ps) over the whole run. With a 1 ns maximum step the clock
@@ -743,7 +743,7 @@ The clean clones after these cuts took 29.9 minutes and 156.2 CPU minutes
 (commit 86e24d7), 30.0 and 154.4 (92ae36c), 28.9 and 152.6 (688596c) and, with
 ``trtol`` 20, 32.9 and 172.7 (bca5b9e), while the same unchanged runs took up
 to 80 % longer on this machine in the later clones. With the model bench's
-held periods and the drawn cells' configurations beside the stage's, the
-clones of commits d7e19cd and 71fb16e, whose benches are the same, took 25.5
-and 26.7 minutes and 142.8 and 151.3 CPU minutes: the wall time is met, and
-the CPU time lies about the 150 minutes and stands in ``signoff/pending``.
+held periods and the drawn cells' configurations beside the stage's, three
+clones of the same benches (commits d7e19cd, 71fb16e and e672a9f) took 25.5,
+26.7 and 25.9 minutes and 142.8, 151.3 and 145.0 CPU minutes: the wall time is
+met in all three, and the CPU time in the first and the last.
