@@ -40,7 +40,6 @@ def test_deck_parameters_are_replaced_and_a_missing_one_refused(tmp_path):
         model.deck_text("stage.sp", "header.spice", str(netlist), {"nothing": 1})
 
 
-
 def test_held_periods_reach_both_decks(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* The cells of bench model\n")
@@ -49,6 +48,7 @@ def test_held_periods_reach_both_decks(tmp_path):
         assert f" hold={model.HOLD_PERIODS}" in text
         assert "let start = (hold + k)*period" in text
         assert "let stop = (hold + cycles + 0.1)*period" in text
+
 
 def test_thresholds_take_the_tap_pairs_of_each_comparator():
     taps = {k: 0.35 + 0.5 * k / 32 for k in range(3, 30, 2)}
