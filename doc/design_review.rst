@@ -538,11 +538,11 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        (``stage_sine_nyquist``, 14 cycles in 29 samples). The array's
        configuration is not written yet.
      - CI time and CPU minutes of a clean clone (README).
-     - The clean clone of commit e672a9f took 25.9 minutes and 145.0 CPU
-       minutes against 30 and 150; two more clones of the same benches took
-       25.5 and 142.8, and 26.7 and 151.3 (README, CI time), so the room
-       left for the array is thin. Open for the array's configuration, which
-       is not written yet.
+     - The clean clone of commit 1fc81f6 took 26.8 minutes and 149.6 CPU
+       minutes against 30 and 150; three more clones of the same benches took
+       25.5 and 142.8, 26.7 and 151.3, and 25.9 and 145.0 (README, CI time),
+       so the room left for the array is thin. Open for the array's
+       configuration, which is not written yet.
    * - DR40
      - A best-fit line hides a missing code: a 1 LSB step at one transition
        reads 0.49 LSB after the line.

@@ -743,7 +743,8 @@ The clean clones after these cuts took 29.9 minutes and 156.2 CPU minutes
 (commit 86e24d7), 30.0 and 154.4 (92ae36c), 28.9 and 152.6 (688596c) and, with
 ``trtol`` 20, 32.9 and 172.7 (bca5b9e), while the same unchanged runs took up
 to 80 % longer on this machine in the later clones. With the model bench's
-held periods and the drawn cells' configurations beside the stage's, three
-clones of the same benches (commits d7e19cd, 71fb16e and e672a9f) took 25.5,
-26.7 and 25.9 minutes and 142.8, 151.3 and 145.0 CPU minutes: the wall time is
-met in all three, and the CPU time in the first and the last.
+held periods and the drawn cells' configurations beside the stage's, four
+clones of the same benches (commits d7e19cd, 71fb16e, e672a9f and 1fc81f6)
+took 25.5, 26.7, 25.9 and 26.8 minutes and 142.8, 151.3, 145.0 and 149.6 CPU
+minutes: the wall time is met in all four, and the CPU time in all but the
+second.

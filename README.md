@@ -357,63 +357,65 @@ of its inner nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone (`git clone` of commit e672a9f into a fresh
+A whole `.ci/run` in a clean clone (`git clone` of commit 1fc81f6 into a fresh
 temporary folder beside the project folder, so that signoff compares the
 lock), run as `time bash .ci/run` with an empty HOME on this 8-core machine,
-took 25.9 minutes of wall time (`real 25m55.117s`) and 145.0 CPU minutes
-(`user 144m7.646s`, `sys 0m50.054s`), against 30 minutes and the 150 CPU
+took 26.8 minutes of wall time (`real 26m45.347s`) and 149.6 CPU minutes
+(`user 148m43.623s`, `sys 0m52.727s`), against 30 minutes and the 150 CPU
 minutes that leave room for the array's devices inside 170. `make test`
-printed 1551 s: the rows of `signoff run signoff/mdac.toml` took 978 s and its
-five planted faults 566 s, and the configurations `comparator` and `core` ran
-beside it. The table above is that run's; the commit after it changes
+printed 1601 s: the rows of `signoff run signoff/mdac.toml` took 1009 s and
+its five planted faults 583 s, and the configurations `comparator` and `core`
+ran beside it. The table above is that run's; the commit after it changes
 documents and `signoff/pending` only.
 
-The same benches, measurements and Makefile were cloned twice more that
+The same benches, measurements and Makefile were cloned three times more that
 afternoon: commit d7e19cd took 25.5 minutes (`real 25m28.603s`) and 142.8
-CPU minutes (`user 141m55.762s`, `sys 0m50.264s`), and commit 71fb16e 26.7
+CPU minutes (`user 141m55.762s`, `sys 0m50.264s`), commit 71fb16e 26.7
 minutes (`real 26m42.655s`) and 151.3 CPU minutes (`user 150m22.508s`,
-`sys 0m52.999s`), 1.3 minutes over; every figure of the table was the same in
-all three. So the CPU time lies within a few minutes of its 150, and the room
-left for the array is thin. The clone of their parent, commit 457933a, made
-shortly before, took 31.0 minutes (`real 30m59.829s`) and 167.9 CPU minutes
-(`user 166m52.522s`, `sys 0m59.069s`), with `make test` at 1854 s and its
-faults at 672 s. Between 457933a and d7e19cd, of what CI runs, only the model
-bench (two held periods in place of two settle cycles, about 5 % of the time
-points of its stage run and 9 % of its linearity run) and the order of the
-configurations (whose checks had taken about 100 s before the stage's)
-changed; yet runs that neither change touched were faster in the later clones
-(the 30 comparator samples 7.2 to 8.2 against 9.9 minutes, the flash bench
-5.9 to 6.2 against 7.3). Most of that difference is this machine's speed,
-which varies from clone to clone.
+`sys 0m52.999s`), 1.3 minutes over, and commit e672a9f 25.9 minutes
+(`real 25m55.117s`) and 145.0 CPU minutes (`user 144m7.646s`,
+`sys 0m50.054s`); every figure of the table was the same in all four. So the
+CPU time lies within a few minutes of its 150, and the room left for the array
+is thin. The clone of their parent, commit 457933a, made shortly before, took
+31.0 minutes (`real 30m59.829s`) and 167.9 CPU minutes (`user 166m52.522s`,
+`sys 0m59.069s`), with `make test` at 1854 s and its faults at 672 s. Between
+457933a and d7e19cd, of what CI runs, only the model bench (two held periods
+in place of two settle cycles, about 5 % of the time points of its stage run
+and 9 % of its linearity run) and the order of the configurations (whose
+checks had taken about 100 s before the stage's) changed; yet runs that
+neither change touched were faster in the later clones (the 30 comparator
+samples 7.2 to 8.2 against 9.9 minutes, the flash bench 5.9 to 6.4 against
+7.3). Most of that difference is this machine's speed, which varies from clone
+to clone.
 
 Wall minutes of each run under the load of the whole run, summed by bench
-(`tools/run_times.py` on the clone of commit e672a9f; a run counts from the
+(`tools/run_times.py` on the clone of commit 1fc81f6; a run counts from the
 creation of its log to its last file):
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| stage | 8 | 54.5 | 8.1 |
-| settling | 6 | 16.4 | 3.2 |
-| model | 3 | 12.3 | 4.7 |
-| linearity | 4 | 9.6 | 2.5 |
-| fault unit_reference_crossed (model) | 3 | 9.4 | 3.3 |
-| comparator | 30 | 8.2 | 0.4 |
-| aperture | 1 | 6.8 | 6.8 |
-| flash | 3 | 5.9 | 2.1 |
-| fault comparator_tap (flash) | 3 | 5.6 | 2.1 |
-| dac_logic | 3 | 4.8 | 2.1 |
+| stage | 8 | 56.5 | 8.4 |
+| settling | 6 | 17.9 | 3.4 |
+| model | 3 | 13.5 | 5.2 |
+| fault unit_reference_crossed (model) | 3 | 9.7 | 3.8 |
+| linearity | 4 | 8.9 | 2.3 |
+| comparator | 30 | 8.0 | 0.4 |
+| aperture | 1 | 6.6 | 6.6 |
+| flash | 3 | 6.4 | 2.2 |
+| fault comparator_tap (flash) | 3 | 5.7 | 2.2 |
+| dac_logic | 3 | 5.0 | 2.2 |
 | flow | 1 | 1.9 | 1.9 |
-| switches | 3 | 1.5 | 0.5 |
-| clockgen | 3 | 1.4 | 0.5 |
-| startup | 6 | 1.0 | 0.3 |
-| noise | 3 | 0.8 | 0.5 |
+| switches | 3 | 1.6 | 0.7 |
+| clockgen | 3 | 1.3 | 0.5 |
+| startup | 6 | 0.8 | 0.2 |
 | stability | 3 | 0.8 | 0.3 |
-| fault no_startup_leg (startup) | 6 | 0.6 | 0.2 |
+| fault no_startup_leg (startup) | 6 | 0.7 | 0.2 |
+| noise | 3 | 0.7 | 0.4 |
 | ota_gain | 3 | 0.3 | 0.1 |
 | fault no_dc_path (ota_gain) | 3 | 0.1 | 0.0 |
-| logic | 1 | 0.0 | 0.0 |
 | fault encoder_first_zero (logic) | 1 | 0.0 | 0.0 |
-| all | 97 | 142.0 | |
+| logic | 1 | 0.0 | 0.0 |
+| all | 97 | 146.5 | |
 
 The model bench runs its stage and linearity runs side by side, so its CPU
 time is about one and a half times its wall time. Each planted fault reruns
@@ -432,9 +434,9 @@ from the longest run to the shortest, and the drawn cells' configurations run
 beside the stage's. Clean clones on the way took 29.9 minutes and 156.2 CPU
 minutes (commit 86e24d7), 30.0 and 154.4 (92ae36c), 28.9 and 152.6 (688596c),
 32.9 and 172.7 (bca5b9e), 31.0 and 167.9 (457933a), 25.5 and 142.8
-(d7e19cd) and 26.7 and 151.3 (71fb16e); the clone of commit 607a021, with
-the flash bench at `trtol` 20, failed its wrong-tap fault
-(`doc/failures.rst`) and took 34.1 minutes and 176.3 CPU minutes. The levers
+(d7e19cd), 26.7 and 151.3 (71fb16e) and 25.9 and 145.0 (e672a9f); the clone
+of commit 607a021, with the flash bench at `trtol` 20, failed its wrong-tap
+fault (`doc/failures.rst`) and took 34.1 minutes and 176.3 CPU minutes. The levers
 tried and not used (the charge tolerance, a longer maximum step, KLU, reltol
 1e-3 in the timing benches, coarser aperture ramps) are in the same section.
 
