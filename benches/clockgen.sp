@@ -19,16 +19,12 @@ vcmi vcmi 0 0.3
 vrefp vrefp 0 0.85
 vrefn vrefn 0 0.35
 
-* sampling and flip switches as loads
-xu1 vcm vcm xp xn vrefp vrefn vcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd 0 dac_unit
-xu2 vcm vcm xp xn vrefp vrefn vcm p1 p1b up2 upb2 dn2 dnb2 mid2 midb2 vdd 0 dac_unit
-xu3 vcm vcm xp xn vrefp vrefn vcm p1 p1b up3 upb3 dn3 dnb3 mid3 midb3 vdd 0 dac_unit
-xu4 vcm vcm xp xn vrefp vrefn vcm p1 p1b up4 upb4 dn4 dnb4 mid4 midb4 vdd 0 dac_unit
-xu5 vcm vcm xp xn vrefp vrefn vcm p1 p1b up5 upb5 dn5 dnb5 mid5 midb5 vdd 0 dac_unit
-xu6 vcm vcm xp xn vrefp vrefn vcm p1 p1b up6 upb6 dn6 dnb6 mid6 midb6 vdd 0 dac_unit
-xu7 vcm vcm xp xn vrefp vrefn vcm p1 p1b up7 upb7 dn7 dnb7 mid7 midb7 vdd 0 dac_unit
-xflip vcm vcm xp xn outp outn p1 p1b p2 p2b vdd 0 flip_unit
-xvg xp xn vcmi p1e 0 vg_switch
+* the array as the phases' load
+xarray vcm vcm xp xn outp outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b
++ up1 upb1 dn1 dnb1 mid1 midb1 up2 upb2 dn2 dnb2 mid2 midb2 up3 upb3 dn3 dnb3 mid3 midb3
++ up4 upb4 dn4 dnb4 mid4 midb4 up5 upb5 dn5 dnb5 mid5 midb5 up6 upb6 dn6 dnb6 mid6 midb6
++ up7 upb7 dn7 dnb7 mid7 midb7
++ vdd 0 array
 cop outp vcm 0.4p
 con outn vcm 0.4p
 rop outp vcm 1g

@@ -83,14 +83,16 @@ xdut q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8 q9 qb9 q10 qb10 q11
 + up1 upb1 dn1 dnb1 mid1 midb1 up2 upb2 dn2 dnb2 mid2 midb2 up3 upb3 dn3 dnb3 mid3 midb3 up4 upb4 dn4 dnb4 mid4 midb4
 + up5 upb5 dn5 dnb5 mid5 midb5 up6 upb6 dn6 dnb6 mid6 midb6 up7 upb7 dn7 dnb7 mid7 midb7 vdd 0 dac_logic
 
-* the seven units as loads
-xu1 vcm vcm vcmi vcmi vrefp vrefn vcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd 0 dac_unit
-xu2 vcm vcm vcmi vcmi vrefp vrefn vcm p1 p1b up2 upb2 dn2 dnb2 mid2 midb2 vdd 0 dac_unit
-xu3 vcm vcm vcmi vcmi vrefp vrefn vcm p1 p1b up3 upb3 dn3 dnb3 mid3 midb3 vdd 0 dac_unit
-xu4 vcm vcm vcmi vcmi vrefp vrefn vcm p1 p1b up4 upb4 dn4 dnb4 mid4 midb4 vdd 0 dac_unit
-xu5 vcm vcm vcmi vcmi vrefp vrefn vcm p1 p1b up5 upb5 dn5 dnb5 mid5 midb5 vdd 0 dac_unit
-xu6 vcm vcm vcmi vcmi vrefp vrefn vcm p1 p1b up6 upb6 dn6 dnb6 mid6 midb6 vdd 0 dac_unit
-xu7 vcm vcm vcmi vcmi vrefp vrefn vcm p1 p1b up7 upb7 dn7 dnb7 mid7 midb7 vdd 0 dac_unit
+* the array as the selects' load, its summing nodes held
+xarray vcm vcm vcmi vcmi outp outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b
++ up1 upb1 dn1 dnb1 mid1 midb1 up2 upb2 dn2 dnb2 mid2 midb2 up3 upb3 dn3 dnb3 mid3 midb3
++ up4 upb4 dn4 dnb4 mid4 midb4 up5 upb5 dn5 dnb5 mid5 midb5 up6 upb6 dn6 dnb6 mid6 midb6
++ up7 upb7 dn7 dnb7 mid7 midb7
++ vdd 0 array
+cop outp vcm 0.4p
+con outn vcm 0.4p
+rop outp vcm 1g
+ron outn vcm 1g
 
 * select lines, about 60 um each
 xwu1 up1 0 cparasitic c=8f

@@ -45,6 +45,10 @@ SINE_CYCLES = 401
 SINE_AMPLITUDE = 0.48
 SINE_SEED = 1
 
+# the unit-weight deck's Vref/8, which its weights in LSB at the stage input are errors against
+UNIT_STEP = 62.5e-3
+UNITS = COMPARATORS // 2
+
 OSDI_MODELS = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted", re.IGNORECASE)
 
@@ -245,7 +249,10 @@ def write_parameters(path, parameters):
         for j in range(1, COMPARATORS + 1):
             handle.write(f"threshold{j} {parameters['threshold'][j - 1]:.9e}\n")
             handle.write(f"comparator_offset{j} {parameters['comparator_offset'][j - 1]:.9e}\n")
-        for name in ("vref", "gain", "cubic", "offset", "tau", "amplify_time", "noise"):
+        handle.write(f"vref {parameters['vref']:.9e}\n")
+        for k in range(1, UNITS + 1):
+            handle.write(f"weight{k} {parameters['weight'][k - 1]:.9e}\n")
+        for name in ("gain", "cubic", "offset", "tau", "amplify_time", "noise"):
             handle.write(f"{name} {parameters[name]:.9e}\n")
 
 
@@ -311,6 +318,12 @@ def main():
     noise_log = simulate(folder, "noise", deck_text("noise.sp", header, netlist))
     parameters["noise"] = printed_values(noise_log, ["input_noise_uv"])["input_noise_uv"] * 1e-6
 
+    # unit weights: each unit's step against Vref/8, as a fraction of it
+    names = [f"weight{k}_lsb" for k in range(1, UNITS + 1)]
+    weights_log = simulate(folder, "unit_weights", deck_text("unit_weights.sp", header, netlist, {"step": UNIT_STEP}))
+    weights_lsb = printed_values(weights_log, names)
+    parameters["weight"] = [weights_lsb[name] * stage.LSB / UNIT_STEP for name in names]
+
     # linearity: gain, third-order term, offset, settling
     finish("linearity", runs["linearity"])
     parameters.update(linearity_parameters(os.path.join(folder, "linearity")))
@@ -357,6 +370,7 @@ def main():
         "noise_uv": parameters["noise"] * 1e6,
         "vref_mv": parameters["vref"] * 1e3,
     }
+    figures.update(weights_lsb)
     waveform.report(figures)
 
 

@@ -7,168 +7,32 @@ locus-mdac stage supply power by block, staircase input through 50 ohm
 .csparam span={span}
 .csparam supply={vdd}
 
-.include $ROOT/benches/fixture.spice
+* The stage is read from spice/stage.spice and spice/mdac.spice, with every block's vdd pin renamed
+* to a supply of its own for an ammeter, so the drawn cells and the wiring are the stage's. The
+* renamed copies are written and the circuit is read in the control section; a vdd left behind
+* in them adds an instance of no subcircuit, which stops the run.
+* The stage as one block, read but never simulated, so that the run's cells are every cell that the
+* stage uses.
 .include $ROOT/spice/flash.spice
-
-* supply, one ammeter a block
-vdd vdd 0 pwl(0 0 100n {vdd})
-vclockgen vdd vdd_clockgen 0
-vflash vdd vdd_flash 0
-vlogic vdd vdd_logic 0
-vcore vdd vdd_core 0
-vbias vdd vdd_bias 0
-vswitches vdd vdd_switches 0
-
-xref vrefp vrefn vcm vcmi 0 reference_buffers
-
-vclk clk_source 0 pwl(0 0 1n 0)
-rclk clk_source clk 50
-vinp inp_source 0 pwl(0 0.6 1n 0.6)
-rinp inp_source vinp 50
-vinn inn_source 0 pwl(0 0.6 1n 0.6)
-rinn inn_source vinn 50
-
-* stage blocks, connected as in spice/stage.spice and spice/mdac.spice
-* the encoder is logic in its own flow and draws nothing from this supply
-xclockgen clk p1 p1b p1e p2 p2b lat vdd_clockgen 0 clockgen
-
-xflash vinp vinn vrefp vrefn lat
+.include $ROOT/spice/mdac.spice
+.include $ROOT/spice/stage.spice
+xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 + q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14
-+ vdd_flash 0 flash
-
-xlogic q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14
-+ p2
-+ up1 upb1 dn1 dnb1 mid1 midb1 up2 upb2 dn2 dnb2 mid2 midb2 up3 upb3 dn3 dnb3 mid3 midb3
-+ up4 upb4 dn4 dnb4 mid4 midb4 up5 upb5 dn5 dnb5 mid5 midb5 up6 upb6 dn6 dnb6 mid6 midb6
-+ up7 upb7 dn7 dnb7 mid7 midb7
-+ vdd_logic 0 dac_logic
-
-xunit1 vinp vinn xp xn vrefp vrefn vcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd_switches 0 dac_unit
-xunit2 vinp vinn xp xn vrefp vrefn vcm p1 p1b up2 upb2 dn2 dnb2 mid2 midb2 vdd_switches 0 dac_unit
-xunit3 vinp vinn xp xn vrefp vrefn vcm p1 p1b up3 upb3 dn3 dnb3 mid3 midb3 vdd_switches 0 dac_unit
-xunit4 vinp vinn xp xn vrefp vrefn vcm p1 p1b up4 upb4 dn4 dnb4 mid4 midb4 vdd_switches 0 dac_unit
-xunit5 vinp vinn xp xn vrefp vrefn vcm p1 p1b up5 upb5 dn5 dnb5 mid5 midb5 vdd_switches 0 dac_unit
-xunit6 vinp vinn xp xn vrefp vrefn vcm p1 p1b up6 upb6 dn6 dnb6 mid6 midb6 vdd_switches 0 dac_unit
-xunit7 vinp vinn xp xn vrefp vrefn vcm p1 p1b up7 upb7 dn7 dnb7 mid7 midb7 vdd_switches 0 dac_unit
-
-xflip vinp vinn xp xn outp outn p1 p1b p2 p2b vdd_switches 0 flip_unit
-xvg xp xn vcmi p1e 0 vg_switch
-
-xcore xn xp outp outn cmc cmc vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd_core 0 core
-xbias vbp vbpc vbnc vbn vctl vdd_bias 0 bias
-
-* stage wiring
-xcq1 q1 0 cparasitic c=10f
-xcqb1 qb1 0 cparasitic c=10f
-xcq2 q2 0 cparasitic c=10f
-xcqb2 qb2 0 cparasitic c=10f
-xcq3 q3 0 cparasitic c=10f
-xcqb3 qb3 0 cparasitic c=10f
-xcq4 q4 0 cparasitic c=10f
-xcqb4 qb4 0 cparasitic c=10f
-xcq5 q5 0 cparasitic c=10f
-xcqb5 qb5 0 cparasitic c=10f
-xcq6 q6 0 cparasitic c=10f
-xcqb6 qb6 0 cparasitic c=10f
-xcq7 q7 0 cparasitic c=10f
-xcqb7 qb7 0 cparasitic c=10f
-xcq8 q8 0 cparasitic c=10f
-xcqb8 qb8 0 cparasitic c=10f
-xcq9 q9 0 cparasitic c=10f
-xcqb9 qb9 0 cparasitic c=10f
-xcq10 q10 0 cparasitic c=10f
-xcqb10 qb10 0 cparasitic c=10f
-xcq11 q11 0 cparasitic c=10f
-xcqb11 qb11 0 cparasitic c=10f
-xcq12 q12 0 cparasitic c=10f
-xcqb12 qb12 0 cparasitic c=10f
-xcq13 q13 0 cparasitic c=10f
-xcqb13 qb13 0 cparasitic c=10f
-xcq14 q14 0 cparasitic c=10f
-xcqb14 qb14 0 cparasitic c=10f
-
-xcp1 p1 0 cparasitic c=30f
-xcp1b p1b 0 cparasitic c=30f
-xcp1e p1e 0 cparasitic c=30f
-xcp2 p2 0 cparasitic c=30f
-xcp2b p2b 0 cparasitic c=30f
-xclat lat 0 cparasitic c=30f
-
-* array wiring
-xwxp xp 0 cparasitic c=20f
-xwxn xn 0 cparasitic c=20f
-
-xwvinp vinp 0 cparasitic c=20f
-xwvinn vinn 0 cparasitic c=20f
-xwvrefp vrefp 0 cparasitic c=20f
-xwvrefn vrefn 0 cparasitic c=20f
-xwvcm vcm 0 cparasitic c=20f
-xwvcmi vcmi 0 cparasitic c=10f
-xwoutp outp 0 cparasitic c=10f
-xwoutn outn 0 cparasitic c=10f
-
-xwp1 p1 0 cparasitic c=30f
-xwp1b p1b 0 cparasitic c=30f
-xwp2 p2 0 cparasitic c=20f
-xwp2b p2b 0 cparasitic c=20f
-xwp1e p1e 0 cparasitic c=10f
-
-xwvbp vbp 0 cparasitic c=5f
-xwvbpc vbpc 0 cparasitic c=5f
-xwvbnc vbnc 0 cparasitic c=5f
-xwvbn vbn 0 cparasitic c=5f
-xwvctl vctl 0 cparasitic c=5f
-
-xwup1 up1 0 cparasitic c=8f
-xwupb1 upb1 0 cparasitic c=8f
-xwdn1 dn1 0 cparasitic c=8f
-xwdnb1 dnb1 0 cparasitic c=8f
-xwmid1 mid1 0 cparasitic c=8f
-xwmidb1 midb1 0 cparasitic c=8f
-xwup2 up2 0 cparasitic c=8f
-xwupb2 upb2 0 cparasitic c=8f
-xwdn2 dn2 0 cparasitic c=8f
-xwdnb2 dnb2 0 cparasitic c=8f
-xwmid2 mid2 0 cparasitic c=8f
-xwmidb2 midb2 0 cparasitic c=8f
-xwup3 up3 0 cparasitic c=8f
-xwupb3 upb3 0 cparasitic c=8f
-xwdn3 dn3 0 cparasitic c=8f
-xwdnb3 dnb3 0 cparasitic c=8f
-xwmid3 mid3 0 cparasitic c=8f
-xwmidb3 midb3 0 cparasitic c=8f
-xwup4 up4 0 cparasitic c=8f
-xwupb4 upb4 0 cparasitic c=8f
-xwdn4 dn4 0 cparasitic c=8f
-xwdnb4 dnb4 0 cparasitic c=8f
-xwmid4 mid4 0 cparasitic c=8f
-xwmidb4 midb4 0 cparasitic c=8f
-xwup5 up5 0 cparasitic c=8f
-xwupb5 upb5 0 cparasitic c=8f
-xwdn5 dn5 0 cparasitic c=8f
-xwdnb5 dnb5 0 cparasitic c=8f
-xwmid5 mid5 0 cparasitic c=8f
-xwmidb5 midb5 0 cparasitic c=8f
-xwup6 up6 0 cparasitic c=8f
-xwupb6 upb6 0 cparasitic c=8f
-xwdn6 dn6 0 cparasitic c=8f
-xwdnb6 dnb6 0 cparasitic c=8f
-xwmid6 mid6 0 cparasitic c=8f
-xwmidb6 midb6 0 cparasitic c=8f
-xwup7 up7 0 cparasitic c=8f
-xwupb7 upb7 0 cparasitic c=8f
-xwdn7 dn7 0 cparasitic c=8f
-xwdnb7 dnb7 0 cparasitic c=8f
-xwmid7 mid7 0 cparasitic c=8f
-xwmidb7 midb7 0 cparasitic c=8f
-
-xload outp outn vcm next_stage
-
-.option method=gear
-* reltol 1e-3 as in the stage bench, where it more than halves the run against the project's 1e-4
-.option reltol=1e-3
++ vdd 0 stage
 
 .control
+shell 'sed -e "s/^.subckt stage /.subckt stage_split /" -e "s/^+ vdd vss$/+ vdd_clockgen vdd_flash vdd_logic vdd_switches vdd_core vdd_bias vss/" -e "s/ lat vdd vss clockgen$/ lat vdd_clockgen vss clockgen/" -e "s/^+ vdd vss flash$/+ vdd_flash vss flash/" -e "s/^+ vdd vss dac_logic$/+ vdd_logic vss dac_logic/" -e "s/^+ vdd vss mdac$/+ vdd_switches vdd_core vdd_bias vss mdac_split/" $ROOT/spice/stage.spice > stage_split.spice'
+shell 'sed -e "s/^.subckt mdac /.subckt mdac_split /" -e "s/^+ vdd vss$/+ vdd_switches vdd_core vdd_bias vss/" -e "s/^+ vdd vss array$/+ vdd_switches vss array/" -e "s/ p2b vdd vss core$/ p2b vdd_core vss core/" -e "s/ vctl vdd vss bias$/ vctl vdd_bias vss bias/" $ROOT/spice/mdac.spice >> stage_split.spice'
+shell 'if grep -qw vdd stage_split.spice; then echo "x_a_block_is_still_on_vdd 0 no_such_subcircuit" >> stage_split.spice; fi'
+shell 'sed -n "1,/^.include cells.spice/p" run.sp > power.cir'
+shell 'sed -n "/^.param fclk/,/^.csparam supply/p" run.sp >> power.cir'
+shell 'echo ".include $ROOT/benches/fixture.spice" >> power.cir'
+shell 'echo ".include $ROOT/spice/flash.spice" >> power.cir'
+shell 'echo ".include stage_split.spice" >> power.cir'
+shell 'echo ".include $ROOT/benches/power_stage.spice" >> power.cir'
+shell 'echo ".end" >> power.cir'
+source power.cir
+
 * clock high in the first half of every cycle, input moving in mid-amplify
 let period = 1/fclk
 let edge = 0.5n

@@ -51,15 +51,11 @@ rinp inpsrc vinp 50
 rinn innsrc vinn 50
 
 * the sixteen capacitors on the input line
-xu1 vinp vinn xp xn vrefp vrefn vcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd 0 dac_unit
-xu2 vinp vinn xp xn vrefp vrefn vcm p1 p1b up2 upb2 dn2 dnb2 mid2 midb2 vdd 0 dac_unit
-xu3 vinp vinn xp xn vrefp vrefn vcm p1 p1b up3 upb3 dn3 dnb3 mid3 midb3 vdd 0 dac_unit
-xu4 vinp vinn xp xn vrefp vrefn vcm p1 p1b up4 upb4 dn4 dnb4 mid4 midb4 vdd 0 dac_unit
-xu5 vinp vinn xp xn vrefp vrefn vcm p1 p1b up5 upb5 dn5 dnb5 mid5 midb5 vdd 0 dac_unit
-xu6 vinp vinn xp xn vrefp vrefn vcm p1 p1b up6 upb6 dn6 dnb6 mid6 midb6 vdd 0 dac_unit
-xu7 vinp vinn xp xn vrefp vrefn vcm p1 p1b up7 upb7 dn7 dnb7 mid7 midb7 vdd 0 dac_unit
-xflip vinp vinn xp xn outp outn p1 p1b p2 p2b vdd 0 flip_unit
-xvg xp xn vcmi p1e 0 vg_switch
+xarray vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b
++ up1 upb1 dn1 dnb1 mid1 midb1 up2 upb2 dn2 dnb2 mid2 midb2 up3 upb3 dn3 dnb3 mid3 midb3
++ up4 upb4 dn4 dnb4 mid4 midb4 up5 upb5 dn5 dnb5 mid5 midb5 up6 upb6 dn6 dnb6 mid6 midb6
++ up7 upb7 dn7 dnb7 mid7 midb7
++ vdd 0 array
 cop outp vcm 0.4p
 con outn vcm 0.4p
 rop outp vcm 1g
@@ -71,7 +67,7 @@ xwxn xn 0 cparasitic c=60f
 xwinp vinp 0 cparasitic c=20f
 xwinn vinn 0 cparasitic c=20f
 
-* unit with its top plates held, for the reference switch resistance
+* unit 1 with its top plates held, for the reference switch resistance
 * cycle 1 samples the far end of each reference, cycle 3 samples both sides below vcm
 vrinp rinpsrc 0 pwl(0 0.35 {period+1.5n} 0.35 {period+2n} 0.85 {2*period+1.5n} 0.85 {2*period+2n} 0.35)
 vrinn rinnsrc 0 pwl(0 0.85 {period+1.5n} 0.85 {period+2n} 0.35 {2*period+1.5n} 0.35)
@@ -80,11 +76,17 @@ rrinn rinnsrc rinn 50
 vsensep vrefp rvrefp 0
 vsensen vrefn rvrefn 0
 vsensec vcm rvcm 0
-xr rinp rinn vcmi vcmi rvrefp rvrefn rvcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd 0 dac_unit
+* a second array, whose unit 1 alone follows the selects and whose other units stay open
+xr rinp rinn vcmi vcmi routp routn rvrefp rvrefn rvcm vcmi p1 p1b p1e p2 p2b
++ up1 upb1 dn1 dnb1 mid1 midb1 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ vdd 0 array
+rrop routp vcm 1g
+rron routn vcm 1g
 
 .control
-save v(p1e) v(p2) v(inpsrc) v(innsrc) v(xp) v(xn) v(xu1.bp) v(xu1.bn) v(xflip.fp) v(xflip.fn)
-+ v(rvrefp) v(rvrefn) v(rvcm) v(xr.bp) v(xr.bn) i(vsensep) i(vsensen) i(vsensec)
+save v(p1e) v(p2) v(inpsrc) v(innsrc) v(xp) v(xn) v(xarray.xunit1.bp) v(xarray.xunit1.bn) v(xarray.xflip.fp) v(xarray.xflip.fn)
++ v(rvrefp) v(rvrefn) v(rvcm) v(xr.xunit1.bp) v(xr.xunit1.bn) i(vsensep) i(vsensen) i(vsensec)
 let period = 1/fclock
 let stop = 3.2*period
 * a 1 ns maximum step, not the 50 ps that tran takes from its print step, cut the run at tt from
@@ -94,8 +96,8 @@ let half = supply/2
 
 * sampled input error at the p1e fall of cycle 2
 let vin = v(inpsrc) - v(innsrc)
-let unit = v(xu1.bp) - v(xp) - v(xu1.bn) + v(xn)
-let flip = v(xflip.fp) - v(xp) - v(xflip.fn) + v(xn)
+let unit = v(xarray.xunit1.bp) - v(xp) - v(xarray.xunit1.bn) + v(xn)
+let flip = v(xarray.xflip.fp) - v(xp) - v(xarray.xflip.fn) + v(xn)
 meas tran sample when v(p1e)=$&half fall=2 > /dev/null
 meas tran insample find vin at=$&sample > /dev/null
 meas tran unitsample find unit at=$&sample > /dev/null
@@ -106,11 +108,11 @@ let track = 1e3*max(abs(insample - unitsample), abs(insample - flipsample))
 let start1 = 0.5*period
 let start2 = 1.5*period
 let start3 = 2.5*period
-let uprefp = v(rvrefp) - v(xr.bp)
-let uprefn = v(xr.bn) - v(rvrefn)
-let dnrefn = v(xr.bp) - v(rvrefn)
-let dnrefp = v(rvrefp) - v(xr.bn)
-let midcm = v(rvcm) - v(xr.bp)
+let uprefp = v(rvrefp) - v(xr.xunit1.bp)
+let uprefn = v(xr.xunit1.bn) - v(rvrefn)
+let dnrefn = v(xr.xunit1.bp) - v(rvrefn)
+let dnrefp = v(rvrefp) - v(xr.xunit1.bn)
+let midcm = v(rvcm) - v(xr.xunit1.bp)
 let isensep = i(vsensep)
 let isensen = i(vsensen)
 let isensec = i(vsensec)

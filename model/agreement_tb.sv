@@ -8,6 +8,7 @@ module agreement_tb;
     integer input_file, output_file, count;
     real vin;
     integer code;
+    logic [13:0] q;
 
     initial begin
         if (!$value$plusargs("params=%s", parameters) || !$value$plusargs("levels=%s", levels)
@@ -21,8 +22,9 @@ module agreement_tb;
         count = 0;
         while ($fscanf(input_file, "%g\n", vin) == 1) begin
             // the transistors are silent in a transient run, so the noise draw is zero
-            code = model.code_of(model.flash(vin));
-            $fdisplay(output_file, "%.9e %0d %.9e", vin, code, model.residue(vin, code, 0.0));
+            q = model.flash(vin);
+            code = model.code_of(q);
+            $fdisplay(output_file, "%.9e %0d %.9e", vin, code, model.residue(vin, q, 0.0));
             count++;
         end
         if (!$feof(input_file)) $fatal(1, "%s: unreadable level after %0d", levels, count);

@@ -10,6 +10,7 @@ module pipeline_tb;
     string parameters, out;
     integer points, cycles, seed, output_file, n, code, level, word;
     bit ramp;
+    logic [13:0] q;
     real amplitude, vin, vres, step, output_value;
 
     initial begin
@@ -30,8 +31,9 @@ module pipeline_tb;
                 vin = amplitude * (2.0 * (n + 0.5) / points - 1.0);
             else
                 vin = amplitude * $sin(6.283185307179586 * cycles * n / points);
-            code = model.code_of(model.flash(vin));
-            vres = model.residue(vin, code, model.normal());
+            q = model.flash(vin);
+            code = model.code_of(q);
+            vres = model.residue(vin, q, model.normal());
 
             level = $floor(vres / step);
             if (level < -BACK_END_LEVELS / 2) level = -BACK_END_LEVELS / 2;

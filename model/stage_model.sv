@@ -3,11 +3,13 @@
 module stage_model;
 
     localparam int COMPARATORS = 14;
+    localparam int UNITS = COMPARATORS / 2;
 
     // parameters at the corner
     real threshold [1:COMPARATORS];  // ladder tap difference seen by each comparator (V)
     real comparator_offset [1:COMPARATORS];
     real vref;                       // vrefp - vrefn at the unit pins (V)
+    real weight [1:UNITS];           // each unit's step less Vref/8, as a fraction of Vref/8
     real gain;                       // static closed-loop gain
     real cubic;                      // third-order coefficient of the residue (1/V^2, input-referred)
     real offset;                     // residue offset (V, at the output)
@@ -28,6 +30,8 @@ module stage_model;
             comparator_offset[j] = read(file, $sformatf("comparator_offset%0d", j));
         end
         vref = read(file, "vref");
+        for (j = 1; j <= UNITS; j++)
+            weight[j] = read(file, $sformatf("weight%0d", j));
         gain = read(file, "gain");
         cubic = read(file, "cubic");
         offset = read(file, "offset");
@@ -61,12 +65,20 @@ module stage_model;
             code_of = code_of + q[j];
     endfunction
 
-    // residue at the hold instant for an input, a code and a standard normal draw
-    //   e    = vin + n - D vref / 8
+    // unit k on comparators 7 + k and 8 - k: +1 when both are high, -1 when both are low, else 0
+    function automatic integer unit_select(input logic [COMPARATORS-1:0] q, input integer k);
+        unit_select = q[6 + k] + q[7 - k] - 1;
+    endfunction
+
+    // residue at the hold instant for an input, a flash pattern and a standard normal draw
+    //   e    = vin + n - Vref / 8 sum_k d_k (1 + w_k)
     //   vres = (1 - exp(-t / tau)) (gain (e + cubic e^3) + offset)
-    function automatic real residue(input real vin, input integer code, input real draw);
-        real error, settled;
-        error = vin + noise * draw - code * vref / 8.0;
+    function automatic real residue(input real vin, input logic [COMPARATORS-1:0] q, input real draw);
+        real error, settled, steps;
+        steps = 0.0;
+        for (int k = 1; k <= UNITS; k++)
+            steps = steps + unit_select(q, k) * (1.0 + weight[k]);
+        error = vin + noise * draw - steps * vref / 8.0;
         settled = 1.0 - $exp(-amplify_time / tau);
         residue = settled * (gain * (error + cubic * error * error * error) + offset);
     endfunction

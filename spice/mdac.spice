@@ -4,18 +4,12 @@
 + up7 upb7 dn7 dnb7 mid7 midb7
 + vdd vss
 
-* reference units
-xunit1 vinp vinn xp xn vrefp vrefn vcm p1 p1b up1 upb1 dn1 dnb1 mid1 midb1 vdd vss dac_unit
-xunit2 vinp vinn xp xn vrefp vrefn vcm p1 p1b up2 upb2 dn2 dnb2 mid2 midb2 vdd vss dac_unit
-xunit3 vinp vinn xp xn vrefp vrefn vcm p1 p1b up3 upb3 dn3 dnb3 mid3 midb3 vdd vss dac_unit
-xunit4 vinp vinn xp xn vrefp vrefn vcm p1 p1b up4 upb4 dn4 dnb4 mid4 midb4 vdd vss dac_unit
-xunit5 vinp vinn xp xn vrefp vrefn vcm p1 p1b up5 upb5 dn5 dnb5 mid5 midb5 vdd vss dac_unit
-xunit6 vinp vinn xp xn vrefp vrefn vcm p1 p1b up6 upb6 dn6 dnb6 mid6 midb6 vdd vss dac_unit
-xunit7 vinp vinn xp xn vrefp vrefn vcm p1 p1b up7 upb7 dn7 dnb7 mid7 midb7 vdd vss dac_unit
-
-* feedback unit and top-plate switches
-xflip vinp vinn xp xn outp outn p1 p1b p2 p2b vdd vss flip_unit
-xvg xp xn vcmi p1e vss vg_switch
+* switched-capacitor array
+xarray vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b
++ up1 upb1 dn1 dnb1 mid1 midb1 up2 upb2 dn2 dnb2 mid2 midb2 up3 upb3 dn3 dnb3 mid3 midb3
++ up4 upb4 dn4 dnb4 mid4 midb4 up5 upb5 dn5 dnb5 mid5 midb5 up6 upb6 dn6 dnb6 mid6 midb6
++ up7 upb7 dn7 dnb7 mid7 midb7
++ vdd vss array
 
 * amplifier, summing node xp on the inverting input
 xcore xn xp outp outn cmc cmc vcm vctl vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss core
@@ -24,23 +18,6 @@ xbias vbp vbpc vbnc vbn vctl vdd vss bias
 * summing nodes, about 150 um from the array to the input pair
 xwxp xp vss cparasitic c=20f
 xwxn xn vss cparasitic c=20f
-
-* input, reference and output lines across the array
-xwvinp vinp vss cparasitic c=20f
-xwvinn vinn vss cparasitic c=20f
-xwvrefp vrefp vss cparasitic c=20f
-xwvrefn vrefn vss cparasitic c=20f
-xwvcm vcm vss cparasitic c=20f
-xwvcmi vcmi vss cparasitic c=10f
-xwoutp outp vss cparasitic c=10f
-xwoutn outn vss cparasitic c=10f
-
-* phases across the array
-xwp1 p1 vss cparasitic c=30f
-xwp1b p1b vss cparasitic c=30f
-xwp2 p2 vss cparasitic c=20f
-xwp2b p2b vss cparasitic c=20f
-xwp1e p1e vss cparasitic c=10f
 
 * bias lines
 xwvbp vbp vss cparasitic c=5f

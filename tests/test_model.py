@@ -111,6 +111,22 @@ def test_model_residue_follows_its_equation(tmp_path):
         assert residue == pytest.approx(settled * (7.98 * (error - 0.5 * error ** 3) + 0.001), abs=1e-9)
 
 
+def test_unit_weights_move_the_residue_only_where_their_unit_is_switched(tmp_path):
+    params = tmp_path / "model.params"
+    params.write_text(open(NOMINAL).read().replace("weight5 0", "weight5 0.01").replace("tau 4e-9", "tau 1e-12"))
+    levels = tmp_path / "levels.txt"
+    # codes -6, 0, +5 and +6: unit 5 is dn, mid, up and up
+    inputs = [-0.37, 0.01, 0.32, 0.38]
+    levels.write_text("".join(f"{v}\n" for v in inputs))
+    out = tmp_path / "agreement.txt"
+    subprocess.run(["vvp", "-n", compiled(tmp_path, "agreement_tb"), f"+params={params}", f"+levels={levels}",
+                    f"+out={out}"], check=True, capture_output=True)
+    data = np.loadtxt(out, ndmin=2)
+    for (vin, code, residue), select in zip(data, [-1, 0, 1, 1]):
+        expected = 8 * (vin - code * 0.5 / 8 - select * 0.01 * 0.5 / 8)
+        assert residue == pytest.approx(expected, abs=1e-9)
+
+
 def test_model_refuses_a_parameter_file_out_of_order(tmp_path):
     params = tmp_path / "model.params"
     lines = open(NOMINAL).read().splitlines()

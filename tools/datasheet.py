@@ -48,6 +48,8 @@ MODEL_PARAMETERS = [
     ("tau", "amplify time constant", 1e9, "ns", "{:.3f}"),
     ("amplify_time", "p2 rising to the hold instant", 1e9, "ns", "{:.2f}"),
     ("noise", "sampled noise, input-referred rms", 1e6, "uV", "{:.1f}"),
+    # a weight is a fraction of Vref/8, which is 64 LSB at the stage input
+    *[(f"weight{k}", f"unit {k} step less Vref/8, at the stage input", 64, "LSB", "{:+.4f}") for k in range(1, 8)],
 ]
 APERTURE = [
     ("flash_ns", "flash's sampling instant", "{:+.2f}"),
@@ -218,7 +220,7 @@ def model(folder, records, label):
             parameters[corner] = {name: float(number) for name, number in (line.split() for line in handle)}
     rows = [[about, unit or "-"] + [form.format(parameters[c][name] * scale) for c in CORNERS]
             for name, about, scale, unit, form in MODEL_PARAMETERS]
-    text = table("Model parameters, make model-check, extracted core",
+    text = table("Model parameters, make model-check, extracted core, comparators and array",
                  ["Parameter", "Unit", "tt", "ss", "ff"], rows)
     path = os.path.join(records, "records.txt")
     if not os.path.isfile(path):
