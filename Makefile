@@ -27,10 +27,11 @@ sine-frequencies: layout encoder
 
 test: pytest layout encoder signoff
 
-# gds of the drawn core and comparator, never committed
+# gds of the drawn core, comparator and capacitor array, never committed
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout/core.gds
 	$(KLAYOUT_PYTHON) layout/comparator.py build/layout/comparator.gds
+	$(KLAYOUT_PYTHON) layout/array.py build/layout/array.gds
 
 # the encoder as Icarus runs it beside the stage through d_cosim
 ENCODER := build/rtl/encoder.vvp

@@ -9,6 +9,12 @@ Ccm vcm 0 100p
 Vcmi vcmisrc 0 0.3
 Rcmi vcmisrc vcmi 2
 Ccmi vcmi 0 100p
+Vrefp vrefpsrc 0 0.85
+Rrefp vrefpsrc vrefp 2
+Crefp vrefp 0 100p
+Vrefn vrefnsrc 0 0.35
+Rrefn vrefnsrc vrefn 2
+Crefn vrefn 0 100p
 
 * static phases through 50 ohm
 Vhi hisrc 0 {vdd}
@@ -18,47 +24,39 @@ Rlo losrc lo 50
 
 XBIAS vbp vbpc vbnc vbn vctl vdd vss bias
 
-* amplify network: flip caps on the outputs, seven dac units on their references
+* amplify network: the array in p2 at the middle code, its inputs idle on vcm
+* The middle code is judged because its mid switches are the highest-resistance reference path
+* (about 800 ohm at ss against 350 ohm for up and dn) and add the most noise. Every unit's bottom
+* plates sit on vcm through them.
 XCORE xn xp outp outn cmc cmc vcm vctl vbp vbpc vbnc vbn lo hi hi lo vdd vss core
-XCFP outp xp cap_cmim w=9.075u l=9.075u
-XCFN outn xn cap_cmim w=9.075u l=9.075u
-XU1P xp vcm cap_cmim w=9.075u l=9.075u
-XU2P xp vcm cap_cmim w=9.075u l=9.075u
-XU3P xp vcm cap_cmim w=9.075u l=9.075u
-XU4P xp vcm cap_cmim w=9.075u l=9.075u
-XU5P xp vcm cap_cmim w=9.075u l=9.075u
-XU6P xp vcm cap_cmim w=9.075u l=9.075u
-XU7P xp vcm cap_cmim w=9.075u l=9.075u
-XU1N xn vcm cap_cmim w=9.075u l=9.075u
-XU2N xn vcm cap_cmim w=9.075u l=9.075u
-XU3N xn vcm cap_cmim w=9.075u l=9.075u
-XU4N xn vcm cap_cmim w=9.075u l=9.075u
-XU5N xn vcm cap_cmim w=9.075u l=9.075u
-XU6N xn vcm cap_cmim w=9.075u l=9.075u
-XU7N xn vcm cap_cmim w=9.075u l=9.075u
+XARRAY vcm vcm xp xn outp outn vrefp vrefn vcm vcmi lo hi lo hi lo
++ lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi hi lo
++ lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi hi lo
++ lo hi lo hi hi lo
++ vdd vss array
+
+* summing nodes, about 150 um from the array to the input pair
 XCPXP xp vss cparasitic c=20f
 XCPXN xn vss cparasitic c=20f
+
+* next-stage sampler
 XCLP outp vcm cap_cmim w=16.3u l=16.3u
 XCLN outn vcm cap_cmim w=16.3u l=16.3u
 
-* summing-node capacitance at the sampling instant: a p1 copy with shorted outputs, probed at one input
-XCORE1 probe vcmi outp1 outn1 cmc1 cmc1 vcm vctl vbp vbpc vbnc vbn hi lo lo hi vdd vss core
-XCPPR probe vss cparasitic c=20f
-XSHN outp1 hi outn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSHP outp1 lo outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Iprobe vss probe dc 0 ac 1
+* sampling state: a second array in p1 with every select off, on a core copy in p1
+* its own output short ties the copy's outputs, and its top-plate switches hold sp and sn at vcmi
+XCORE1 sn sp outp1 outn1 cmc1 cmc1 vcm vctl vbp vbpc vbnc vbn hi lo lo hi vdd vss core
+XARRAY1 sinp vcm sp sn outp1 outn1 vrefp vrefn vcm vcmi hi lo hi lo hi
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
++ lo hi lo hi lo hi
++ vdd vss array
+XCPSP sp vss cparasitic c=20f
+XCPSN sn vss cparasitic c=20f
 
-* sampling capacitance of one side, eight units
-XS1 units vss cap_cmim w=9.075u l=9.075u
-XS2 units vss cap_cmim w=9.075u l=9.075u
-XS3 units vss cap_cmim w=9.075u l=9.075u
-XS4 units vss cap_cmim w=9.075u l=9.075u
-XS5 units vss cap_cmim w=9.075u l=9.075u
-XS6 units vss cap_cmim w=9.075u l=9.075u
-XS7 units vss cap_cmim w=9.075u l=9.075u
-XS8 units vss cap_cmim w=9.075u l=9.075u
-Iunits vss units dc 0 ac 1
-Runits units vss 1e12 noisy=0
+* input current sensed, test current into sp
+Vsinp sinp vcm 0
+Iprobe vss sp dc 0 ac 1
 
 * bench-only dc paths, noiseless, to the levels the clocked circuit reaches
 * the summing nodes get a resistive copy of the feedback network with every branch at a 1 ms
@@ -70,7 +68,6 @@ Rfp fbp xp {1m / 125f} noisy=0
 Rfn fbn xn {1m / 125f} noisy=0
 Rsp xp vcmi {1m / 875f} noisy=0
 Rsn xn vcmi {1m / 875f} noisy=0
-Rpr probe vcmi 10meg noisy=0
 Ecm1 cmhalf vctl outp vcm 0.5
 Ecm2 cmlevel cmhalf outn vcm 0.5
 Rcmc cmc cmlevel 10meg noisy=0
@@ -127,19 +124,27 @@ echo "guard: least vds $&least V"
 if least < 0.1
   set refused = yes
 end
-let kelvin = @runits[temp] + 273.15
+let kelvin = @rfp[temp] + 273.15
 set kelvin = "$&kelvin"
 
-* capacitances at 10 MHz
+* capacitances at 10 MHz, from the test current into sp
+* The input source's current gives the charge that the input puts on sp per volt, read the other
+* way round. The switches' charge keeps the network from being exactly reciprocal, and cunits reads
+* up to 1 % low, which errs towards more noise.
+* A noise charge of variance kT times the whole capacitance of the summing node is frozen when
+* p1e opens, and the later bottom-plate opening leaves that charge alone. One side therefore
+* refers kT (cunits + cparasitic) / cunits^2 to the differential input, as does the other side,
+* with cunits the eight units through their sampling gates and cparasitic the rest of the node
+* (the units' top-plate parasitics, the top-plate switch, the wire and the ota input in p1).
 ac lin 1 10meg 10meg
-let cunits = imag(1 / v(units)) / (2 * pi * 10e6)
-let cparasitic = imag(1 / v(probe)) / (2 * pi * 10e6)
+let ctotal = imag(1 / v(sp)) / (2 * pi * 10e6)
+let cunits = imag(i(vsinp) / v(sp)) / (2 * pi * 10e6)
+let cparasitic = ctotal - cunits
 set cunits = "$&cunits"
 set cparasitic = "$&cparasitic"
 
 * output noise from the lowest bin of a 4096-point record at 10 MS/s, so the pair's flicker noise counts
-noise v(outp, outn) iunits dec 20 2.44k 10g
-setplot noise2
+noise v(outp, outn) iprobe dec 20 2.44k 10g
 let outtotal = onoise_total
 let otanoise = sqrt(outtotal^2) / 8
 let sampled = sqrt(2 * 1.380649e-23 * $kelvin * ($cunits + $cparasitic)) / $cunits

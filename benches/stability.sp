@@ -9,6 +9,12 @@ Ccm vcm 0 100p
 Vcmi vcmisrc 0 0.3
 Rcmi vcmisrc vcmi 2
 Ccmi vcmi 0 100p
+Vrefp vrefpsrc 0 0.85
+Rrefp vrefpsrc vrefp 2
+Crefp vrefp 0 100p
+Vrefn vrefnsrc 0 0.35
+Rrefn vrefnsrc vrefn 2
+Crefn vrefn 0 100p
 
 * static phases through 50 ohm
 Vhi hisrc 0 {vdd}
@@ -27,23 +33,18 @@ Iproben vss xn dc 0 ac 0
 Vprobec cmcfb cmcota dc 0 ac 0
 Iprobec vss cmcfb dc 0 ac 0
 
-* flip caps, seven dac units at their references, switch and wire load on the summing nodes
-XCFP outp xp cap_cmim w=9.075u l=9.075u
-XCFN outn xn cap_cmim w=9.075u l=9.075u
-XU1P xp vcm cap_cmim w=9.075u l=9.075u
-XU2P xp vcm cap_cmim w=9.075u l=9.075u
-XU3P xp vcm cap_cmim w=9.075u l=9.075u
-XU4P xp vcm cap_cmim w=9.075u l=9.075u
-XU5P xp vcm cap_cmim w=9.075u l=9.075u
-XU6P xp vcm cap_cmim w=9.075u l=9.075u
-XU7P xp vcm cap_cmim w=9.075u l=9.075u
-XU1N xn vcm cap_cmim w=9.075u l=9.075u
-XU2N xn vcm cap_cmim w=9.075u l=9.075u
-XU3N xn vcm cap_cmim w=9.075u l=9.075u
-XU4N xn vcm cap_cmim w=9.075u l=9.075u
-XU5N xn vcm cap_cmim w=9.075u l=9.075u
-XU6N xn vcm cap_cmim w=9.075u l=9.075u
-XU7N xn vcm cap_cmim w=9.075u l=9.075u
+* the array in p2 at the top code, its inputs idle on vcm
+* Every unit is up, so each side's bottom plates reach their reference through one device, the
+* least resistance of any code. That resistance adds phase lead near the crossing, so the top code
+* (and the bottom code, its mirror) leaves 0.4 deg less margin at ss than the middle code (every
+* unit at mid), and the two agree within 0.1 deg at tt and ff.
+XARRAY vcm vcm xp xn outp outn vrefp vrefn vcm vcmi lo hi lo hi lo
++ hi lo lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi
++ hi lo lo hi lo hi hi lo lo hi lo hi hi lo lo hi lo hi
++ hi lo lo hi lo hi
++ vdd vss array
+
+* summing nodes, about 150 um from the array to the input pair
 XCPXP xp vss cparasitic c=20f
 XCPXN xn vss cparasitic c=20f
 
@@ -51,10 +52,16 @@ XCPXN xn vss cparasitic c=20f
 XCLP outp vcm cap_cmim w=16.3u l=16.3u
 XCLN outn vcm cap_cmim w=16.3u l=16.3u
 
-* sample copy: outputs shorted and unloaded, cs on vcm and vctl, inputs on vcmi
-XCORE1 vcmi vcmi outp1 outn1 cmcota1 cmcfb1 vcm vctl vbp vbpc vbnc vbn hi lo lo hi vdd vss core
-XSHN outp1 hi outn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSHP outp1 lo outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sample copy: a second array in p1 with every select off, whose output short ties the outputs
+* and whose top-plate switches hold the inputs at vcmi, cs on vcm and vctl
+XCORE1 sn sp outp1 outn1 cmcota1 cmcfb1 vcm vctl vbp vbpc vbnc vbn hi lo lo hi vdd vss core
+XARRAY1 vcm vcm sp sn outp1 outn1 vrefp vrefn vcm vcmi hi lo hi lo hi
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
++ lo hi lo hi lo hi
++ vdd vss array
+XCPSP sp vss cparasitic c=20f
+XCPSN sn vss cparasitic c=20f
 Vprobe1 cmcfb1 cmcota1 dc 0 ac 0
 Iprobe1 vss cmcfb1 dc 0 ac 0
 

@@ -233,13 +233,13 @@ Testbench notes
 
 The small-signal testbenches hold the summing nodes at vcmi and cmc at vctl plus the output common-mode error through noiseless 10 Mohm resistors. The cmc path comes from two VCVS, so it reproduces the level at which the switched capacitors settle. 10 Mohm is used instead of 1 Tohm because gate and off-switch leakage of about 30 pA would move these nodes by volts. Each testbench prints no figure unless both outputs are within 30 mV of 0.6 V and every drain-source drop between the OTA's labelled nets (tail, foldp, foldn, srcp, srcn, gatep, gaten and the outputs) is at least 0.1 V. The guard reads nets and not devices, so it holds on the extracted core, whose devices are renumbered. The patch tests/faults/no_dc_path.patch removes the cmc path from ota_gain, which then rails its outputs and prints no figure.
 
-The stability testbench breaks the loops with Tian's two injections. The differential loop is broken at the OTA inputs in odd mode. The common-mode loop is broken at cmc between the CMFB and the OTA, through the core's port pair cmc (the OTA's gates) and cmfb (the CMFB's plates), which every other testbench and the stage tie together. The break works on the extracted core as on the schematic. The p1 copy has shorted outputs, no load, and Cs on vcm and vctl.
+The stability testbench breaks the loops with Tian's two injections. The differential loop is broken at the OTA inputs in odd mode. The common-mode loop is broken at cmc between the CMFB and the OTA, through the core's port pair cmc (the OTA's gates) and cmfb (the CMFB's plates), which every other testbench and the stage tie together. The break works on the extracted core as on the schematic. The amplify copy carries the array (``spice/array.spice``) held in amplify with every unit up, because the lowest-resistance code leaves the least margin (the top code was 0.4 deg below the middle code at ss), and the p1 copy carries a second array held in sampling, whose output short and top-plate switches take the place of stand-in devices.
 
 The booster loop is broken between the n-side booster output and the gate of XM7, in an amplify copy and a p1 copy like those above. Because the ota cell has no port there, this one break stays on the schematic: the testbench cuts the ota subcircuit out of ``spice/ota.spice``, adds the drawn core's extracted loads on its inner nets (``benches/boost_loop_loads.spice``), adds gaten and the cascode gate as ports, and loads the copies in a second circuit (benches/boost_loop.spice) after the first circuit's analyses. The p-side booster mirrors the n side, so one break stands for both. The same operating-point guard is applied to the second circuit. The loop gain is about 14 (23 dB) at low frequency and crosses unity near 110 MHz at tt. Narrowing the booster pairs from 16 um to 2 um raised the margin from 44.6 deg to 63.9 deg at tt, and shortening XM7 alone did not help.
 
 The phase margin is taken at the first unity crossing and wrapped into plus and minus 180 deg, because the unwrapped phase of a common-mode loop whose gain is far below one at 1 kHz can start a full turn away.
 
-The noise testbench integrates the differential output noise from 2.44 kHz, the lowest bin of a 4096-point record at 10 MS/s, to 10 GHz and divides it by 8. Its DC paths for the summing nodes are a resistive copy of the feedback network at a 1 ms time constant, so the feedback factor holds down to DC and no loop corner falls in the band. It measures the capacitance of eight units and the summing-node capacitance of a p1 copy at 10 MHz, and adds 2kT(C + Cp)/C^2 at the simulator temperature. The rppd resistors were checked to make thermal noise in .noise.
+The noise testbench integrates the differential output noise from 2.44 kHz, the lowest bin of a 4096-point record at 10 MS/s, to 10 GHz and divides it by 8. Its DC paths for the summing nodes are a resistive copy of the feedback network at a 1 ms time constant, so the feedback factor holds down to DC and no loop corner falls in the band. The amplify network is the array held in amplify with every unit at mid, whose reference switches are the noisiest path. The sampled term comes from a second array held in sampling: one 10 MHz AC run drives its summing node, whose whole capacitance C + Cp is the noise charge's capacitance when p1e opens, and the current in the input's sense source gives the eight units' capacitance C seen through their sampling gates. It adds 2kT(C + Cp)/C^2 at the simulator temperature. The rppd resistors were checked to make thermal noise in .noise.
 
 The startup testbench ramps the supply and compares the bias cell's supply current with a second cell that is kicked with 5 uA from vbp after the ramp. Without the start-up leg (tests/faults/no_startup_leg.patch) the cell still starts at tt and ff, because the ramp couples into vbp. At ss it stays near zero on the 1 us ramp (no figure) and takes 16.7 us on the 100 us ramp, so the row fails there.
 

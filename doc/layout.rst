@@ -302,3 +302,192 @@ The row ``comparator_systematic_offset`` takes the larger magnitude of two nomin
      - -0.087
 
 The planted fault ``tests/faults/comparator_source_via.patch`` leaves out the via stack from the source of XM7 to the x column, so the sources of XM7 and of its mirror image XM8 float and LVS fails. ``tests/test_layout.py`` checks that the two halves of the drawn cell are mirror images outside the crossings, that the NOR cells stay kit instances and that every port is labelled.
+
+Array layout
+============
+
+The switched-capacitor array of the MDAC (the seven reference units, the feedback unit and the top-plate switches of ``spice/array.spice``) is drawn as one cell, ``array``, by ``layout/array.py``. ``make layout`` writes it to ``build/layout/array.gds``, which is never committed. The script reads the model, width, length and finger count of every transistor and the size of every MIM from ``spice/dac_unit.spice``, ``spice/flip_unit.spice`` and ``spice/vg_switch.spice`` by instance name, and the units and their nets from ``spice/array.spice``. Only the floorplan (the unit order, the order of the switches in a group and the order of the tracks) is written by hand. The script stops with a message if the MIMs differ in size, if the floorplan does not place every unit of the schematic exactly once, if a group's switches are too tall for the row pitch or its tracks too many for its taps, or if a top-plate switch has more than one finger. Every transistor is one PCell with the schematic's finger count and finger width, so the extraction writes one device for each finger. The cell uses the same pieces of ``layout/kit.py`` as the core and the comparator.
+
+.. image:: plots/array_layout.png
+   :width: 600
+   :alt: array layout, main layers
+
+The cell measures 226.9 um by 115.2 um (26,146 um\ :sup:`2`, the figure array.area_um2 of ``signoff run signoff/array.toml``). The picture is drawn by ``tools/layout_plot.py`` from the GDS (``$PYTHON_EXE tools/layout_plot.py build/layout/array.gds doc/plots/array_layout.png``) with the same layers as the core's.
+
+Floorplan
+---------
+
+The sixteen 125 fF MIMs (9.075 um square) stand in four rows of four in the middle of the cell, and a ring of twenty dummy MIMs of the same size surrounds them, so the MIMs form a square of six by six. Rows are 15 um apart. Each row holds two pairs, one in columns 0 and 1 and one in columns 2 and 3, and the p and n units of a pair stand side by side. Even rows read p n p n and odd rows n p n p, so every column holds two p and two n units and the p and n sides share one centroid in both directions. The switches of each pair stand at the end of its row, those of the left pair on the left and those of the right pair, mirrored, on the right.
+
+.. list-table:: Unit MIMs, top row first (p is the unit's MIM on xp, n its MIM on xn)
+   :header-rows: 1
+
+   * - Row
+     - Column 0
+     - Column 1
+     - Column 2
+     - Column 3
+   * - 3
+     - xunit3 n
+     - xunit3 p
+     - xunit6 n
+     - xunit6 p
+   * - 2
+     - xflip p
+     - xflip n
+     - xunit2 p
+     - xunit2 n
+   * - 1
+     - xunit1 n
+     - xunit1 p
+     - xunit7 n
+     - xunit7 p
+   * - 0
+     - xunit5 p
+     - xunit5 n
+     - xunit4 p
+     - xunit4 n
+
+Unit k takes comparators 7 + k and 8 - k, so the units switch in the order 1, 2, 3 and so on as the code moves away from mid-scale. Units 1 and 2, 3 and 4, and 5 and 6 therefore stand point-symmetric about the centre of the array, and unit 7 opposite the feedback pair. Every pair's centroid lies one column to the side of the centre, and half a row (units 1, 2, 7 and the feedback pair) or one and a half rows (units 3 to 6) above or below it. The centroid of the seven reference pairs lies 0.14 of a column and 0.07 of a row from the centre.
+
+Dummies
+-------
+
+Both plates of every dummy are on vss. A TopMetal1 tab runs from the top plate to a TopVia1 just below the MIM, which lands on a Metal5 tab of the bottom plate, and Metal5 bridges join the twenty bottom plates into one ring. The bridges between the bottom dummies are widened into a band over the tracks that cross under the bottom row (see Wiring), where they meet the vss track, and the bridges between the top dummies are the mirror image of that band, so the xp and xn lines cross the same metal at both ends. LVS drops the dummies as shorted devices. The extracted netlist keeps them as twenty MIMs between vss and vss.
+
+Summing nodes
+-------------
+
+The top plates are joined on TopMetal1 only, in the five vertical channels between the six columns of MIMs. The three inner channels carry an xp line on their left and an xn line on their right, the channel beside the left dummy column carries only xn and the one beside the right dummy column only xp. Every p unit connects through a short TopMetal1 stub to the xp line in the channel on its right, and every n unit to the xn line in the channel on its left. Each unit therefore has one stub of the same length, and each line serves the column beside it. The lines are 1.7 um wide, 3.0 um from the plates and 4.0 um from each other.
+
+The four xn lines are joined under the bottom dummy row and the four xp lines above the top dummy row, and the lines of each net stop 1.7 um short of the other net's join. Turned by half a turn about the centre of the array, the lines and the join of xn become those of xp, and every unit has a stub of the same length, so both nets have the same length (four lines of 92.5 um, a join and eight stubs) and the same neighbours. No reference, input or select line runs along them. Two kinds of wire cross under them: the bottom-plate lines of each row on Metal4, and the tracks of the shared nets under the bottom dummy row, which the Metal5 band shields.
+
+The top-plate switches stand on the vertical axis, xgn below the xn join and xgp above the xp join, as mirror images about the array's centre line. Each drain rises (or drops) on Metal2 to a via stack into its join, and the gates (p1e) and sources (vcmi) run on Metal4 tracks to two spines at the left edge of the cell.
+
+Switch groups
+-------------
+
+The switches of a pair stand in one row, outermost first, in sections with their own body tie. Each n-well carries the PMOS devices whose body is its net and its own ntap on that net. Wells of different nets are 2.4 um apart (NBL.d asks 2.2 um from an ntap's buried layer to a well of another net), and the ntaps stop 3.5 um short of the next row, which keeps the buried layers of two rows more than 3.2 um apart (NBL.c).
+
+.. list-table:: Sections of a group, outermost first
+   :header-rows: 1
+
+   * - Body
+     - Reference unit
+     - Feedback unit
+   * - n-well on vdd
+     -
+     - xopp
+   * - substrate
+     -
+     - xonp
+   * - n-well on vinn
+     - xspn
+     - xspn
+   * - n-well on vinp
+     - xspp
+     - xspp
+   * - n-well on vrefp, on outp
+     - xrpp, xrpn
+     - xfpp
+   * - n-well on vcm, on outn
+     - xrcp, xrcn
+     - xfpn
+   * - substrate, with a ptap
+     - xsnp, xsnn, xrnp, xrnn, xrcnp, xrcnn
+     - xsnp, xsnn, xfnp, xfnn
+
+The output short (xonp and xopp) stands outermost in the feedback group, because both its terminals need Metal2 bars at the height of the bottom-plate lines, which do not reach that far. The worst distance from N+ outside a well to a substrate tie is 10.9 um (the figure rules.lub_distance_um).
+
+Wiring
+------
+
+The bottom-plate strips of the devices of one side are joined by a Metal2 line along the foot of the group, 0.35 um above the group's base for the unit farther from the group and 1.05 um above it for the nearer one. At the inner end of the group each line rises to Metal4, runs under the dummy column into the gap below its unit, and rises on a Metal5 stub into the bottom plate.
+
+Every other source, drain and gate jogs on Metal3 to a Metal4 track of its net over the group, and each tap reaches its track through a via stack. The tracks lie 0.7 um apart in the order vss, vrefp, vinp, vinn, vrefn, vdd, vcm, outp, outn, p1, p1b, p2, p2b, up, upb, dn, dnb, mid, midb from the bottom, as far as the group uses them. The tracks of the shared nets end on Metal3 spines beside the groups, 1 um apart in the order p1, p1b, vss, vrefp, vinp, vinn, vrefn, vcm from the inside, with vcmi and p1e outside them on the left. The select lines and the feedback unit's outp, outn, p2, p2b and vdd run on to the edge of the cell. Under the bottom dummy row a Metal4 track of each spine net joins the left spines to the right ones. In the tracks and in the spines alike, vinp and vinn lie side by side between quiet nets, so both inputs have like neighbours. The vss spines run down to the substrate tie ring that surrounds the cell.
+
+Every port of ``array`` is labelled in the top cell: the spine nets, vcmi and p1e on their left spines (Metal3), xp and xn on their joins (TopMetal1), and the select lines and the feedback unit's nets at the outer ends of their tracks (Metal4). The bottom plates carry labels under the names that extraction gives an inner net (``xunit1_bp``, ``xflip_fp``) on their Metal4 lines.
+
+Extracted capacitance
+---------------------
+
+The wire loads that the schematics used to estimate are gone. The table compares them with the wiring capacitance of the extracted netlist of the run ``signoff run signoff/array.toml`` (``build/signoff/array/netlists/array.spice``). The total adds up every extracted wiring capacitor on the net, coupling to other nets included, and the last column gives the part to vss. Device capacitances (MIMs, gates, junctions) come from the models and are not in these figures. The former estimates were loads to vss: 1 fF a unit on xp and xn, 4 fF on each bottom plate, and the port loads of ``spice/mdac.spice``.
+
+.. list-table:: Wiring capacitance (fF), extracted array
+   :header-rows: 1
+
+   * - Net
+     - Former estimate
+     - Extracted total
+     - Of which to vss
+   * - xp, xn
+     - 8 (1 for each of 8 units)
+     - 73.8, 74.1
+     - 43.1, 43.3
+   * - bp, bn of a reference unit
+     - 4
+     - 25.4 to 26.8, 25.9 to 27.2
+     - 4.3 to 5.8, 5.0 to 6.6
+   * - fp, fn
+     - 4
+     - 20.9, 22.7
+     - 4.0, 5.8
+   * - vinp, vinn
+     - 20
+     - 195.3, 202.7
+     - 22.1, 13.0
+   * - vrefp, vrefn
+     - 20
+     - 147.4, 159.6
+     - 52.1, 14.6
+   * - vcm
+     - 20
+     - 200.7
+     - 21.4
+   * - vcmi
+     - 10
+     - 58.3
+     - 10.5
+   * - outp, outn
+     - 10
+     - 20.3, 22.5
+     - 0.9, 1.6
+   * - p1, p1b
+     - 30
+     - 115.7, 128.0
+     - 24.1, 36.3
+   * - p2, p2b
+     - 20
+     - 11.9, 11.1
+     - 1.3, 1.5
+   * - p1e
+     - 10
+     - 57.7
+     - 13.8
+
+Of the 73.8 fF on xp, 43.1 fF go to vss (the dummies beside the outer lines and in the dummy rows, the shield bands and the substrate), 20.3 fF couple it to xn, and 9.6 fF to bottom plates, nearly all of it (0.9 to 1.1 fF each) to the bottom plates of its own eight units. That share adds alike to every unit. The coupling to xn loads the differential summing node by twice its value. An extraction of an earlier draft with the lines 1.8 um from the plates and from each other gave 34.4 fF between xp and xn and 87.4 fF in total. The wider channels now drawn cost 18.6 um of the cell's width. The two nets differ by 0.3 fF. The xn join runs 1.8 um from the TopMetal1 tabs of the bottom dummies, which the xp join does not meet.
+
+Most of a bottom plate's total is coupling to the nets that its switches join, because the plate lines run along the strips: 6.9 fF between the bp and bn of unit 1, whose lines run 0.4 um apart along the group, and 4.7, 3.4 and 2.1 fF to vinp, vcm and vrefp. The port nets' totals are mostly coupling between neighbouring tracks and spines of other ports (62.5 fF between vinp and vinn), all of them driven nets.
+
+Results
+-------
+
+.. list-table:: ``signoff run signoff/array.toml`` (build/signoff/array)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no errors in the kit's deck
+   * - lvs
+     - match
+   * - pex
+     - 1,369 fF of wiring (array.wiring_fF), 144 MOS devices and 36 MIMs
+   * - rules (own script, ``layout/rules.py``)
+     - LU.b worst distance 10.9 um (at most 20), wide-line spacing errors 0
+   * - fault array_plate_via
+     - caught by lvs
+
+The extracted netlist holds 144 MOS devices, one for each finger: 18 for each reference unit, 16 for the feedback unit with its output short, and the two top-plate switches. Its 36 MIMs are the 16 units and the 20 dummies.
+
+The planted fault ``tests/faults/array_plate_via.patch`` leaves out the via from the Metal4 plate line of unit 1's p side to the Metal5 stub under its MIM, so that bottom plate is cut off from its switches and LVS fails. ``tests/test_layout.py`` checks that ``array`` is the only top cell of the GDS and that every port of ``spice/array.spice`` is labelled.

@@ -50,6 +50,34 @@ def test_comparator_labels_every_port(comparator):
     assert PORTS <= names
 
 
+@pytest.fixture(scope="module")
+def array(tmp_path_factory):
+    path = tmp_path_factory.mktemp("layout") / "array.gds"
+    subprocess.run([sys.executable, os.path.join(ROOT, "layout", "array.py"), str(path)], check=True)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def array_ports():
+    text = open(os.path.join(ROOT, "spice", "array.spice")).read().replace("\n+", " ")
+    head = next(line for line in text.splitlines() if line.startswith(".subckt array "))
+    return set(head.split()[2:])
+
+
+def test_array_is_the_only_top_cell(array):
+    assert [cell.name for cell in array.top_cells()] == ["array"]
+
+
+def test_array_labels_every_port(array):
+    top = array.top_cells()[0]
+    names = {shape.text.string for index in array.layer_indexes()
+             for shape in top.shapes(index).each() if shape.is_text()}
+    ports = array_ports()
+    assert {"xp", "xn", "midb7", "vss"} <= ports
+    assert ports <= names
+
+
 def test_centred_ring_is_symmetric():
     layout = kit.new_layout()
     drawing = kit.Drawing(layout, "sample")
