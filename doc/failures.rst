@@ -748,3 +748,27 @@ clones of the same benches (commits d7e19cd, 71fb16e, e672a9f and 1fc81f6)
 took 25.5, 26.7, 25.9 and 26.8 minutes and 142.8, 151.3, 145.0 and 149.6 CPU
 minutes: the wall time is met in all four, and the CPU time in all but the
 second.
+
+Clock track under the array coupled into one summing node
+---------------------------------------------------------
+
+The first drawn array ran p1's crossing track lowest under the bottom dummy
+row, nearest the xn join. The extraction put 0.221 fF from p1 on xn and 0.083
+fF on xp, and p1 falls by the supply just after p1e has opened, so the
+difference of 0.14 fF put about 0.15 mV on the summing nodes. With the array
+extracted the stage bench at tt read ``offset_mv`` -0.180 mV against -0.003 mV
+on the array's schematic, and ``error_lsb`` 0.352 against 0.151 LSB (staircase
+of the ``record`` bench at tt, extracted core and comparators). The crossing
+tracks now run vss first, nearest the join, and the clocks farthest; the
+extraction gives p1 no capacitance to either node and p1b 0.103 fF to each.
+
+Ideal amplifier of the unit-weight bench in the sampling phase
+--------------------------------------------------------------
+
+The unit-weight bench first used an ideal amplifier of gain 1e5 in both
+phases. In p1 its loop is open, so it amplified the few microvolts between the
+summing nodes to several volts below ground, which turned on the NMOS flip
+gates and loaded the input: the bench read a gain of 0.2. Its outputs now rest
+on vcm in p1, as the shorted OTA outputs do, and are held within +-0.55 V of
+vcm in p2. Its residue was also first read 2.5 ns before the end of the
+period, where p2 already falls; it is now read 1 ns before the selects open.

@@ -246,8 +246,13 @@ for row, column in dummies:
     top.via(spot, y - 1.6, "Metal5", "TopMetal1")
     top.box("Metal5", spot - 0.31, y - 1.91, spot + 0.31, y - 0.5)
 
-# Metal4 tracks that cross under the bottom dummy row, one for each spine net
-join_y = {net: row_mim(-1) + 1.0 + k * spine_pitch for k, net in enumerate(spines)}
+# Metal4 tracks that cross under the bottom dummy row, one for each spine net, bottom first
+# The track nearest the xn join is vss and the clocks are farthest: p1 on the lowest track coupled
+# 0.14 fF more into xn than into xp, and its fall after p1e gave the stage 0.18 mV of offset.
+crossing = ["vss", "vcm", "vrefp", "vinp", "vinn", "vrefn", "p1", "p1b"]
+if sorted(crossing) != sorted(spines):
+    raise SystemExit("every spine net crosses under the array once")
+join_y = {net: row_mim(-1) + 1.0 + k * spine_pitch for k, net in enumerate(crossing)}
 
 # Metal5 bridges join the dummies into one ring. Those between the bottom dummies shield the crossing
 # tracks from the summing-node lines, and those between the top dummies are their mirror images.
