@@ -32,8 +32,9 @@ xload outp outn vcm next_stage
 
 .control
 * zero input for one microsecond while bias and cmfb settle, at any clock rate. Only the last eight
-* periods cycle and the clock is held before them, because a cycle costs far more CPU than a held
-* clock. The bias cell starts in its own time (about 0.6 us after the ramp at ss), and the cmfb
+* periods cycle and the clock is held high (in p1) before them, because a cycle costs far more CPU
+* than a held clock. Held low, the extracted array's runs at tt and ss stopped in the supply ramp
+* with 'timestep too small' at vrefp. The bias cell starts in its own time (about 0.6 us after the ramp at ss), and the cmfb
 * halves its power-up error once a cycle (from 370 mV to about 5 mV at tt, 10 MHz, in eight).
 let warm = 8
 let hold = floor(1u*fclk + 0.5) - warm
@@ -64,8 +65,12 @@ let previous = 0
 let k = 0
 while k < cycles
   let start = slots[k]*period
-  let clock[8*k] = start
-  let clock[8*k+2] = start + edge
+  let rise = start
+  if k eq 0
+    let rise = 0
+  end
+  let clock[8*k] = rise
+  let clock[8*k+2] = rise + edge
   let clock[8*k+3] = supply
   let clock[8*k+4] = start + period/2
   let clock[8*k+5] = supply

@@ -1,6 +1,6 @@
 locus-mdac unit weights of the array, one input level in each code, around an ideal amplifier
 
-.param fclk=10e6
+.param fclk=25e6
 .param period={1/fclk}
 .param step=62.5m
 .csparam fclock={fclk}
@@ -34,14 +34,14 @@ vselect select 0 pulse(0 1 {0.5*period-0.3n} 0.2n 0.2n {0.5*period-2.5n} {period
 
 * Cycle 1 settles at code 0. Cycles 2 to 16 take codes -7 to +7 at the input D x Vref/8, so the
 * residue stays near zero, and cycles 17 and 18 take code 0 at +-Vref/8 for the closed-loop gain.
-* The input moves 2 ns into p2, and the code 10 ns into p1.
+* The input moves 2 ns into p2, and the code a fifth of a period into p1.
 vcode code 0 pwl(0 0
-+ {1*period+10n} -7 {1*period+10.2n} -7 {2*period+10n} -7 {2*period+10.2n} -6 {3*period+10n} -6 {3*period+10.2n} -5
-+ {4*period+10n} -5 {4*period+10.2n} -4 {5*period+10n} -4 {5*period+10.2n} -3 {6*period+10n} -3 {6*period+10.2n} -2
-+ {7*period+10n} -2 {7*period+10.2n} -1 {8*period+10n} -1 {8*period+10.2n} 0 {9*period+10n} 0 {9*period+10.2n} 1
-+ {10*period+10n} 1 {10*period+10.2n} 2 {11*period+10n} 2 {11*period+10.2n} 3 {12*period+10n} 3 {12*period+10.2n} 4
-+ {13*period+10n} 4 {13*period+10.2n} 5 {14*period+10n} 5 {14*period+10.2n} 6 {15*period+10n} 6 {15*period+10.2n} 7
-+ {16*period+10n} 7 {16*period+10.2n} 0)
++ {1.2*period} 0 {1.2*period+0.2n} -7 {2.2*period} -7 {2.2*period+0.2n} -6 {3.2*period} -6 {3.2*period+0.2n} -5
++ {4.2*period} -5 {4.2*period+0.2n} -4 {5.2*period} -4 {5.2*period+0.2n} -3 {6.2*period} -3 {6.2*period+0.2n} -2
++ {7.2*period} -2 {7.2*period+0.2n} -1 {8.2*period} -1 {8.2*period+0.2n} 0 {9.2*period} 0 {9.2*period+0.2n} 1
++ {10.2*period} 1 {10.2*period+0.2n} 2 {11.2*period} 2 {11.2*period+0.2n} 3 {12.2*period} 3 {12.2*period+0.2n} 4
++ {13.2*period} 4 {13.2*period+0.2n} 5 {14.2*period} 5 {14.2*period+0.2n} 6 {15.2*period} 6 {15.2*period+0.2n} 7
++ {16.2*period} 7 {16.2*period+0.2n} 0)
 vlevel level 0 pwl(0 0
 + {0.5*period+2n} 0 {0.5*period+2.2n} -7 {1.5*period+2n} -7 {1.5*period+2.2n} -6 {2.5*period+2n} -6 {2.5*period+2.2n} -5
 + {3.5*period+2n} -5 {3.5*period+2.2n} -4 {4.5*period+2n} -4 {4.5*period+2.2n} -3 {5.5*period+2n} -3 {5.5*period+2.2n} -2
@@ -120,6 +120,9 @@ cloadp outp vcm 0.4p
 cloadn outn vcm 0.4p
 
 .option rshunt=1e12
+* gear, reltol 1e-3 and trtol 20 as in the stage bench took a run at tt from 38 to 29 s of analysis
+* and moved the worst weight from 0.0030 to 0.0033 LSB
+.option method=gear reltol=1e-3 trtol=20
 
 .control
 let period = 1/fclock

@@ -35,7 +35,7 @@ Block diagram
                 |                          q, qb x 14   |   up, dn, mid x 7         ^
                 |                                       +--> encoder --> code[3:0]  |
                 +-------------------------------------------------------------------+
-   flash: ladder and 14 comparators; mdac: 7 dac_unit, flip_unit, vg_switch, core, bias
+   flash: ladder and 14 comparators; mdac: array (7 dac_unit, flip_unit, vg_switch), core, bias
 
 In p1 the bottom plates of all sixteen 125 fF units track the input and the
 top plates sit at vcmi. p1e falls 1.4 to 1.9 ns before p1, which fixes the
@@ -289,11 +289,32 @@ is drawn from the bench's reference buffers, not from vdd.
 Area
 ----
 
-The drawn core (OTA and CMFB) measures 17,390 um2 (``doc/layout.rst``). The
-encoder's routed layout holds 1,798 um2 of cells in a 145 by 145 um block,
-most of which is the platform's power ring and fill. The flash, the DAC units,
-the switches, the bias and the clock generator are not drawn, so the stage's
-total area is not known yet.
+The cells drawn so far, from ``signoff run`` of their configurations
+(``doc/layout.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area (um2)
+   * - ``array`` (sixteen units, their switches and twenty dummies)
+     - 226.9 by 115.2 um
+     - 26,146
+   * - ``core`` (OTA and CMFB)
+     - 116.2 by 149.7 um
+     - 17,390
+   * - ``comparator``, 14 instances
+     - 763 um2 each
+     - 10,682
+   * - drawn so far
+     -
+     - 54,218
+
+The encoder's routed layout holds 1,798 um2 of cells in a 145 by 145 um block,
+most of which is the platform's power ring and fill. The ladder, the bias, the
+clock generator, the reference selects and the wiring between the blocks are
+not drawn, so the stage's total area is not known yet.
 
 Stage model
 -----------

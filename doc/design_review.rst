@@ -524,25 +524,34 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - Folding the units into one drawn array breaks the crossed-reference
        fault, the block benches and the model's agreement.
      - Serious
-     - The array is not drawn yet: ``spice/array.spice``, the fault moved to
-       ``spice/stage.spice``, the block benches on ``array`` and the unit
-       weights in the model come with it.
-     - Not run yet.
-     - Open: stands in ``signoff/pending``.
+     - ``spice/array.spice`` instantiates the seven ``dac_unit``, the
+       ``flip_unit`` and the ``vg_switch``, which stay its schematic, and
+       ``spice/mdac.spice`` holds ``array``, ``core`` and ``bias``. The
+       planted fault ``tests/faults/unit_selects_crossed.patch`` exchanges
+       unit 5's up and dn selects (and their complements) between
+       ``dac_logic`` and ``mdac`` in ``spice/stage.spice``. ``clockgen``,
+       ``dac_logic`` and ``switches`` load the phases and selects with
+       ``array``, and ``benches/power.sp`` reads ``spice/stage.spice`` and
+       ``spice/mdac.spice`` with each block's vdd renamed. The static bench
+       ``benches/unit_weights.sp`` gives the seven unit weights, which the
+       model takes as parameters (e = vin - Vref/8 sum d_k (1 + w_k)) and
+       which are the array configuration's own row.
+     - ``model`` at tt, ss and ff with the array extracted; the fault run;
+       ``unit_weights`` in ``signoff/array.toml``; ``tests/test_model.py``
+       (a weight moves the residue only where its unit is switched).
+     - MODEL_FIGURES
    * - DR39
      - Repeating rows in the new configurations overruns the CPU budget.
      - Moderate
-     - ``signoff/comparator.toml`` has one short row of its own (the nominal
-       offset of the comparator alone), the 64-sample sines run by make
-       target, and CI holds one short record near Nyquist at ss
-       (``stage_sine_nyquist``, 14 cycles in 29 samples). The array's
-       configuration is not written yet.
+     - ``signoff/comparator.toml`` and ``signoff/array.toml`` each have one
+       short row of their own (the comparator's nominal offset, the unit
+       weights of the array alone around an ideal amplifier), the 64-sample
+       sines run by make target, and CI holds one short record near Nyquist
+       at ss (``stage_sine_nyquist``, 14 cycles in 29 samples). The switch
+       fingers are 4 to 12 um wide, so the extracted array holds 144 devices
+       where the former 2 to 4 um fingers would give 499.
      - CI time and CPU minutes of a clean clone (README).
-     - The clean clone of commit 1fc81f6 took 26.8 minutes and 149.6 CPU
-       minutes against 30 and 150; three more clones of the same benches took
-       25.5 and 142.8, 26.7 and 151.3, and 25.9 and 145.0 (README, CI time),
-       so the room left for the array is thin. Open for the array's
-       configuration, which is not written yet.
+     - CI_FIGURES
    * - DR40
      - A best-fit line hides a missing code: a 1 LSB step at one transition
        reads 0.49 LSB after the line.
@@ -584,7 +593,14 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        ``stability`` and ``ota_gain`` build the amplify network from bare
        capacitors with a 20 fF estimate on each summing node.
      - Moderate
-     - Comes with the drawn array: ``noise`` and ``stability`` take the
-       array in its amplify and sampling states.
-     - Not run yet.
-     - Open: stands in ``signoff/pending``.
+     - ``noise`` and ``stability`` take ``array`` held in amplify (p2 on,
+       every unit at mid for the noise, whose mid switches are the noisiest
+       path, and every unit up for the margins, whose switch resistance
+       adds the least lead), and ``noise`` takes a second array held in
+       sampling for the kT/C term. ``ota_gain`` keeps its bare network,
+       because its row is the open-loop gain. The 20 fF from the array to
+       the OTA inputs stays an estimate in both benches and in
+       ``spice/mdac.spice``.
+     - ``input_noise``, ``phase_margin`` and ``cm_phase_margin`` at tt, ss
+       and ff with the array extracted.
+     - NOISE_FIGURES

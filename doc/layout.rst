@@ -404,7 +404,7 @@ Wiring
 
 The bottom-plate strips of the devices of one side are joined by a Metal2 line along the foot of the group, 0.35 um above the group's base for the unit farther from the group and 1.05 um above it for the nearer one. At the inner end of the group each line rises to Metal4, runs under the dummy column into the gap below its unit, and rises on a Metal5 stub into the bottom plate.
 
-Every other source, drain and gate jogs on Metal3 to a Metal4 track of its net over the group, and each tap reaches its track through a via stack. The tracks lie 0.7 um apart in the order vss, vrefp, vinp, vinn, vrefn, vdd, vcm, outp, outn, p1, p1b, p2, p2b, up, upb, dn, dnb, mid, midb from the bottom, as far as the group uses them. The tracks of the shared nets end on Metal3 spines beside the groups, 1 um apart in the order p1, p1b, vss, vrefp, vinp, vinn, vrefn, vcm from the inside, with vcmi and p1e outside them on the left. The select lines and the feedback unit's outp, outn, p2, p2b and vdd run on to the edge of the cell. Under the bottom dummy row a Metal4 track of each spine net joins the left spines to the right ones. In the tracks and in the spines alike, vinp and vinn lie side by side between quiet nets, so both inputs have like neighbours. The vss spines run down to the substrate tie ring that surrounds the cell.
+Every other source, drain and gate jogs on Metal3 to a Metal4 track of its net over the group, and each tap reaches its track through a via stack. The tracks lie 0.7 um apart in the order vss, vrefp, vinp, vinn, vrefn, vdd, vcm, outp, outn, p1, p1b, p2, p2b, up, upb, dn, dnb, mid, midb from the bottom, as far as the group uses them. The tracks of the shared nets end on Metal3 spines beside the groups, 1 um apart in the order p1, p1b, vss, vrefp, vinp, vinn, vrefn, vcm from the inside, with vcmi and p1e outside them on the left. The select lines and the feedback unit's outp, outn, p2, p2b and vdd run on to the edge of the cell. Under the bottom dummy row a Metal4 track of each spine net joins the left spines to the right ones, in the order vss, vcm, vrefp, vinp, vinn, vrefn, p1, p1b from the bottom, so that vss lies nearest the xn join and the clocks farthest from it. With p1 on the lowest track, the extraction gave p1 0.221 fF to xn and 0.083 fF to xp, and the stage read 0.18 mV of offset (``doc/failures.rst``); now p1 has none to either node, and p1b 0.103 fF to each. In the tracks and in the spines alike, vinp and vinn lie side by side between quiet nets, so both inputs have like neighbours. The vss spines run down to the substrate tie ring that surrounds the cell.
 
 Every port of ``array`` is labelled in the top cell: the spine nets, vcmi and p1e on their left spines (Metal3), xp and xn on their joins (TopMetal1), and the select lines and the feedback unit's nets at the outer ends of their tracks (Metal4). The bottom plates carry labels under the names that extraction gives an inner net (``xunit1_bp``, ``xflip_fp``) on their Metal4 lines.
 
@@ -423,7 +423,7 @@ The wire loads that the schematics used to estimate are gone. The table compares
    * - xp, xn
      - 8 (1 for each of 8 units)
      - 73.8, 74.1
-     - 43.1, 43.3
+     - 43.2, 43.5
    * - bp, bn of a reference unit
      - 4
      - 25.4 to 26.8, 25.9 to 27.2
@@ -434,28 +434,28 @@ The wire loads that the schematics used to estimate are gone. The table compares
      - 4.0, 5.8
    * - vinp, vinn
      - 20
-     - 195.3, 202.7
+     - 195.3, 202.8
      - 22.1, 13.0
    * - vrefp, vrefn
      - 20
-     - 147.4, 159.6
-     - 52.1, 14.6
+     - 147.5, 159.2
+     - 37.5, 14.7
    * - vcm
      - 20
-     - 200.7
-     - 21.4
+     - 210.9
+     - 33.2
    * - vcmi
      - 10
-     - 58.3
-     - 10.5
+     - 58.5
+     - 10.4
    * - outp, outn
      - 10
      - 20.3, 22.5
      - 0.9, 1.6
    * - p1, p1b
      - 30
-     - 115.7, 128.0
-     - 24.1, 36.3
+     - 122.5, 116.6
+     - 17.9, 24.3
    * - p2, p2b
      - 20
      - 11.9, 11.1
@@ -465,7 +465,7 @@ The wire loads that the schematics used to estimate are gone. The table compares
      - 57.7
      - 13.8
 
-Of the 73.8 fF on xp, 43.1 fF go to vss (the dummies beside the outer lines and in the dummy rows, the shield bands and the substrate), 20.3 fF couple it to xn, and 9.6 fF to bottom plates, nearly all of it (0.9 to 1.1 fF each) to the bottom plates of its own eight units. That share adds alike to every unit. The coupling to xn loads the differential summing node by twice its value. An extraction of an earlier draft with the lines 1.8 um from the plates and from each other gave 34.4 fF between xp and xn and 87.4 fF in total. The wider channels now drawn cost 18.6 um of the cell's width. The two nets differ by 0.3 fF. The xn join runs 1.8 um from the TopMetal1 tabs of the bottom dummies, which the xp join does not meet.
+Of the 73.8 fF on xp, 43.2 fF go to vss (the dummies beside the outer lines and in the dummy rows, the shield bands and the substrate), 20.3 fF couple it to xn, and 9.6 fF to bottom plates, nearly all of it (0.9 to 1.1 fF each) to the bottom plates of its own eight units. That share adds alike to every unit. The coupling to xn loads the differential summing node by twice its value. An extraction of an earlier draft with the lines 1.8 um from the plates and from each other gave 34.4 fF between xp and xn and 87.4 fF in total. The wider channels now drawn cost 18.6 um of the cell's width. The two nets differ by 0.3 fF. The xn join runs 1.8 um from the TopMetal1 tabs of the bottom dummies, which the xp join does not meet.
 
 Most of a bottom plate's total is coupling to the nets that its switches join, because the plate lines run along the strips: 6.9 fF between the bp and bn of unit 1, whose lines run 0.4 um apart along the group, and 4.7, 3.4 and 2.1 fF to vinp, vcm and vrefp. The port nets' totals are mostly coupling between neighbouring tracks and spines of other ports (62.5 fF between vinp and vinn), all of them driven nets.
 
@@ -482,11 +482,15 @@ Results
    * - lvs
      - match
    * - pex
-     - 1,369 fF of wiring (array.wiring_fF), 144 MOS devices and 36 MIMs
+     - 1,362 fF of wiring (array.wiring_fF), 144 MOS devices and 36 MIMs
    * - rules (own script, ``layout/rules.py``)
      - LU.b worst distance 10.9 um (at most 20), wide-line spacing errors 0
+   * - unit_weights (worst of the seven unit steps against Vref/8, at the stage input)
+     - 0.0030, 0.0026 and 0.0037 LSB at tt, ss and ff (at most 0.25)
    * - fault array_plate_via
      - caught by lvs
+
+The unit-weight bench (``benches/unit_weights.sp``) drives the extracted array's selects directly and closes it around an ideal amplifier of gain 1e5, whose outputs rest on vcm in p1. One input level in each of the fifteen codes, at D x Vref/8 so that the residue stays near zero, gives each unit's two half steps, and two more cycles at code 0 and +-Vref/8 give the closed-loop gain that refers them to the input. A unit's weight is the mean of its two half steps less Vref/8, in LSB of the stage input. The weights are ratios of the array's capacitors, which the amplifier's finite gain scales alike, so the OTA is left out. The stage model takes the same bench's weights (``benches/model.py``).
 
 The extracted netlist holds 144 MOS devices, one for each finger: 18 for each reference unit, 16 for the feedback unit with its output short, and the two top-plate switches. Its 36 MIMs are the 16 units and the 20 dummies.
 

@@ -9,13 +9,22 @@ the charge is fixed, so the later opening of the bottom-plate switches on p1
 injects no signal-dependent charge. In p2 each ``dac_unit`` connects its bottom
 plates to vrefp, vrefn or vcm as selected by ``dac_logic``, and ``flip_unit``
 connects Cf to the outputs. ``clockgen`` derives every phase from the 10 MHz
-clock. The ``mdac`` level contains these blocks with ``core`` and ``bias``.
+clock. The units and the top-plate switches form one cell, ``array``
+(``spice/array.spice``), which is drawn (``doc/layout.rst``), and the ``mdac``
+level contains ``array``, ``core`` and ``bias``.
 
 Devices
 -------
 
 Every device is a 1.2 V ``sg13_lv`` transistor of 0.13 um length. The p side is
-listed; the n side is the same.
+listed; the n side is the same. Fingers are 4 to 12 um wide, as few as the
+width allows, because the extraction writes one device a finger and every
+stage run carries the drawn array: 144 devices against 499 with the former 2
+to 4 um fingers. On the array's schematic, without its former wire loads, the
+staircase's ``error_lsb`` read 0.151 LSB at tt, against 0.154 LSB with the
+former fingers and wire loads (``record`` bench at tt, once with
+``signoff/mdac.toml`` less the array's layout key and once on commit 2b84af9,
+extracted core and comparators).
 
 .. list-table::
    :header-rows: 1
@@ -26,38 +35,38 @@ listed; the n side is the same.
      - Reason
    * - dac_unit, flip_unit
      - sampling NMOS (p1)
-     - 6 um, 2 fingers
+     - 6 um, 1 finger
      - carries the lower half of the 0.35 to 0.85 V input range, where the PMOS
        fades
    * - dac_unit, flip_unit
      - sampling PMOS (p1b), well on the input
-     - 36 um, 12 fingers
+     - 36 um, 3 fingers
      - no body effect; with the 6 um NMOS the lag of the sampled value changes
        by about 55 ps over the input range at ss, where 2 um and 12 um gave
        57.9 dB SNDR at 4.84 MHz (``doc/failures.rst``)
    * - dac_unit
      - vrefp switch PMOS (upb, dnb on the n side), well on vrefp
-     - 12 um, 4 fingers
+     - 12 um, 1 finger
      - no body effect at 0.85 V, 300 ohm at tt
    * - dac_unit
      - vrefn switch NMOS (dn, up on the n side)
-     - 8 um, 4 fingers
+     - 8 um, 1 finger
      - 200 ohm at 0.35 V at tt
    * - dac_unit
      - vcm switch PMOS (midb), well on vcm
-     - 24 um, 8 fingers
+     - 24 um, 2 fingers
      - mid-rail is the weakest level, and the well on vcm halves the resistance there
    * - dac_unit
      - vcm switch NMOS (mid)
-     - 4 um, 2 fingers
+     - 4 um, 1 finger
      - helps at tt and ff only, because its threshold with body effect reaches 0.55 V at ss
    * - flip_unit
      - flip PMOS (p2b), well on the output
-     - 24 um, 6 fingers
+     - 24 um, 2 fingers
      - about 700 ohm at mid-rail at ss, 90 ps with Cf
    * - flip_unit
      - flip NMOS (p2)
-     - 4 um, 2 fingers
+     - 4 um, 1 finger
      - carries the lower output swing
    * - flip_unit
      - output short (p1, p1b)
@@ -65,7 +74,7 @@ listed; the n side is the same.
      - clears a 0.5 V residue well within p1
    * - vg_switch
      - top-plate NMOS (p1e)
-     - 4 um, 2 fingers
+     - 4 um, 1 finger
      - about 550 ohm at 0.3 V at ss, a 0.63 ns time constant on 1.15 pF; 8 um
        pushed the track error past 0.1 mV
 
@@ -203,21 +212,21 @@ AOI22 feeding a NAND2B for midb with an inverter for mid.
 Results
 -------
 
-All figures come from the schematic with estimated wire loads, from the
-runs of ``signoff run signoff/mdac.toml`` on this tree (the sampling gates of
-6 um and 36 um and the top-plate switch of 4 um); the README's table gives the
-figures that rows hold from the clean clone's run.
+The figures in the reasons come from the schematic with estimated wire loads
+and the former finger counts, from the runs of ``signoff run
+signoff/mdac.toml`` of their time (the sampling gates of 6 um and 36 um and the
+top-plate switch of 4 um); the README's table gives the figures that rows hold
+from the clean clone's run, on the extracted array.
 
-The testbench ``switches`` drives seven ``dac_unit`` instances and the
-``flip_unit`` from 50 ohm sources, with the real clocks and selects. The input
+The testbench ``switches`` drives the ``array`` from 50 ohm sources, with the real clocks and selects. The input
 steps from one end of full scale to the other as p1 starts, after a cycle that
 left the bottom plates on the opposite references, and track_error_mv is the
-worst differential error of the charge held at the p1e fall. A further
-``dac_unit`` with its top plates held at vcmi is switched to up, dn and mid in
-turn, and ref_ron_ohm is the worst ratio of the voltage across a reference
+worst differential error of the charge held at the p1e fall. In a second
+``array`` with its top plates held at vcmi, unit 1 is switched to up, dn and
+mid in turn while the other units stay open, and ref_ron_ohm is the worst ratio of the voltage across a reference
 switch to its current when 10 mV remain.
 
-The testbench ``dac_logic`` loads the selects with seven real units and drives
+The testbench ``dac_logic`` loads the selects with the ``array`` and drives
 the fourteen comparator outputs through 50 ohm with 0.5 ns edges. Ten cases
 cover every unit in the four decided states with both comparators in time,
 the same four states with one comparator deciding 8 ns after clk falls (3 ns or more into p2), and undecided

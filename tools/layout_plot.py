@@ -5,6 +5,7 @@ labels hidden, 900 pixels wide and as tall as the cell's aspect asks. Run with t
 klayout module, after `make layout`:
 $PYTHON_EXE tools/layout_plot.py [build/layout/core.gds [doc/plots/core_layout.png]]
 $PYTHON_EXE tools/layout_plot.py build/layout/comparator.gds doc/plots/comparator_layout.png
+$PYTHON_EXE tools/layout_plot.py build/layout/array.gds doc/plots/array_layout.png
 """
 
 import os

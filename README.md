@@ -11,9 +11,11 @@ only about 48.5 dB against the 66 dB that the stage needs (the NMOS cascodes'
 intrinsic gain is 20 to 30; DR16 in `doc/design_review.rst`). Its output
 common mode is held by a switched-capacitor CMFB clocked by the stage's own
 non-overlapping phases, so nothing resistive loads the output. The OTA and
-the CMFB are drawn as one cell, `core` (`layout/core.py`), and the comparator
-as another, `comparator` (`layout/comparator.py`, both in `doc/layout.rst`);
-every bench that holds either simulates its extracted netlist. Every block is a
+the CMFB are drawn as one cell, `core` (`layout/core.py`), the comparator as
+another, `comparator` (`layout/comparator.py`), and the MDAC's sixteen units
+with their switches as a third, `array` (`layout/array.py`, all three in
+`doc/layout.rst`); every bench that holds any of them simulates its extracted
+netlist. Every block is a
 SPICE subcircuit in `spice/`, written by hand except the regular ladder and
 flash netlists, which `tools/flash_netlists.py` types out.
 
@@ -25,7 +27,7 @@ flash netlists, which `tools/flash_netlists.py` types out.
  vinp, vinn --+--------------------------> flash ------> dac_logic ----------> mdac --> outp, outn
               |                         q, qb x 14      up, dn, mid x 7        ^
               +----------------------------------------------------------------+
- flash: ladder and 14 comparators; mdac: 7 dac_unit, flip_unit, vg_switch, core, bias
+ flash: ladder and 14 comparators; mdac: array (7 dac_unit, flip_unit, vg_switch), core, bias
  vrefp and vrefn feed the ladder and the units, vcm and vcmi the mdac
 ```
 
@@ -138,8 +140,8 @@ its reason, and `make test` prints that list before the run. The limits of the
 specification are in `signoff/mdac.limits.toml` for the stage and
 `signoff/core.limits.toml` for the drawn core; `signoff/mdac.toml` and
 `signoff/core.toml` add the benches, the cells and the project's own rows, and
-`signoff/comparator.toml` judges the drawn comparator with project rows of its
-own.
+`signoff/comparator.toml` and `signoff/array.toml` judge the drawn comparator
+and the drawn array with project rows of their own.
 
 ## Results
 
@@ -163,6 +165,21 @@ tt, ss and ff at the outer and centre thresholds, against the 0.5 mV share of
 the redundancy budget (`doc/flash.rst`). The cell measures 763 um2
 (`doc/layout.rst`), and every bench of `signoff/mdac.toml` that holds the flash
 simulates fourteen extracted comparators.
+
+### The drawn array
+
+`signoff run signoff/array.toml` ends in `SIGNOFF PASS`: no DRC error, LVS
+matches, the rule script's rows are met on the array's GDS (worst LU.b distance
+10.9 um, no wide-line spacing error), and the planted layout fault (a via to a
+bottom plate left out) is caught by LVS. Its own row, `unit_weights`, runs the
+extracted array alone around an ideal amplifier, one input level in each of
+the fifteen codes, and reads every unit's step within 0.0030, 0.0026 and
+0.0037 LSB of Vref/8 at tt, ss and ff (at most 0.25 LSB). The cell measures
+226.9 by 115.2 um (26,146 um2), and its extraction holds 144 MOS devices, one
+a finger, and 73.8 and 74.1 fF of wiring on xp and xn, of which 20.3 fF is
+between them (`doc/layout.rst`). Every bench of `signoff/mdac.toml` that holds
+the MDAC simulates the extracted array, and the stage model takes the seven
+unit weights from the same bench at its corner.
 
 ### The stage
 
@@ -445,7 +462,7 @@ tried and not used (the charge tolerance, a longer maximum step, KLU, reltol
 | Document | Contents |
 |---|---|
 | `doc/core.rst` | OTA, CMFB and bias: devices, operating point, headroom at ss |
-| `doc/layout.rst` | the drawn core and comparator: floorplan, matching, extracted capacitance |
+| `doc/layout.rst` | the drawn core, comparator and array: floorplan, matching, extracted capacitance |
 | `doc/flash.rst` | comparator, ladder and flash, and the redundancy budget |
 | `doc/switches.rst` | sampling, reference and feedback switches, phases, reference selects |
 | `doc/datasheet.rst` | the stage's datasheet: pins, conditions, characteristics over corners, timing, power, model, curves |
