@@ -279,8 +279,10 @@ Power
 
 Supply power by block over six cycles of a full-scale staircase, from the
 ``power`` bench of ``signoff/datasheet/power.toml`` (``make power``). At tt
-the total from vdd is 0.07 % above the stage bench's ``power_mw`` (572.3
-against 571.9 uW); the two average over different windows. The encoder's
+the total from vdd is 0.04 % above the stage bench's ``power_mw`` in the
+clean clone of commit f1debd0 (680.1 against 679.8 uW); the two average over
+different windows. The bias resistor of 28 squares, which the drawn array's
+summing nodes asked for, raised the total at tt from 572 to 680 uW. The encoder's
 power is not included: it runs as RTL beside the stage. The reference power
 is drawn from the bench's reference buffers, not from vdd.
 

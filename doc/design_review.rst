@@ -539,7 +539,15 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - ``model`` at tt, ss and ff with the array extracted; the fault run;
        ``unit_weights`` in ``signoff/array.toml``; ``tests/test_model.py``
        (a weight moves the residue only where its unit is switched).
-     - MODEL_FIGURES
+     - Met: the extracted array's unit weights are within 0.0030, 0.0026
+       and 0.0037 LSB of Vref/8 at tt, ss and ff (``signoff run
+       signoff/array.toml``), and ``model_agreement`` reads 0.063, 0.380
+       and 0.040 mV at tt, ss and ff with the array, core and comparators
+       extracted (clean clone of commit f1debd0). With the fault the row
+       reads 949, 962 and 929 mV and fails (faults check). The block benches
+       on the extracted array meet their rows: ``clock_nonoverlap`` 1.29 ns,
+       ``clock_early`` 1.37 ns, ``select_delay`` 0.68 ns and
+       ``sampling_track`` 0.026 mV at their worst corners.
    * - DR39
      - Repeating rows in the new configurations overruns the CPU budget.
      - Moderate
@@ -603,4 +611,10 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        ``spice/mdac.spice``.
      - ``input_noise``, ``phase_margin`` and ``cm_phase_margin`` at tt, ss
        and ff with the array extracted.
-     - NOISE_FIGURES
+     - Met: ``input_noise`` 136.3, 130.7 and 144.9 uV at tt, ss and ff
+       (85 C), ``phase_margin`` 86.3, 87.4 and 85.0 deg and
+       ``cm_phase_margin`` 74.5, 70.0 and 79.2 deg (clean clone of commit
+       f1debd0, extracted array and core). The sampled term now sees 155 to
+       162 fF on each summing node at the sampling instant, against 75 fF
+       with the bare network, because the drawn array's summing-node wiring
+       is 74 fF a side against the former 8 fF estimate.

@@ -772,3 +772,28 @@ gates and loaded the input: the bench read a gain of 0.2. Its outputs now rest
 on vcm in p1, as the shorted OTA outputs do, and are held within +-0.55 V of
 vcm in p2. Its residue was also first read 2.5 ns before the end of the
 period, where p2 already falls; it is now read 1 ns before the selects open.
+
+Settling at ss with the drawn array
+-----------------------------------
+
+The extracted array put 73.8 and 74.1 fF of wiring on xp and xn, 20.3 fF of
+it between them, against the 8 fF that the unit schematics had estimated. The
+feedback factor fell by about 7 %, and ``settling.error_mv`` read 1.007 mV at
+ss against the 1 mV limit (0.542 mV before the array was drawn; clean clone of
+commit f46db55). The bias cell's resistor went from 32 to 28 squares, which
+raises the constant-gm bias's gm: settling then read 0.533 mV at ss and 0.984
+mV at ss with 85 C (``signoff sim``, extracted core, comparators and array).
+27 squares gave 0.944 mV at ss with 85 C, but took ``residue_linearity`` at
+ff, 1.14 V and 85 C from 1.57 to 1.75 mV, because the output stack's vdsat
+grows with the current; 28 squares stay.
+
+Settling bench stopped in the supply ramp
+-----------------------------------------
+
+With the extracted array the settling bench at tt (10 and 20 MHz) stopped
+with 'timestep too small' at vrefp about 50 ns into the supply ramp, while
+its clock was held low for the warm-up. rshunt of 1 Tohm or a trtol of 10 let
+the tt run through, but with the bias resistor at 30 squares the run at ss
+stopped the same way with rshunt. The warm-up now holds the clock high, in
+p1, as the stage and model benches do, and every run at tt, ss and ff passes
+with no change of tolerances.

@@ -1,13 +1,13 @@
 .subckt bias vbp vbpc vbnc vbn vctl vdd vss
 
-* constant-gm core, 10 uA a branch
+* constant-gm core, about 12 uA a branch
 XP1 p1 vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XP2 p2 vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XP3 ref vbpc p1 vdd sg13_lv_pmos w=48u l=1u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u $ at the current density of xm9, so xp1 sees the vds of xm11
 XP4 vbp vbpc p2 vdd sg13_lv_pmos w=48u l=1u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u $ as xp3, about 10 mV into triode at ff, 1.14 V, 85 C, which only shifts p2
 XN1 ref ref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XN2 vbp ref degen vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XR1 degen vss vss rppd w=1u l=28u $ 32 sq gave 10 % less gm, which the drawn array's 74 fF on each summing node took out of the settling at ss
+XR1 degen vss vss rppd w=1u l=28u $ 32 sq gave the constant-gm cell 12 % less gm, which the drawn array's 74 fF on each summing node took out of the settling at ss
 
 * start-up leg, pulls vbp down until ref conducts
 XS1 kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -16,13 +16,17 @@ PORTS = {"inp", "inn", "refp", "refn", "lat", "q", "qb", "vdd", "vss"}
 CROSSING_UM = 1.7
 
 
-@pytest.fixture(scope="module")
-def comparator(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "comparator.gds"
-    subprocess.run([sys.executable, os.path.join(ROOT, "layout", "comparator.py"), str(path)], check=True)
+def drawn(tmp_path_factory, cell):
+    path = tmp_path_factory.mktemp("layout") / f"{cell}.gds"
+    subprocess.run([sys.executable, os.path.join(ROOT, "layout", f"{cell}.py"), str(path)], check=True)
     layout = db.Layout()
     layout.read(str(path))
     return layout
+
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory):
+    return drawn(tmp_path_factory, "comparator")
 
 
 def test_comparator_halves_are_mirror_images(comparator):
@@ -52,11 +56,7 @@ def test_comparator_labels_every_port(comparator):
 
 @pytest.fixture(scope="module")
 def array(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "array.gds"
-    subprocess.run([sys.executable, os.path.join(ROOT, "layout", "array.py"), str(path)], check=True)
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+    return drawn(tmp_path_factory, "array")
 
 
 def array_ports():

@@ -16,13 +16,13 @@ CORNERS = ["tt", "ss", "ff"]
 # a drawn cell's netlist in a run folder's cells.spice, when signoff extracted it from the layout
 EXTRACTED_MARK = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
 # how the source column names each drawn cell
-DRAWN_NAMES = {"core": "core", "comparator": "comparators"}
+DRAWN_NAMES = {"core": "core", "comparator": "comparators", "array": "array"}
 # figures whose circuit is not the one the netlist column names: the booster loop of stability.sp is
 # built from the ota schematic with the extracted wire loads of its inner nets (doc/layout.rst)
 OWN_SOURCES = {
     "stability.boost_phase_margin_deg": "ota schematic with extracted wire loads",
-    "model.error_mv": "model against the stage, extracted comparators and core",
-    "model.sndr_db": "model, parameters from the extracted core",
+    "model.error_mv": "model against the stage, extracted array, comparators and core",
+    "model.sndr_db": "model, parameters from the extracted array and core",
     "logic.failures": "RTL in Icarus",
     "logic.reset_unknowns": "RTL in Icarus",
     "flow.setup_slack_ns": "encoder layout, OpenROAD",
@@ -68,7 +68,8 @@ def bench_source(spec_folder, bench):
     unknown = [cell for cell in cells if cell not in DRAWN_NAMES]
     if unknown:
         raise SystemExit(f"bench {bench}: no name for the drawn cell {unknown[0]}")
-    return "extracted " + " and ".join(DRAWN_NAMES[cell] for cell in cells)
+    names = [DRAWN_NAMES[cell] for cell in cells]
+    return "extracted " + (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1])
 
 
 def figure_source(spec_folder, figure):

@@ -73,8 +73,8 @@ make sim CORNER=ss
 `bash .ci/run` installs what the project needs and passes its tests (below).
 `make sim CORNER=ss` then runs the main job: one run of the whole stage in
 ngspice for 100 clock cycles at the slow corner (`CORNER=tt` or `ff` for the
-others), with the core and the comparators drawn, extracted and simulated as
-extracted, and the encoder beside the stage. The input is a staircase from
+others), with the core, the comparators and the array drawn, extracted and
+simulated as extracted, and the encoder beside the stage. The input is a staircase from
 -0.5 to +0.5 V through 50 ohm with 1 ns edges, the load is the next-stage
 sampler, and the run starts from a 100 ns supply ramp with ten cycles at zero
 input left out of the figures. It prints the stage's figures (reconstruction
@@ -118,7 +118,10 @@ the flash and the MDAC and the skew between them at tt, ss, ff and at ss with
 `sampling_skew` of `signoff/mdac.toml` runs the same deck at ss with eight).
 `tools/datasheet.py` and `tools/plots.py` type out the datasheet's tables and
 plots from these runs, and `tools/run_times.py` sums the wall minutes of a
-signoff run's folders by bench.
+signoff run's folders by bench. Every target that runs a bench draws the
+layout first; two such targets started at once failed in the kit's PCell
+library, whose scripts share temporary files in /tmp, so start them one after
+another, or run `make layout` once and then their `signoff` commands.
 
 `make test` runs the measurement tests (pytest), draws the layout, builds the
 encoder for the stage bench, and then runs `signoff run` on every
@@ -187,15 +190,15 @@ The table is typed out by `tools/results_table.py` from `spec/values.csv` of
 the `signoff run signoff/mdac.toml` that `.ci/run` made in a clean clone of
 this tree on 8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives)
 and ff (1.26 V, 85 C, bcs passives). Its Source column says, for each row,
-which drawn cells the bench simulated extracted (the core and the comparators;
-the other blocks of the stage, which are not drawn, are schematics with
-estimated wire loads in every bench), or that it holds neither, or is the
-model, the encoder's RTL or its routed layout. The run ended in
+which drawn cells the bench simulated extracted (the core, the comparators
+and the array; the other blocks of the stage, which are not drawn, are
+schematics with estimated wire loads in every bench), or that it holds none
+of them, or is the model, the encoder's RTL or its routed layout. The run ended in
 `SIGNOFF OPEN`: every row of the specification is met at every corner, and
-its five planted faults are caught: four in circuits, one of which crosses a
-DAC unit's references so that `model_agreement` fails, and one in the
+its five planted faults are caught: four in circuits, one of which exchanges a
+DAC unit's up and dn selects so that `model_agreement` fails, and one in the
 encoder, a first-zero finder that fails the bench's patterns. The layout
-faults are caught by LVS in the core's and the comparator's own
+faults are caught by LVS in the core's, the comparator's and the array's own
 configurations. The two rows that fail are the project's rows
 `stage_mismatch` and `sampling_skew`, each unmet after three recorded
 attempts, which stand in `signoff/pending`. The stretch row settling_20msps
@@ -249,11 +252,12 @@ main curves in `doc/plots/`. Its tables and plots are typed out by
 
 ### The model and the encoder
 
-The stage model agrees with the transistors at sixteen levels within 0.07,
-0.39 and 0.09 mV at tt, ss and ff (`model_agreement` in the table above, the
-model bench with its parameters from the extracted core), and a 10-bit
-pipeline of the model with an ideal back end reads about 60.7 dB SNDR on a
-4096-point sine (`sndr_model`, a stretch row). The encoder passes its
+The stage model agrees with the transistors at sixteen levels within 0.06,
+0.38 and 0.04 mV at tt, ss and ff (`model_agreement` in the table above, the
+model bench with its parameters from the extracted array, core and
+comparators, the seven unit weights among them), and a 10-bit pipeline of the
+model with an ideal back end reads about 60.6 dB SNDR on a 4096-point sine
+(`sndr_model`, a stretch row). The encoder passes its
 self-checking bench (5,349 patterns: the model's flash codes over the full
 scale, every single bubble, 4,096 seeded random patterns) and its reset test,
 and its routed layout meets setup and hold at the slow and fast corners with
@@ -267,11 +271,12 @@ records; `doc/failures.rst`).
 
 ### A moving input
 
-`make sine-frequencies` (extracted core and comparators, 1 to 31 cycles in 64
-samples, 0.48 V peak differential, an ideal back end that takes a residue of
-+-0.5 V and clips beyond it; run before the benches' time steps and settle
-cycles were cut, at `trtol` 7 with ten settle cycles, and not run again
-since), SNDR / SFDR in dB; no residue was clipped in
+`make sine-frequencies` (extracted core and comparators, the array's
+schematic with estimated wire loads, 1 to 31 cycles in 64 samples, 0.48 V peak
+differential, an ideal back end that takes a residue of +-0.5 V and clips
+beyond it; run before the array was drawn and before the benches' time steps
+and settle cycles were cut, at `trtol` 7 with ten settle cycles, and not run
+again since), SNDR / SFDR in dB; no residue was clipped in
 any of the eighteen runs:
 
 | Input (MHz) | tt | ss | ff |
@@ -331,131 +336,123 @@ and stands in `signoff/pending` with its reason; `stage_mismatch_cm` and
 ### Crossings
 
 Every bench was run once by hand at the crossings that the specification's
-ranges allow, on the circuits of this tree with the core and the comparators
-extracted, before the benches' time steps and settle cycles were cut (CI time,
-below), and not run again since.
-`make crossings` gave ss devices at 1.14 V and 85 C and ff devices at 1.14 V
-and 85 C, and `make crossings-passives` gave ss devices with bcs passives at
-1.14 V and 0 C (ss_bcs) and ff devices with wcs passives at 1.14 V and 85 C
-(ff_wcs). At ss with 85 C the first run counted 42 wrong selects in
-`dac_logic`, whose late decision had been placed for the earlier p2
-(`doc/failures.rst`); the mended bench was then run alone at all four
-crossings, and its figures stand in the table. The ff crossing at 1.14 V was
-run by the second command of `make crossings` on its own, after the first
-stopped on that miss. Every row with a bench is met at all four; the stretch
-row settling_20msps is not.
+ranges allow, on the circuits of commit f1debd0 with the array, the core and
+the comparators extracted: ss devices at 1.14 V and 85 C and ff devices at
+1.14 V and 85 C (the two commands of `make crossings`), and ss devices with
+bcs passives at 1.14 V and 0 C (ss_bcs) and ff devices with wcs passives at
+1.14 V and 85 C (ff_wcs; the command of `make crossings-passives`). The four
+ran side by side with `make mismatch`, after one `make layout`, because the
+make targets, started at once, each redraw the layout and failed in the kit's
+PCell library. On that loaded machine the staircase at ss_bcs ran past
+signoff's 30-minute time-out and gave no figure, and it was run again alone
+(`signoff sim signoff/crossings/passives.toml stage --corner ss_bcs`, which
+ran its staircase and both sine records again; the sines read as in the first
+run). Every row with a bench is met at all four, `stage_corners`
+(at most 1 LSB) being the staircase's row at a crossing; the stretch row
+settling_20msps is not.
 
 | Figure | ss, 1.14 V, 85 C | ff, 1.14 V, 85 C | ss_bcs, 1.14 V, 0 C | ff_wcs, 1.14 V, 85 C |
 |---|---|---|---|---|
-| ota_gain.dc_gain_db | 69.3 | 68.6 | 72.1 | 69.0 |
-| settling.error_mv | 0.85 | 0.48 | 0.059 | 0.70 |
-| linearity.deviation_mv | 0.46 | 0.91 | 0.068 | 0.52 |
-| stage.error_lsb | 0.32 | 0.39 | 0.24 | 0.30 |
-| stage.step_lsb | 0.15 | 0.14 | 0.13 | 0.13 |
-| stage.cm_error_mv | 0.73 | 0.90 | 1.10 | 1.09 |
-| stage.power_mw | 0.557 | 0.746 | 0.528 | 0.596 |
-| stage.sndr_db, 3 cycles in 29 samples (1.03 MHz) | 72.2 | 72.7 | 75.0 | 72.4 |
-| stage.sndr_db, 14 cycles in 29 samples (4.83 MHz) | 71.2 | 72.8 | 67.6 | 72.0 |
-| noise.input_noise_uv (at 85 C) | 126.2 | 140.4 | 138.7 | 127.2 |
-| stability: phase, common-mode and booster margins (deg) | 86.6, 71.6, 61.4 | 84.3, 77.6, 60.0 | 86.5, 68.8, 58.8 | 85.3, 77.4, 61.2 |
-| startup.time_us, 1 and 100 us ramps | 0.32, 0 | 0.0001, 0 | 0.47, 0 | 0.015, 0 |
-| comparator.offset_mv, offset_center_mv (nominal) | -1.80, -0.25 | -1.95, -0.25 | -2.05, -0.25 | -1.90, -0.20 |
+| ota_gain.dc_gain_db | 69.0 | 68.2 | 71.6 | 68.8 |
+| settling.error_mv | 0.98 | 0.84 | 0.069 | 0.92 |
+| linearity.deviation_mv | 0.82 | 1.57 | 0.15 | 0.87 |
+| stage.error_lsb | 0.44 | 0.61 | 0.20 | 0.43 |
+| stage.step_lsb | 0.16 | 0.15 | 0.12 | 0.14 |
+| stage.cm_error_mv | 0.84 | 1.52 | 1.28 | 0.66 |
+| stage.power_mw | 0.652 | 0.877 | 0.620 | 0.696 |
+| stage.sndr_db, 3 cycles in 29 samples (1.03 MHz) | 71.5 | 71.5 | 73.8 | 71.9 |
+| stage.sndr_db, 14 cycles in 29 samples (4.83 MHz) | 69.6 | 71.7 | 65.8 | 71.4 |
+| noise.input_noise_uv (at 85 C) | 130.7 | 144.8 | 144.8 | 130.5 |
+| stability: phase, common-mode and booster margins (deg) | 86.9, 72.1, 61.3 | 85.2, 78.4, 59.7 | 86.6, 69.5, 58.7 | 85.9, 78.1, 60.8 |
+| startup.time_us, 1 and 100 us ramps | 0.31, 0 | 0, 0 | 0.46, 0 | 0.008, 0 |
+| comparator.offset_mv, offset_center_mv (nominal) | -1.80, -0.30 | -1.80, -0.30 | -2.10, -0.30 | -1.80, -0.30 |
 | flash.wrong_decisions | 0 | 0 | 0 | 0 |
-| clockgen.nonoverlap_ns, early_ns | 2.05, 2.15 | 1.46, 1.59 | 1.87, 1.92 | 1.47, 1.58 |
-| clockgen.lat_hold_ns | 1.95 | 1.36 | 1.82 | 1.36 |
-| dac_logic.errors, connect_ns (mended bench) | 0, 0.62 | 0, 0.42 | 0, 0.61 | 0, 0.43 |
-| switches.track_error_mv | 0.069 | 0.067 | 0.087 | 0.059 |
-| settling.error_mv at 20 MHz (stretch) | 15.5 | 4.8 | 4.6 | 12.6 |
+| clockgen.nonoverlap_ns, early_ns | 2.10, 2.12 | 1.49, 1.56 | 1.91, 1.89 | 1.49, 1.56 |
+| clockgen.lat_hold_ns | 1.96 | 1.36 | 1.82 | 1.38 |
+| dac_logic.errors, connect_ns | 0, 0.69 | 0, 0.47 | 0, 0.66 | 0, 0.48 |
+| switches.track_error_mv | 0.024 | 0.024 | 0.028 | 0.022 |
+| settling.error_mv at 20 MHz (stretch) | 14.5 | 6.4 | 4.9 | 13.0 |
 
-Settling at ss with 85 C, the thinnest margin, reads 0.85 mV against 1 mV
-(0.91 mV before the comparators were drawn and p2 shortened by about 1 ns).
-The booster margin is read on the OTA schematic with the extracted wire loads
-of its inner nets (DR25).
+Settling at ss with 85 C, the thinnest margin, reads 0.98 mV against 1 mV
+(0.85 mV before the array was drawn; with the drawn array and the bias
+resistor at 32 squares settling read 1.007 mV already at ss and 0 C,
+`doc/failures.rst`).
+The residue's deviation from its line at ff, 1.14 V and 85 C (1.57 mV against
+2 mV) grew from 0.91 mV with the bias current, and with it the staircase's
+error at that crossing (0.61 against 0.39 LSB). The sine records at ss_bcs
+read 9.6 and 10.7 mV of common-mode error, against 1 to 3 mV elsewhere and 30
+mV allowed. The booster margin is read on the OTA schematic with the extracted
+wire loads of its inner nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone (`git clone` of commit 1fc81f6 into a fresh
-temporary folder beside the project folder, so that signoff compares the
-lock), run as `time bash .ci/run` with an empty HOME on this 8-core machine,
-took 26.8 minutes of wall time (`real 26m45.347s`) and 149.6 CPU minutes
-(`user 148m43.623s`, `sys 0m52.727s`), against 30 minutes and the 150 CPU
-minutes that leave room for the array's devices inside 170. `make test`
-printed 1601 s: the rows of `signoff run signoff/mdac.toml` took 1009 s and
-its five planted faults 583 s, and the configurations `comparator` and `core`
-ran beside it. The table above is that run's; the commit after it changes
-documents and `signoff/pending` only.
+CI_CLONE_PARAGRAPH
 
-The same benches, measurements and Makefile were cloned three times more that
-afternoon: commit d7e19cd took 25.5 minutes (`real 25m28.603s`) and 142.8
-CPU minutes (`user 141m55.762s`, `sys 0m50.264s`), commit 71fb16e 26.7
-minutes (`real 26m42.655s`) and 151.3 CPU minutes (`user 150m22.508s`,
-`sys 0m52.999s`), 1.3 minutes over, and commit e672a9f 25.9 minutes
-(`real 25m55.117s`) and 145.0 CPU minutes (`user 144m7.646s`,
-`sys 0m50.054s`); every figure of the table was the same in all four. So the
-CPU time lies within a few minutes of its 150, and the room left for the array
-is thin. The clone of their parent, commit 457933a, made shortly before, took
-31.0 minutes (`real 30m59.829s`) and 167.9 CPU minutes (`user 166m52.522s`,
-`sys 0m59.069s`), with `make test` at 1854 s and its faults at 672 s. Between
-457933a and d7e19cd, of what CI runs, only the model bench (two held periods
-in place of two settle cycles, about 5 % of the time points of its stage run
-and 9 % of its linearity run) and the order of the configurations (whose
-checks had taken about 100 s before the stage's) changed; yet runs that
-neither change touched were faster in the later clones (the 30 comparator
-samples 7.2 to 8.2 against 9.9 minutes, the flash bench 5.9 to 6.4 against
-7.3). Most of that difference is this machine's speed, which varies from clone
-to clone.
+The clean clone of commit f1debd0, the first with every bench on the extracted
+array and the bias resistor at 28 squares, took 33.9 minutes
+(`real 33m52.387s`) and 188.3 CPU minutes (`user 187m5.262s`,
+`sys 1m10.242s`) with an empty HOME on this 8-core machine; `make test`
+printed 2027 s, the rows of `signoff run signoff/mdac.toml` 1293 s and its
+five planted faults 723 s. That is over both budgets, 30 minutes and 170 CPU
+minutes. This machine ran slower that evening than in the afternoon clones of
+commit 1fc81f6 (26.8 minutes, 149.6 CPU minutes): runs that the array does not
+touch took 20 to 26 % longer (the encoder's OpenROAD flow 2.3 against 1.9
+minutes, the 30 comparator samples 9.6 against 8.0, the flash bench 7.1
+against 6.4). Measured against the same machine on the same evening, the
+array costs a stage run about 5 %: the `record` bench's staircase at tt took
+6 m 55 s with the extracted array against 6 m 36 s on its schematic and 6 m
+26 s on commit 2b84af9 (one thread each, one after another). The unit-weight
+runs add about 1.5 CPU minutes in `signoff/array.toml` and about 3 in the
+model bench's six runs (three rows and the model fault's three), and the
+second array in the `noise`, `stability` and `switches` benches about 3 in
+all.
 
 Wall minutes of each run under the load of the whole run, summed by bench
-(`tools/run_times.py` on the clone of commit 1fc81f6; a run counts from the
+(`tools/run_times.py` on the clone of commit f1debd0; a run counts from the
 creation of its log to its last file):
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| stage | 8 | 56.5 | 8.4 |
-| settling | 6 | 17.9 | 3.4 |
-| model | 3 | 13.5 | 5.2 |
-| fault unit_reference_crossed (model) | 3 | 9.7 | 3.8 |
-| linearity | 4 | 8.9 | 2.3 |
-| comparator | 30 | 8.0 | 0.4 |
-| aperture | 1 | 6.6 | 6.6 |
-| flash | 3 | 6.4 | 2.2 |
-| fault comparator_tap (flash) | 3 | 5.7 | 2.2 |
-| dac_logic | 3 | 5.0 | 2.2 |
-| flow | 1 | 1.9 | 1.9 |
-| switches | 3 | 1.6 | 0.7 |
-| clockgen | 3 | 1.3 | 0.5 |
-| startup | 6 | 0.8 | 0.2 |
-| stability | 3 | 0.8 | 0.3 |
-| fault no_startup_leg (startup) | 6 | 0.7 | 0.2 |
-| noise | 3 | 0.7 | 0.4 |
-| ota_gain | 3 | 0.3 | 0.1 |
+| stage | 8 | 63.7 | 10.1 |
+| settling | 6 | 23.5 | 5.1 |
+| model | 3 | 15.3 | 5.9 |
+| linearity | 4 | 13.7 | 3.9 |
+| fault unit_selects_crossed (model) | 3 | 11.9 | 4.4 |
+| comparator | 30 | 9.6 | 0.4 |
+| aperture | 1 | 9.1 | 9.1 |
+| fault comparator_tap (flash) | 3 | 7.5 | 2.7 |
+| flash | 3 | 7.1 | 2.7 |
+| dac_logic | 3 | 6.9 | 3.1 |
+| switches | 3 | 3.2 | 1.2 |
+| flow | 1 | 2.3 | 2.3 |
+| clockgen | 3 | 2.0 | 0.8 |
+| noise | 3 | 1.7 | 1.2 |
+| stability | 3 | 1.5 | 0.6 |
+| startup | 6 | 1.1 | 0.3 |
+| fault no_startup_leg (startup) | 6 | 0.8 | 0.2 |
+| ota_gain | 3 | 0.5 | 0.2 |
 | fault no_dc_path (ota_gain) | 3 | 0.1 | 0.0 |
-| fault encoder_first_zero (logic) | 1 | 0.0 | 0.0 |
 | logic | 1 | 0.0 | 0.0 |
-| all | 97 | 146.5 | |
+| fault encoder_first_zero (logic) | 1 | 0.0 | 0.0 |
+| all | 97 | 181.6 | |
 
-The model bench runs its stage and linearity runs side by side, so its CPU
-time is about one and a half times its wall time. Each planted fault reruns
-its row at the row's corners one after another on one core, so the fault phase
-lasts as long as the crossed-reference fault's three model runs.
+The configurations `comparator`, `core` and `array` ran beside it: 4.1, 0.7
+and 4.7 minutes of runs. The model bench runs its stage and linearity runs
+side by side, so its CPU time is about one and a half times its wall time.
+Each planted fault reruns its row at the row's corners one after another on
+one core, so the fault phase lasts as long as the model fault's three runs.
+The aperture bench's one run, the longest, ended the rows' phase in that
+clone; its row now comes first among the project's rows.
 
-The clean clone of commit 44b9911 took 36.6 minutes and 201.1 CPU minutes.
-The cuts since, each run before and after and listed in `doc/failures.rst`
-(CI over 150 CPU minutes), are the truncation tolerance of the transient
-benches, the start-up bench's maximum step, two ramp pairs in place of three in
-the comparator bench, shorter long amplifies and warm-up in the settling bench,
-eight settle cycles where a figure reads only the differential residue, six
-linearity levels and two held periods in the model bench, a 1 ns maximum step
-in the clock generator, switch and select benches, the project's rows ordered
-from the longest run to the shortest, and the drawn cells' configurations run
-beside the stage's. Clean clones on the way took 29.9 minutes and 156.2 CPU
-minutes (commit 86e24d7), 30.0 and 154.4 (92ae36c), 28.9 and 152.6 (688596c),
-32.9 and 172.7 (bca5b9e), 31.0 and 167.9 (457933a), 25.5 and 142.8
-(d7e19cd), 26.7 and 151.3 (71fb16e) and 25.9 and 145.0 (e672a9f); the clone
-of commit 607a021, with the flash bench at `trtol` 20, failed its wrong-tap
-fault (`doc/failures.rst`) and took 34.1 minutes and 176.3 CPU minutes. The levers
-tried and not used (the charge tolerance, a longer maximum step, KLU, reltol
-1e-3 in the timing benches, coarser aperture ramps) are in the same section.
+Before the array the clean clones took 25.5 to 26.8 minutes and 142.8 to
+151.3 CPU minutes (commits d7e19cd, 71fb16e, e672a9f and 1fc81f6), after the
+cuts listed in `doc/failures.rst` (CI over 150 CPU minutes) from the 36.6
+minutes and 201.1 CPU minutes of commit 44b9911. The levers tried and not
+used (the charge tolerance, a longer maximum step, KLU, reltol 1e-3 in the
+timing benches, coarser aperture ramps) are in the same section. The levers
+left are the circuits' device counts (the core's 4 um fingers in the tail,
+sources and sinks, whose bias replicas would have to change with them), which
+are not changed to buy time.
 
 ## Documents
 
