@@ -9,15 +9,18 @@ amplifier is a fully differential PMOS-input folded-cascode OTA with
 gain-boosted NMOS cascodes, and a switched-capacitor CMFB holds its output
 common mode. A ones-counting encoder registers the comparators at the end of
 each amplify phase and gives the stage code D to the back end one cycle later.
-The OTA and the CMFB are drawn as one cell (``core``) and the comparator as
-another (``comparator``, fourteen instances); the other analog blocks are
-schematics with estimated wire loads, and the encoder is synthesised and
-routed on sg13g2_stdcell.
+The OTA and the CMFB are drawn as one cell (``core``), the comparator as
+another (``comparator``, fourteen instances) and the MDAC's units with their
+switches as a third (``array``); the other analog blocks are schematics with
+estimated wire loads, and the encoder is synthesised and routed on
+sg13g2_stdcell.
 
-Every figure on this page names its source: the extracted core and
+Every figure on this page names its source: the extracted array, core and
 comparators (the stage simulated with the drawn cells extracted and the other
-blocks as schematics),
-a schematic, the stage model, the encoder's RTL or its routed layout. The tables
+blocks as schematics), the extracted core and comparators of the runs made
+before the array was drawn (the aperture and frequency tables and the plots,
+with the former 32-square bias resistor), a schematic, the stage model, the
+encoder's RTL or its routed layout. The tables
 are typed out by ``tools/datasheet.py`` and the plots drawn by
 ``tools/plots.py``, each from the run that its caption or the first line of
 its table file names.

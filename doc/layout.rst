@@ -486,7 +486,7 @@ Results
    * - rules (own script, ``layout/rules.py``)
      - LU.b worst distance 10.9 um (at most 20), wide-line spacing errors 0
    * - unit_weights (worst of the seven unit steps against Vref/8, at the stage input)
-     - 0.0030, 0.0026 and 0.0037 LSB at tt, ss and ff (at most 0.25)
+     - 0.0033, 0.0030 and 0.0034 LSB at tt, ss and ff (at most 0.25; clean clone of commit 5d64435, whose bench runs at 25 MHz with the stage bench's tolerances)
    * - fault array_plate_via
      - caught by lvs
 

@@ -115,8 +115,9 @@ of the generator and its loads (power_uw), the time from clk rising to lat
 falling (lat_hold_ns, the comparators' hold after the encoder's register
 edge, which the row ``lat_hold`` holds to the 1.15 ns of
 ``flow/encoder.sdc``), and the time from lat rising to p1e falling
-(lat_lead_ns, negative when p1e falls first). Figures of ``signoff run
-signoff/mdac.toml`` on this tree, schematic:
+(lat_lead_ns, negative when p1e falls first). Figures of the clean clone of
+commit 5d64435 (``signoff run signoff/mdac.toml``), the generator a schematic
+loaded by the extracted array:
 
 .. list-table::
    :header-rows: 1
@@ -130,29 +131,29 @@ signoff/mdac.toml`` on this tree, schematic:
      - lat_hold_ns
      - lat_lead_ns
    * - tt
-     - 1.48
-     - 1.56
-     - 48.98
-     - 47.00
-     - 26.7
-     - 1.41
-     - -0.08
+     - 1.51
+     - 1.53
+     - 48.97
+     - 46.94
+     - 30.6
+     - 1.42
+     - -0.01
    * - ss
+     - 1.93
      - 1.88
-     - 1.92
-     - 48.74
-     - 46.26
-     - 23.1
-     - 1.83
-     - -0.10
+     - 48.72
+     - 46.17
+     - 26.9
+     - 1.84
+     - -0.01
    * - ff
-     - 1.27
-     - 1.39
-     - 49.11
-     - 47.37
-     - 31.9
-     - 1.17
-     - -0.06
+     - 1.29
+     - 1.37
+     - 49.10
+     - 47.33
+     - 35.7
+     - 1.18
+     - -0.01
 
 p2 is about 1 ns shorter than before p1 was delayed behind p1e, and the
 settling rows hold with it (README).
@@ -245,14 +246,14 @@ complement crossing vdd/2.
      - ff
    * - switches
      - track_error_mv
-     - 0.069
-     - 0.077
-     - 0.060
+     - 0.024
+     - 0.026
+     - 0.023
    * - switches
      - ref_ron_ohm
-     - 357
-     - 816
-     - 237
+     - 353
+     - 807
+     - 254
    * - dac_logic
      - errors
      - 0
@@ -260,9 +261,14 @@ complement crossing vdd/2.
      - 0
    * - dac_logic
      - connect_ns
-     - 0.46
-     - 0.62
-     - 0.36
+     - 0.50
+     - 0.68
+     - 0.39
+
+The figures above are those of the clean clone of commit 5d64435 on the
+extracted array. Before the array was drawn, on the units' schematics with
+the former fingers and estimated wire loads, the tracking error read 0.069,
+0.077 and 0.060 mV; on the extracted array it is about a third of that.
 
 The vcm switch sets ref_ron_ohm at tt (in an earlier run vrefp 298 ohm,
 vrefn 203 ohm, vcm 361 ohm), and its DC resistance of about 700 ohm at ss makes it the worst there

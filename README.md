@@ -176,8 +176,9 @@ matches, the rule script's rows are met on the array's GDS (worst LU.b distance
 10.9 um, no wide-line spacing error), and the planted layout fault (a via to a
 bottom plate left out) is caught by LVS. Its own row, `unit_weights`, runs the
 extracted array alone around an ideal amplifier, one input level in each of
-the fifteen codes, and reads every unit's step within 0.0030, 0.0026 and
-0.0037 LSB of Vref/8 at tt, ss and ff (at most 0.25 LSB). The cell measures
+the fifteen codes, and reads every unit's step within 0.0033, 0.0030 and
+0.0034 LSB of Vref/8 at tt, ss and ff (at most 0.25 LSB; clean clone of
+commit 5d64435). The cell measures
 226.9 by 115.2 um (26,146 um2), and its extraction holds 144 MOS devices, one
 a finger, and 73.8 and 74.1 fF of wiring on xp and xn, of which 20.3 fF is
 between them (`doc/layout.rst`). Every bench of `signoff/mdac.toml` that holds
@@ -206,42 +207,42 @@ is unmet and gates nothing.
 
 | Row | Figure | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
-| ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 71.7 | 72.76 | 69.44 | extracted core |
-| settling | settling.error_mv | at most 1 | mV | 0.1065 | 0.5424 | 0.01314 | extracted comparators and core |
-| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.03629 | 0.06964 | 0.1295 | extracted core |
-| output_cm | stage.cm_error_mv | at most 30 | mV | 1.431 | 1.296 | 2.452 | extracted comparators and core |
+| ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 71.34 | 72.31 | 69.2 | extracted core |
+| settling | settling.error_mv | at most 1 | mV | 0.103 | 0.5329 | 0.02488 | extracted array, comparators and core |
+| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.05838 | 0.05854 | 0.2329 | extracted array and core |
+| output_cm | stage.cm_error_mv | at most 30 | mV | 1.419 | 0.8627 | 2.627 | extracted array, comparators and core |
 | comparator_offset | comparator.offset_mv | at most 8 | mV | 4.524 (sigma of 30 samples) | - | - | extracted comparators |
-| input_noise | noise.input_noise_uv | at most 150 | uV | 132.2 (temp=85) | 126.2 (temp=85) | 140.5 (temp=85) | extracted core |
-| power | stage.power_mw | at most 2 | mW | 0.5809 | - | - | extracted comparators and core |
-| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1542 | - | - | extracted comparators and core |
-| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1542 | 0.1916 | 0.2214 | extracted comparators and core |
-| phase_margin | stability.phase_margin_deg | at least 60 | deg | 85.79 | 87.55 | 83.97 | extracted core |
-| cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 73.73 | 69.23 | 78.37 | extracted core |
-| startup | startup.time_us | at most 5 | us | 0.1914 (ramp_us=1)<br>0 (ramp_us=100) | 0.489 (ramp_us=1)<br>0 (ramp_us=100) | 0.006873 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
-| model_agreement | model.error_mv | at most 1 | mV | 0.06884 | 0.3863 | 0.09384 | model against the stage, extracted comparators and core |
+| input_noise | noise.input_noise_uv | at most 150 | uV | 136.3 (temp=85) | 130.7 (temp=85) | 144.9 (temp=85) | extracted array and core |
+| power | stage.power_mw | at most 2 | mW | 0.6798 | - | - | extracted array, comparators and core |
+| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1887 | - | - | extracted array, comparators and core |
+| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1887 | 0.1879 | 0.2432 | extracted array, comparators and core |
+| phase_margin | stability.phase_margin_deg | at least 60 | deg | 86.3 | 87.44 | 84.95 | extracted array and core |
+| cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 74.46 | 69.97 | 79.22 | extracted array and core |
+| startup | startup.time_us | at most 5 | us | 0.1829 (ramp_us=1)<br>0 (ramp_us=100) | 0.4784 (ramp_us=1)<br>0 (ramp_us=100) | 3.61e-06 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
+| model_agreement | model.error_mv | at most 1 | mV | 0.06264 | 0.3804 | 0.04046 | model against the stage, extracted array, comparators and core |
 | logic_bench | logic.failures | at most 0 |  | 0 | - | - | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 | - | - | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 |  | 45.02 | - | - | encoder layout, OpenROAD |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 |  | 0.418 | - | - | encoder layout, OpenROAD |
 | flow_violations | flow.violations | at most 0 |  | 0 | - | - | encoder layout, OpenROAD |
-| gain_error | linearity.gain_error_pct | stretch | % | -0.2689 | -0.2331 | -0.3798 | extracted core |
-| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.68 | 60.82 | 60.34 | model, parameters from the extracted core |
-| settling_20msps | settling.error_mv | at most 1, stretch | mV | 6.901 (fclk=20000000.0) | 15.5 (fclk=20000000.0) | 2.104 (fclk=20000000.0) | extracted comparators and core |
-| stage_mismatch | stage.error_lsb | at most 1 | LSB | 0.4102 (sample 1)<br>1.213 (sample 2)<br>0.2099 (sample 3) | - | - | extracted comparators and core |
-| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 2.326 (sample 1)<br>4.459 (sample 2)<br>5.954 (sample 3) | - | - | extracted comparators and core |
-| stage_mismatch_steps | stage.step_lsb | at most 0.5 | LSB | 0.1569 (sample 1)<br>0.1407 (sample 2)<br>0.1348 (sample 3) | - | - | extracted comparators and core |
-| stage_sine | stage.sndr_db | at least 62 | dB | - | 73.21 (cycles=37 settle=8 sine=0.24 sine_cycles=3 span=0) | - | extracted comparators and core |
-| stage_sine_nyquist | stage.sndr_db | at least 62 | dB | - | 66.9 (cycles=37 settle=8 sine=0.24 sine_cycles=14 span=0) | - | extracted comparators and core |
-| sampling_skew | aperture.skew_ns | at most 0.49 | ns | - | 1.489 (earliest=3e-10 offsets=8) | - | extracted comparators and core |
-| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.9208 (vdd=1.14) | extracted core |
+| gain_error | linearity.gain_error_pct | stretch | % | -0.3032 | -0.2779 | -0.4281 | extracted array and core |
+| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.59 | 60.76 | 60.26 | model, parameters from the extracted array and core |
+| settling_20msps | settling.error_mv | at most 1, stretch | mV | 6.512 (fclk=20000000.0) | 13.98 (fclk=20000000.0) | 2.419 (fclk=20000000.0) | extracted array, comparators and core |
+| sampling_skew | aperture.skew_ns | at most 0.49 | ns | - | 1.473 (earliest=3e-10 offsets=8) | - | extracted array, comparators and core |
+| stage_mismatch | stage.error_lsb | at most 1 | LSB | 0.5866 (sample 1)<br>0.3325 (sample 2)<br>2.16 (sample 3) | - | - | extracted array, comparators and core |
+| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 6.218 (sample 1)<br>6.499 (sample 2)<br>1.48 (sample 3) | - | - | extracted array, comparators and core |
+| stage_mismatch_steps | stage.step_lsb | at most 0.5 | LSB | 0.1557 (sample 1)<br>0.1471 (sample 2)<br>0.2718 (sample 3) | - | - | extracted array, comparators and core |
+| stage_sine | stage.sndr_db | at least 62 | dB | - | 72.85 (cycles=37 settle=8 sine=0.24 sine_cycles=3 span=0) | - | extracted array, comparators and core |
+| stage_sine_nyquist | stage.sndr_db | at least 62 | dB | - | 66.08 (cycles=37 settle=8 sine=0.24 sine_cycles=14 span=0) | - | extracted array, comparators and core |
+| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 1.568 (vdd=1.14) | extracted array and core |
 | flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | extracted comparators |
-| select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | schematic |
-| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.4585 | 0.6062 | 0.3585 | schematic |
-| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.48 | 1.875 | 1.267 | schematic |
-| clock_early | clockgen.early_ns | at least 0.3 | ns | 1.561 | 1.922 | 1.391 | schematic |
-| lat_hold | clockgen.lat_hold_ns | at least 1.15 | ns | 1.411 | 1.834 | 1.169 | schematic |
-| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.0682 | 0.0763 | 0.0619 | schematic |
-| boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.49 | 59.97 | 59.54 | ota schematic with extracted wire loads |
+| select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | extracted array |
+| select_delay | dac_logic.connect_ns | at most 1 | ns | 0.5033 | 0.6811 | 0.3947 | extracted array |
+| clock_nonoverlap | clockgen.nonoverlap_ns | at least 1 | ns | 1.512 | 1.927 | 1.293 | extracted array |
+| clock_early | clockgen.early_ns | at least 0.3 | ns | 1.534 | 1.884 | 1.366 | extracted array |
+| lat_hold | clockgen.lat_hold_ns | at least 1.15 | ns | 1.416 | 1.844 | 1.176 | extracted array |
+| sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.0244 | 0.0263 | 0.0232 | extracted array |
+| boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.08 | 59.75 | 59.21 | ota schematic with extracted wire loads |
 
 The datasheet (`doc/datasheet.rst`) gives these figures as minimum, typical
 and maximum over the corners, with the SNDR against input frequency, the
@@ -303,35 +304,41 @@ stands in `signoff/pending`.
 
 ### Mismatch of the whole stage
 
-`make mismatch` (extracted core and comparators, tt, 20 fixed-seed samples with
-every device's mismatch: transistors, MIM capacitors, the ladder and the real
-flash, the encoder beside the stage; `tools/mismatch_table.py`; run before the
-benches' time steps and settle cycles were cut, and not run again since) gave:
+The stage with every device's mismatch (transistors, MIM capacitors, the
+ladder and the real flash, the encoder beside the stage) at tt, 20 fixed-seed
+samples, on the circuits of commit f1debd0 with the array, the core and the
+comparators extracted: the command of `make mismatch`, run beside the
+crossings on a loaded machine, and `tools/mismatch_table.py`. Samples 4 and 8
+ran past signoff's 30-minute time-out and gave no figure; they are misses,
+and the table holds the other 18:
 
 | Figure | Unit | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|---|
-| worst reconstruction error (error_lsb) | LSB | 0.1979 | 1.386 | 0.97 | 3.827 |
-| largest step at a transition, less the fitted slope (step_lsb) | LSB | 0.09158 | 0.1417 | 0.0311 | 0.2013 |
-| largest deviation from the best-fit line (fit_deviation_lsb) | LSB | 0.05744 | 0.1677 | 0.0595 | 0.2969 |
-| gain error, slope of the best-fit line (gain_error_pct) | % | -0.02214 | 0.003951 | 0.014 | 0.03116 |
-| output common mode from 0.6 V (cm_error_mv) | mV | 0.4829 | 4.046 | 2.75 | 9.466 |
-| stage offset, input-referred (offset_mv) | mV | -3.582 | -0.0378 | 1.54 | 2.365 |
-| OTA input offset (ota_offset_mv) | mV | -2.119 | 0.02539 | 1.39 | 3.215 |
-| largest residue, differential (residue_peak_mv) | mV | 503.5 | 512.4 | 7.52 | 531.5 |
+| worst reconstruction error (error_lsb) | LSB | 0.3325 | 1.515 | 0.857 | 3.628 |
+| largest step at a transition, less the fitted slope (step_lsb) | LSB | 0.09532 | 0.1718 | 0.041 | 0.2718 |
+| largest deviation from the best-fit line (fit_deviation_lsb) | LSB | 0.1048 | 0.1742 | 0.0389 | 0.2378 |
+| gain error, slope of the best-fit line (gain_error_pct) | % | -0.02289 | -0.00627 | 0.00921 | 0.01031 |
+| output common mode from 0.6 V (cm_error_mv) | mV | 0.9236 | 5.013 | 2.45 | 9.498 |
+| stage offset, input-referred (offset_mv) | mV | -3.372 | -0.9057 | 1.28 | 0.9749 |
+| OTA input offset (ota_offset_mv) | mV | -0.7858 | 0.7558 | 1.06 | 2.776 |
+| largest residue, differential (residue_peak_mv) | mV | 503.9 | 513 | 6.74 | 529.5 |
 
-error_lsb is over 1 LSB in 12 of 20 samples, the largest step at a transition
-(step_lsb) is within 0.5 LSB in all 20 (at most 0.20 LSB), cm_error_mv is
-within 30 mV in all 20, and the largest residue is over the +-0.5 V that the
-back end takes in all 20, by 3.5 to 31.5 mV. The nominal run is over it too,
-by 2.9 mV: at the ends of the staircase (+-0.5 V in, code +-7) the ideal
-residue is exactly +-0.5 V, so any gain or offset error takes it past. The
-error is the stage's offset: the OTA's input offset (sigma 1.39 mV) and the
-capacitor mismatch, which the reconstruction cannot tell from the input; the
-gain error and the best-fit deviation stay small, and no sample breaks the
-transfer at a transition. The project's row `stage_mismatch` (three of these
-samples in CI) is unmet after three recorded attempts (`signoff/attempts/`)
-and stands in `signoff/pending` with its reason; `stage_mismatch_cm` and
-`stage_mismatch_steps` are met in the same three samples.
+error_lsb is over 1 LSB in 13 of the 18 samples, the largest step at a
+transition (step_lsb) is within 0.5 LSB in all 18 (at most 0.27 LSB),
+cm_error_mv is within 30 mV in all 18, and the largest residue is over the
++-0.5 V that the back end takes in all 18, by 3.9 to 29.5 mV; at the ends of
+the staircase (+-0.5 V in, code +-7) the ideal residue is exactly +-0.5 V, so
+any gain or offset error takes it past. The error is the stage's offset (sigma
+1.28 mV at the input, where the OTA's input offset alone has a sigma of 1.06
+mV) and the capacitor mismatch, which the reconstruction cannot tell from the input; the gain error
+and the best-fit deviation stay small, and no sample breaks the transfer at a
+transition. Before the array was drawn the same command gave 12 of 20 samples
+over 1 LSB, with an offset sigma of 1.54 mV; the extracted array changed the
+netlist, so the fixed seeds now give other draws. The project's
+row `stage_mismatch` (three of these samples in CI) is unmet after three
+recorded attempts (`signoff/attempts/`) and stands in `signoff/pending` with
+its reason; `stage_mismatch_cm` and `stage_mismatch_steps` are met in the same
+three samples.
 
 ### Crossings
 
@@ -386,7 +393,21 @@ wire loads of its inner nets (DR25).
 
 ### CI time
 
-CI_CLONE_PARAGRAPH
+A whole `.ci/run` in a clean clone (`git clone` of commit 5d64435 into a fresh
+temporary folder beside the project folder, so that signoff compares the
+lock), run as `time bash .ci/run` with an empty HOME on this 8-core machine,
+took 29.0 minutes of wall time (`real 29m2.930s`) and 168.9 CPU minutes
+(`user 167m53.764s`, `sys 1m1.652s`), against 30 minutes and 170 CPU minutes.
+`make test` printed 1737 s: the rows of `signoff run signoff/mdac.toml` took
+1128 s and its five planted faults 597 s, and the configurations
+`comparator`, `core` and `array` ran beside it (4.2, 0.7 and 3.1 minutes of
+runs). Every bench that holds the array, the core or the comparators
+simulates them extracted. The table above is that run's; the commit after it
+changes documents and `signoff/pending` only. Both budgets are met, by 1.0
+minute and 1.1 CPU minutes. The clone of commit f1debd0, with the same
+simulations (every figure of the table was the same), took 11 % more CPU time
+and 17 % more wall time on this machine two hours earlier, so the margin is
+within the machine's own spread.
 
 The clean clone of commit f1debd0, the first with every bench on the extracted
 array and the bias resistor at 28 squares, took 33.9 minutes
@@ -401,48 +422,47 @@ minutes, the 30 comparator samples 9.6 against 8.0, the flash bench 7.1
 against 6.4). Measured against the same machine on the same evening, the
 array costs a stage run about 5 %: the `record` bench's staircase at tt took
 6 m 55 s with the extracted array against 6 m 36 s on its schematic and 6 m
-26 s on commit 2b84af9 (one thread each, one after another). The unit-weight
+26 s on commit 2b84af9 (one thread each). The unit-weight
 runs add about 1.5 CPU minutes in `signoff/array.toml` and about 3 in the
 model bench's six runs (three rows and the model fault's three), and the
 second array in the `noise`, `stability` and `switches` benches about 3 in
 all.
 
 Wall minutes of each run under the load of the whole run, summed by bench
-(`tools/run_times.py` on the clone of commit f1debd0; a run counts from the
+(`tools/run_times.py` on the clone of commit 5d64435; a run counts from the
 creation of its log to its last file):
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| stage | 8 | 63.7 | 10.1 |
-| settling | 6 | 23.5 | 5.1 |
-| model | 3 | 15.3 | 5.9 |
-| linearity | 4 | 13.7 | 3.9 |
-| fault unit_selects_crossed (model) | 3 | 11.9 | 4.4 |
-| comparator | 30 | 9.6 | 0.4 |
-| aperture | 1 | 9.1 | 9.1 |
-| fault comparator_tap (flash) | 3 | 7.5 | 2.7 |
-| flash | 3 | 7.1 | 2.7 |
-| dac_logic | 3 | 6.9 | 3.1 |
-| switches | 3 | 3.2 | 1.2 |
-| flow | 1 | 2.3 | 2.3 |
-| clockgen | 3 | 2.0 | 0.8 |
-| noise | 3 | 1.7 | 1.2 |
-| stability | 3 | 1.5 | 0.6 |
-| startup | 6 | 1.1 | 0.3 |
-| fault no_startup_leg (startup) | 6 | 0.8 | 0.2 |
+| stage | 8 | 60.2 | 9.0 |
+| settling | 6 | 20.7 | 4.4 |
+| model | 3 | 13.8 | 5.0 |
+| linearity | 4 | 12.9 | 3.5 |
+| fault unit_selects_crossed (model) | 3 | 9.8 | 3.5 |
+| aperture | 1 | 8.7 | 8.7 |
+| comparator | 30 | 7.9 | 0.3 |
+| fault comparator_tap (flash) | 3 | 6.4 | 2.4 |
+| flash | 3 | 6.4 | 2.3 |
+| dac_logic | 3 | 5.7 | 2.4 |
+| switches | 3 | 2.2 | 0.9 |
+| flow | 1 | 2.1 | 2.1 |
+| clockgen | 3 | 1.7 | 0.6 |
+| noise | 3 | 1.6 | 1.2 |
+| stability | 3 | 1.4 | 0.5 |
+| startup | 6 | 0.8 | 0.2 |
+| fault no_startup_leg (startup) | 6 | 0.7 | 0.2 |
 | ota_gain | 3 | 0.5 | 0.2 |
 | fault no_dc_path (ota_gain) | 3 | 0.1 | 0.0 |
 | logic | 1 | 0.0 | 0.0 |
 | fault encoder_first_zero (logic) | 1 | 0.0 | 0.0 |
-| all | 97 | 181.6 | |
+| all | 97 | 163.6 | |
 
-The configurations `comparator`, `core` and `array` ran beside it: 4.1, 0.7
-and 4.7 minutes of runs. The model bench runs its stage and linearity runs
+The model bench runs its stage and linearity runs
 side by side, so its CPU time is about one and a half times its wall time.
 Each planted fault reruns its row at the row's corners one after another on
 one core, so the fault phase lasts as long as the model fault's three runs.
-The aperture bench's one run, the longest, ended the rows' phase in that
-clone; its row now comes first among the project's rows.
+In the clone of commit f1debd0 the aperture bench's one run, the longest,
+ended the rows' phase; its row now comes first among the project's rows.
 
 Before the array the clean clones took 25.5 to 26.8 minutes and 142.8 to
 151.3 CPU minutes (commits d7e19cd, 71fb16e, e672a9f and 1fc81f6), after the
