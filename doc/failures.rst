@@ -797,3 +797,14 @@ the tt run through, but with the bias resistor at 30 squares the run at ss
 stopped the same way with rshunt. The warm-up now holds the clock high, in
 p1, as the stage and model benches do, and every run at tt, ss and ff passes
 with no change of tolerances.
+
+Mismatch sample 8 stops in the supply ramp
+------------------------------------------
+
+With the array extracted, sample 8 of ``make mismatch`` (tt, fixed seed)
+stops with 'timestep too small' 55 ns into the supply ramp, where the stage
+bench holds p1; ngspice records no node. The other 19 samples run, and so do
+the three samples of ``stage_mismatch`` in CI. The settling bench stopped the
+same way while its warm-up held the clock low, and holding p1 mended it there,
+but the stage bench already holds p1 in the ramp. The cause is not found yet,
+and the sample stands in ``signoff/pending``.

@@ -307,38 +307,40 @@ stands in `signoff/pending`.
 The stage with every device's mismatch (transistors, MIM capacitors, the
 ladder and the real flash, the encoder beside the stage) at tt, 20 fixed-seed
 samples, on the circuits of commit f1debd0 with the array, the core and the
-comparators extracted: the command of `make mismatch`, run beside the
-crossings on a loaded machine, and `tools/mismatch_table.py`. Samples 4 and 8
-ran past signoff's 30-minute time-out and gave no figure; they are misses,
-and the table holds the other 18:
+comparators extracted: the command of `make mismatch`, run alone after the
+clean clone of commit 5d64435, and `tools/mismatch_table.py`. Sample 8 stopped
+with 'timestep too small' 55 ns into the supply ramp and gave no figure; it is
+a miss, it stands in `signoff/pending`, and the table holds the other 19 (a
+first run beside the crossings, on a loaded machine, lost samples 4 and 8 to
+signoff's 30-minute time-out and gave the same figures for the other 18):
 
 | Figure | Unit | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|---|
-| worst reconstruction error (error_lsb) | LSB | 0.3325 | 1.515 | 0.857 | 3.628 |
-| largest step at a transition, less the fitted slope (step_lsb) | LSB | 0.09532 | 0.1718 | 0.041 | 0.2718 |
-| largest deviation from the best-fit line (fit_deviation_lsb) | LSB | 0.1048 | 0.1742 | 0.0389 | 0.2378 |
-| gain error, slope of the best-fit line (gain_error_pct) | % | -0.02289 | -0.00627 | 0.00921 | 0.01031 |
-| output common mode from 0.6 V (cm_error_mv) | mV | 0.9236 | 5.013 | 2.45 | 9.498 |
-| stage offset, input-referred (offset_mv) | mV | -3.372 | -0.9057 | 1.28 | 0.9749 |
-| OTA input offset (ota_offset_mv) | mV | -0.7858 | 0.7558 | 1.06 | 2.776 |
-| largest residue, differential (residue_peak_mv) | mV | 503.9 | 513 | 6.74 | 529.5 |
+| worst reconstruction error (error_lsb) | LSB | 0.3325 | 1.651 | 1.02 | 4.11 |
+| largest step at a transition, less the fitted slope (step_lsb) | LSB | 0.09532 | 0.1715 | 0.0399 | 0.2718 |
+| largest deviation from the best-fit line (fit_deviation_lsb) | LSB | 0.1048 | 0.1731 | 0.038 | 0.2378 |
+| gain error, slope of the best-fit line (gain_error_pct) | % | -0.02289 | -0.006247 | 0.00895 | 0.01031 |
+| output common mode from 0.6 V (cm_error_mv) | mV | 0.9236 | 5.309 | 2.71 | 10.63 |
+| stage offset, input-referred (offset_mv) | mV | -3.848 | -1.061 | 1.41 | 0.9749 |
+| OTA input offset (ota_offset_mv) | mV | -0.7858 | 0.8854 | 1.17 | 3.218 |
+| largest residue, differential (residue_peak_mv) | mV | 503.9 | 514.1 | 8.04 | 533.4 |
 
-error_lsb is over 1 LSB in 13 of the 18 samples, the largest step at a
-transition (step_lsb) is within 0.5 LSB in all 18 (at most 0.27 LSB),
-cm_error_mv is within 30 mV in all 18, and the largest residue is over the
-+-0.5 V that the back end takes in all 18, by 3.9 to 29.5 mV; at the ends of
+error_lsb is over 1 LSB in 14 of the 19 samples, the largest step at a
+transition (step_lsb) is within 0.5 LSB in all 19 (at most 0.27 LSB),
+cm_error_mv is within 30 mV in all 19, and the largest residue is over the
++-0.5 V that the back end takes in all 19, by 3.9 to 33.4 mV; at the ends of
 the staircase (+-0.5 V in, code +-7) the ideal residue is exactly +-0.5 V, so
 any gain or offset error takes it past. The error is the stage's offset (sigma
-1.28 mV at the input, where the OTA's input offset alone has a sigma of 1.06
-mV) and the capacitor mismatch, which the reconstruction cannot tell from the input; the gain error
-and the best-fit deviation stay small, and no sample breaks the transfer at a
-transition. Before the array was drawn the same command gave 12 of 20 samples
-over 1 LSB, with an offset sigma of 1.54 mV; the extracted array changed the
-netlist, so the fixed seeds now give other draws. The project's
-row `stage_mismatch` (three of these samples in CI) is unmet after three
-recorded attempts (`signoff/attempts/`) and stands in `signoff/pending` with
-its reason; `stage_mismatch_cm` and `stage_mismatch_steps` are met in the same
-three samples.
+1.41 mV at the input, where the OTA's input offset alone has a sigma of 1.17
+mV) and the capacitor mismatch, which the reconstruction cannot tell from the
+input; the gain error and the best-fit deviation stay small, and no sample
+breaks the transfer at a transition. Before the array was drawn the same
+command gave 12 of 20 samples over 1 LSB, with an offset sigma of 1.54 mV; the
+extracted array changed the netlist, so the fixed seeds now give other draws.
+The project's row `stage_mismatch` (three of these samples in CI) is unmet
+after three recorded attempts (`signoff/attempts/`) and stands in
+`signoff/pending` with its reason; `stage_mismatch_cm` and
+`stage_mismatch_steps` are met in the same three samples.
 
 ### Crossings
 
@@ -348,8 +350,8 @@ the comparators extracted: ss devices at 1.14 V and 85 C and ff devices at
 1.14 V and 85 C (the two commands of `make crossings`), and ss devices with
 bcs passives at 1.14 V and 0 C (ss_bcs) and ff devices with wcs passives at
 1.14 V and 85 C (ff_wcs; the command of `make crossings-passives`). The four
-ran side by side with `make mismatch`, after one `make layout`, because the
-make targets, started at once, each redraw the layout and failed in the kit's
+ran side by side with a first run of `make mismatch`, after one `make layout`,
+because the make targets, started at once, each redraw the layout and failed in the kit's
 PCell library. On that loaded machine the staircase at ss_bcs ran past
 signoff's 30-minute time-out and gave no figure, and it was run again alone
 (`signoff sim signoff/crossings/passives.toml stage --corner ss_bcs`, which
