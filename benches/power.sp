@@ -11,6 +11,7 @@ locus-mdac stage supply power by block, staircase input through 50 ohm
 * to a supply of its own for an ammeter, so the drawn cells and the wiring are the stage's. The
 * renamed copies are written and the circuit is read in the control section; a vdd left behind
 * in them adds an instance of no subcircuit, which stops the run.
+
 * The stage as one block, read but never simulated, so that the run's cells are every cell that the
 * stage uses.
 .include $ROOT/spice/flash.spice

@@ -404,8 +404,9 @@ took 29.0 minutes of wall time (`real 29m2.930s`) and 168.9 CPU minutes
 1128 s and its five planted faults 597 s, and the configurations
 `comparator`, `core` and `array` ran beside it (4.2, 0.7 and 3.1 minutes of
 runs). Every bench that holds the array, the core or the comparators
-simulates them extracted. The table above is that run's; the commit after it
-changes documents and `signoff/pending` only. Both budgets are met, by 1.0
+simulates them extracted. The table above is that run's; the commits after it
+change documents, `signoff/pending` and a comment of `benches/power.sp`,
+which `.ci/run` does not run. Both budgets are met, by 1.0
 minute and 1.1 CPU minutes. The clone of commit f1debd0, with the same
 simulations (every figure of the table was the same), took 11 % more CPU time
 and 17 % more wall time on this machine two hours earlier, so the margin is
