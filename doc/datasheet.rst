@@ -186,7 +186,8 @@ value lags the pins by the sampling network's time constant, which grows at
 ss. p1e and lat come from one node: with p1e delayed behind lat the MDAC
 sampled the comparators' kick, up to 1.6 % of the input, which broke the
 stage's accuracy (``doc/failures.rst``). The redundancy budget of
-``doc/flash.rst`` closes at the 1 MHz band edge but not near Nyquist, where
+``doc/flash.rst`` closes at the 1 MHz band edge only with the comparator
+testbench's ladder share, which the whole stage exceeds, and not near Nyquist, where
 the skew at ss uses 21.8 mV of full-scale redundancy against 7.2 mV left; the
 row ``sampling_skew`` stands unmet in ``signoff/pending``.
 

@@ -516,8 +516,9 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        configuration (``comparator_systematic_offset``, at most 0.5 mV).
      - The budget table of ``doc/flash.rst``; ``signoff run
        signoff/comparator.toml``; ``sampling_skew``.
-     - Closes at the 1 MHz band edge with 2.5 mV to spare at ss with 85 C;
-       does not close at 4.84 MHz, where the skew at ss uses 21.8 mV of the
+     - Closes at the 1 MHz band edge with 2.5 mV to spare at ss with 85 C
+       only with the comparator testbench's ladder share, which the whole
+       stage exceeds; does not close at 4.84 MHz, where the skew at ss uses 21.8 mV of the
        7.2 mV left (``doc/flash.rst``). ``comparator_systematic_offset`` is met: the
        extracted comparator alone reads at most 0.087 mV at tt, ss and ff.
    * - DR38

@@ -152,7 +152,7 @@ The stage's residue is 8 (Vin + Vos) - D Vref, and the back end takes +-0.5 V of
    * - ladder and reference
      - 2.1
      - 2.1
-     - nominal offset of comparator 14 on the ladder with the references through 2 ohm, extracted comparator: -2.1, -2.0 and -2.1 mV at tt, ss and ff at the outer threshold, -0.25 mV at the centre (``signoff sim signoff/mdac.toml comparator --corner tt,ss,ff --samples 0``)
+     - nominal offset of comparator 14 on the ladder with the references through 2 ohm, extracted comparator: -2.1, -2.0 and -2.1 mV at tt, ss and ff at the outer threshold, -0.25 mV at the centre (``signoff sim signoff/mdac.toml comparator --corner tt,ss,ff --samples 0``) on the comparator testbench, with two comparators on the input. In the whole stage, comparators 1 and 14 decided on the wrong side 3 mV beyond their thresholds at tt, ss and ff, so this share is larger there
    * - stage offset
      - 4.6
      - 4.6
@@ -174,4 +174,4 @@ The stage's residue is 8 (Vin + Vos) - D Vref, and the back end takes +-0.5 V of
      - 22.8
      - 1.56 ns at ss with 85 C, the worst; 1.49 ns at ss, 1.09 ns at tt and 0.83 ns at ff (``make aperture``, extracted core and comparators)
 
-At the 1 MHz band edge the budget closes with 2.5 mV to spare at ss with 85 C. Near Nyquist it does not: the skew at ss uses 21.8 mV (22.8 mV with 85 C) where 7.2 mV is left, so a full-scale input near 4.84 MHz can overrun the back end where a comparator's offset lies near 3.7 sigma. The stage meets its sine rows there because the nominal comparators sit near their thresholds (``stage_sine_nyquist``, 66.9 dB at ss). The row ``sampling_skew`` holds the skew at ss to the 0.49 ns that the budget allows at 4.84 MHz, and it stands unmet in ``signoff/pending`` after three recorded attempts. A larger input pair cannot close the budget alone: with the skew as it is, the comparators' random share would have to fall to 2.3 mV (sigma 0.6 mV). Closing it needs the MDAC to sample after lat without the kick, that is a comparator whose input pairs do not kick the pins in proportion to the input.
+At the 1 MHz band edge the budget closes with 2.5 mV to spare at ss with 85 C only with the comparator testbench's ladder share. With the whole stage's outer thresholds, it is not shown to close. Near Nyquist it does not: the skew at ss uses 21.8 mV (22.8 mV with 85 C) where 7.2 mV is left, so a full-scale input near 4.84 MHz can overrun the back end where a comparator's offset lies near 3.7 sigma. The stage meets its sine rows there because the nominal comparators sit near their thresholds (``stage_sine_nyquist``, 66.9 dB at ss). The row ``sampling_skew`` holds the skew at ss to the 0.49 ns that the budget allows at 4.84 MHz, and it stands unmet in ``signoff/pending`` after three recorded attempts. A larger input pair cannot close the budget alone: with the skew as it is, the comparators' random share would have to fall to 2.3 mV (sigma 0.6 mV). Closing it needs the MDAC to sample after lat without the kick, that is a comparator whose input pairs do not kick the pins in proportion to the input.

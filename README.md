@@ -299,7 +299,8 @@ With sampling gates of 2 and 12 um the 4.84 MHz record read 57.9 dB at ss;
 the flash and the MDAC (1.09 to 1.56 ns, `make aperture`) stays inside the
 redundancy at these records, whose nominal comparators sit near their
 thresholds; with 3.7-sigma comparator offsets the redundancy budget closes at
-1 MHz but not at 4.84 MHz (`doc/flash.rst`), and the row `sampling_skew`
+1 MHz only with the comparator testbench's ladder share, which the whole stage
+exceeds, and not at 4.84 MHz (`doc/flash.rst`), and the row `sampling_skew`
 stands in `signoff/pending`.
 
 ### Mismatch of the whole stage
