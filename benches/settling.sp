@@ -24,6 +24,10 @@ xstage vinp vinn outp outn vrefp vrefn vcm vcmi clk
 + vdd 0 stage
 xload outp outn vcm next_stage
 
+* breakpoints that hold the time step in the judged windows, on a node of their own
+vtick tick 0 pwl(0 0 1n 0)
+rtick tick 0 1k
+
 .option method=gear
 * reltol 1e-3 here, not the project's 1e-4, more than halves the run; at tt the stage, settling and
 * linearity figures moved by under 1 uV at the input, 0.02 mV and 0.001 mV against 1e-4
@@ -95,9 +99,48 @@ end
 alter @vclk[pwl] = clock
 alter @vinp[pwl] = plus
 alter @vinn[pwl] = minus
+let stop = (slots[cycles-1] + 0.95)*period
+
+* Breakpoints hold the time step in each long amplify from the clock's fall to 5 ns past the judged
+* instant: every 0.125 ns for the first 9 ns, where p2 rises and the residue slews, then every 1 ns.
+* With the 2 ns maximum step alone the error read up to 28 % low; halving both spacings moved it by
+* 0.4 %, and a 0.125 ns maximum step over the whole run took four times as long.
+let fine = 0.125n
+let finelength = 9n
+let coarse = 1n
+let finemarks = floor(finelength/fine)
+let marks = finemarks + floor((0.4*period + 5n - finelength)/coarse)
+let longs = 0
+let k = 0
+while k < cycles - 1
+  if slots[k+1] - slots[k] > 1
+    let longs = longs + 1
+  end
+  let k = k + 1
+end
+let ticks = 0*vector(2*longs*marks + 4)
+let n = 1
+let k = 0
+while k < cycles - 1
+  if slots[k+1] - slots[k] > 1
+    let fall = (slots[k] + 0.5)*period
+    let i = 0
+    while i < marks
+      let ticks[2*n] = fall + i*fine
+      if i >= finemarks
+        let ticks[2*n] = fall + finelength + (i - finemarks)*coarse
+      end
+      let ticks[2*n+1] = n - 2*floor(n/2)
+      let n = n + 1
+      let i = i + 1
+    end
+  end
+  let k = k + 1
+end
+let ticks[2*n] = stop
+alter @vtick[pwl] = ticks
 
 save v(outp) v(outn) v(xstage.p1e) v(xstage.p2)
-let stop = (slots[cycles-1] + 0.95)*period
 tran 0.1n $&stop 0 2n
 
 let p1e = v(xstage.p1e)
