@@ -10,7 +10,7 @@ The input pair folds into NMOS sinks at about 0.2 V. Half of each side's sink cu
 
 An NMOS cascode on the sg13_lv devices gives an intrinsic gain of only 20 to 30, and with the plain folded cascode the DC gain was about 50 dB at typical. Each NMOS cascode is therefore regulated by a small booster that holds its folding node at vbnc and drives the cascode gate. A PMOS source follower lifts the folding node by one gate-source voltage into an NMOS pair, because the cascode gate sits too close to the folding node for a PMOS-input booster to stay saturated. A third follower lifts vbnc the same way for the other input of both boosters. In this design vbnc is therefore the folding-node level and not a cascode gate voltage.
 
-The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output branch carries 41 uA at tt, which lowers the saturation voltage of every device in it. Because the boosters supply the cascode gain, the NMOS cascodes use L = 0.5 um for a low saturation voltage at a 0.35 V output. The PMOS cascodes are twice as wide as the sources so that their source-gate voltage is low, and vbpc is raised to match, which splits the room above a 0.85 V output evenly between cascode and source. The booster pairs are narrow (W/L = 2) so that their gate-source voltage pulls the pair's common source down, which keeps the pair saturated below the cascode gate. A booster gain of about 15 still leaves the folding node about 12 mV above vbnc at tt.
+The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output branch carries 41 uA at tt, which lowers the saturation voltage of every device in it. Because the boosters supply the cascode gain, the NMOS cascodes use L = 0.5 um for a low saturation voltage at a 0.35 V output. The PMOS cascodes are wide and 0.5 um long so that their source-gate and saturation voltages are low, and vbpc is raised until the sources keep about 30 mV above their saturation voltage at balance at ss and 0 C, which leaves the cascodes the rest of the room above a 0.85 V output (`Output headroom at the low supply`_ below). The booster pairs are narrow (W/L = 2) so that their gate-source voltage pulls the pair's common source down, which keeps the pair saturated below the cascode gate. A booster gain of about 15 still leaves the folding node about 12 mV above vbnc at tt.
 
 .. list-table:: OTA devices (W and L in um)
    :header-rows: 1
@@ -41,8 +41,8 @@ The output stack is sized for a swing of 0.25 V a side at 1.14 V. The output bra
      - boosted cascodes
    * - XM9, XM10
      - pmos
-     - 192 / 1 / 12
-     - cascodes on vbpc, 16 um fingers, which no bias device copies
+     - 192 / 0.5 / 12
+     - cascodes on vbpc, 16 um fingers, which no bias device copies; 0.5 um for a low vdss and little gate capacitance on srcp and srcn
    * - XM11, XM12
      - pmos
      - 64 / 0.5 / 16
@@ -92,7 +92,7 @@ Each output couples to cmc through Cc (cap_cmim 6.2 um square, about 59 fF). A s
 Bias
 ----
 
-A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 28 um, about 7.3 kohm) sets about 12 uA a branch. The resistor was 32 um (10 uA a branch) until the array was drawn: its extracted summing nodes lowered the feedback factor by about 7 %, and settling at ss read 1.007 mV (``doc/failures.rst``). Its PMOS mirror is cascoded on vbpc. The PMOS cascodes of the bias cell and of the replicas run at the current density of XM9, so the devices on vbp above them see the drain voltage of XM11. Narrower cascodes would put XP1, XP2, XP7 and XP9 into triode at ss, 1.14 V, 0 C, where the raised vbpc leaves them the least room, and would slow the start-up. XP4 is about 10 mV into triode at ff, 1.14 V, 85 C, which only moves p2. A start-up leg (XS1 to XS3) pulls vbp down while the reference branch carries no current and turns off once it does. Diode-connected long devices give vbpc and the gate of the replica cascodes. Two replicas of one OTA half at 1/8 scale set the remaining levels. The first is a low-voltage cascode diode whose sink drains are vbnc and whose gate is vbn. The second has its vbn half driven from vbn and its other half diode-connected through a cascode, which gives vctl on a node of its own, so CMFB switching does not disturb vbn.
+A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 28 um, about 7.3 kohm) sets about 12 uA a branch. The resistor was 32 um (10 uA a branch) until the array was drawn: its extracted summing nodes lowered the feedback factor by about 7 %, and settling at ss read 1.007 mV (``doc/failures.rst``). Its PMOS mirror is cascoded on vbpc. The PMOS cascodes of the bias cell and of the replicas run at the current density of XM9, so the devices on vbp above them see the drain voltage of XM11. Narrower cascodes would put XP1, XP2, XP7 and XP9 into triode at ss, 1.14 V, 0 C, where the raised vbpc leaves them the least room, and would slow the start-up. XP4 is within 5 mV of triode at ff and 85 C, which only moves p2. A start-up leg (XS1 to XS3) pulls vbp down while the reference branch carries no current and turns off once it does. Diode-connected long devices give vbpc and the gate of the replica cascodes. Two replicas of one OTA half at 1/8 scale set the remaining levels. The first is a low-voltage cascode diode whose sink drains are vbnc and whose gate is vbn. The second has its vbn half driven from vbn and its other half diode-connected through a cascode, which gives vctl on a node of its own, so CMFB switching does not disturb vbn.
 
 .. list-table:: Bias devices (W and L in um)
    :header-rows: 1
@@ -107,7 +107,7 @@ A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 28 um, 
      - constant-gm mirror on vbp
    * - XP3, XP4
      - pmos
-     - 48 / 1 / 12
+     - 48 / 0.5 / 12
      - mirror cascodes on vbpc
    * - XN1, XN2
      - nmos
@@ -123,8 +123,8 @@ A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 28 um, 
      - start-up leg
    * - XP5, XN3
      - pmos, nmos
-     - 4 / 1, 4 / 1
-     - vbpc diode and its sink
+     - 5 / 1, 4 / 1
+     - vbpc diode and its sink; 5 um sets the room of the PMOS sources at ss and 0 C
    * - XP6, XN4
      - pmos, nmos
      - 16 / 0.5 / 4, 1 / 2
@@ -135,7 +135,7 @@ A constant-gm cell with a 4 to 1 NMOS pair and an rppd resistor (1 um by 28 um, 
      - replica sources, 1/8 of half the tail plus XM11
    * - XP8, XP10
      - pmos
-     - 96 / 1 / 24
+     - 96 / 0.5 / 24
      - replica cascodes on vbpc
    * - XN5 to XN7, XN8 to XN10
      - nmos
@@ -161,7 +161,7 @@ The values below are from a scratch operating-point run of the amplify network (
    * - Output common mode
      - 606 mV (605 mV at ss, 1.14 V, 0 C and at ff, 1.14 V, 85 C)
    * - vbp, vbpc, vbnc, vbn, vctl
-     - 770, 591, 206, 350, 350 mV
+     - 770, 591, 206, 350, 350 mV with 1 um PMOS cascodes and XP5 at 4 um; the present ones raise vbpc by 28 mV (569 to 597 mV in a scratch run of the ota_gain network at tt)
    * - cmc at balance
      - 356 mV
    * - Folding node, cascode gate
@@ -232,62 +232,70 @@ The startup testbench ramps the supply and compares the bias cell's supply curre
 Output headroom at the low supply
 ---------------------------------
 
-The output stack was checked in a scratch DC run at ss (1.14 V, 0 C) and at ff (1.14 V, 85 C) on the amplify network with the bias cell. Ideal sources drive the summing nodes apart in small steps, which sweeps the outputs over the swing. The gain is the slope of the differential output against the differential input, and the margins are vds minus vdsat of the devices on one output. This run is not a testbench of the project.
+The output stack was checked in a scratch run of the amplify network with the bias cell at 1.14 V (schematic, not a testbench of the project). A slow servo drives the summing nodes apart until the differential output reaches 0 or 0.5 V, and the gain is the small-signal gain at that point. The margins are vds minus the model's vdss of the devices on one output.
 
-.. list-table:: Gain in dB and margins in mV, ss, 1.14 V, 0 C
+.. list-table:: Gain in dB and margins in mV at 1.14 V
    :header-rows: 1
 
-   * - Output
+   * - Corner, output
      - Gain
      - PMOS cascode
      - PMOS source
      - NMOS cascode
      - Sink
-   * - 0.60 V
-     - 71.5
-     - 271
-     - 33
-     - 313
-     - 48
-   * - 0.85 V
-     - 68.3
-     - 23
-     - 31
-     - 564
-     - 49
-   * - 0.35 V
-     - 68.3
-     - 521
-     - 34
-     - 60
-     - 48
-
-.. list-table:: Gain in dB and margins in mV, ff, 1.14 V, 85 C
-   :header-rows: 1
-
-   * - Output
-     - Gain
-     - PMOS cascode
-     - PMOS source
-     - NMOS cascode
-     - Sink
-   * - 0.60 V
-     - 66.9
-     - 154
-     - 64
-     - 214
+   * - ss, 0 C, 0.60 V
+     - 71.6
+     - 276
+     - 28
+     - 307
      - 46
-   * - 0.85 V
-     - 52.3
-     - -86
-     - 48
-     - 467
+   * - ss, 0 C, 0.85 V
+     - 68.7
+     - 28
+     - 26
+     - 559
      - 47
-   * - 0.35 V
-     - 52.3
-     - 404
-     - 65
-     - -40
+   * - ss, 0 C, 0.35 V
+     - 68.7
+     - 525
+     - 30
+     - 54
+     - 46
+   * - ss, 85 C, 0.60 V
+     - 68.6
+     - 191
+     - 44
+     - 209
+     - 58
+   * - ss, 85 C, 0.85 V
+     - 56.5
+     - -54
+     - 37
+     - 462
+     - 59
+   * - ss, 85 C, 0.35 V
+     - 56.5
+     - 440
      - 45
+     - -46
+     - 57
+   * - ff, 85 C, 0.60 V
+     - 67.8
+     - 158
+     - 61
+     - 212
+     - 35
+   * - ff, 85 C, 0.85 V
+     - 52.1
+     - -83
+     - 47
+     - 465
+     - 36
+   * - ff, 85 C, 0.35 V
+     - 52.1
+     - 406
+     - 63
+     - -44
+     - 34
 
-At ss every device stays saturated over the swing. At ff and 85 C the bias current is about 1.4 times its tt value, and with 0.29 V above a 0.85 V output the PMOS cascode and source cannot both be saturated, so the PMOS cascode is 86 mV into triode, and the NMOS cascode is 40 mV into triode at a 0.35 V output. The gain there is 52 dB, against 45 dB before the output stack was resized, and linearity.deviation_mv at this crossing read 0.96 mV on the schematic and reads 0.90 mV on the extracted core.
+At 85 C the vdss of the PMOS cascode and source add up to more than the 0.29 V above a 0.85 V output (302 mV at ss and 320 mV at ff, where the bias current is 1.4 times its tt value), so the cascode cannot be saturated there. XP5 sets vbpc so that the PMOS sources keep at least 26 mV above their vdss everywhere, because the stability testbench's operating-point guard asks 20 mV of every device at balance, and the rest goes to the cascodes. The cascodes' 0.5 um length lowers their vdss and halves their gate capacitance on srcp and srcn. With 1 um cascodes and XP5 at 4 um the cascode was 67 mV into triode at ss, 85 C, and ``settling`` read 1.22 mV there against 0.67 mV now (``doc/failures.rst``). The NMOS cascode is about 45 mV into triode at a 0.35 V output at 85 C, where its booster holds the folding node.

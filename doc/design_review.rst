@@ -625,3 +625,9 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        162 fF on each summing node at the sampling instant, against 75 fF
        with the bare network, because the drawn array's summing-node wiring
        is 74 fF a side against the former 8 fF estimate.
+   * - DR51
+     - A full-scale residue settles with a slow tail at 1.14 V and 85 C.
+     - Serious
+     - PMOS cascodes 0.5 um long; XP5 at 5 um.
+     - ``settling_hot_low_supply`` at ss_hot and ff_wcs.
+     - Met: 0.66 and 0.49 mV, from 1.22 and 1.09 mV.

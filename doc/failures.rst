@@ -808,3 +808,53 @@ the three samples of ``stage_mismatch`` in CI. The settling bench stopped the
 same way while its warm-up held the clock low, and holding p1 mended it there,
 but the stage bench already holds p1 in the ramp. The cause is not found yet,
 and the sample stands in ``signoff/pending``.
+
+Settling tail at 1.14 V and 85 C
+--------------------------------
+
+The settling bench ran at a 2 ns maximum step, which read the error at 40 ns
+low: at ss, 1.14 V and 85 C it read 0.98 mV, and 1.22 mV once the step was
+held small in the judged windows (``benches/settling.sp``). The row
+``settling_hot_low_supply`` of ``signoff/hot_low_supply.toml`` then failed at
+1.22 mV with ss devices and 1.09 mV with ff devices, both with wcs passives at
+1.14 V and 85 C (extracted array, core and comparators). At ss with 85 C the
+error fell about four times every 10 ns up to 30 ns into amplify, then 2.8 and
+2.2 times in the next two, a tail of about 20 ns. At a full-scale residue one
+output sits at 0.85 V, where the PMOS cascode of that side (XM9 or XM10, 1 um
+long) kept 86 mV against a vdss of 153 mV, 67 mV into triode, while its source
+XM11 or XM12 kept 200 mV against 161 mV (a scratch DC run of the amplify
+network at ss, 1.14 V, 85 C, schematic). The two vdss add up to more than the
+290 mV above the output, and vbpc gave the source the larger share.
+
+vbpc is the gate-source drop of the diode XP5 below the supply, so a wider XP5
+raises it and moves room from the source to the cascode. Settling in mV
+(scratch copy of the bench with the step held at 0.125 ns over the whole
+judged window), and the PMOS sources' margin over vdss at balance at ss and
+0 C (scratch DC run, schematic):
+
+================  ===========  ===========  ===========  ==========
+Cascodes, XP5     ss, 1.14 V,  ff, wcs,     ff, 1.14 V,  source at
+                  85 C         1.14 V, 85 C 85 C         ss, 0 C
+================  ===========  ===========  ===========  ==========
+1 um, 4 um        1.215        1.093        0.933        35 mV
+1 um, 5 um        0.828        0.667        0.428        15 mV
+1 um, 6 um        0.658        0.485        0.214        -1 mV
+1 um, 8 um        0.493        0.329                     -24 mV
+0.5 um, 5 um      0.670        0.478                     28 mV
+================  ===========  ===========  ===========  ==========
+
+XP5 at 6 um was taken first, and ``make crossings`` then found that the
+stability testbench printed no margin at ss with 85 C or at ff with 1.14 V:
+its operating-point guard asks 20 mV above vdss of every device at balance,
+and the PMOS sources had 1 mV. With 1 um cascodes the sources' 35 mV at ss
+and 0 C leave room for only about 15 mV more vbpc. The cascodes XM9 and
+XM10 are now 0.5 um long, with the bias cell's cascodes on vbpc (XP3, XP4, XP8
+and XP10) shortened alike so that they stay at XM9's current density. A
+shorter cascode has a lower source-gate voltage, which leaves the sources more
+room at the same vbpc, and a lower vdss and half the gate capacitance on srcp
+and srcn. XP5 at 5 um then keeps the sources 28 mV above vdss at ss and 0 C,
+and the error at ss with 85 C falls 4.5 to 5 times every 10 ns through 60 ns.
+The OTA's gain at balance at ff, 1.14 V, 85 C is 67.8 dB against 68.2 dB
+before (scratch DC run, schematic). The core's layout takes the cascodes'
+length from the netlist, so only the drawn gate length changed, and DRC and
+LVS stay clean.

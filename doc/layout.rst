@@ -115,8 +115,8 @@ The wire loads that the schematics used to estimate (the cparasitic lines) are g
      - 0.3, 0.3
    * - outp, outn
      - 10
-     - 74.6, 73.0
-     - 14.5, 15.9
+     - 75.5, 74.1
+     - 14.3, 15.8
    * - cmc
      - 5
      - 31.3
@@ -131,14 +131,14 @@ The wire loads that the schematics used to estimate (the cparasitic lines) are g
      - 4.8, 5.6
    * - tail
      - 3
-     - 79.7
+     - 79.3
      - 4.9
    * - srcp, srcn
      - 2
-     - 51.3, 48.8
-     - 2.7, 3.3
+     - 51.7, 49.1
+     - 2.6, 3.2
 
-Much of the excess lies inside the multi-finger devices, where interleaved source and drain strips and the gate straps run side by side. XM9 and XM10 couple each output to its srcp or srcn node by 13.3 fF and to vbpc by 7.2 fF, the gate straps couple each output to its cascode gate (gatep, gaten) by about 10.5 fF, and the 80 fingers of XMT couple tail to vdd and vbp by 48 fF. The folding nodes run across the whole first row, because XM3 to XM8 are split about the axis, and through three bands. The track order keeps the two halves alike: the outputs differ by 1.6 fF, the folding nodes by 1.3 fF and the summing nodes by less than 0.1 fF.
+Much of the excess lies inside the multi-finger devices, where interleaved source and drain strips and the gate straps run side by side. XM9 and XM10 couple each output to its srcp or srcn node by 17 fF and to vbpc by 5.2 fF, the gate straps couple each output to its cascode gate (gatep, gaten) by about 10.5 fF, and the 80 fingers of XMT couple tail to vdd and vbp by 48 fF. The folding nodes run across the whole first row, because XM3 to XM8 are split about the axis, and through three bands. The track order keeps the two halves alike: the outputs differ by 1.4 fF, the folding nodes by 1.3 fF and the summing nodes by less than 0.1 fF.
 
 The DC gain does not depend on these loads. Every testbench of ``signoff/mdac.toml`` simulates the extracted core, because the core has its layout key there. The booster loop of ``benches/stability.sp`` is the exception: it is built from the OTA schematic, and ``benches/boost_loop_loads.spice`` adds the extracted totals of this table (coupling taken to vss, rounded up) to the inner nets of its OTA copies, with the port loads in ``benches/boost_loop.spice``, so ``boost_phase_margin`` stays a schematic figure with the drawn core's wire loads.
 
