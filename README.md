@@ -125,8 +125,8 @@ another, or run `make layout` once and then their `signoff` commands.
 
 `make test` runs the measurement tests (pytest), draws the layout, builds the
 encoder for the stage bench, and then runs `signoff run` on every
-configuration in `signoff/`: the drawn cells' configurations beside the
-stage's, whose output streams, and each of their logs printed once its run
+configuration in `signoff/`: the drawn cells' configurations and
+`signoff/hot_low_supply.toml` beside the stage's, whose output streams, and each of their logs printed once its run
 has ended; it fails if any run fails. `.ci/run` installs what the project needs (make,
 patch, and the Python packages NumPy, pytest, klayout and matplotlib, which
 `make plots` needs), checks for the tools it takes from the machine (ngspice,
@@ -145,6 +145,10 @@ specification are in `signoff/mdac.limits.toml` for the stage and
 `signoff/core.toml` add the benches, the cells and the project's own rows, and
 `signoff/comparator.toml` and `signoff/array.toml` judge the drawn comparator
 and the drawn array with project rows of their own.
+`signoff/hot_low_supply.toml` holds the settling row at ss and ff devices with
+wcs passives at 1.14 V and 85 C, the crossings where the output stack has the
+least room. The stage's cells and the settling bench, which both stage
+configurations use, are in `signoff/parts/stage.toml`.
 
 ## Results
 
