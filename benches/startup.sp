@@ -2,9 +2,12 @@ bias start-up from a supply ramp, against a forced start at the same corner
 
 .param ramp_us=1
 .param settle_us=20
+* held = 1 starts both cells from their zero-current state at a steady supply. The ramps couple
+* enough into vbp to start a cell even without its start-up leg, so only this start shows the leg
+.param held=0
 
 * supply ramp, one sense source a bias cell
-Vsup vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+Vsup vdd 0 pwl(0 {held*vdd} {ramp_us*1u} {vdd})
 Vgnd vss 0 0
 Vsense1 vdd vdd1 0
 Vsense2 vdd vdd2 0
@@ -34,7 +37,10 @@ Ikick vbp2 vss pwl(0 0 {ramp_us*1u} 0 {ramp_us*1u+0.1u} 5u {ramp_us*1u+1u} 5u {r
 * trtol=1 keeps it short while the current moves. With the 1 us ramp this took the run at tt
 * from 170 s to 10 s, and time_us from 0.1925 to 0.1914 us at tt and 0.4905 to 0.4890 us at ss
 .option method=gear trtol=1
-.csparam rampend={ramp_us*1u}
+.csparam rampend={(1 - held)*ramp_us*1u}
+.if (held == 1)
+.ic v(vbp1)={vdd} v(vbp2)={vdd}
+.endif
 .tran {ramp_us*1n} {ramp_us*1u+settle_us*1u} 0 {ramp_us*100n}
 
 .control
