@@ -174,7 +174,7 @@ The values below are from a scratch operating-point run of the amplify network (
 Results
 -------
 
-.. list-table:: Extracted core and array, clean clone of commit f1debd0 (bias resistor at 28 squares)
+.. list-table:: Extracted core and array, clean clone of commit 212d9f2 (PMOS cascodes at 0.5 um, XP5 at 5 um)
    :header-rows: 1
 
    * - Figure
@@ -182,37 +182,41 @@ Results
      - ss
      - ff
    * - ota_gain.dc_gain_db
-     - 71.3
-     - 72.3
-     - 69.2
+     - 70.8
+     - 71.6
+     - 68.8
    * - stability.phase_margin_deg
      - 86.3
-     - 87.4
+     - 87.5
      - 84.9
    * - stability.cm_phase_margin_deg (worse of the two phases)
-     - 74.5
-     - 70.0
-     - 79.2
+     - 75.5
+     - 70.6
+     - 80.1
    * - stability.boost_phase_margin_deg (worse of the two phases; ota schematic with extracted wire loads)
      - 58.1
      - 59.8
      - 59.2
    * - noise.input_noise_uv at 85 C
-     - 136.3
-     - 130.7
-     - 144.9
+     - 136.2
+     - 130.6
+     - 144.7
    * - noise.ota_noise_uv at 85 C
-     - 84.6
-     - 81.8
-     - 90.4
+     - 84.4
+     - 81.6
+     - 90.2
    * - noise.sampled_noise_uv at 85 C
      - 106.9
      - 101.9
      - 113.2
    * - startup.time_us, 1 us and 100 us ramps
-     - 0.18, 0
-     - 0.48, 0
-     - 0.0000036, 0
+     - 0.005, 0
+     - 0.16, 0
+     - 0, 0
+   * - startup.time_us from the zero-current state at a steady supply
+     - 0.21
+     - 0.27
+     - 0.17
 
 Testbench notes
 ---------------
@@ -227,7 +231,7 @@ The phase margin is taken at the first unity crossing and wrapped into plus and 
 
 The noise testbench integrates the differential output noise from 2.44 kHz, the lowest bin of a 4096-point record at 10 MS/s, to 10 GHz and divides it by 8. Its DC paths for the summing nodes are a resistive copy of the feedback network at a 1 ms time constant, so the feedback factor holds down to DC and no loop corner falls in the band. The amplify network is the array held in amplify with every unit at mid, whose reference switches are the noisiest path. The sampled term comes from a second array held in sampling: one 10 MHz AC run drives its summing node, whose whole capacitance C + Cp is the noise charge's capacitance when p1e opens, and the current in the input's sense source gives the eight units' capacitance C seen through their sampling gates. It adds 2kT(C + Cp)/C^2 at the simulator temperature. The rppd resistors were checked to make thermal noise in .noise.
 
-The startup testbench ramps the supply and compares the bias cell's supply current with a second cell that is kicked with 5 uA from vbp after the ramp. Without the start-up leg (tests/faults/no_startup_leg.patch) the cell still starts at tt and ff, because the ramp couples into vbp. At ss it stays near zero on the 1 us ramp (no figure) and takes 16.7 us on the 100 us ramp, so the row fails there.
+The startup testbench ramps the supply and compares the bias cell's supply current with a second cell that is kicked with 5 uA from vbp after the ramp. The ramps couple enough into vbp to start the cell even without its start-up leg (tests/faults/no_startup_leg.patch): it then takes 3.8 us at ss on the 1 us ramp and less elsewhere. The testbench therefore also starts both cells from their zero-current state (vbp at the supply) at a steady supply (held = 1, the project row ``startup_held``). From there the cell starts in 0.17 to 0.27 us at tt, ss and ff, and without the leg it stays at zero current at tt and ss, so the row fails.
 
 Output headroom at the low supply
 ---------------------------------

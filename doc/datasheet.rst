@@ -18,9 +18,9 @@ sg13g2_stdcell.
 Every figure on this page names its source: the extracted array, core and
 comparators (the stage simulated with the drawn cells extracted and the other
 blocks as schematics), the extracted core and comparators of the runs made
-before the array was drawn (the aperture and frequency tables and the plots,
-with the former 32-square bias resistor), a schematic, the stage model, the
-encoder's RTL or its routed layout. The tables
+before the array was drawn (the aperture and frequency tables and the plots
+other than the settling plot, with the former 32-square bias resistor), a
+schematic, the stage model, the encoder's RTL or its routed layout. The tables
 are typed out by ``tools/datasheet.py`` and the plots drawn by
 ``tools/plots.py``, each from the run that its caption or the first line of
 its table file names.
@@ -134,7 +134,11 @@ Operating conditions
 The corners signed off are tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives)
 and ff (1.26 V, 85 C, bcs passives). Noise is judged at 85 C at every corner.
 The crossings of ss at 85 C, ff at 1.14 V and passives against transistors
-were each run once by hand and are recorded in the README.
+were each run once by hand and are recorded in the README. Settling is also
+held at 1.14 V and 85 C with wcs passives on ss and ff devices, the crossings
+where the output stack has the least room (``signoff/hot_low_supply.toml``):
+it reads 0.668 and 0.478 mV there against 1 mV (clean clone of commit
+212d9f2, extracted array, core and comparators).
 
 Electrical characteristics
 --------------------------
@@ -196,8 +200,10 @@ Mismatch
 
 ``make mismatch``: the stage at tt with every device's mismatch (transistors,
 MIM capacitors, the ladder and the real flash) in 20 fixed-seed samples,
-extracted core and comparators, the encoder beside the stage. The table is
-the one that ``tools/mismatch_table.py`` typed out of that run.
+extracted array, core and comparators, the encoder beside the stage, on the
+circuits of commit 212d9f2. Sample 19 stopped with 'timestep too small' and
+gave no figure. The table is the one that ``tools/mismatch_table.py`` typed
+out of that run, over the other 19 samples.
 
 .. list-table::
    :header-rows: 1
@@ -210,58 +216,59 @@ the one that ``tools/mismatch_table.py`` typed out of that run.
      - Greatest
    * - worst reconstruction error (error_lsb)
      - LSB
-     - 0.1979
-     - 1.386
-     - 0.97
-     - 3.827
+     - 0.2426
+     - 1.105
+     - 0.937
+     - 3.767
    * - largest step at a transition, less the fitted slope (step_lsb)
      - LSB
-     - 0.09158
-     - 0.1417
-     - 0.0311
-     - 0.2013
+     - 0.1016
+     - 0.1781
+     - 0.0398
+     - 0.278
    * - largest deviation from the best-fit line (fit_deviation_lsb)
      - LSB
-     - 0.05744
-     - 0.1677
-     - 0.0595
-     - 0.2969
+     - 0.1072
+     - 0.178
+     - 0.0378
+     - 0.2452
    * - gain error, slope of the best-fit line (gain_error_pct)
      - %
-     - -0.02214
-     - 0.003951
-     - 0.014
-     - 0.03116
+     - -0.02378
+     - -0.007253
+     - 0.00883
+     - 0.009696
    * - output common mode from 0.6 V (cm_error_mv)
      - mV
-     - 0.4829
-     - 4.046
-     - 2.75
-     - 9.466
+     - 0.8224
+     - 5.308
+     - 3.25
+     - 10.86
    * - stage offset, input-referred (offset_mv)
      - mV
-     - -3.582
-     - -0.0378
-     - 1.54
-     - 2.365
+     - -2.731
+     - 0.07232
+     - 1.29
+     - 3.492
    * - OTA input offset (ota_offset_mv)
      - mV
-     - -2.119
-     - 0.02539
-     - 1.39
-     - 3.215
+     - -2.946
+     - -0.06362
+     - 1.09
+     - 2.312
    * - largest residue, differential (residue_peak_mv)
      - mV
-     - 503.5
-     - 512.4
-     - 7.52
-     - 531.5
+     - 503.1
+     - 509.7
+     - 7.33
+     - 530.6
 
-The worst reconstruction error is over 1 LSB in 12 of the 20 samples, because
-the stage's offset (sigma 1.54 mV at the input) adds one for one; offset trim
-is later work, and the row ``stage_mismatch`` stands in ``signoff/pending``.
-The largest step at a transition is at most 0.20 LSB, so mismatch moves the
-stage's offset but does not break its transfer at a threshold.
+The worst reconstruction error is over 1 LSB in 7 of the 19 samples, because
+the stage's offset (sigma 1.29 mV at the input) adds one for one; offset trim
+is later work, and these samples stand in ``signoff/pending``. The three
+samples of the row ``stage_mismatch`` in CI are the first three here and meet
+it. The largest step at a transition is at most 0.28 LSB, so mismatch moves
+the stage's offset but does not break its transfer at a threshold.
 
 Timing
 ------
@@ -365,9 +372,9 @@ and the residue's deviation from its best-fit line at code 0:
 .. image:: plots/linearity.png
 
 Settling of the residue after a full-scale step of the code (D = -7 to +7),
-against its value at the end of a long amplify (ten periods in the plot's run, about 4.5 in the
-settling bench since); the dotted line is the
-judging instant, 0.4/fclk into p2:
+against its value at the end of a long amplify of about 4.5 periods, from the
+settling bench of the clean clone of commit 212d9f2 (extracted array, core and
+comparators); the dotted line is the judging instant, 0.4/fclk into p2:
 
 .. image:: plots/settling.png
 

@@ -280,8 +280,9 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
        ``make mismatch``. ``stage_mismatch`` unmet: error_lsb 0.47 to
        2.98 LSB, over 1 LSB in 13 of 20 samples, from the stage's offset
        (OTA input offset sigma 1.17 mV) and capacitor mismatch. Three attempts
-       are recorded in ``signoff/attempts/`` and ``doc/failures.rst``, and the
-       row stands in ``signoff/pending`` with its best figure.
+       are recorded in ``signoff/attempts/`` and ``doc/failures.rst``. With
+       the 0.5 um PMOS cascodes the three samples meet the row, and ``make
+       mismatch``'s 7 of 19 over 1 LSB stand in ``signoff/pending``.
    * - DR21
      - A staircase settles before it is sampled, so the tracking of a moving
        input was never judged. A 1.09375 MHz full-scale sine gave 51.6 dB SNDR
@@ -630,4 +631,4 @@ Outcomes marked *open* have no run yet and stand in ``signoff/pending``.
      - Serious
      - PMOS cascodes 0.5 um long; XP5 at 5 um.
      - ``settling_hot_low_supply`` at ss_hot and ff_wcs.
-     - Met: 0.66 and 0.49 mV, from 1.22 and 1.09 mV.
+     - Met: 0.67 and 0.48 mV, from 1.22 and 1.09 mV.

@@ -362,10 +362,12 @@ which a larger pair at the same current hardly lowers. To keep 1 LSB in every sa
 0.2 mV, some 25 times the area of the pair and the sinks, whose gate
 capacitance on the summing nodes would raise the sampled noise past the
 150 uV row and lower the feedback factor. Offset storage on the sampling
-capacitors would sample the OTA's noise onto them as well. The row stays
-unmet with its records in ``signoff/attempts/`` and its entry in
-``signoff/pending``; the stage's output common mode holds in every sample
-(``stage_mismatch_cm``, 11.1 mV at worst).
+capacitors would sample the OTA's noise onto them as well. The row stayed
+unmet with its records in ``signoff/attempts/``; the stage's output common
+mode holds in every sample (``stage_mismatch_cm``, 11.1 mV at worst). Since
+the PMOS cascodes were shortened the netlist gives the fixed seeds other
+draws, and the row's three samples meet it, while ``make mismatch`` still
+puts 7 of 19 samples over 1 LSB, which stand in ``signoff/pending``.
 
 Small figures read as missing their unit
 ----------------------------------------
@@ -806,8 +808,11 @@ stops with 'timestep too small' 55 ns into the supply ramp, where the stage
 bench holds p1; ngspice records no node. The other 19 samples run, and so do
 the three samples of ``stage_mismatch`` in CI. The settling bench stopped the
 same way while its warm-up held the clock low, and holding p1 mended it there,
-but the stage bench already holds p1 in the ramp. The cause is not found yet,
-and the sample stands in ``signoff/pending``.
+but the stage bench already holds p1 in the ramp. With the 0.5 um PMOS
+cascodes (commit 212d9f2) the netlist gives other draws: sample 8 runs, and
+sample 19 stops the same way 1.15 us into the run, after the supply ramp,
+with no node recorded either. The cause is not found yet, and the sample
+stands in ``signoff/pending``.
 
 Settling tail at 1.14 V and 85 C
 --------------------------------
@@ -827,10 +832,12 @@ network at ss, 1.14 V, 85 C, schematic). The two vdss add up to more than the
 290 mV above the output, and vbpc gave the source the larger share.
 
 vbpc is the gate-source drop of the diode XP5 below the supply, so a wider XP5
-raises it and moves room from the source to the cascode. Settling in mV
-(scratch copy of the bench with the step held at 0.125 ns over the whole
-judged window), and the PMOS sources' margin over vdss at balance at ss and
-0 C (scratch DC run, schematic):
+raises it and moves room from the source to the cascode. Settling in mV (the
+first four rows from a scratch copy of the bench with the step held at
+0.125 ns over the whole judged window, the last from the bench as it is, in
+the clean clone of commit 212d9f2 and ``make crossings``), and the PMOS
+sources' margin over vdss at balance at ss and 0 C (scratch DC run,
+schematic):
 
 ================  ===========  ===========  ===========  ==========
 Cascodes, XP5     ss, 1.14 V,  ff, wcs,     ff, 1.14 V,  source at
@@ -840,7 +847,7 @@ Cascodes, XP5     ss, 1.14 V,  ff, wcs,     ff, 1.14 V,  source at
 1 um, 5 um        0.828        0.667        0.428        15 mV
 1 um, 6 um        0.658        0.485        0.214        -1 mV
 1 um, 8 um        0.493        0.329                     -24 mV
-0.5 um, 5 um      0.670        0.478                     28 mV
+0.5 um, 5 um      0.668        0.478        0.162        28 mV
 ================  ===========  ===========  ===========  ==========
 
 XP5 at 6 um was taken first, and ``make crossings`` then found that the
@@ -858,3 +865,18 @@ The OTA's gain at balance at ff, 1.14 V, 85 C is 67.8 dB against 68.2 dB
 before (scratch DC run, schematic). The core's layout takes the cascodes'
 length from the netlist, so only the drawn gate length changed, and DRC and
 LVS stay clean.
+
+Start-up fault no longer caught on the ramps
+--------------------------------------------
+
+The clean clone of commit 711ab23, the first with the 0.5 um PMOS cascodes
+and XP5 at 5 um, failed its planted fault ``no_startup_leg``: without the
+start-up leg the bias cell still started on both supply ramps at every
+corner, at worst 3.83 us after the 1 us ramp at ss, under the 5 us of
+``startup``. With the former cell it had stayed at zero current at ss. The
+ramps couple into vbp, and why the new cell leaves its zero-current state on
+them was not analysed further. The startup bench now also starts both cells
+from their zero-current state at a steady supply (held = 1): with the leg
+the cell starts in 0.17 to 0.27 us at tt, ss and ff, and without it stays at
+zero current at tt and ss. The project row ``startup_held`` holds that start
+to 5 us, and the fault is aimed at it.

@@ -113,7 +113,7 @@ def settling_plot(spec, out):
     axis.axvline(1e9 * settling.JUDGED_FRACTION * period, color="grey", linestyle=":")
     axis.set_ylim(1e-3, 1e3)
     finish(figure, axis, "time from p2 rising (ns)", "|residue - final| (mV)",
-           f"settling bench, D = -7 to +7 at full scale, {bench_source(spec, 'settling')}",
+           f"settling bench, D = -7 to +7 at full scale\n{bench_source(spec, 'settling')}",
            os.path.join(out, "settling.png"))
 
 

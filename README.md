@@ -155,8 +155,8 @@ configurations use, are in `signoff/parts/stage.toml`.
 ### The drawn core
 
 `signoff run signoff/core.toml` ends in `SIGNOFF PASS`: the kit's DRC deck
-finds no error, LVS matches, and on the extracted core `ota_dc_gain` is 71.7,
-72.8 and 69.4 dB at tt, ss and ff (at least 66). The project's own rule
+finds no error, LVS matches, and on the extracted core `ota_dc_gain` is 70.8,
+71.6 and 68.8 dB at tt, ss and ff (at least 66; clean clone of commit 212d9f2). The project's own rule
 script gives a worst LU.b distance of 13.1 um (at most 20) and no wide-line
 spacing error, and the planted layout fault is caught by LVS. The cell
 measures 17,390 um2 (`doc/layout.rst`).
@@ -182,7 +182,7 @@ bottom plate left out) is caught by LVS. Its own row, `unit_weights`, runs the
 extracted array alone around an ideal amplifier, one input level in each of
 the fifteen codes, and reads every unit's step within 0.0033, 0.0030 and
 0.0034 LSB of Vref/8 at tt, ss and ff (at most 0.25 LSB; clean clone of
-commit 5d64435). The cell measures
+commit 212d9f2). The cell measures
 226.9 by 115.2 um (26,146 um2), and its extraction holds 144 MOS devices, one
 a finger, and 73.8 and 74.1 fF of wiring on xp and xn, of which 20.3 fF is
 between them (`doc/layout.rst`). Every bench of `signoff/mdac.toml` that holds
@@ -193,52 +193,56 @@ unit weights from the same bench at its corner.
 
 The table is typed out by `tools/results_table.py` from `spec/values.csv` of
 the `signoff run signoff/mdac.toml` that `.ci/run` made in a clean clone of
-this tree on 8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs passives)
-and ff (1.26 V, 85 C, bcs passives). Its Source column says, for each row,
-which drawn cells the bench simulated extracted (the core, the comparators
-and the array; the other blocks of the stage, which are not drawn, are
-schematics with estimated wire loads in every bench), or that it holds none
-of them, or is the model, the encoder's RTL or its routed layout. The run ended in
-`SIGNOFF OPEN`: every row of the specification is met at every corner, and
-its five planted faults are caught: four in circuits, one of which exchanges a
-DAC unit's up and dn selects so that `model_agreement` fails, and one in the
-encoder, a first-zero finder that fails the bench's patterns. The layout
-faults are caught by LVS in the core's, the comparator's and the array's own
-configurations. The two rows that fail are the project's rows
-`stage_mismatch` and `sampling_skew`, each unmet after three recorded
-attempts, which stand in `signoff/pending`. The stretch row settling_20msps
-is unmet and gates nothing.
+commit 212d9f2 on 8 cores, corners tt (1.2 V, 27 C), ss (1.14 V, 0 C, wcs
+passives) and ff (1.26 V, 85 C, bcs passives). Its Source column says, for
+each row, which drawn cells the bench simulated extracted (the core, the
+comparators and the array; the other blocks of the stage, which are not
+drawn, are schematics with estimated wire loads in every bench), or that it
+holds none of them, or is the model, the encoder's RTL or its routed layout.
+The run ended in `SIGNOFF OPEN`: every row of the specification is met at
+every corner, and its five planted faults are caught: four in circuits, one
+of which exchanges a DAC unit's up and dn selects so that `model_typical`
+fails, and one in the encoder, a first-zero finder that fails the bench's
+patterns. The layout faults are caught by LVS in the core's, the
+comparator's and the array's own configurations. The one row that fails is
+the project's row `sampling_skew`, unmet after three recorded attempts, which
+stands in `signoff/pending`. `stage_mismatch` is met in its three samples on
+these circuits, whose netlist gives other draws than before (Mismatch of the
+whole stage, below). The stretch row settling_20msps is unmet and gates
+nothing.
 
 | Row | Figure | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
-| ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 71.34 | 72.31 | 69.2 | extracted core |
-| settling | settling.error_mv | at most 1 | mV | 0.103 | 0.5329 | 0.02488 | extracted array, comparators and core |
-| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.05838 | 0.05854 | 0.2329 | extracted array and core |
-| output_cm | stage.cm_error_mv | at most 30 | mV | 1.419 | 0.8627 | 2.627 | extracted array, comparators and core |
+| ota_dc_gain | ota_gain.dc_gain_db | at least 66 | dB | 70.76 | 71.58 | 68.8 | extracted core |
+| settling | settling.error_mv | at most 1 | mV | 0.1635 | 0.6321 | 0.04285 | extracted array, comparators and core |
+| residue_linearity | linearity.deviation_mv | at most 2 | mV | 0.05066 | 0.05978 | 0.2108 | extracted array and core |
+| output_cm | stage.cm_error_mv | at most 30 | mV | 1.66 | 1.141 | 2.79 | extracted array, comparators and core |
 | comparator_offset | comparator.offset_mv | at most 8 | mV | 4.524 (sigma of 30 samples) | - | - | extracted comparators |
-| input_noise | noise.input_noise_uv | at most 150 | uV | 136.3 (temp=85) | 130.7 (temp=85) | 144.9 (temp=85) | extracted array and core |
-| power | stage.power_mw | at most 2 | mW | 0.6798 | - | - | extracted array, comparators and core |
-| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1887 | - | - | extracted array, comparators and core |
-| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1887 | 0.1879 | 0.2432 | extracted array, comparators and core |
-| phase_margin | stability.phase_margin_deg | at least 60 | deg | 86.3 | 87.44 | 84.95 | extracted array and core |
-| cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 74.46 | 69.97 | 79.22 | extracted array and core |
-| startup | startup.time_us | at most 5 | us | 0.1829 (ramp_us=1)<br>0 (ramp_us=100) | 0.4784 (ramp_us=1)<br>0 (ramp_us=100) | 3.61e-06 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
-| model_agreement | model.error_mv | at most 1 | mV | 0.06264 | 0.3804 | 0.04046 | model against the stage, extracted array, comparators and core |
+| input_noise | noise.input_noise_uv | at most 150 | uV | 136.2 (temp=85) | 130.6 (temp=85) | 144.7 (temp=85) | extracted array and core |
+| power | stage.power_mw | at most 2 | mW | 0.6809 | - | - | extracted array, comparators and core |
+| stage_typical | stage.error_lsb | at most 0.5 | LSB | 0.1995 | - | - | extracted array, comparators and core |
+| stage_corners | stage.error_lsb | at most 1 | LSB | 0.1995 | 0.1976 | 0.2499 | extracted array, comparators and core |
+| phase_margin | stability.phase_margin_deg | at least 60 | deg | 86.32 | 87.46 | 84.94 | extracted array and core |
+| cm_phase_margin | stability.cm_phase_margin_deg | at least 45 | deg | 75.52 | 70.63 | 80.1 | extracted array and core |
+| startup | startup.time_us | at most 5 | us | 0.005165 (ramp_us=1)<br>0 (ramp_us=100) | 0.1584 (ramp_us=1)<br>0 (ramp_us=100) | 0 (ramp_us=1)<br>0 (ramp_us=100) | extracted core |
+| model_agreement | model.error_mv | at most 1 | mV | 0.06627 | 0.3745 | 0.03581 | model against the stage, extracted array, comparators and core |
 | logic_bench | logic.failures | at most 0 |  | 0 | - | - | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 | - | - | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 |  | 45.02 | - | - | encoder layout, OpenROAD |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 |  | 0.418 | - | - | encoder layout, OpenROAD |
 | flow_violations | flow.violations | at most 0 |  | 0 | - | - | encoder layout, OpenROAD |
-| gain_error | linearity.gain_error_pct | stretch | % | -0.3032 | -0.2779 | -0.4281 | extracted array and core |
-| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.59 | 60.76 | 60.26 | model, parameters from the extracted array and core |
-| settling_20msps | settling.error_mv | at most 1, stretch | mV | 6.512 (fclk=20000000.0) | 13.98 (fclk=20000000.0) | 2.419 (fclk=20000000.0) | extracted array, comparators and core |
+| gain_error | linearity.gain_error_pct | stretch | % | -0.3205 | -0.2936 | -0.4419 | extracted array and core |
+| sndr_model | model.sndr_db | at least 56, stretch | dB | 60.57 | 60.73 | 60.23 | model, parameters from the extracted array and core |
+| settling_20msps | settling.error_mv | at most 1, stretch | mV | 8.177 (fclk=20000000.0) | 16.25 (fclk=20000000.0) | 3.744 (fclk=20000000.0) | extracted array, comparators and core |
 | sampling_skew | aperture.skew_ns | at most 0.49 | ns | - | 1.473 (earliest=3e-10 offsets=8) | - | extracted array, comparators and core |
-| stage_mismatch | stage.error_lsb | at most 1 | LSB | 0.5866 (sample 1)<br>0.3325 (sample 2)<br>2.16 (sample 3) | - | - | extracted array, comparators and core |
-| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 6.218 (sample 1)<br>6.499 (sample 2)<br>1.48 (sample 3) | - | - | extracted array, comparators and core |
-| stage_mismatch_steps | stage.step_lsb | at most 0.5 | LSB | 0.1557 (sample 1)<br>0.1471 (sample 2)<br>0.2718 (sample 3) | - | - | extracted array, comparators and core |
-| stage_sine | stage.sndr_db | at least 62 | dB | - | 72.85 (cycles=37 settle=8 sine=0.24 sine_cycles=3 span=0) | - | extracted array, comparators and core |
-| stage_sine_nyquist | stage.sndr_db | at least 62 | dB | - | 66.08 (cycles=37 settle=8 sine=0.24 sine_cycles=14 span=0) | - | extracted array, comparators and core |
-| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 1.568 (vdd=1.14) | extracted array and core |
+| stage_mismatch | stage.error_lsb | at most 1 | LSB | 0.2426 (sample 1)<br>0.9022 (sample 2)<br>0.534 (sample 3) | - | - | extracted array, comparators and core |
+| stage_mismatch_cm | stage.cm_error_mv | at most 30 | mV | 7.237 (sample 1)<br>7.937 (sample 2)<br>0.8224 (sample 3) | - | - | extracted array, comparators and core |
+| stage_mismatch_steps | stage.step_lsb | at most 0.5 | LSB | 0.1618 (sample 1)<br>0.1529 (sample 2)<br>0.278 (sample 3) | - | - | extracted array, comparators and core |
+| stage_sine | stage.sndr_db | at least 62 | dB | - | 72.36 (cycles=37 settle=8 sine=0.24 sine_cycles=3 span=0) | - | extracted array, comparators and core |
+| stage_sine_nyquist | stage.sndr_db | at least 62 | dB | - | 66.06 (cycles=37 settle=8 sine=0.24 sine_cycles=14 span=0) | - | extracted array, comparators and core |
+| model_typical | model.error_mv | at most 1 | mV | 0.06627 | - | - | model against the stage, extracted array, comparators and core |
+| residue_linearity_hot_low_supply | linearity.deviation_mv | at most 2 | mV | - | - | 0.8103 (vdd=1.14) | extracted array and core |
+| startup_held | startup.time_us | at most 5 | us | 0.2128 (held=1) | 0.2715 (held=1) | 0.1669 (held=1) | extracted core |
 | flash_decisions | flash.wrong_decisions | at most 0 |  | 0 | 0 | 0 | extracted comparators |
 | select_logic | dac_logic.errors | at most 0 |  | 0 | 0 | 0 | extracted array |
 | select_delay | dac_logic.connect_ns | at most 1 | ns | 0.5033 | 0.6811 | 0.3947 | extracted array |
@@ -246,7 +250,7 @@ is unmet and gates nothing.
 | clock_early | clockgen.early_ns | at least 0.3 | ns | 1.534 | 1.884 | 1.366 | extracted array |
 | lat_hold | clockgen.lat_hold_ns | at least 1.15 | ns | 1.416 | 1.844 | 1.176 | extracted array |
 | sampling_track | switches.track_error_mv | at most 0.1 | mV | 0.0244 | 0.0263 | 0.0232 | extracted array |
-| boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.08 | 59.75 | 59.21 | ota schematic with extracted wire loads |
+| boost_phase_margin | stability.boost_phase_margin_deg | at least 45 | deg | 58.11 | 59.77 | 59.23 | ota schematic with extracted wire loads |
 
 The datasheet (`doc/datasheet.rst`) gives these figures as minimum, typical
 and maximum over the corners, with the SNDR against input frequency, the
@@ -255,10 +259,22 @@ the power of each block, the model's parameters and long records, and the
 main curves in `doc/plots/`. Its tables and plots are typed out by
 `tools/datasheet.py` and `tools/plots.py` from the runs that each names.
 
+### The stage at 1.14 V and 85 C
+
+`signoff run signoff/hot_low_supply.toml` ends in `SIGNOFF PASS`: its row
+`settling_hot_low_supply` reads 0.668 mV with ss devices and 0.478 mV with ff
+devices, both with wcs passives at 1.14 V and 85 C (at most 1 mV; clean clone
+of commit 212d9f2, extracted array, core and comparators). These are the
+crossings where the output stack has the least room above a 0.85 V output.
+The settling bench holds its time step at 0.125 ns where p2 rises and the
+residue slews and at 1 ns to past the judged instant, because the 2 ns step
+alone read the error up to 28 % low; halving both moved the figure by 0.4 %
+at ss with 85 C.
+
 ### The model and the encoder
 
-The stage model agrees with the transistors at sixteen levels within 0.06,
-0.38 and 0.04 mV at tt, ss and ff (`model_agreement` in the table above, the
+The stage model agrees with the transistors at sixteen levels within 0.07,
+0.37 and 0.04 mV at tt, ss and ff (`model_agreement` in the table above, the
 model bench with its parameters from the extracted array, core and
 comparators, the seven unit weights among them), and a 10-bit pipeline of the
 model with an ideal back end reads about 60.6 dB SNDR on a 4096-point sine
@@ -311,176 +327,164 @@ stands in `signoff/pending`.
 
 The stage with every device's mismatch (transistors, MIM capacitors, the
 ladder and the real flash, the encoder beside the stage) at tt, 20 fixed-seed
-samples, on the circuits of commit f1debd0 with the array, the core and the
-comparators extracted: the command of `make mismatch`, run alone after the
-clean clone of commit 5d64435, and `tools/mismatch_table.py`. Sample 8 stopped
-with 'timestep too small' 55 ns into the supply ramp and gave no figure; it is
-a miss, it stands in `signoff/pending`, and the table holds the other 19 (a
-first run beside the crossings, on a loaded machine, lost samples 4 and 8 to
-signoff's 30-minute time-out and gave the same figures for the other 18):
+samples, on the circuits of commit 212d9f2 with the array, the core and the
+comparators extracted: the command of `make mismatch`, run after the clean
+clone of that commit, and `tools/mismatch_table.py`. Sample 19 stopped with
+'timestep too small' 1.15 us into the run and gave no figure; it is a miss, it
+stands in `signoff/pending`, and the table holds the other 19:
 
 | Figure | Unit | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|---|
-| worst reconstruction error (error_lsb) | LSB | 0.3325 | 1.651 | 1.02 | 4.11 |
-| largest step at a transition, less the fitted slope (step_lsb) | LSB | 0.09532 | 0.1715 | 0.0399 | 0.2718 |
-| largest deviation from the best-fit line (fit_deviation_lsb) | LSB | 0.1048 | 0.1731 | 0.038 | 0.2378 |
-| gain error, slope of the best-fit line (gain_error_pct) | % | -0.02289 | -0.006247 | 0.00895 | 0.01031 |
-| output common mode from 0.6 V (cm_error_mv) | mV | 0.9236 | 5.309 | 2.71 | 10.63 |
-| stage offset, input-referred (offset_mv) | mV | -3.848 | -1.061 | 1.41 | 0.9749 |
-| OTA input offset (ota_offset_mv) | mV | -0.7858 | 0.8854 | 1.17 | 3.218 |
-| largest residue, differential (residue_peak_mv) | mV | 503.9 | 514.1 | 8.04 | 533.4 |
+| worst reconstruction error (error_lsb) | LSB | 0.2426 | 1.105 | 0.937 | 3.767 |
+| largest step at a transition, less the fitted slope (step_lsb) | LSB | 0.1016 | 0.1781 | 0.0398 | 0.278 |
+| largest deviation from the best-fit line (fit_deviation_lsb) | LSB | 0.1072 | 0.178 | 0.0378 | 0.2452 |
+| gain error, slope of the best-fit line (gain_error_pct) | % | -0.02378 | -0.007253 | 0.00883 | 0.009696 |
+| output common mode from 0.6 V (cm_error_mv) | mV | 0.8224 | 5.308 | 3.25 | 10.86 |
+| stage offset, input-referred (offset_mv) | mV | -2.731 | 0.07232 | 1.29 | 3.492 |
+| OTA input offset (ota_offset_mv) | mV | -2.946 | -0.06362 | 1.09 | 2.312 |
+| largest residue, differential (residue_peak_mv) | mV | 503.1 | 509.7 | 7.33 | 530.6 |
 
-error_lsb is over 1 LSB in 14 of the 19 samples, the largest step at a
-transition (step_lsb) is within 0.5 LSB in all 19 (at most 0.27 LSB),
+error_lsb is over 1 LSB in 7 of the 19 samples, the largest step at a
+transition (step_lsb) is within 0.5 LSB in all 19 (at most 0.28 LSB),
 cm_error_mv is within 30 mV in all 19, and the largest residue is over the
-+-0.5 V that the back end takes in all 19, by 3.9 to 33.4 mV; at the ends of
++-0.5 V that the back end takes in all 19, by 3.1 to 30.6 mV; at the ends of
 the staircase (+-0.5 V in, code +-7) the ideal residue is exactly +-0.5 V, so
 any gain or offset error takes it past. The error is the stage's offset (sigma
-1.41 mV at the input, where the OTA's input offset alone has a sigma of 1.17
+1.29 mV at the input, where the OTA's input offset alone has a sigma of 1.09
 mV) and the capacitor mismatch, which the reconstruction cannot tell from the
 input; the gain error and the best-fit deviation stay small, and no sample
-breaks the transfer at a transition. Before the array was drawn the same
-command gave 12 of 20 samples over 1 LSB, with an offset sigma of 1.54 mV; the
-extracted array changed the netlist, so the fixed seeds now give other draws.
-The project's row `stage_mismatch` (three of these samples in CI) is unmet
-after three recorded attempts (`signoff/attempts/`) and stands in
-`signoff/pending` with its reason; `stage_mismatch_cm` and
-`stage_mismatch_steps` are met in the same three samples.
+breaks the transfer at a transition. On the circuits of commit f1debd0, with
+1 um PMOS cascodes, the same command gave 14 of 19 samples over 1 LSB with an
+offset sigma of 1.41 mV, and sample 8 stopped in the supply ramp; every
+change of the netlist gives the fixed seeds other draws. The project's row
+`stage_mismatch` takes the first three samples in CI, which read 0.24, 0.90
+and 0.53 LSB and meet it; the 7 samples over 1 LSB stand in
+`signoff/pending`, and `stage_mismatch_cm` and `stage_mismatch_steps` are met
+in the same three samples.
 
 ### Crossings
 
 Every bench was run once by hand at the crossings that the specification's
-ranges allow, on the circuits of commit f1debd0 with the array, the core and
-the comparators extracted: ss devices at 1.14 V and 85 C and ff devices at
-1.14 V and 85 C (the two commands of `make crossings`), and ss devices with
-bcs passives at 1.14 V and 0 C (ss_bcs) and ff devices with wcs passives at
-1.14 V and 85 C (ff_wcs; the command of `make crossings-passives`). The four
-ran side by side with a first run of `make mismatch`, after one `make layout`,
-because the make targets, started at once, each redraw the layout and failed in the kit's
-PCell library. On that loaded machine the staircase at ss_bcs ran past
-signoff's 30-minute time-out and gave no figure, and it was run again alone
-(`signoff sim signoff/crossings/passives.toml stage --corner ss_bcs`, which
-ran its staircase and both sine records again; the sines read as in the first
-run). Every row with a bench is met at all four, `stage_corners`
+ranges allow, on the circuits of commit 33e8d09 (the PMOS cascodes at 0.5 um
+and XP5 at 5 um) with the array, the core and the comparators extracted: ss
+devices at 1.14 V and 85 C and ff devices at 1.14 V and 85 C (the two
+commands of `make crossings`), and ss devices with bcs passives at 1.14 V and
+0 C (ss_bcs) and ff devices with wcs passives at 1.14 V and 85 C (ff_wcs; the
+command of `make crossings-passives`). The three commands and the settling
+run below went side by side with two cores each (`-j 2`), after one `make
+layout`, because the make targets, started at once, each redraw the layout
+and failed in the kit's PCell library. Every row with a bench is met at all four, `stage_corners`
 (at most 1 LSB) being the staircase's row at a crossing; the stretch row
 settling_20msps is not.
 
 | Figure | ss, 1.14 V, 85 C | ff, 1.14 V, 85 C | ss_bcs, 1.14 V, 0 C | ff_wcs, 1.14 V, 85 C |
 |---|---|---|---|---|
-| ota_gain.dc_gain_db | 69.0 | 68.2 | 71.6 | 68.8 |
-| settling.error_mv | 0.98 | 0.84 | 0.069 | 0.92 |
-| linearity.deviation_mv | 0.82 | 1.57 | 0.15 | 0.87 |
-| stage.error_lsb | 0.44 | 0.61 | 0.20 | 0.43 |
-| stage.step_lsb | 0.16 | 0.15 | 0.12 | 0.14 |
-| stage.cm_error_mv | 0.84 | 1.52 | 1.28 | 0.66 |
-| stage.power_mw | 0.652 | 0.877 | 0.620 | 0.696 |
-| stage.sndr_db, 3 cycles in 29 samples (1.03 MHz) | 71.5 | 71.5 | 73.8 | 71.9 |
-| stage.sndr_db, 14 cycles in 29 samples (4.83 MHz) | 69.6 | 71.7 | 65.8 | 71.4 |
-| noise.input_noise_uv (at 85 C) | 130.7 | 144.8 | 144.8 | 130.5 |
-| stability: phase, common-mode and booster margins (deg) | 86.9, 72.1, 61.3 | 85.2, 78.4, 59.7 | 86.6, 69.5, 58.7 | 85.9, 78.1, 60.8 |
-| startup.time_us, 1 and 100 us ramps | 0.31, 0 | 0, 0 | 0.46, 0 | 0.008, 0 |
+| ota_gain.dc_gain_db | 68.6 | 67.8 | 70.8 | 68.4 |
+| settling.error_mv | 0.668 | 0.162 | 0.111 | 0.478 |
+| linearity.deviation_mv | 0.44 | 0.81 | 0.078 | 0.42 |
+| stage.error_lsb | 0.36 | 0.45 | 0.21 | 0.34 |
+| stage.step_lsb | 0.16 | 0.16 | 0.13 | 0.15 |
+| stage.cm_error_mv | 0.69 | 1.36 | 0.92 | 0.82 |
+| stage.power_mw | 0.653 | 0.878 | 0.622 | 0.696 |
+| stage.sndr_db, 3 cycles in 29 samples (1.03 MHz) | 71.4 | 71.3 | 73.0 | 71.6 |
+| stage.sndr_db, 14 cycles in 29 samples (4.83 MHz) | 68.7 | 71.7 | 67.1 | 72.2 |
+| noise.input_noise_uv (at 85 C) | 130.6 | 144.7 | 144.6 | 130.4 |
+| stability: phase, common-mode and booster margins (deg) | 86.9, 72.9, 61.3 | 85.2, 79.3, 59.7 | 86.6, 70.2, 58.6 | 85.9, 78.9, 60.9 |
+| startup.time_us, 1 and 100 us ramps | 0.029, 0 | 0, 0 | 0.15, 0 | 0, 0 |
 | comparator.offset_mv, offset_center_mv (nominal) | -1.80, -0.30 | -1.80, -0.30 | -2.10, -0.30 | -1.80, -0.30 |
 | flash.wrong_decisions | 0 | 0 | 0 | 0 |
 | clockgen.nonoverlap_ns, early_ns | 2.10, 2.12 | 1.49, 1.56 | 1.91, 1.89 | 1.49, 1.56 |
 | clockgen.lat_hold_ns | 1.96 | 1.36 | 1.82 | 1.38 |
 | dac_logic.errors, connect_ns | 0, 0.69 | 0, 0.47 | 0, 0.66 | 0, 0.48 |
 | switches.track_error_mv | 0.024 | 0.024 | 0.028 | 0.022 |
-| settling.error_mv at 20 MHz (stretch) | 14.5 | 6.4 | 4.9 | 13.0 |
+| settling.error_mv at 20 MHz (stretch) | 14.9 | 4.9 | 6.0 | 12.4 |
 
-Settling at ss with 85 C, the thinnest margin, reads 0.98 mV against 1 mV
-(0.85 mV before the array was drawn; with the drawn array and the bias
-resistor at 32 squares settling read 1.007 mV already at ss and 0 C,
-`doc/failures.rst`).
-The residue's deviation from its line at ff, 1.14 V and 85 C (1.57 mV against
-2 mV) grew from 0.91 mV with the bias current, and with it the staircase's
-error at that crossing (0.61 against 0.39 LSB). The sine records at ss_bcs
-read 9.6 and 10.7 mV of common-mode error, against 1 to 3 mV elsewhere and 30
-mV allowed. The booster margin is read on the OTA schematic with the extracted
-wire loads of its inner nets (DR25).
+The settling bench was also run at tt, ss and ff devices at each end of the
+supply and temperature ranges (`signoff sim signoff/mdac.toml settling
+--corner tt,ss,ff --at vdd=1.14,1.26 --at temp=0,85 --samples 0`, same
+circuits), in mV against 1 mV:
+
+| Devices | 1.14 V, 0 C | 1.14 V, 85 C | 1.26 V, 0 C | 1.26 V, 85 C |
+|---|---|---|---|---|
+| tt | 0.201 | 0.300 | 0.137 | 0.165 |
+| ss | 0.632 | 0.668 | 0.418 | 0.466 |
+| ff | 0.054 | 0.162 | 0.035 | 0.043 |
+
+Settling at ss with 85 C, the thinnest margin, reads 0.668 mV, and ff_wcs
+0.478 mV; both are rows of `signoff/hot_low_supply.toml`. With the former 1 um
+PMOS cascodes and XP5 at 4 um the same bench read 1.22 and 1.09 mV there, and
+the former bench, at a 2 ns step throughout, 0.98 and 0.92 mV
+(`doc/failures.rst`). The residue's deviation from its line at ff, 1.14 V and
+85 C reads 0.81 mV against 2 mV (1.57 mV with the former cascodes). The booster
+margin is read on the OTA schematic with the extracted wire loads of its inner
+nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone (`git clone` of commit 5d64435 into a fresh
-temporary folder beside the project folder, so that signoff compares the
-lock), run as `time bash .ci/run` with an empty HOME on this 8-core machine,
-took 29.0 minutes of wall time (`real 29m2.930s`) and 168.9 CPU minutes
-(`user 167m53.764s`, `sys 1m1.652s`), against 30 minutes and 170 CPU minutes.
-`make test` printed 1737 s: the rows of `signoff run signoff/mdac.toml` took
-1128 s and its five planted faults 597 s, and the configurations
-`comparator`, `core` and `array` ran beside it (4.2, 0.7 and 3.1 minutes of
-runs). Every bench that holds the array, the core or the comparators
-simulates them extracted. The table above is that run's; the commits after it
-change documents, `signoff/pending` and a comment of `benches/power.sp`,
-which `.ci/run` does not run. Both budgets are met, by 1.0
-minute and 1.1 CPU minutes. The clone of commit f1debd0, with the same
-simulations (every figure of the table was the same), took 11 % more CPU time
-and 17 % more wall time on this machine two hours earlier, so the margin is
-within the machine's own spread.
+A whole `.ci/run` in a clean clone (`git clone` of commit 212d9f2 into a fresh
+folder beside the project folder, so that signoff compares the lock), run as
+`time bash .ci/run` with an empty HOME on this 8-core machine, took 16.1
+minutes of wall time (`real 16m3.971s`) and 104.2 CPU minutes (`user
+103m32.466s`, `sys 0m41.537s`), against 30 minutes and 170 CPU minutes.
+`make test` printed 961 s: the rows of `signoff run signoff/mdac.toml` took
+741 s and its five planted faults 215 s, and the configurations `comparator`,
+`core`, `array` and `hot_low_supply` ran beside it (58, 11, 48 and 192 s of
+rows). The tables above are that run's; the commits after it change
+documents, `signoff/pending` and the title of the settling plot, which
+`.ci/run` does not run.
 
-The clean clone of commit f1debd0, the first with every bench on the extracted
-array and the bias resistor at 28 squares, took 33.9 minutes
-(`real 33m52.387s`) and 188.3 CPU minutes (`user 187m5.262s`,
-`sys 1m10.242s`) with an empty HOME on this 8-core machine; `make test`
-printed 2027 s, the rows of `signoff run signoff/mdac.toml` 1293 s and its
-five planted faults 723 s. That is over both budgets, 30 minutes and 170 CPU
-minutes. This machine ran slower that evening than in the afternoon clones of
-commit 1fc81f6 (26.8 minutes, 149.6 CPU minutes): runs that the array does not
-touch took 20 to 26 % longer (the encoder's OpenROAD flow 2.3 against 1.9
-minutes, the 30 comparator samples 9.6 against 8.0, the flash bench 7.1
-against 6.4). Measured against the same machine on the same evening, the
-array costs a stage run about 5 %: the `record` bench's staircase at tt took
-6 m 55 s with the extracted array against 6 m 36 s on its schematic and 6 m
-26 s on commit 2b84af9 (one thread each). The unit-weight
-runs add about 1.5 CPU minutes in `signoff/array.toml` and about 3 in the
-model bench's six runs (three rows and the model fault's three), and the
-second array in the `noise`, `stability` and `switches` benches about 3 in
-all.
+An hour earlier the clean clone of commit 711ab23, with the same circuits and
+benches but for the startup bench's held start (3 runs of a few seconds) and
+the start-up fault's aim, took 30.0 minutes (`real 29m59.591s`) and 202.7 CPU
+minutes (`user 201m3.287s`, `sys 1m39.657s`), and failed on two items that
+commit 212d9f2 mends (a pending row with nothing left to fail and the
+start-up fault, `doc/failures.rst`). Its runs each took about twice as long:
+the eight stage runs 78.1 minutes of wall time under load against 39.4. The
+load does not explain it: the settling bench at tt took 145 CPU seconds alone
+and 137 to 158 s a copy with 8 or 16 copies side by side. This machine's speed
+thus varied by a factor of two within an hour, and at the slower speed the
+CPU budget was missed by 33 minutes and the wall budget met by 0.4 s.
+A 2-core machine would take about 52 minutes at the faster speed and 101 at
+the slower, inside CI's 120.
 
-Wall minutes of each run under the load of the whole run, summed by bench
-(`tools/run_times.py` on the clone of commit 5d64435; a run counts from the
-creation of its log to its last file):
+CPU minutes of the ngspice runs, which took 101.8 of the 104.2, by bench: the
+kernel's process accounting (`accton`, `dump-acct` from Debian's acct) was on
+for the whole run, and each ngspice process is counted under the run folder
+that it started in, by a scratch script run once for this README that the
+project does not keep:
 
-| Bench | Runs | Minutes | Longest run |
-|---|---|---|---|
-| stage | 8 | 60.2 | 9.0 |
-| settling | 6 | 20.7 | 4.4 |
-| model | 3 | 13.8 | 5.0 |
-| linearity | 4 | 12.9 | 3.5 |
-| fault unit_selects_crossed (model) | 3 | 9.8 | 3.5 |
-| aperture | 1 | 8.7 | 8.7 |
-| comparator | 30 | 7.9 | 0.3 |
-| fault comparator_tap (flash) | 3 | 6.4 | 2.4 |
-| flash | 3 | 6.4 | 2.3 |
-| dac_logic | 3 | 5.7 | 2.4 |
-| switches | 3 | 2.2 | 0.9 |
-| flow | 1 | 2.1 | 2.1 |
-| clockgen | 3 | 1.7 | 0.6 |
-| noise | 3 | 1.6 | 1.2 |
-| stability | 3 | 1.4 | 0.5 |
-| startup | 6 | 0.8 | 0.2 |
-| fault no_startup_leg (startup) | 6 | 0.7 | 0.2 |
-| ota_gain | 3 | 0.5 | 0.2 |
-| fault no_dc_path (ota_gain) | 3 | 0.1 | 0.0 |
-| logic | 1 | 0.0 | 0.0 |
-| fault encoder_first_zero (logic) | 1 | 0.0 | 0.0 |
-| all | 97 | 163.6 | |
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| stage | 8 | 35.9 |
+| settling | 6 | 12.6 |
+| model | 3 | 8.7 |
+| linearity | 4 | 6.3 |
+| comparator | 30 | 5.5 |
+| fault comparator_tap (flash) | 3 | 4.7 |
+| aperture | 1 | 4.5 |
+| settling in `hot_low_supply` | 2 | 4.2 |
+| flash | 3 | 4.1 |
+| dac_logic | 3 | 3.4 |
+| fault unit_selects_crossed (model) | 1 | 2.3 |
+| the others of `signoff/mdac.toml` and its faults | | 7.1 |
+| `comparator`, `array` and `core` beside it | | 2.5 |
 
-The model bench runs its stage and linearity runs
-side by side, so its CPU time is about one and a half times its wall time.
-Each planted fault reruns its row at the row's corners one after another on
-one core, so the fault phase lasts as long as the model fault's three runs.
-In the clone of commit f1debd0 the aperture bench's one run, the longest,
-ended the rows' phase; its row now comes first among the project's rows.
+The largest runs are a stage run at ss (5.0 CPU minutes), the model bench at
+tt (3.5) and a settling run at ss (2.5).
 
-Before the array the clean clones took 25.5 to 26.8 minutes and 142.8 to
-151.3 CPU minutes (commits d7e19cd, 71fb16e, e672a9f and 1fc81f6), after the
-cuts listed in `doc/failures.rst` (CI over 150 CPU minutes) from the 36.6
-minutes and 201.1 CPU minutes of commit 44b9911. The levers tried and not
-used (the charge tolerance, a longer maximum step, KLU, reltol 1e-3 in the
-timing benches, coarser aperture ramps) are in the same section. The levers
-left are the circuits' device counts (the core's 4 um fingers in the tail,
-sources and sinks, whose bias replicas would have to change with them), which
-are not changed to buy time.
+The new rows cost: `settling_hot_low_supply` two settling runs (4.2 CPU
+minutes), `startup_held` three start-up runs of a few seconds, and
+`model_typical` no run, because it judges the tt run of `model_agreement`
+again. Aiming the model fault at `model_typical` takes two model runs (about
+6 CPU minutes) out of the faults. The settling bench's time step held in the
+judged windows costs each settling run about 12 %.
+
+The clone of commit 5d64435, before the settling bench held its step and the
+PMOS cascodes were shortened, took 29.0 minutes and 168.9 CPU minutes, and
+the clone of commit f1debd0, with the same simulations, 33.9 minutes and
+188.3 CPU minutes two hours earlier on the same evening. The cuts that
+brought CI under its budget before the array was drawn, and the levers tried
+and not used, are in `doc/failures.rst` (CI over 150 CPU minutes).
 
 ## Documents
 
