@@ -161,7 +161,7 @@ The values below are from a scratch operating-point run of the amplify network (
    * - Output common mode
      - 606 mV (605 mV at ss, 1.14 V, 0 C and at ff, 1.14 V, 85 C)
    * - vbp, vbpc, vbnc, vbn, vctl
-     - 770, 591, 206, 350, 350 mV with 1 um PMOS cascodes and XP5 at 4 um; the present ones raise vbpc by 28 mV (569 to 597 mV in a scratch run of the ota_gain network at tt)
+     - 770, 591, 206, 350, 350 mV with 1 um PMOS cascodes and XP5 at 4 um; the present ones raise vbpc by 28 mV (569 to 597 mV in a scratch run of the ota_gain network at tt, schematic)
    * - cmc at balance
      - 356 mV
    * - Folding node, cascode gate
@@ -231,7 +231,7 @@ The phase margin is taken at the first unity crossing and wrapped into plus and 
 
 The noise testbench integrates the differential output noise from 2.44 kHz, the lowest bin of a 4096-point record at 10 MS/s, to 10 GHz and divides it by 8. Its DC paths for the summing nodes are a resistive copy of the feedback network at a 1 ms time constant, so the feedback factor holds down to DC and no loop corner falls in the band. The amplify network is the array held in amplify with every unit at mid, whose reference switches are the noisiest path. The sampled term comes from a second array held in sampling: one 10 MHz AC run drives its summing node, whose whole capacitance C + Cp is the noise charge's capacitance when p1e opens, and the current in the input's sense source gives the eight units' capacitance C seen through their sampling gates. It adds 2kT(C + Cp)/C^2 at the simulator temperature. The rppd resistors were checked to make thermal noise in .noise.
 
-The startup testbench ramps the supply and compares the bias cell's supply current with a second cell that is kicked with 5 uA from vbp after the ramp. The ramps couple enough into vbp to start the cell even without its start-up leg (tests/faults/no_startup_leg.patch): it then takes 3.8 us at ss on the 1 us ramp and less elsewhere. The testbench therefore also starts both cells from their zero-current state (vbp at the supply) at a steady supply (held = 1, the project row ``startup_held``). From there the cell starts in 0.17 to 0.27 us at tt, ss and ff, and without the leg it stays at zero current at tt and ss, so the row fails.
+The startup testbench ramps the supply and compares the bias cell's supply current with a second cell that is kicked with 5 uA from vbp after the ramp. The ramps couple enough into vbp to start the cell even without its start-up leg (tests/faults/no_startup_leg.patch): it then takes 3.8 us at ss on the 1 us ramp and less elsewhere (extracted core, the fault run of the clean clone of commit 711ab23). The testbench therefore also starts both cells from their zero-current state (vbp at the supply) at a steady supply (held = 1, the project row ``startup_held``). From there the cell starts in 0.17 to 0.27 us at tt, ss and ff, and without the leg it stays at zero current at tt and ss, so the row fails.
 
 Output headroom at the low supply
 ---------------------------------
@@ -302,4 +302,4 @@ The output stack was checked in a scratch run of the amplify network with the bi
      - -44
      - 34
 
-At 85 C the vdss of the PMOS cascode and source add up to more than the 0.29 V above a 0.85 V output (302 mV at ss and 320 mV at ff, where the bias current is 1.4 times its tt value), so the cascode cannot be saturated there. XP5 sets vbpc so that the PMOS sources keep at least 26 mV above their vdss everywhere, because the stability testbench's operating-point guard asks 20 mV of every device at balance, and the rest goes to the cascodes. The cascodes' 0.5 um length lowers their vdss and halves their gate capacitance on srcp and srcn. With 1 um cascodes and XP5 at 4 um the cascode was 67 mV into triode at ss, 85 C, and ``settling`` read 1.22 mV there against 0.67 mV now (``doc/failures.rst``). The NMOS cascode is about 45 mV into triode at a 0.35 V output at 85 C, where its booster holds the folding node.
+At 85 C the vdss of the PMOS cascode and source add up to more than the 0.29 V above a 0.85 V output (302 mV at ss and 320 mV at ff, where the bias current is 1.4 times its tt value), so the cascode cannot be saturated there. XP5 sets vbpc so that the PMOS sources keep at least 26 mV above their vdss everywhere, because the stability testbench's operating-point guard asks 20 mV of every device at balance, and the rest goes to the cascodes. The cascodes' 0.5 um length lowers their vdss and halves their gate capacitance on srcp and srcn. With 1 um cascodes and XP5 at 4 um the cascode was 67 mV into triode at ss, 85 C, and ``settling`` read 1.22 mV there against 0.67 mV now (extracted array, core and comparators; clean clone of commit 212d9f2 and ``doc/failures.rst``). The NMOS cascode is about 45 mV into triode at a 0.35 V output at 85 C, where its booster holds the folding node.

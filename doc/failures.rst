@@ -835,7 +835,8 @@ vbpc is the gate-source drop of the diode XP5 below the supply, so a wider XP5
 raises it and moves room from the source to the cascode. Settling in mV (the
 first four rows from a scratch copy of the bench with the step held at
 0.125 ns over the whole judged window, the last from the bench as it is, in
-the clean clone of commit 212d9f2 and ``make crossings``), and the PMOS
+the clean clone of commit 212d9f2 and ``make crossings``; all with the array,
+core and comparators extracted), and the PMOS
 sources' margin over vdss at balance at ss and 0 C (scratch DC run,
 schematic):
 
@@ -880,3 +881,14 @@ from their zero-current state at a steady supply (held = 1): with the leg
 the cell starts in 0.17 to 0.27 us at tt, ss and ff, and without it stays at
 zero current at tt and ss. The project row ``startup_held`` holds that start
 to 5 us, and the fault is aimed at it.
+
+One clean clone at twice the CPU time
+-------------------------------------
+
+The clean clone of commit 711ab23 took 30.0 minutes and 202.7 CPU minutes,
+over the 170 CPU minutes of CI, and the clone of commit 212d9f2 an hour later,
+with the same simulations but for the start-up bench's held start, 16.1
+minutes and 104.2. Each run of the first took about twice as long. The load
+of the whole run is not the cause: the settling bench at tt took 145 CPU
+seconds alone and 137 to 158 s a copy with 8 or 16 copies side by side. The
+machine's own speed varied, and nothing in the project was changed for it.

@@ -22,7 +22,7 @@ XM7 outn gaten foldn vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.
 XM8 outp gatep foldp vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ as xm7
 
 * pmos cascodes and sources
-XM9 outn vbpc srcn vdd sg13_lv_pmos w=192u l=0.5u ng=12 ad=36.48p as=41.28p pd=196.6u ps=229.2u $ wide and short for a low vsg, so that vbpc can leave it more room above a 0.85 V output at 1.14 V, 85 C; at 1 um it sat in triode there and the settling had a slow tail
+XM9 outn vbpc srcn vdd sg13_lv_pmos w=192u l=0.5u ng=12 ad=36.48p as=41.28p pd=196.6u ps=229.2u $ wide and short for a low vsg and vdss above a 0.85 V output at 1.14 V, 85 C, where at 1 um it sat 67 mV into triode and the settling had a slow tail
 XM10 outp vbpc srcp vdd sg13_lv_pmos w=192u l=0.5u ng=12 ad=36.48p as=41.28p pd=196.6u ps=229.2u $ as xm9
 XM11 srcn vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ 41 uA at tt, enough to slew, and less current lowers every vdsat in the output stack
 XM12 srcp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ as xm11

@@ -402,7 +402,7 @@ settling_20msps is not.
 The settling bench was also run at tt, ss and ff devices at each end of the
 supply and temperature ranges (`signoff sim signoff/mdac.toml settling
 --corner tt,ss,ff --at vdd=1.14,1.26 --at temp=0,85 --samples 0`, same
-circuits), in mV against 1 mV:
+circuits, array, core and comparators extracted), in mV against 1 mV:
 
 | Devices | 1.14 V, 0 C | 1.14 V, 85 C | 1.26 V, 0 C | 1.26 V, 85 C |
 |---|---|---|---|---|
