@@ -421,19 +421,23 @@ nets (DR25).
 
 ### CI time
 
-A whole `.ci/run` in a clean clone (`git clone` of commit 212d9f2 into a fresh
+A whole `.ci/run` in a clean clone (`git clone` of commit 786708f into a fresh
 folder beside the project folder, so that signoff compares the lock), run as
-`time bash .ci/run` with an empty HOME on this 8-core machine, took 16.1
-minutes of wall time (`real 16m3.971s`) and 104.2 CPU minutes (`user
-103m32.466s`, `sys 0m41.537s`), against 30 minutes and 170 CPU minutes.
-`make test` printed 961 s: the rows of `signoff run signoff/mdac.toml` took
-741 s and its five planted faults 215 s, and the configurations `comparator`,
-`core`, `array` and `hot_low_supply` ran beside it (58, 11, 48 and 192 s of
-rows). The tables above are that run's; the commits after it change
-documents, `signoff/pending` and the title of the settling plot, which
-`.ci/run` does not run.
+`time bash .ci/run` with an empty HOME on this 8-core machine, took 18.2
+minutes of wall time (`real 18m9.158s`) and 116.5 CPU minutes (`user
+115m44.940s`, `sys 0m43.220s`), against 30 minutes and 170 CPU minutes.
+`make test` printed 1086 s: the rows of `signoff run signoff/mdac.toml` took
+820 s and its five planted faults 258 s, and the configurations `comparator`,
+`core`, `array` and `hot_low_supply` ran beside it (70, 11, 55 and 220 s of
+rows). Every figure of its rows equals that of the clean clone of commit
+212d9f2, which the tables above cite: the commits between them change
+documents, `signoff/pending`, a comment of `spice/ota.spice` and the title of
+the settling plot. That clone took 16.1 minutes (`real 16m3.971s`) and 104.2
+CPU minutes (`user 103m32.466s`, `sys 0m41.537s`); `make test` printed 961 s,
+741 s of rows and 215 s of faults. The commit after 786708f changes this
+section only.
 
-An hour earlier the clean clone of commit 711ab23, with the same circuits and
+An hour before the clone of commit 212d9f2, the clean clone of commit 711ab23, with the same circuits and
 benches but for the startup bench's held start (3 runs of a few seconds) and
 the start-up fault's aim, took 30.0 minutes (`real 29m59.591s`) and 202.7 CPU
 minutes (`user 201m3.287s`, `sys 1m39.657s`), and failed on two items that
@@ -447,9 +451,9 @@ CPU budget was missed by 33 minutes and the wall budget met by 0.4 s.
 A 2-core machine would take about 52 minutes at the faster speed and 101 at
 the slower, inside CI's 120.
 
-CPU minutes of the ngspice runs, which took 101.8 of the 104.2, by bench: the
-kernel's process accounting (`accton`, `dump-acct` from Debian's acct) was on
-for the whole run, and each ngspice process is counted under the run folder
+CPU minutes of the ngspice runs of the clone of commit 212d9f2, which took
+101.8 of its 104.2, by bench: the kernel's process accounting (`accton`,
+`dump-acct` from Debian's acct) was on for the whole run, and each ngspice process is counted under the run folder
 that it started in, by a scratch script run once for this README that the
 project does not keep:
 
